@@ -1,0 +1,260 @@
+=================================
+edge-predict-sizer design review
+=================================
+
+edge-predict-sizer is a library of Output Prediction Logic (OPL) row cells for
+IHP SG13G2 at 1.2 V, with the Python loop that sizes, draws, extracts and
+characterises them. Its plan has been reviewed twice, and every finding of
+both reviews is listed here with the rule that the design adopts and the test
+or run that covers it.
+
+The parts that exist today are the row template, the circuit description, the
+layout generator for opl_inv_1 and opl_nand2_1, the LEF writer, the functional
+Verilog models and the drawn checks of ``signoff``. None of them exercises a
+finding, because the findings concern the chain, phase and Monte Carlo benches,
+the sizing loop, the phase generator, the block and the CI budget. The covering
+test of every finding is therefore not built yet, and it is held in
+signoff/pending under the key given in its row.
+
+
+1 Findings of the first review
+==============================
+
+The first review worked concrete cases through the plan for faults in ordinary
+operation, at limits and mode changes, and against the budgets (Design review
+of the plan, section 1). Its findings are listed below. Section numbers in the
+fix column refer to edge-predict-sizer architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - serious
+     - The phase generator is sized at one load and runs at another, because
+       the adder's first level puts at least 16 CLK pins on its phase and a top
+       carry level only 1 to 4, so the CLK3 to CLK4 gap moves by 14 to 28 ps
+       and the Monte Carlo yield is taken on a phase pattern the block never
+       has.
+     - Each of the six phases has its own load parameter and its own output
+       stage. The separation and Monte Carlo benches carry the block's loads,
+       and the separation is measured again on the routed block's extracted
+       phase nets (sections 1.3, 5, 6 and 7).
+     - Not built yet (``opl:plan:review:R1``). The phase separation rows at
+       the block's phase loads at tt and ss, and the routed phase separation
+       row, will cover it.
+   * - R2
+     - serious
+     - Monte Carlo with 1,600 samples of 3 to 7 s takes 17 to 23 minutes on
+       8 cores and 70 to 90 minutes on 2, more than the 20 minutes first
+       allowed for the whole of ``signoff run``.
+     - The deck simulates one precharge and one evaluation (about 2 ns) at a
+       10 ps maximum step, which the review measured at 1.2 s against 3.6 s
+       a sample. Monte Carlo has a budget line of its own (sections 6 and 8).
+     - Not built yet (``opl:plan:review:R2``). The CPU time that .ci/run
+       prints for the Monte Carlo step, set against its 40 CPU minutes, will
+       cover it.
+   * - R3
+     - serious
+     - A budget counted in wall minutes on 8 cores grows to about 176 minutes
+       on 2 cores, beyond both the 60 minute requirement and the 120 minute
+       limit of a CI run.
+     - The budget is counted in CPU minutes, 110 in all, so that CI ends within
+       60 minutes on 2 cores. .ci/run prints the wall and CPU time of every
+       step (section 8).
+     - Not built yet (``opl:plan:review:R3``). The CI wall time row and the
+       step times that .ci/run prints, summed against 110 CPU minutes, will
+       cover it.
+   * - R4
+     - serious
+     - A yield of 99% of 200 samples with three stay-high stages a sample needs
+       the nominal floor about 2.7 deviations above 0.6 V, while a rule that
+       tests only a separation 10% short covers about 0.8 of the separation
+       spread, so INV and NAND2 (floors of 0.54 to 0.62 V at their best points)
+       would miss by tens of samples.
+     - A point is chosen only when its nominal floor at 0.9 of the separation
+       exceeds 0.6 V by three deviations of a 20-sample pilot that includes the
+       phase generator, at tt and ss. The lag inverters' areas are sized for the
+       spread (sections 1.3, 3.2 and 7).
+     - Not built yet (``opl:plan:review:R4``). The glitch floor margin and
+       glitch yield rows at tt and ss, and the optimiser test's point just past
+       the glitch limit, will cover it.
+   * - R5
+     - serious
+     - A late phase was to fail exactly one of six separation rows, but there
+       are five gaps, a late interior phase moves two of them in opposite
+       directions, and a fault that names one failing row never checks that the
+       others pass.
+     - The fault mis-sizes the CLK6 output stage so that CLK6 lands about 0.14
+       of a separation late. A command fault requires exactly one of the five
+       rows out of limit and the other four within it (section 8.1).
+     - Not built yet (``opl:plan:review:R5``). The CLK6 fault entry on the
+       phase bench will cover it.
+   * - R6
+     - serious
+     - The no-mismatch fault patched the bench's own deck, but ``signoff``
+       supplies the models and drops the deck's model lines, so the patch
+       changes nothing and the fault entry fails by itself.
+     - The post script reads the deck that ``signoff`` wrote, and the deck
+       prints the current difference of two identical devices, which is zero
+       without mismatch. The fault removes the ``samples`` key, and the count
+       rows run on a small bench with two samples (sections 6 and 8.1).
+     - Not built yet (``opl:plan:review:R6``). The mismatch parameter and
+       difference rows, with the fault that runs Monte Carlo without mismatch,
+       will cover it.
+   * - R7
+     - serious
+     - Three buffer chains give no separation below about a third of the
+       fastest buffer delay (about 20 ps at tt), while the inverter's best
+       separation is about 10 ps.
+     - Separations below the generator's smallest are recorded for the study
+       and never chosen, and the generator may add chains (sections 1.3
+       and 3.2).
+     - Not built yet (``opl:plan:review:R7``). An optimiser test whose least
+       delay lies below the generator's smallest separation, and the phase
+       separation rows, will cover it.
+   * - R8
+     - moderate
+     - A pair of phases 10% short of a mean that is itself 10% short passes
+       both rows at 0.81 of the library separation, while the glitch rows cover
+       only 0.9 of it.
+     - Each gap is judged against the library separation at its corner
+       (section 7).
+     - Not built yet (``opl:plan:review:R8``). The five phase separation rows
+       at tt and ss will cover it.
+   * - R9
+     - moderate
+     - The ss glitch rows and the ss sizing constraint used the tt separation
+       in picoseconds, while the generator's gaps stretch about 1.5 times
+       at ss.
+     - At each corner the chain bench runs at the separation that the
+       generator gives at that corner, and the chosen point records both
+       (section 3.2).
+     - Not built yet (``opl:plan:review:R9``). The ss glitch floor rows and
+       the separations recorded with the chosen point at both corners will
+       cover it.
+   * - R10
+     - moderate
+     - The footer and precharge sweep looked only at energy and delay, while
+       narrowing the footer from 1.0 to 0.6 um lowered the glitch floor by
+       10 mV at tt.
+     - The same glitch rule binds that sweep (section 3.2).
+     - Not built yet (``opl:plan:review:R10``). The optimiser test of the
+       footer and precharge sweep, with a point just past the glitch limit,
+       will cover it. The footer and precharge widths committed today are
+       initial values from no sizing run.
+   * - R11
+     - moderate
+     - Halving Wp on NOR3 at its own best point gave 0.64 V at tt, which no row
+       catches, and 0.59 V at ss, caught by about 10 mV, so at a larger library
+       separation the fault may pass.
+     - Each Wp fault entry names its corner and separation, and points at the
+       yield row where the nominal row holds. A fault that is still not caught
+       is a listed miss and never a reason to weaken the design (section 8.1).
+     - Not built yet (``opl:plan:review:R11``). The Wp halved fault entries,
+       one for each central logic cell, will cover it.
+   * - R12
+     - moderate
+     - Nine fault entries that each rebuilt the layout of every cell came to
+       about 44 minutes.
+     - Each fault builds the layout and extraction of its own cell only
+       (section 8.1).
+     - Not built yet (``opl:plan:review:R12``). The faults step time that
+       .ci/run prints, set against its 10 CPU minutes, will cover it.
+   * - R13
+     - moderate
+     - Metal2 that carries a signal of a double-height cell across its middle
+       VDD rail can short to the via stacks that pdngen places on every rail
+       under a strap.
+     - Signals cross the middle rail in GatPoly through a gap in the tie strip
+       where possible, and the routed DRC and LVS decide (sections 1.2
+       and 10).
+     - Not built yet (``opl:plan:review:R13``). The routed DRC and LVS of a
+       block that holds every double-height cell will cover it. No
+       double-height cell is drawn today.
+   * - R14
+     - minor
+     - A band of 9 to 11 for the clock-blocked slope rejects a correct curve,
+       whose slope approaches 9 from below because stage 10 is clocked nine
+       separations after stage 1.
+     - The band is 8.5 to 9.5, fitted over the upper third of the sweep
+       (section 3.3).
+     - Not built yet (``opl:plan:review:R14``). The slope check of the study
+       on extracted NOR3 chains, with made-up curves of slope 8.4 and 9.6 that
+       must fail, will cover it.
+   * - R15
+     - minor
+     - The opl_nor8 low-level row allowed 0.12 V at ss, more than the 0.108 V
+       (10% of 1.08 V) that the logic check of ``signoff`` allows.
+     - The row is 10% of the corner's VDD (section 7).
+     - Not built yet (``opl:plan:review:R15``). The opl_nor8 low-level rows at
+       tt and ss will cover it. opl_nor8 is not drawn today.
+
+
+2 Cases of the second review
+============================
+
+The second review took four cases in which a bench or a rule misses the worst
+condition that the part meets in the block. Each case is listed below with the
+rule that the part adopts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 39 10 16
+
+   * - No.
+     - Case
+     - Rule adopted
+     - Status
+     - Pending key
+   * - C1
+     - The glitch benches of NOR3 and A22OI switch one input, while the worst
+       glitch comes when all inputs fall together.
+     - The sizing, nominal and Monte Carlo benches start every input
+       precharged high, and every input that must fall falls at the same time,
+       at the timing of the previous level.
+     - not built yet
+     - ``opl:plan:review:C1``
+   * - C2
+     - The precharge pMOS is sized for least energy, and nothing bounds the
+       time an output takes to precharge.
+     - Every output that starts low reaches 95% of VDD within the block's low
+       half-cycle at ss, at its load in the block. The rule binds the width
+       sweep and the choice of clock period, and a specification row holds it.
+     - not built yet
+     - ``opl:plan:review:C2``
+   * - C3
+     - The library separation is chosen without opl_nor8, opl_nand3_1,
+       opl_nand4_1, opl_a222oi_1 and opl_inv_4, and no glitch row covers those
+       cells.
+     - The library separation is chosen so that every logic cell holds the
+       glitch rule at it, behind the slowest driving cell. Every logic cell has
+       a nominal glitch row at that separation.
+     - not built yet
+     - ``opl:plan:review:C3``
+   * - C4
+     - The launch edge of the input flip-flops is not set, and a launch on the
+       rising edge of CLK changes the first level's inputs as its phase rises,
+       which defeats prediction.
+     - Input flip-flops launch on the falling edge of CLK. Their outputs settle
+       before CLK1 rises and hold until CLK1 falls, at tt and ss. Output
+       flip-flops capture on the rising edge of CLK in the next cycle, while
+       the last phase is still high.
+     - not built yet
+     - ``opl:plan:review:C4``
+
+Note that the last phase is still high at a rising edge of CLK only when it
+lags CLK by more than the low half-cycle, so the clock period choice must hold
+that lag at tt and ss for the C4 rule to apply.
+
+
+3 Simulations of the second review
+==================================
+
+The figures of the schematic simulations for C1 and C2 are added to this
+section with their runs.

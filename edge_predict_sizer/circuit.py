@@ -1,0 +1,255 @@
+# ---------------------------------------------------------------------------
+# circuit.py : OPL transistor networks, sizes and schematic writers
+# ---------------------------------------------------------------------------
+
+import itertools
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+
+SIZES_FILE = Path(__file__).resolve().parent.parent / "cells" / "sizes.toml"
+SIZE_KEYS = ("wn", "wp", "wfoot", "wpre")
+
+
+class CircuitError(Exception):
+    pass
+
+
+# ---- networks -------------------------------------------------------------
+
+# Series members are listed from the output node toward the rail, in both
+# the pull-down and the pull-up, so the first member touches Y.
+
+@dataclass(frozen=True)
+class Series:
+    items: tuple
+
+
+@dataclass(frozen=True)
+class Parallel:
+    items: tuple
+
+
+def series(*items):
+    return Series(tuple(items))
+
+
+def parallel(*items):
+    return Parallel(tuple(items))
+
+
+def leaves(net):
+    if isinstance(net, str):
+        return [net]
+    return [name for item in net.items for name in leaves(item)]
+
+
+def conducts(net, values, on):
+    """True where the network connects its ends; a device is on where its input equals on."""
+    if isinstance(net, str):
+        return values[net] == on
+    if isinstance(net, Series):
+        return all(conducts(item, values, on) for item in net.items)
+    return any(conducts(item, values, on) for item in net.items)
+
+
+# ---- devices and cells ----------------------------------------------------
+
+@dataclass
+class Device:
+    name: str
+    kind: str           # "n" or "p"
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w: float
+    l: float
+    role: str           # input, footer, pullup, precharge
+
+    @property
+    def model(self):
+        return kit.NMOS if self.kind == "n" else kit.PMOS
+
+
+@dataclass
+class CellSpec:
+    name: str
+    function: str       # Verilog expression of Y
+    inputs: tuple
+    pull_down: object
+    pull_up: object
+    nearest_kit: str
+    family: str = "OPL-static"
+    height: str = "single"
+    clock: str = "CLK"
+    output: str = "Y"
+
+
+@dataclass
+class Cell:
+    spec: CellSpec
+    sizes: dict
+    devices: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return self.spec.name
+
+    @property
+    def ports(self):
+        return [self.spec.output, *self.spec.inputs, self.spec.clock, "VDD", "VSS"]
+
+    def direction(self, port):
+        if port == self.spec.output:
+            return "OUTPUT"
+        if port in ("VDD", "VSS"):
+            return "INOUT"
+        if port in self.spec.inputs or port == self.spec.clock:
+            return "INPUT"
+        raise CircuitError(f"{self.name} has no port {port}")
+
+    def use(self, port):
+        self.direction(port)
+        return {"VDD": "POWER", "VSS": "GROUND", self.spec.clock: "CLOCK"}.get(port, "SIGNAL")
+
+    def gate_area(self, port):
+        """Gate area in um2 of every device whose gate is on this port."""
+        return sum(d.w * d.l for d in self.devices if d.gate == port)
+
+    def device(self, name):
+        for d in self.devices:
+            if d.name == name:
+                return d
+        raise CircuitError(f"{self.name} has no device {name}")
+
+
+def check_duals(spec):
+    names = sorted(set(spec.inputs))
+    used_down, used_up = sorted(set(leaves(spec.pull_down))), sorted(set(leaves(spec.pull_up)))
+    if used_down != names or used_up != names:
+        raise CircuitError(
+            f"{spec.name}: inputs {names}, pull-down uses {used_down}, pull-up uses {used_up}")
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        values = dict(zip(names, bits))
+        down = conducts(spec.pull_down, values, 1)
+        up = conducts(spec.pull_up, values, 0)
+        if down == up:
+            state = " ".join(f"{k}={v}" for k, v in values.items())
+            side = "both conduct" if down else "neither conducts"
+            raise CircuitError(
+                f"{spec.name}: pull-down and pull-up are not duals ({side} at {state})")
+
+
+def build(spec, sizes):
+    check_duals(spec)
+    missing = [key for key in SIZE_KEYS if key not in sizes]
+    if missing:
+        raise CircuitError(f"{spec.name}: sizes lack {', '.join(missing)}")
+    cell = Cell(spec, sizes)
+    counters = {"n": itertools.count(1), "p": itertools.count(1)}
+    used = set()
+
+    def device_name(kind, gate):
+        base = f"{kind.upper()}_{gate}"
+        name, k = base, 1
+        while name in used:
+            k += 1
+            name = f"{base}_{k}"
+        used.add(name)
+        return name
+
+    def expand(net, top, bottom, kind, width, role):
+        if isinstance(net, str):
+            bulk = "VSS" if kind == "n" else "VDD"
+            cell.devices.append(Device(device_name(kind, net), kind, top, net, bottom, bulk,
+                                       width, kit.GATE_LENGTH, role))
+        elif isinstance(net, Series):
+            nodes = [top] + [f"{kind}{next(counters[kind])}" for _ in net.items[1:]] + [bottom]
+            for item, a, b in zip(net.items, nodes, nodes[1:]):
+                expand(item, a, b, kind, width, role)
+        else:
+            for item in net.items:
+                expand(item, top, bottom, kind, width, role)
+
+    clock, out = spec.clock, spec.output
+    foot = f"n{next(counters['n'])}"
+    expand(spec.pull_down, out, foot, "n", sizes["wn"], "input")
+    expand(clock, foot, "VSS", "n", sizes["wfoot"], "footer")
+    expand(spec.pull_up, out, "VDD", "p", sizes["wp"], "pullup")
+    expand(clock, out, "VDD", "p", sizes["wpre"], "precharge")
+    return cell
+
+
+# ---- sizes ----------------------------------------------------------------
+
+def load_sizes(path=SIZES_FILE):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CircuitError(f"{path} not found")
+    except tomllib.TOMLDecodeError as err:
+        raise CircuitError(f"{path} is not valid TOML: {err}")
+    kit.check_kit(data.get("kit", ""))
+    return data
+
+
+def cell_sizes(data, name, path=SIZES_FILE):
+    entry = data.get(name)
+    if not isinstance(entry, dict):
+        raise CircuitError(f"{name} has no entry in {path}")
+    sizes = {}
+    for key in SIZE_KEYS:
+        value = entry.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise CircuitError(f"{path}: {name}.{key} must be a positive width in um, not {value!r}")
+        sizes[key] = float(value)
+    return sizes
+
+
+# ---- writers --------------------------------------------------------------
+
+def _um(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def spice_subckt(cell):
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for d in cell.devices:
+        lines.append(f"X{d.name} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} "
+                     f"w={_um(d.w)} l={_um(d.l)} ng=1 m=1")
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def cdl_subckt(cell):
+    pininfo = " ".join(f"{p}:{ {'INPUT': 'I', 'OUTPUT': 'O', 'INOUT': 'B'}[cell.direction(p)] }"
+                       for p in cell.ports)
+    lines = [f".SUBCKT {cell.name} {' '.join(cell.ports)}", f"*.PININFO {pininfo}"]
+    for d in cell.devices:
+        lines.append(f"M{d.name} {d.drain} {d.gate} {d.source} {d.bulk} {d.model} "
+                     f"W={_um(d.w)} L={_um(d.l)} m=1")
+    lines.append(".ENDS")
+    return "\n".join(lines) + "\n"
+
+
+HEADER = "* {what}\n* Written by edge_predict_sizer.circuit from cells/sizes.toml ({status}); do not edit.\n"
+
+
+def write_schematic(cell, folder, status):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell.name}.spice"
+    path.write_text(HEADER.format(what=f"{cell.name} schematic", status=status) + spice_subckt(cell))
+    return path
+
+
+def write_cdl(cells, path, status):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = "\n".join(cdl_subckt(c) for c in cells)
+    path.write_text(HEADER.format(what="edge-predict-sizer OPL cells, CDL", status=status) + "\n" + body)
+    return path

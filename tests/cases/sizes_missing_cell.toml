@@ -1,0 +1,9 @@
+# Holds opl_inv_1 only, so opl_nand2_1 has no entry
+kit    = "ihp-sg13g2"
+status = "test case"
+
+[opl_inv_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12

@@ -1,0 +1,8 @@
+# Precharge width of opl_nand2_1 is left out
+kit    = "ihp-sg13g2"
+status = "test case"
+
+[opl_nand2_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74

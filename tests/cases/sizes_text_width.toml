@@ -1,0 +1,9 @@
+# Pull-up width of opl_nand2_1 is written as a string
+kit    = "ihp-sg13g2"
+status = "test case"
+
+[opl_nand2_1]
+wn    = 0.74
+wp    = "1.12"
+wfoot = 0.74
+wpre  = 1.12

@@ -1,0 +1,9 @@
+# Input nMOS width of opl_nand2_1 is zero, the first value past the limit
+kit    = "ihp-sg13g2"
+status = "test case"
+
+[opl_nand2_1]
+wn    = 0.0
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12

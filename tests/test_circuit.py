@@ -1,0 +1,239 @@
+# ---------------------------------------------------------------------------
+# test_circuit.py : circuit descriptions against their written schematics
+# ---------------------------------------------------------------------------
+
+from collections import namedtuple
+from pathlib import Path
+
+import pytest
+
+from edge_predict_sizer import cells, circuit, kit
+from edge_predict_sizer.circuit import CellSpec, CircuitError, parallel, series
+
+CASES = Path(__file__).parent / "cases"
+CELLS = ("opl_inv_1", "opl_nand2_1")
+PORTS = {
+    "opl_inv_1":   ["Y", "A", "CLK", "VDD", "VSS"],
+    "opl_nand2_1": ["Y", "A", "B", "CLK", "VDD", "VSS"],
+}
+
+Transistor = namedtuple("Transistor", "name drain gate source bulk model w l")
+
+
+@pytest.fixture(scope="module")
+def library():
+    built, data = cells.load(list(CELLS))
+    return {cell.name: cell for cell in built}, data
+
+
+@pytest.fixture(scope="module")
+def schematics(library, tmp_path_factory):
+    built, data = library
+    folder = tmp_path_factory.mktemp("schematic")
+    return {name: circuit.write_schematic(cell, folder, data["status"]).read_text()
+            for name, cell in built.items()}
+
+
+# ---- schematic reader -----------------------------------------------------
+
+def parse_length(text):
+    assert text.endswith("u"), f"length {text} is not in um"
+    return float(text[:-1])
+
+
+def read_schematic(text):
+    ports, devices = None, []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            ports = words[2:]
+        elif words[0].startswith("X"):
+            params = dict(word.split("=") for word in words[6:])
+            devices.append(Transistor(words[0], *words[1:6],
+                                      parse_length(params["w"]), parse_length(params["l"])))
+    assert ports is not None, "no .subckt line in the schematic"
+    return ports, devices
+
+
+def nmos(devices):
+    return [d for d in devices if d.model == kit.NMOS]
+
+
+def pmos(devices):
+    return [d for d in devices if d.model == kit.PMOS]
+
+
+def touches(device, node):
+    return node in (device.drain, device.source)
+
+
+def other_end(device, node):
+    return device.source if device.drain == node else device.drain
+
+
+# ---- devices and sizes ----------------------------------------------------
+
+@pytest.mark.parametrize("name, count", [("opl_inv_1", 4), ("opl_nand2_1", 6)])
+def test_device_count(library, schematics, name, count):
+    built, _ = library
+    _, devices = read_schematic(schematics[name])
+    assert len(built[name].devices) == count
+    assert len(devices) == count
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_port_order(library, schematics, name):
+    built, _ = library
+    ports, _ = read_schematic(schematics[name])
+    assert built[name].ports == PORTS[name]
+    assert ports == PORTS[name]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_sizes(schematics, name):
+    _, devices = read_schematic(schematics[name])
+    inputs = [p for p in PORTS[name] if p not in ("Y", "CLK", "VDD", "VSS")]
+
+    for d in devices:
+        assert d.l == kit.GATE_LENGTH
+        assert d.bulk == ("VSS" if d.model == kit.NMOS else "VDD")
+
+    assert sorted(d.w for d in nmos(devices) if d.gate in inputs) == [0.74] * len(inputs)
+    assert sorted(d.w for d in pmos(devices) if d.gate in inputs) == [1.12] * len(inputs)
+    assert [d.w for d in nmos(devices) if d.gate == "CLK"] == [0.74]
+    assert [d.w for d in pmos(devices) if d.gate == "CLK"] == [1.12]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_precharge_between_y_and_vdd(schematics, name):
+    _, devices = read_schematic(schematics[name])
+    precharge = [d for d in pmos(devices) if d.gate == "CLK"]
+    assert len(precharge) == 1
+    assert {precharge[0].drain, precharge[0].source} == {"Y", "VDD"}
+
+
+def test_nand2_pullup_parallel(schematics):
+    _, devices = read_schematic(schematics["opl_nand2_1"])
+    pullup = [d for d in pmos(devices) if d.gate != "CLK"]
+    assert sorted(d.gate for d in pullup) == ["A", "B"]
+    for d in pullup:
+        assert {d.drain, d.source} == {"Y", "VDD"}
+
+
+def stack_gates(text):
+    """Gates of the nMOS stack from Y down to VSS, checking that it is one chain."""
+    ports, devices = read_schematic(text)
+    remaining = nmos(devices)
+    node, gates, internal = "Y", [], []
+
+    while node != "VSS":
+        step = [d for d in remaining if touches(d, node)]
+        assert len(step) == 1, f"{len(step)} nMOS devices on node {node}, one expected"
+        device = step[0]
+        remaining.remove(device)
+        gates.append(device.gate)
+        node = other_end(device, node)
+        if node != "VSS":
+            assert node not in ports, f"stack runs through port {node}"
+            internal.append(node)
+
+    assert len(set(internal)) == len(internal) == len(gates) - 1
+    assert remaining == [], f"nMOS devices off the stack: {remaining}"
+    return gates
+
+
+def test_nand2_stack_order(schematics):
+    assert stack_gates(schematics["opl_nand2_1"]) == ["A", "B", "CLK"]
+
+
+def test_inv_stack_order(schematics):
+    assert stack_gates(schematics["opl_inv_1"]) == ["A", "CLK"]
+
+
+def test_stack_order_sees_swapped_gates(schematics):
+    swap = {"A": "CLK", "CLK": "A"}
+    lines = []
+    for line in schematics["opl_nand2_1"].splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[5] == kit.NMOS:
+            words[2] = swap.get(words[2], words[2])
+        lines.append(" ".join(words))
+    assert stack_gates("\n".join(lines)) == ["CLK", "B", "A"]
+
+
+def test_cdl_pins(library, tmp_path):
+    built, data = library
+    text = circuit.write_cdl(list(built.values()), tmp_path / "opl.cdl", data["status"]).read_text()
+    assert ".SUBCKT opl_nand2_1 Y A B CLK VDD VSS" in text
+    assert "*.PININFO Y:O A:I B:I CLK:I VDD:B VSS:B" in text
+
+
+# ---- failing sizes files --------------------------------------------------
+
+@pytest.mark.parametrize("case, error, message", [
+    ("sizes_garbled.toml",        CircuitError, r"sizes_garbled\.toml is not valid TOML"),
+    ("sizes_missing_cell.toml",   CircuitError, r"opl_nand2_1 has no entry in .*sizes_missing_cell\.toml"),
+    ("sizes_negative_width.toml", CircuitError, r"opl_nand2_1\.wfoot must be a positive width in um, not -0\.74"),
+    ("sizes_zero_width.toml",     CircuitError, r"opl_nand2_1\.wn must be a positive width in um, not 0\.0"),
+    ("sizes_missing_width.toml",  CircuitError, r"opl_nand2_1\.wpre must be a positive width in um, not None"),
+    ("sizes_text_width.toml",     CircuitError, r"opl_nand2_1\.wp must be a positive width in um, not '1\.12'"),
+    ("sizes_nokit.toml",          kit.KitError, r"kit 'nokit' is not supported"),
+])
+def test_bad_sizes_file(case, error, message):
+    with pytest.raises(error, match=message):
+        cells.load(["opl_nand2_1"], sizes_path=CASES / case)
+
+
+def test_missing_sizes_file(tmp_path):
+    with pytest.raises(CircuitError, match=r"absent\.toml not found"):
+        cells.load(["opl_inv_1"], sizes_path=tmp_path / "absent.toml")
+
+
+def test_cell_present_in_short_file():
+    built, _ = cells.load(["opl_inv_1"], sizes_path=CASES / "sizes_missing_cell.toml")
+    assert [cell.name for cell in built] == ["opl_inv_1"]
+
+
+def test_unknown_cell():
+    with pytest.raises(KeyError, match="no cell description for opl_nor9_1"):
+        cells.load(["opl_nor9_1"])
+
+
+# ---- pull-up and pull-down duals ------------------------------------------
+
+SIZES = {"wn": 0.74, "wp": 1.12, "wfoot": 0.74, "wpre": 1.12}
+
+
+def nand2(pull_down, pull_up, inputs=("A", "B")):
+    return CellSpec(name="opl_nand2_1", function="!(CLK & A & B)", inputs=inputs,
+                    pull_down=pull_down, pull_up=pull_up, nearest_kit="sg13g2_nand2_1")
+
+
+def test_dual_networks_build():
+    cell = circuit.build(nand2(series("A", "B"), parallel("A", "B")), SIZES)
+    assert len(cell.devices) == 6
+
+
+@pytest.mark.parametrize("pull_down, pull_up, message", [
+    (parallel("A", "B"), parallel("A", "B"), r"not duals \(both conduct at A=0 B=1\)"),
+    (series("A", "B"),   series("A", "B"),   r"not duals \(neither conducts at A=0 B=1\)"),
+    (series("A", "B"),   "A",                r"pull-down uses \['A', 'B'\], pull-up uses \['A'\]"),
+    ("A",                parallel("A", "B"), r"pull-down uses \['A'\], pull-up uses \['A', 'B'\]"),
+])
+def test_non_dual_networks_fail(pull_down, pull_up, message):
+    with pytest.raises(CircuitError, match=message):
+        circuit.build(nand2(pull_down, pull_up), SIZES)
+
+
+def test_unused_input_fails():
+    spec = nand2(series("A", "B"), parallel("A", "B"), inputs=("A", "B", "C"))
+    with pytest.raises(CircuitError, match=r"inputs \['A', 'B', 'C'\], pull-down uses \['A', 'B'\]"):
+        circuit.build(spec, SIZES)
+
+
+def test_missing_size_key_fails():
+    sizes = {key: value for key, value in SIZES.items() if key != "wpre"}
+    with pytest.raises(CircuitError, match="opl_nand2_1: sizes lack wpre"):
+        circuit.build(nand2(series("A", "B"), parallel("A", "B")), sizes)

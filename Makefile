@@ -7,8 +7,9 @@ VENV      := .venv
 PY        := $(VENV)/bin/python
 CELLS     ?=
 CELL_ARGS := $(if $(CELLS),--cells $(CELLS),)
+STEP      := python3 tools/steptime.py
 
-.PHONY: all venv views circuit layout lef verilog test pytest signoff clean
+.PHONY: all venv views update circuit layout lef verilog test pytest signoff clean
 
 all: views
 
@@ -29,7 +30,10 @@ $(VENV)/ready: pyproject.toml
 # ---- views ----------------------------------------------------------------
 
 views: venv
-	$(PY) -m edge_predict_sizer.cli build $(CELL_ARGS)
+	$(STEP) views -- $(PY) -m edge_predict_sizer.cli build $(CELL_ARGS)
+
+update: views
+	$(PY) -m edge_predict_sizer.cli update
 
 circuit layout lef verilog: venv
 	$(PY) -m edge_predict_sizer.cli build --steps $@ $(CELL_ARGS)
@@ -39,10 +43,10 @@ circuit layout lef verilog: venv
 test: views pytest signoff
 
 pytest: venv
-	$(PY) -m pytest -q tests
+	$(STEP) pytest -- $(PY) -m pytest -q tests
 
 signoff: views
-	signoff run signoff/opl.toml
+	$(STEP) signoff -- signoff run signoff/opl.toml
 
 clean:
 	rm -rf build

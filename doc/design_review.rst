@@ -45,7 +45,7 @@ fix column refer to edge-predict-sizer architecture.
        stage. The separation and Monte Carlo benches carry the block's loads,
        and the separation is measured again on the routed block's extracted
        phase nets (sections 1.3, 5, 6 and 7).
-     - Not built yet (``opl:plan:review:R1``). The phase separation rows at
+     - Not built yet (``plan:review:R1``). The phase separation rows at
        the block's phase loads at tt and ss, and the routed phase separation
        row, will cover it.
    * - R2
@@ -56,7 +56,7 @@ fix column refer to edge-predict-sizer architecture.
      - The deck simulates one precharge and one evaluation (about 2 ns) at a
        10 ps maximum step, which the review measured at 1.2 s against 3.6 s
        a sample. Monte Carlo has a budget line of its own (sections 6 and 8).
-     - Not built yet (``opl:plan:review:R2``). The CPU time that .ci/run
+     - Not built yet (``plan:review:R2``). The CPU time that .ci/run
        prints for the Monte Carlo step, set against its 40 CPU minutes, will
        cover it.
    * - R3
@@ -67,7 +67,7 @@ fix column refer to edge-predict-sizer architecture.
      - The budget is counted in CPU minutes, 110 in all, so that CI ends within
        60 minutes on 2 cores. .ci/run prints the wall and CPU time of every
        step (section 8).
-     - Not built yet (``opl:plan:review:R3``). The CI wall time row and the
+     - Not built yet (``plan:review:R3``). The CI wall time row and the
        step times that .ci/run prints, summed against 110 CPU minutes, will
        cover it.
    * - R4
@@ -81,7 +81,7 @@ fix column refer to edge-predict-sizer architecture.
        exceeds 0.6 V by three deviations of a 20-sample pilot that includes the
        phase generator, at tt and ss. The lag inverters' areas are sized for the
        spread (sections 1.3, 3.2 and 7).
-     - Not built yet (``opl:plan:review:R4``). The glitch floor margin and
+     - Not built yet (``plan:review:R4``). The glitch floor margin and
        glitch yield rows at tt and ss, and the optimiser test's point just past
        the glitch limit, will cover it.
    * - R5
@@ -93,7 +93,7 @@ fix column refer to edge-predict-sizer architecture.
      - The fault mis-sizes the CLK6 output stage so that CLK6 lands about 0.14
        of a separation late. A command fault requires exactly one of the five
        rows out of limit and the other four within it (section 8.1).
-     - Not built yet (``opl:plan:review:R5``). The CLK6 fault entry on the
+     - Not built yet (``plan:review:R5``). The CLK6 fault entry on the
        phase bench will cover it.
    * - R6
      - serious
@@ -104,7 +104,7 @@ fix column refer to edge-predict-sizer architecture.
        prints the current difference of two identical devices, which is zero
        without mismatch. The fault removes the ``samples`` key, and the count
        rows run on a small bench with two samples (sections 6 and 8.1).
-     - Not built yet (``opl:plan:review:R6``). The mismatch parameter and
+     - Not built yet (``plan:review:R6``). The mismatch parameter and
        difference rows, with the fault that runs Monte Carlo without mismatch,
        will cover it.
    * - R7
@@ -115,7 +115,7 @@ fix column refer to edge-predict-sizer architecture.
      - Separations below the generator's smallest are recorded for the study
        and never chosen, and the generator may add chains (sections 1.3
        and 3.2).
-     - Not built yet (``opl:plan:review:R7``). An optimiser test whose least
+     - Not built yet (``plan:review:R7``). An optimiser test whose least
        delay lies below the generator's smallest separation, and the phase
        separation rows, will cover it.
    * - R8
@@ -125,7 +125,7 @@ fix column refer to edge-predict-sizer architecture.
        only 0.9 of it.
      - Each gap is judged against the library separation at its corner
        (section 7).
-     - Not built yet (``opl:plan:review:R8``). The five phase separation rows
+     - Not built yet (``plan:review:R8``). The five phase separation rows
        at tt and ss will cover it.
    * - R9
      - moderate
@@ -135,7 +135,7 @@ fix column refer to edge-predict-sizer architecture.
      - At each corner the chain bench runs at the separation that the
        generator gives at that corner, and the chosen point records both
        (section 3.2).
-     - Not built yet (``opl:plan:review:R9``). The ss glitch floor rows and
+     - Not built yet (``plan:review:R9``). The ss glitch floor rows and
        the separations recorded with the chosen point at both corners will
        cover it.
    * - R10
@@ -144,7 +144,7 @@ fix column refer to edge-predict-sizer architecture.
        narrowing the footer from 1.0 to 0.6 um lowered the glitch floor by
        10 mV at tt.
      - The same glitch rule binds that sweep (section 3.2).
-     - Not built yet (``opl:plan:review:R10``). The optimiser test of the
+     - Not built yet (``plan:review:R10``). The optimiser test of the
        footer and precharge sweep, with a point just past the glitch limit,
        will cover it. The footer and precharge widths committed today are
        initial values from no sizing run.
@@ -156,7 +156,7 @@ fix column refer to edge-predict-sizer architecture.
      - Each Wp fault entry names its corner and separation, and points at the
        yield row where the nominal row holds. A fault that is still not caught
        is a listed miss and never a reason to weaken the design (section 8.1).
-     - Not built yet (``opl:plan:review:R11``). The Wp halved fault entries,
+     - Not built yet (``plan:review:R11``). The Wp halved fault entries,
        one for each central logic cell, will cover it.
    * - R12
      - moderate
@@ -164,7 +164,7 @@ fix column refer to edge-predict-sizer architecture.
        about 44 minutes.
      - Each fault builds the layout and extraction of its own cell only
        (section 8.1).
-     - Not built yet (``opl:plan:review:R12``). The faults step time that
+     - Not built yet (``plan:review:R12``). The faults step time that
        .ci/run prints, set against its 10 CPU minutes, will cover it.
    * - R13
      - moderate
@@ -174,7 +174,7 @@ fix column refer to edge-predict-sizer architecture.
      - Signals cross the middle rail in GatPoly through a gap in the tie strip
        where possible, and the routed DRC and LVS decide (sections 1.2
        and 10).
-     - Not built yet (``opl:plan:review:R13``). The routed DRC and LVS of a
+     - Not built yet (``plan:review:R13``). The routed DRC and LVS of a
        block that holds every double-height cell will cover it. No
        double-height cell is drawn today.
    * - R14
@@ -184,7 +184,7 @@ fix column refer to edge-predict-sizer architecture.
        separations after stage 1.
      - The band is 8.5 to 9.5, fitted over the upper third of the sweep
        (section 3.3).
-     - Not built yet (``opl:plan:review:R14``). The slope check of the study
+     - Not built yet (``plan:review:R14``). The slope check of the study
        on extracted NOR3 chains, with made-up curves of slope 8.4 and 9.6 that
        must fail, will cover it.
    * - R15
@@ -192,7 +192,7 @@ fix column refer to edge-predict-sizer architecture.
      - The opl_nor8 low-level row allowed 0.12 V at ss, more than the 0.108 V
        (10% of 1.08 V) that the logic check of ``signoff`` allows.
      - The row is 10% of the corner's VDD (section 7).
-     - Not built yet (``opl:plan:review:R15``). The opl_nor8 low-level rows at
+     - Not built yet (``plan:review:R15``). The opl_nor8 low-level rows at
        tt and ss will cover it. opl_nor8 is not drawn today.
 
 
@@ -219,7 +219,7 @@ rule that the part adopts.
        precharged high, and every input that must fall falls at the same time,
        at the timing of the previous level.
      - not built yet
-     - ``opl:plan:review:C1``
+     - ``plan:review:C1``
    * - C2
      - The precharge pMOS is sized for least energy, and nothing bounds the
        time an output takes to precharge.
@@ -227,7 +227,7 @@ rule that the part adopts.
        half-cycle at ss, at its load in the block. The rule binds the width
        sweep and the choice of clock period, and a specification row holds it.
      - not built yet
-     - ``opl:plan:review:C2``
+     - ``plan:review:C2``
    * - C3
      - The library separation is chosen without opl_nor8, opl_nand3_1,
        opl_nand4_1, opl_a222oi_1 and opl_inv_4, and no glitch row covers those
@@ -236,25 +236,47 @@ rule that the part adopts.
        glitch rule at it, behind the slowest driving cell. Every logic cell has
        a nominal glitch row at that separation.
      - not built yet
-     - ``opl:plan:review:C3``
+     - ``plan:review:C3``
    * - C4
      - The launch edge of the input flip-flops is not set, and a launch on the
        rising edge of CLK changes the first level's inputs as its phase rises,
        which defeats prediction.
      - Input flip-flops launch on the falling edge of CLK. Their outputs settle
        before CLK1 rises and hold until CLK1 falls, at tt and ss. Output
-       flip-flops capture on the rising edge of CLK in the next cycle, while
-       the last phase is still high.
+       flip-flops also capture on the falling edge of CLK, while the last phase
+       is still high, because every phase lags CLK. The kit's flip-flops are
+       rising-edge, so both banks are clocked from an inverted CLK, and the
+       capture hold time must be shorter than the lag of the last phase.
      - not built yet
-     - ``opl:plan:review:C4``
-
-Note that the last phase is still high at a rising edge of CLK only when it
-lags CLK by more than the low half-cycle, so the clock period choice must hold
-that lag at tt and ss for the C4 rule to apply.
+     - ``plan:review:C4``
 
 
 3 Simulations of the second review
 ==================================
 
-The figures of the schematic simulations for C1 and C2 are added to this
-section with their runs.
+Cases C1 and C2 were simulated on schematics of opl_nor3_1 and opl_inv_1 with
+the kit's typical and slow models and no layout parasitics (Review simulations
+C1 and C2, sections 3 and 4). The decks are in benches/review/ and every figure
+below was printed by ``python3 benches/review/run_review.py``.
+
+The results of the two cases are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - No.
+     - Result
+     - Conclusion
+   * - C1
+     - Three inputs falling together deepen the glitch 1.6 to 2.4 times
+       against one. Up to a 30 ps separation every floor stays above 0.6 V.
+       At 45 ps the three-input floor is 0.352 V at tt and 0.576 V at ss
+       (1.54 um footer), where the one-input bench gives 0.814 V and 0.854 V.
+     - The case holds at the separations that the slow corner reaches. The
+       rule of section 2 stands for the benches.
+   * - C2
+     - At ss with 10 fF, a 0.15 um precharge pMOS needs 834 ps to reach 95%
+       of VDD, against 575 ps for 0.3 um and 176 ps for the initial 1.12 um.
+     - The case holds for the narrowest device, so the width sweep must carry
+       the precharge time rule of section 2.

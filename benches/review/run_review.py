@@ -24,7 +24,7 @@ GLITCH_LIMIT = 0.6
 HALF_PERIOD_PS = 600.0
 
 C1_FOOTERS = ("0.77u", "1.54u")
-C1_SEPARATIONS_PS = (10, 20, 30)
+C1_SEPARATIONS_PS = (10, 20, 30, 45, 60)
 C1_PATTERNS = {
     "one_A": (1, 0, 0),
     "one_C": (0, 0, 1),

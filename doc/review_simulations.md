@@ -31,7 +31,7 @@ Every figure in this note was printed by the command below, run from the reposit
 python3 benches/review/run_review.py
 ```
 
-The runner makes one folder per run under build/review/ and copies into it the PDK's ngspice .spiceinit, the deck, the corner file (as corner.inc) and a case.inc that holds the run's parameters (for example `.param wfoot=0.77u sep=20p falla=1 fallb=1 fallc=1`). It runs `ngspice -b` (ngspice 45) with PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, and each deck sets `num_threads = 1` and `rndseed = 1`. At most two runs are active at once. The sweep is a fixed set of 52 runs (48 for C1 and 4 for C2), each a transient with a 0.5 ps (C1) or 1 ps (C2) maximum step. The runner exits non-zero with the run's name when ngspice fails, when a measure is missing or when a bench does not start in the intended state (Y precharged in C1, Y low in C2). The run that gave the figures below ended with exit status 0 in about 23 s.
+The runner makes one folder per run under build/review/ and copies into it the PDK's ngspice .spiceinit, the deck, the corner file (as corner.inc) and a case.inc that holds the run's parameters (for example `.param wfoot=0.77u sep=20p falla=1 fallb=1 fallc=1`). It runs `ngspice -b` (ngspice 45) with PDK=ihp-sg13g2 and OMP_NUM_THREADS=1, and each deck sets `num_threads = 1` and `rndseed = 1`. At most two runs are active at once. The sweep is a fixed set of 84 runs (80 for C1 and 4 for C2), each a transient with a 0.5 ps (C1) or 1 ps (C2) maximum step. The runner exits non-zero with the run's name when ngspice fails, when a measure is missing or when a bench does not start in the intended state (Y precharged in C1, Y low in C2). The run that gave the figures below ended with exit status 0 in about 34 s on two parallel ngspice processes.
 
 ## 3 C1 glitch floor of opl_nor3_1
 
@@ -57,19 +57,27 @@ The floors and depth ratios are given below, in volts.
 | tt | 0.77 | 10 | 1.050 | 1.010 | 0.871 | 1.062 | 2.20 | 1.73 | no |
 | tt | 0.77 | 20 | 1.050 | 1.009 | 0.865 | 1.062 | 2.23 | 1.75 | no |
 | tt | 0.77 | 30 | 1.028 | 0.981 | 0.800 | 1.061 | 2.32 | 1.82 | no |
+| tt | 0.77 | 45 | 0.921 | 0.854 | 0.616 | 1.060 | 2.09 | 1.69 | no |
+| tt | 0.77 | 60 | 0.803 | 0.713 | 0.412 | 1.060 | 1.98 | 1.62 | yes |
 | tt | 1.54 | 10 | 1.028 | 0.993 | 0.860 | 1.042 | 1.97 | 1.64 | no |
 | tt | 1.54 | 20 | 1.025 | 0.987 | 0.839 | 1.041 | 2.06 | 1.69 | no |
 | tt | 1.54 | 30 | 0.973 | 0.918 | 0.700 | 1.040 | 2.20 | 1.77 | no |
+| tt | 1.54 | 45 | 0.814 | 0.726 | 0.352 | 1.039 | 2.19 | 1.79 | yes |
+| tt | 1.54 | 60 | 0.653 | 0.534 | 0.022 | 1.038 | 2.15 | 1.77 | no (one C is under 0.6 V too) |
 | ss | 0.77 | 10 | 0.961 | 0.922 | 0.801 | 0.974 | 2.34 | 1.77 | no |
 | ss | 0.77 | 20 | 0.960 | 0.922 | 0.800 | 0.973 | 2.32 | 1.77 | no |
 | ss | 0.77 | 30 | 0.958 | 0.921 | 0.793 | 0.973 | 2.36 | 1.80 | no |
+| ss | 0.77 | 45 | 0.921 | 0.877 | 0.713 | 0.972 | 2.31 | 1.81 | no |
+| ss | 0.77 | 60 | 0.860 | 0.804 | 0.605 | 0.971 | 2.15 | 1.72 | no |
 | ss | 1.54 | 10 | 0.943 | 0.907 | 0.791 | 0.957 | 2.11 | 1.67 | no |
 | ss | 1.54 | 20 | 0.942 | 0.907 | 0.789 | 0.956 | 2.11 | 1.68 | no |
 | ss | 1.54 | 30 | 0.933 | 0.892 | 0.750 | 0.955 | 2.24 | 1.76 | no |
+| ss | 1.54 | 45 | 0.854 | 0.800 | 0.576 | 0.954 | 2.23 | 1.80 | yes |
+| ss | 1.54 | 60 | 0.763 | 0.689 | 0.373 | 0.953 | 2.23 | 1.81 | yes |
 
-Three falling inputs deepen the glitch 1.64 to 2.36 times against one, and the wider footer and the longer separation both lower the floor. The lowest floor is 0.700 V (tt, 1.54 um footer, 30 ps). In every run Y was back within 0.3% of VDD at 1.1 ns. Separations above 30 ps were not run.
+Three falling inputs deepen the glitch 1.62 to 2.36 times against one, and the wider footer and the longer separation both lower the floor. Up to 30 ps every floor stays above 0.6 V, the lowest being 0.700 V (tt, 1.54 um footer, 30 ps). At 45 ps and 60 ps the three-input pattern falls under 0.6 V where the one-input bench does not: 0.352 V against 0.814 V (tt, 1.54 um footer, 45 ps), 0.412 V against 0.803 V (tt, 0.77 um footer, 60 ps) and 0.576 V against 0.854 V (ss, 1.54 um footer, 45 ps). At ss the generator's separation stretches about 1.5 times, so a 20 to 30 ps library separation at tt lies in this range at ss. In every run Y was back within 0.6% of VDD at 1.1 ns.
 
-**C1 does not hold in these runs.** The three-input pattern deepens the glitch about twice as much as the one-input bench, but no floor of pattern (b) falls under 0.6 V at 10, 20 or 30 ps (table above).
+**C1 holds in these runs.** The one-input bench passes points at which the three-input pattern falls under 0.6 V (the rows marked yes above).
 
 ## 4 C2 precharge time of opl_inv_1
 

@@ -10,11 +10,11 @@ or run that covers it.
 
 The parts that exist today are the row template, the circuit description, the
 layout generator for opl_inv_1 and opl_nand2_1, the LEF writer, the functional
-Verilog models and the drawn checks of ``signoff``. None of them exercises a
-finding, because the findings concern the chain, phase and Monte Carlo benches,
-the sizing loop, the phase generator, the block and the CI budget. The covering
-test of every finding is therefore not built yet, and it is held in
-signoff/pending under the key given in its row.
+Verilog models, the drawn checks of ``signoff`` and the CI job. Most findings
+concern the chain, phase and Monte Carlo benches, the sizing loop, the phase
+generator and the block, so their covering test is not built yet, and it is
+held in signoff/pending under the key given in its row. R3 and R12 are covered
+by the CI job and the fault entries that exist.
 
 
 1 Findings of the first review
@@ -67,9 +67,11 @@ fix column refer to edge-predict-sizer architecture.
      - The budget is counted in CPU minutes, 110 in all, so that CI ends within
        60 minutes on 2 cores. .ci/run prints the wall and CPU time of every
        step (section 8).
-     - Not built yet (``plan:review:R3``). The CI wall time row and the
-       step times that .ci/run prints, summed against 110 CPU minutes, will
-       cover it.
+     - .ci/run prints the wall and CPU time of every step from
+       tools/steptime.py and fails when the CPU total exceeds 110 minutes
+       (tests/test_steptime.py, with a total just past the limit). The Monte
+       Carlo and characterisation steps are not built yet, so their share is
+       not measured.
    * - R4
      - serious
      - A yield of 99% of 200 samples with three stay-high stages a sample needs
@@ -164,8 +166,10 @@ fix column refer to edge-predict-sizer architecture.
        about 44 minutes.
      - Each fault builds the layout and extraction of its own cell only
        (section 8.1).
-     - Not built yet (``plan:review:R12``). The faults step time that
-       .ci/run prints, set against its 10 CPU minutes, will cover it.
+     - The two LVS fault entries of signoff/opl.toml rebuild the layout of
+       opl_nand2_1 alone, and .ci/run prints the time of the signoff step that
+       holds them. The faults still to come carry the same rule, and their
+       rows are in signoff/pending.
    * - R13
      - moderate
      - Metal2 that carries a signal of a double-height cell across its middle

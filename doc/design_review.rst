@@ -4,9 +4,9 @@ edge-predict-sizer design review
 
 edge-predict-sizer is a library of Output Prediction Logic (OPL) row cells for
 IHP SG13G2 at 1.2 V, with the Python loop that sizes, draws, extracts and
-characterises them. Its plan has been reviewed twice, and every finding of
-both reviews is listed here with the rule that the design adopts and the test
-or run that covers it.
+characterises them. Two reviews of its plan have reported findings, and every
+finding of both is listed here with the rule that the design adopts and the
+test or run that covers it.
 
 The parts that exist today are the row template, the circuit description, the
 layout generator for opl_inv_1 and opl_nand2_1, the LEF writer, the functional

@@ -2,7 +2,7 @@
 # cells.py : transistor networks of the OPL cells
 # ---------------------------------------------------------------------------
 
-from .circuit import CellSpec, build, cell_sizes, load_sizes, parallel, series
+from .circuit import CellSpec, CircuitError, build, cell_sizes, load_sizes, parallel, series
 
 SPECS = {
     "opl_inv_1": CellSpec(
@@ -33,6 +33,6 @@ def load(names=None, sizes_path=None):
     cells = []
     for name in names or LIBRARY:
         if name not in SPECS:
-            raise KeyError(f"no cell description for {name}")
+            raise CircuitError(f"no cell description for {name}")
         cells.append(build(SPECS[name], cell_sizes(data, name, **kwargs)))
     return cells, data

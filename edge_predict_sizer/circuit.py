@@ -193,7 +193,9 @@ def load_sizes(path=SIZES_FILE):
         raise CircuitError(f"{path} not found")
     except tomllib.TOMLDecodeError as err:
         raise CircuitError(f"{path} is not valid TOML: {err}")
-    kit.check_kit(data.get("kit", ""))
+    if "kit" not in data:
+        raise CircuitError(f"{path} names no kit")
+    kit.check_kit(data["kit"])
     return data
 
 

@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 from . import cells as library
-from . import circuit, layout, lef, verilog
+from . import circuit, kit, layout, lef, template, verilog
 
 STEPS = ("circuit", "layout", "lef", "verilog")
 VIEWS = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v"}
@@ -68,8 +68,8 @@ def main(argv=None):
             print(f"built {', '.join(args.steps)} in {time.time() - start:.1f} s")
         else:
             update(root)
-    except (circuit.CircuitError, layout.LayoutError, lef.LefError, verilog.VerilogError,
-            KeyError) as err:
+    except (circuit.CircuitError, kit.KitError, layout.LayoutError, lef.LefError,
+            template.TemplateError, verilog.VerilogError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     return 0

@@ -197,8 +197,17 @@ def test_cell_present_in_short_file():
 
 
 def test_unknown_cell():
-    with pytest.raises(KeyError, match="no cell description for opl_nor9_1"):
+    with pytest.raises(CircuitError, match="no cell description for opl_nor9_1"):
         cells.load(["opl_nor9_1"])
+
+
+def test_sizes_without_kit(tmp_path):
+    path = tmp_path / "sizes.toml"
+    text = (CASES / "sizes_nokit.toml").read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("kit")))
+    assert not any(line.startswith("kit") for line in path.read_text().splitlines())
+    with pytest.raises(CircuitError, match="names no kit"):
+        cells.load(["opl_inv_1"], sizes_path=path)
 
 
 # ---- pull-up and pull-down duals ------------------------------------------

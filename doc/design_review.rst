@@ -277,7 +277,7 @@ The results of the two cases are given below.
        against one. Up to a 30 ps separation every floor stays above 0.6 V.
        At 45 ps the three-input floor is 0.352 V at tt and 0.576 V at ss
        (1.54 um footer), where the one-input bench gives 0.814 V and 0.854 V.
-     - The case holds at the separations that the slow corner reaches. The
+     - The case holds from 45 ps, which a 30 ps tt separation reaches at ss. The
        rule of section 2 stands for the benches.
    * - C2
      - At ss with 10 fF, a 0.15 um precharge pMOS needs 834 ps to reach 95%

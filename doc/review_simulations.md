@@ -75,7 +75,7 @@ The floors and depth ratios are given below, in volts.
 | ss | 1.54 | 45 | 0.854 | 0.800 | 0.576 | 0.954 | 2.23 | 1.80 | yes |
 | ss | 1.54 | 60 | 0.763 | 0.689 | 0.373 | 0.953 | 2.23 | 1.81 | yes |
 
-Three falling inputs deepen the glitch 1.62 to 2.36 times against one, and the wider footer and the longer separation both lower the floor. Up to 30 ps every floor stays above 0.6 V, the lowest being 0.700 V (tt, 1.54 um footer, 30 ps). At 45 ps and 60 ps the three-input pattern falls under 0.6 V where the one-input bench does not: 0.352 V against 0.814 V (tt, 1.54 um footer, 45 ps), 0.412 V against 0.803 V (tt, 0.77 um footer, 60 ps) and 0.576 V against 0.854 V (ss, 1.54 um footer, 45 ps). At ss the generator's separation stretches about 1.5 times, so a 20 to 30 ps library separation at tt lies in this range at ss. In every run Y was back within 0.6% of VDD at 1.1 ns.
+Three falling inputs deepen the glitch 1.62 to 2.36 times against one, and the wider footer and the longer separation both lower the floor. Up to 30 ps every floor stays above 0.6 V, the lowest being 0.700 V (tt, 1.54 um footer, 30 ps). At 45 ps and 60 ps the three-input pattern falls under 0.6 V where the one-input bench does not: 0.352 V against 0.814 V (tt, 1.54 um footer, 45 ps), 0.412 V against 0.803 V (tt, 0.77 um footer, 60 ps) and 0.576 V against 0.854 V (ss, 1.54 um footer, 45 ps). At ss the generator's separation stretches about 1.5 times, so a library separation of 30 ps at tt becomes about 45 ps at ss, the lowest separation at which the case shows. In every run Y was back within 0.6% of VDD at 1.1 ns.
 
 **C1 holds in these runs.** The one-input bench passes points at which the three-input pattern falls under 0.6 V (the rows marked yes above).
 

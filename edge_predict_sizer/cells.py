@@ -2,7 +2,8 @@
 # cells.py : transistor networks of the OPL cells
 # ---------------------------------------------------------------------------
 
-from .circuit import CellSpec, CircuitError, build, cell_sizes, load_sizes, parallel, series
+from .circuit import (SIZES_FILE, CellSpec, CircuitError, build, cell_sizes, load_sizes,
+                      parallel, series)
 
 SPECS = {
     "opl_inv_1": CellSpec(
@@ -28,11 +29,15 @@ LIBRARY = list(SPECS)
 
 def load(names=None, sizes_path=None):
     """Cells with their devices, sized from cells/sizes.toml."""
-    kwargs = {"path": sizes_path} if sizes_path else {}
-    data = load_sizes(**kwargs)
-    cells = []
-    for name in names or LIBRARY:
+    path = sizes_path or SIZES_FILE
+    for name in names or ():
         if name not in SPECS:
             raise CircuitError(f"no cell description for {name}")
-        cells.append(build(SPECS[name], cell_sizes(data, name, **kwargs)))
+    data = load_sizes(path)
+    strays = [key for key, value in data.items() if isinstance(value, dict) and key not in SPECS]
+    if strays:
+        raise CircuitError(f"{path}: [{strays[0]}] sizes a cell that has no description "
+                           f"(cells: {', '.join(LIBRARY)})")
+    cells = [build(SPECS[name], cell_sizes(data, name, path), source=path)
+             for name in names or LIBRARY]
     return cells, data

@@ -10,7 +10,9 @@ from pathlib import Path
 from . import kit
 
 SIZES_FILE = Path(__file__).resolve().parent.parent / "cells" / "sizes.toml"
-SIZE_KEYS = ("wn", "wp", "wfoot", "wpre")
+SIZE_KEYS  = ("wn", "wp", "wfoot", "wpre")
+CELL_KEYS  = (*SIZE_KEYS, "reason")
+FILE_KEYS  = ("kit", "status", "run")
 
 
 class CircuitError(Exception):
@@ -68,6 +70,7 @@ class Device:
     w: float
     l: float
     role: str           # input, footer, pullup, precharge
+    key: str = ""       # entry of the sizes file that sets w
 
     @property
     def model(self):
@@ -93,6 +96,7 @@ class Cell:
     spec: CellSpec
     sizes: dict
     devices: list = field(default_factory=list)
+    source: str = "the sizes given"
 
     @property
     def name(self):
@@ -143,12 +147,12 @@ def check_duals(spec):
                 f"{spec.name}: pull-down and pull-up are not duals ({side} at {state})")
 
 
-def build(spec, sizes):
+def build(spec, sizes, source=None):
     check_duals(spec)
     missing = [key for key in SIZE_KEYS if key not in sizes]
     if missing:
         raise CircuitError(f"{spec.name}: sizes lack {', '.join(missing)}")
-    cell = Cell(spec, sizes)
+    cell = Cell(spec, sizes, source=str(source) if source else "the sizes given")
     counters = {"n": itertools.count(1), "p": itertools.count(1)}
     used = set()
 
@@ -161,25 +165,25 @@ def build(spec, sizes):
         used.add(name)
         return name
 
-    def expand(net, top, bottom, kind, width, role):
+    def expand(net, top, bottom, kind, key, role):
         if isinstance(net, str):
             bulk = "VSS" if kind == "n" else "VDD"
             cell.devices.append(Device(device_name(kind, net), kind, top, net, bottom, bulk,
-                                       width, kit.GATE_LENGTH, role))
+                                       sizes[key], kit.GATE_LENGTH, role, key))
         elif isinstance(net, Series):
             nodes = [top] + [f"{kind}{next(counters[kind])}" for _ in net.items[1:]] + [bottom]
             for item, a, b in zip(net.items, nodes, nodes[1:]):
-                expand(item, a, b, kind, width, role)
+                expand(item, a, b, kind, key, role)
         else:
             for item in net.items:
-                expand(item, top, bottom, kind, width, role)
+                expand(item, top, bottom, kind, key, role)
 
     clock, out = spec.clock, spec.output
     foot = f"n{next(counters['n'])}"
-    expand(spec.pull_down, out, foot, "n", sizes["wn"], "input")
-    expand(clock, foot, "VSS", "n", sizes["wfoot"], "footer")
-    expand(spec.pull_up, out, "VDD", "p", sizes["wp"], "pullup")
-    expand(clock, out, "VDD", "p", sizes["wpre"], "precharge")
+    expand(spec.pull_down, out, foot, "n", "wn", "input")
+    expand(clock, foot, "VSS", "n", "wfoot", "footer")
+    expand(spec.pull_up, out, "VDD", "p", "wp", "pullup")
+    expand(clock, out, "VDD", "p", "wpre", "precharge")
     return cell
 
 
@@ -196,6 +200,17 @@ def load_sizes(path=SIZES_FILE):
     if "kit" not in data:
         raise CircuitError(f"{path} names no kit")
     kit.check_kit(data["kit"])
+
+    # unknown keys
+    for key, value in data.items():
+        if isinstance(value, dict):
+            unknown = [k for k in value if k not in CELL_KEYS]
+            if unknown:
+                raise CircuitError(f"{path}: {key} has unknown key '{unknown[0]}' "
+                                   f"(known: {', '.join(CELL_KEYS)})")
+        elif key not in FILE_KEYS:
+            raise CircuitError(f"{path}: unknown key '{key}' (known: {', '.join(FILE_KEYS)}, "
+                               f"and one table a cell)")
     return data
 
 

@@ -82,9 +82,12 @@ def draw(cell, rules=None):
     if cell.spec.height != "single":
         raise LayoutError(f"{cell.name}: only single-height cells are drawn so far")
     r = rules or kit.load_rules()
+    check_widths(cell, r)
     gates, n_cols, p_cols = order_strips(cell)
     n_dev = {d.gate: d for d in cell.devices if d.kind == "n"}
     p_dev = {d.gate: d for d in cell.devices if d.kind == "p"}
+    n_wide = max(n_dev.values(), key=lambda dev: dev.w)
+    p_wide = max(p_dev.values(), key=lambda dev: dev.w)
 
     # column pitch: contact, two contact-to-gate spaces, gate
     cont = r["Cnt_a"]
@@ -108,12 +111,16 @@ def draw(cell, rules=None):
     p_bot = snap(p_top - max(d.w for d in p_dev.values()))
     if p_bot < p_bot_max - 1e-6:
         raise LayoutError(
-            f"{cell.name}: n {n_top - n_bot:.3f} um and p {p_top - p_bot:.3f} um do not fit one "
-            f"row; the p strip must start at or above y = {p_bot_max:.3f}")
+            f"{cell.source}: {_size(cell, n_wide)} and {_size(cell, p_wide)} do not fit one row; "
+            f"the n strip ends at y = {n_top:.3f} and the p strip must start at or above "
+            f"y = {p_bot_max:.3f}, so {n_wide.key} + {p_wide.key} must be at most "
+            f"{p_top - p_bot_max + n_top - n_bot:.3f} um")
     well_bot = template.NWELL_BOTTOM
     if not n_top + r["NW_d"] <= well_bot <= p_bot - r["NW_c"]:
-        raise LayoutError(f"{cell.name}: NWell edge at y = {well_bot} breaks NW.c or NW.d "
-                          f"for strips ending at {n_top:.3f} and {p_bot:.3f}")
+        raise LayoutError(
+            f"{cell.source}: {_size(cell, n_wide)} and {_size(cell, p_wide)} put the strips at "
+            f"y = {n_top:.3f} and {p_bot:.3f}, and the NWell edge at y = {well_bot} then breaks "
+            f"NW.c or NW.d")
     psd_bot = snap((n_top + r["pSD_j"] + p_bot - r["pSD_i"]) / 2)
 
     # horizontal plan, centred in whole sites
@@ -190,6 +197,23 @@ def draw(cell, rules=None):
     return d
 
 
+def _size(cell, device):
+    return f"{cell.name}.{device.key} = {device.w:g} um"
+
+
+def check_widths(cell, rules):
+    """Every width on the grid and wide enough for a diffusion contact."""
+    grid = rules["grid"]
+    least = snap(rules["Cnt_a"] + 2 * rules["Cnt_c"])
+    for device in cell.devices:
+        if abs(device.w / grid - round(device.w / grid)) > 1e-6:
+            raise LayoutError(f"{cell.source}: {_size(cell, device)} is off the {grid:g} um "
+                              f"drawing grid")
+        if device.w < least - 1e-9:
+            raise LayoutError(f"{cell.source}: {_size(cell, device)} is narrower than the "
+                              f"{least:g} um that holds a diffusion contact (Cnt.a and Cnt.c)")
+
+
 def _contacts(d, r, net, x, lo, hi):
     """A column of diffusion contacts; returns the y span of its metal."""
     cont, space = r["Cnt_a"], r["Cnt_b"]
@@ -255,4 +279,7 @@ def write_gds(drawings, folder):
         path = folder / f"{drawing.name}.gds"
         component.write_gds(path, with_metadata=False)
         paths.append(path)
+
+        # free the name, so the same process can draw the cell again
+        component.delete()
     return paths

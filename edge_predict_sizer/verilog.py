@@ -2,12 +2,18 @@
 # verilog.py : functional Verilog models of the OPL cells
 # ---------------------------------------------------------------------------
 
+import itertools
 import re
+import shutil
+import subprocess
 from pathlib import Path
+
+from .circuit import conducts
 
 GENERATOR = "edge_predict_sizer.verilog"
 TIMESCALE = "1ns/1ps"
 POWER_PORTS = ("VDD", "VSS")
+TOOL_TIMEOUT = 60                   # s, each of iverilog and vvp
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 OPERATORS = set("!~&|^() \t")
@@ -19,6 +25,10 @@ class VerilogError(Exception):
 
 def signal_ports(cell):
     return [port for port in cell.ports if port not in POWER_PORTS]
+
+
+def input_ports(cell):
+    return [port for port in signal_ports(cell) if port != cell.spec.output]
 
 
 def check_function(cell):
@@ -46,7 +56,7 @@ def module_text(cell):
         if not IDENTIFIER.fullmatch(port):
             raise VerilogError(f"{cell.name}: port '{port}' is not a Verilog identifier")
     function = check_function(cell)
-    inputs = [port for port in ports if port != cell.spec.output]
+    inputs = input_ports(cell)
 
     lines = [
         f"// {cell.name} : functional model, no timing",
@@ -77,3 +87,99 @@ def write_verilog(cell, folder):
 
 def write_all(cells, folder):
     return [write_verilog(cell, folder) for cell in cells]
+
+
+# ---- check against the transistor network ---------------------------------
+
+def bench_text(cell):
+    inputs, output = input_ports(cell), cell.spec.output
+    connections = ", ".join(f".{port}({port})" for port in signal_ports(cell))
+    report = " ".join(f"{port}=%b" for port in [*inputs, output])
+
+    lines = [
+        f"`timescale {TIMESCALE}",
+        "module testbench;",
+        f"    reg {', '.join(inputs)};",
+        f"    wire {output};",
+        f"    {cell.name} dut ({connections});",
+        "    initial begin",
+    ]
+    for bits in itertools.product((0, 1), repeat=len(inputs)):
+        drive = " ".join(f"{port} = 1'b{bit};" for port, bit in zip(inputs, bits))
+        lines.append(f"        {drive} #1 $display(\"{report}\", {', '.join([*inputs, output])});")
+    lines += ["        $finish;", "    end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def network_output(cell, values):
+    """Y of the transistor network: 0 exactly when CLK is 1 and the pull-down conducts."""
+    low = values[cell.spec.clock] == 1 and conducts(cell.spec.pull_down, values, 1)
+    return "0" if low else "1"
+
+
+def _run(command, folder, what):
+    # A model with a zero-delay loop never ends, so each tool runs under a time limit.
+    try:
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                              timeout=TOOL_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise VerilogError(f"{what} did not finish in {TOOL_TIMEOUT} s")
+
+
+def check_model(cell, model_path, folder):
+    """Simulate the model for every input combination against the network.
+
+    folder is scratch space for the testbench.  Returns the number of
+    combinations checked.
+    """
+    model_path = Path(model_path).resolve()
+    tools = {tool: shutil.which(tool) for tool in ("iverilog", "vvp")}
+    missing = [tool for tool, path in tools.items() if not path]
+    if missing:
+        raise VerilogError(f"{' and '.join(missing)} must be on PATH to check the "
+                           f"{cell.name} model")
+    if not model_path.is_file():
+        raise VerilogError(f"{model_path} not found")
+
+    # compile and run
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = folder / f"{cell.name}_bench.v"
+    image = folder / f"{cell.name}_bench.vvp"
+    bench.write_text(bench_text(cell), newline="\n")
+    compiled = _run([tools["iverilog"], "-o", str(image), str(bench), str(model_path)],
+                    folder, f"iverilog on {model_path}")
+    if compiled.returncode:
+        raise VerilogError(f"iverilog rejected {model_path}: "
+                           f"{(compiled.stderr or compiled.stdout).strip()}")
+    ran = _run([tools["vvp"], "-n", str(image)], folder, f"vvp on the {cell.name} testbench")
+    if ran.returncode:
+        output = (ran.stderr.strip() + "\n" + ran.stdout.strip()).strip()
+        raise VerilogError(f"vvp failed on the {cell.name} testbench of {model_path}: {output}")
+
+    # printed rows
+    inputs, output = input_ports(cell), cell.spec.output
+    pattern = re.compile(" ".join([*(f"{port}=([01])" for port in inputs), f"{output}=([01xz])"]))
+    results = {}
+    for line in ran.stdout.splitlines():
+        found = pattern.fullmatch(line.strip())
+        if found:
+            *bits, value = found.groups()
+            results[tuple(int(bit) for bit in bits)] = value
+    expected = 2 ** len(inputs)
+    if len(results) != expected:
+        raise VerilogError(f"{cell.name} testbench of {model_path} printed {len(results)} "
+                           f"of {expected} combinations")
+
+    # against the network
+    wrong = []
+    for bits, value in sorted(results.items()):
+        values = dict(zip(inputs, bits))
+        wanted = network_output(cell, values)
+        if value != wanted:
+            state = " ".join(f"{port}={bit}" for port, bit in values.items())
+            wrong.append(f"{state} gives {value}, the network gives {wanted}")
+    if wrong:
+        raise VerilogError(f"{model_path} disagrees with the {cell.name} transistor network "
+                           f"in {len(wrong)} of {expected} rows: " + "; ".join(wrong))
+    return expected

@@ -3,17 +3,16 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
-import itertools
+import os
 import re
 import shutil
-import subprocess
 
 import pytest
 
 from edge_predict_sizer import cells, verilog
-from edge_predict_sizer.circuit import conducts
 
 CELLS = ("opl_inv_1", "opl_nand2_1")
+COMBINATIONS = {"opl_inv_1": 4, "opl_nand2_1": 8}
 
 
 @pytest.fixture(scope="module")
@@ -22,90 +21,22 @@ def library():
     return {cell.name: cell for cell in built}
 
 
-# ---- simulation -----------------------------------------------------------
-
-def inputs_of(cell):
-    return [port for port in verilog.signal_ports(cell) if port != cell.spec.output]
-
-
-def bench_text(cell):
-    inputs = inputs_of(cell)
-    output = cell.spec.output
-    connections = ", ".join(f".{port}({port})" for port in verilog.signal_ports(cell))
-    report = " ".join(f"{port}=%b" for port in [*inputs, output])
-
-    lines = [
-        "`timescale 1ns/1ps",
-        "module bench;",
-        f"    reg {', '.join(inputs)};",
-        f"    wire {output};",
-        f"    {cell.name} dut ({connections});",
-        "    initial begin",
-    ]
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
-        drive = " ".join(f"{port} = 1'b{bit};" for port, bit in zip(inputs, bits))
-        lines.append(f"        {drive} #1 $display(\"{report}\", {', '.join([*inputs, output])});")
-    lines += ["        $finish;", "    end", "endmodule"]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(cell, model, folder):
-    """Output of the model for every input combination, keyed by input values."""
-    compiler, runner = shutil.which("iverilog"), shutil.which("vvp")
-    if not compiler or not runner:
-        pytest.fail("iverilog and vvp must be on PATH to check the Verilog models")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "model.v").write_text(model)
-    (folder / "bench.v").write_text(bench_text(cell))
-    image = folder / "bench.vvp"
-
-    compiled = subprocess.run([compiler, "-o", str(image), "bench.v", "model.v"],
-                              cwd=folder, capture_output=True, text=True)
-    if compiled.returncode:
-        raise RuntimeError(f"iverilog rejected the {cell.name} model: {compiled.stderr.strip()}")
-    ran = subprocess.run([runner, "-n", str(image)], cwd=folder, capture_output=True, text=True)
-    if ran.returncode:
-        raise RuntimeError(f"vvp failed on the {cell.name} bench: {ran.stderr.strip()}")
-
-    inputs, output = inputs_of(cell), cell.spec.output
-    pattern = re.compile(" ".join(f"{port}=([01xz])" for port in [*inputs, output]))
-    results = {}
-    for line in ran.stdout.splitlines():
-        found = pattern.fullmatch(line.strip())
-        if found:
-            values = found.groups()
-            results[tuple(int(v) for v in values[:-1])] = values[-1]
-    expected = 2 ** len(inputs)
-    if len(results) != expected:
-        raise RuntimeError(f"{cell.name} bench printed {len(results)} of {expected} combinations")
-    return results
-
-
-def network_output(cell, values):
-    """Y is 0 exactly when CLK is high and the pull-down conducts."""
-    clock = values[cell.spec.clock]
-    return "0" if clock == 1 and conducts(cell.spec.pull_down, values, 1) else "1"
-
-
-def mismatches(cell, results):
-    inputs = inputs_of(cell)
-    wrong = []
-    for bits, value in sorted(results.items()):
-        values = dict(zip(inputs, bits))
-        if value != network_output(cell, values):
-            wrong.append((values, value))
-    return wrong
-
-
 # ---- written models -------------------------------------------------------
 
 @pytest.mark.parametrize("name", CELLS)
 def test_model_matches_network(library, name, tmp_path):
     cell = library[name]
     path = verilog.write_verilog(cell, tmp_path / "verilog")
-    results = simulate(cell, path.read_text(), tmp_path / "sim")
-    assert mismatches(cell, results) == []
+    assert verilog.check_model(cell, path, tmp_path / "check") == COMBINATIONS[name]
+
+
+def test_check_leaves_model_alone(library, tmp_path):
+    cell = library["opl_nand2_1"]
+    path = verilog.write_verilog(cell, tmp_path / "verilog")
+    before = path.read_bytes()
+    verilog.check_model(cell, path, tmp_path / "check")
+    assert path.read_bytes() == before
+    assert [p.name for p in (tmp_path / "verilog").iterdir()] == ["opl_nand2_1.v"]
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -143,70 +74,110 @@ def test_output_is_deterministic(library, tmp_path):
 
 # ---- wrong models are caught ----------------------------------------------
 
-WRONG_NAND2 = {
-    "inverted output": "assign Y = CLK & A & B;",
-    "clock ignored": "assign Y = !(A & B);",
-    "one input ignored": "assign Y = !(CLK & A);",
-    "no drive": "",
-}
+def model_file(folder, name, body):
+    ports = {"opl_inv_1": ("Y, A, CLK", "A, CLK"), "opl_nand2_1": ("Y, A, B, CLK", "A, B, CLK")}
+    header, inputs = ports[name]
+    path = folder / f"{name}.v"
+    path.write_text("`timescale 1ns/1ps\n"
+                    f"module {name} ({header});\n"
+                    "    output Y;\n"
+                    f"    input  {inputs};\n"
+                    f"    {body}\n"
+                    "endmodule\n")
+    return path
 
 
-@pytest.mark.parametrize("fault", WRONG_NAND2)
-def test_wrong_model_is_caught(library, fault, tmp_path):
-    cell = library["opl_nand2_1"]
-    model = ("`timescale 1ns/1ps\n"
-             "module opl_nand2_1 (Y, A, B, CLK);\n"
-             "    output Y;\n"
-             "    input  A, B, CLK;\n"
-             f"    {WRONG_NAND2[fault]}\n"
-             "endmodule\n")
-    assert mismatches(cell, simulate(cell, model, tmp_path)) != []
+def wrong(library, tmp_path, name, body):
+    path = model_file(tmp_path, name, body)
+    with pytest.raises(verilog.VerilogError) as error:
+        verilog.check_model(library[name], path, tmp_path / "check")
+    return str(error.value)
 
 
-def test_single_wrong_row_is_caught(library, tmp_path):
-    cell = library["opl_nand2_1"]
-    model = ("module opl_nand2_1 (Y, A, B, CLK);\n"
-             "    output Y;\n"
-             "    input  A, B, CLK;\n"
-             "    assign Y = !(CLK & A);\n"
-             "endmodule\n")
-    wrong = mismatches(cell, simulate(cell, model, tmp_path))
-    assert wrong == [({"A": 1, "B": 0, "CLK": 1}, "0")]
+@pytest.mark.parametrize("body, count, row", [
+    ("assign Y = CLK & A & B;", 8, "A=0 B=0 CLK=0 gives 0, the network gives 1"),
+    ("assign Y = !(A & B);",    1, "A=1 B=1 CLK=0 gives 0, the network gives 1"),
+    ("assign Y = !(CLK & A);",  1, "A=1 B=0 CLK=1 gives 0, the network gives 1"),
+    ("",                        8, "A=1 B=1 CLK=1 gives z, the network gives 0"),
+], ids=["inverted output", "clock ignored", "one input ignored", "no drive"])
+def test_wrong_nand2_is_caught(library, tmp_path, body, count, row):
+    message = wrong(library, tmp_path, "opl_nand2_1", body)
+    assert "disagrees with the opl_nand2_1 transistor network" in message
+    assert f"in {count} of 8 rows: " in message
+    assert message.count(", the network gives ") == count
+    assert row in message
+
+
+def test_single_wrong_row_is_named(library, tmp_path):
+    message = wrong(library, tmp_path, "opl_nand2_1", "assign Y = !(CLK & A);")
+    assert message.endswith("in 1 of 8 rows: A=1 B=0 CLK=1 gives 0, the network gives 1")
 
 
 def test_inverted_inverter_is_caught(library, tmp_path):
-    cell = library["opl_inv_1"]
-    model = ("module opl_inv_1 (Y, A, CLK);\n"
-             "    output Y;\n"
-             "    input  A, CLK;\n"
-             "    assign Y = CLK & A;\n"
-             "endmodule\n")
-    assert len(mismatches(cell, simulate(cell, model, tmp_path))) == 4
+    message = wrong(library, tmp_path, "opl_inv_1", "assign Y = CLK & A;")
+    assert message.endswith("in 4 of 4 rows: "
+                            "A=0 CLK=0 gives 0, the network gives 1; "
+                            "A=0 CLK=1 gives 0, the network gives 1; "
+                            "A=1 CLK=0 gives 0, the network gives 1; "
+                            "A=1 CLK=1 gives 1, the network gives 0")
 
 
 def test_garbled_model_fails(library, tmp_path):
-    cell = library["opl_inv_1"]
-    with pytest.raises(RuntimeError, match="iverilog rejected the opl_inv_1 model"):
-        simulate(cell, "module opl_inv_1 (Y, A, CLK);\n    assign Y = ;\n", tmp_path)
+    path = tmp_path / "opl_inv_1.v"
+    path.write_text("module opl_inv_1 (Y, A, CLK);\n    assign Y = ;\n")
+    with pytest.raises(verilog.VerilogError, match=r"iverilog rejected .*opl_inv_1\.v: "):
+        verilog.check_model(library["opl_inv_1"], path, tmp_path / "check")
+
+
+def test_wrong_module_name_fails(library, tmp_path):
+    path = model_file(tmp_path, "opl_nand2_1", "assign Y = !(CLK & A & B);")
+    with pytest.raises(verilog.VerilogError, match=r"iverilog rejected .*opl_nand2_1\.v: "):
+        verilog.check_model(library["opl_inv_1"], path, tmp_path / "check")
+
+
+def test_failed_run_fails(library, tmp_path):
+    body = 'assign Y = !(CLK & A & B);\n    initial #2.5 $fatal(1, "model stops the run");'
+    message = wrong(library, tmp_path, "opl_nand2_1", body)
+    assert "vvp failed on the opl_nand2_1 testbench" in message
+    assert "model stops the run" in message
 
 
 def test_short_run_fails(library, tmp_path):
-    cell = library["opl_nand2_1"]
-    model = ("`timescale 1ns/1ps\n"
-             "module opl_nand2_1 (Y, A, B, CLK);\n"
-             "    output Y;\n"
-             "    input  A, B, CLK;\n"
-             "    assign Y = !(CLK & A & B);\n"
-             "    initial #1.5 $finish;\n"
-             "endmodule\n")
-    with pytest.raises(RuntimeError, match="opl_nand2_1 bench printed 1 of 8 combinations"):
-        simulate(cell, model, tmp_path)
+    message = wrong(library, tmp_path, "opl_nand2_1",
+                    "assign Y = !(CLK & A & B);\n    initial #1.5 $finish;")
+    assert re.search(r"opl_nand2_1 testbench of .*opl_nand2_1\.v printed 1 of 8 combinations$",
+                     message), message
+
+
+def test_endless_run_is_stopped(library, tmp_path, monkeypatch):
+    monkeypatch.setattr(verilog, "TOOL_TIMEOUT", 2)
+    body = "assign Y = !(CLK & A & B);\n    reg spin = 0;\n    always @(spin) spin <= !spin;"
+    message = wrong(library, tmp_path, "opl_nand2_1", body)
+    assert message == "vvp on the opl_nand2_1 testbench did not finish in 2 s"
+
+
+def test_missing_model_fails(library, tmp_path):
+    with pytest.raises(verilog.VerilogError, match=r"absent\.v not found"):
+        verilog.check_model(library["opl_inv_1"], tmp_path / "absent.v", tmp_path / "check")
 
 
 def test_missing_iverilog_fails(library, tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(pytest.fail.Exception, match="iverilog and vvp must be on PATH"):
-        simulate(library["opl_inv_1"], "", tmp_path)
+    path = verilog.write_verilog(library["opl_inv_1"], tmp_path / "verilog")
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(verilog.VerilogError,
+                       match="iverilog and vvp must be on PATH to check the opl_inv_1 model"):
+        verilog.check_model(library["opl_inv_1"], path, tmp_path / "check")
+
+
+def test_missing_vvp_fails(library, tmp_path, monkeypatch):
+    path = verilog.write_verilog(library["opl_inv_1"], tmp_path / "verilog")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    os.symlink(shutil.which("iverilog"), tools / "iverilog")
+    monkeypatch.setenv("PATH", str(tools))
+    with pytest.raises(verilog.VerilogError,
+                       match="^vvp must be on PATH to check the opl_inv_1 model"):
+        verilog.check_model(library["opl_inv_1"], path, tmp_path / "check")
 
 
 # ---- writer checks --------------------------------------------------------

@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------------------
+# views.py : library build into build/ and update of committed views
+# ---------------------------------------------------------------------------
+
+import hashlib
+import json
+import os
+import re
+import shutil
+import tempfile
+from pathlib import Path
+
+from . import cells as library
+from . import circuit, layout, lef, verilog
+
+STEPS     = ("circuit", "layout", "lef", "verilog")
+COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v"}
+MANIFEST  = "views.json"
+GENERATOR = "edge_predict_sizer.views"
+
+
+class ViewError(Exception):
+    pass
+
+
+def _digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _relative(path, root):
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(Path(root).resolve()).as_posix()
+    except ValueError:
+        return str(path)
+
+
+# ---- build ----------------------------------------------------------------
+
+def build(root, names=None, steps=STEPS, sizes_path=None):
+    """Describe and draw, then write every view of one build into build/.
+
+    Views are written to a staging folder first and moved into place only
+    when all of them are written, so a failing build leaves build/ as it was.
+    """
+    root = Path(root)
+    build_dir = root / "build"
+    sizes_path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
+    steps = [step for step in STEPS if step in steps]
+
+    # describe every cell, because the library CDL holds them all
+    chosen, data = library.load(list(dict.fromkeys(names or library.LIBRARY)), sizes_path)
+    every, _ = library.load(None, sizes_path)
+    status = data.get("status", "unknown")
+
+    # draw before anything is written
+    drawings = [layout.draw(cell) for cell in chosen] if "layout" in steps else []
+
+    try:
+        build_dir.mkdir(parents=True, exist_ok=True)
+        stage = Path(tempfile.mkdtemp(prefix=".stage-", dir=build_dir))
+    except OSError as err:
+        raise ViewError(f"cannot write in {build_dir}: {err.strerror}")
+    try:
+        _write_views(stage, build_dir, every, chosen, drawings, steps, status)
+        _commit(stage, build_dir, {
+            "generator": GENERATOR,
+            "cells":     [cell.name for cell in chosen],
+            "steps":     steps,
+            "complete":  {cell.name for cell in chosen} == set(library.LIBRARY)
+                         and steps == list(STEPS),
+            "sizes":     {"path": _relative(sizes_path, root), "sha256": _digest(sizes_path)},
+        })
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
+    return build_dir
+
+
+def _write_views(stage, build_dir, every, chosen, drawings, steps, status):
+    if "circuit" in steps:
+        for cell in chosen:
+            circuit.write_schematic(cell, stage / "schematic", status)
+        circuit.write_cdl(every, stage / "cdl" / "opl.cdl", status)
+
+    if "layout" in steps:
+        (stage / "gds").mkdir()
+        layout.write_gds(drawings, stage / "gds")
+
+    if "lef" in steps:
+        gds_dir = stage / "gds" if "layout" in steps else build_dir / "gds"
+        for cell in chosen:
+            lef.write_lef(gds_dir / f"{cell.name}.gds", cell, stage / "lef" / f"{cell.name}.lef")
+        lef.write_sites_lef(stage / "lef" / "opl_sites.lef")
+
+    if "verilog" in steps:
+        for path, cell in zip(verilog.write_all(chosen, stage / "verilog"), chosen):
+            verilog.check_model(cell, path, stage / "simulation" / cell.name)
+        shutil.rmtree(stage / "simulation")
+
+
+def _commit(stage, build_dir, record):
+    """Move the staged views into build/ and record them in the manifest."""
+    manifest = build_dir / MANIFEST
+    manifest.unlink(missing_ok=True)
+    files = {}
+    for path in sorted(p for p in stage.rglob("*") if p.is_file()):
+        relative = path.relative_to(stage).as_posix()
+        target = build_dir / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        files[relative] = _digest(path)
+        os.replace(path, target)
+    record["files"] = files
+    manifest.write_text(json.dumps(record, indent=2) + "\n")
+
+
+# ---- update ---------------------------------------------------------------
+
+def read_manifest(build_dir):
+    manifest = Path(build_dir) / MANIFEST
+    if not manifest.is_file():
+        raise ViewError(f"{manifest} not found; run `edge-predict-sizer build` first")
+    try:
+        record = json.loads(manifest.read_text())
+    except json.JSONDecodeError as err:
+        raise ViewError(f"{manifest} is not valid JSON ({err}); run `edge-predict-sizer build`")
+    shape = {"cells": list, "steps": list, "complete": bool, "sizes": dict, "files": dict}
+    wrong = [key for key, kind in shape.items()
+             if not isinstance(record, dict) or not isinstance(record.get(key), kind)]
+    if not wrong and not all(isinstance(record["sizes"].get(k), str) for k in ("path", "sha256")):
+        wrong = ["sizes"]
+    if wrong:
+        raise ViewError(f"{manifest} has no readable '{wrong[0]}'; run `edge-predict-sizer build`")
+    return record
+
+
+def subckts(path):
+    return re.findall(r"^\.SUBCKT\s+(\S+)", Path(path).read_text(), flags=re.M | re.I)
+
+
+def check_update(root):
+    """Pairs (built, committed) that update may copy, or a ViewError."""
+    root = Path(root)
+    build_dir = root / "build"
+    record = read_manifest(build_dir)
+
+    # one complete build from today's sizes
+    if not record["complete"]:
+        raise ViewError(
+            f"{build_dir} holds a partial build (cells {', '.join(record['cells'])}; steps "
+            f"{', '.join(record['steps'])}); update takes only a build of every cell and step, "
+            f"so run `edge-predict-sizer build` first")
+    sizes = circuit.SIZES_FILE
+    if record["sizes"]["path"] != _relative(sizes, root) or not sizes.is_file() \
+            or record["sizes"]["sha256"] != _digest(sizes):
+        raise ViewError(f"{build_dir} was built from {record['sizes']['path']} as it was then, "
+                        f"not from {_relative(sizes, root)} as it is now; run "
+                        f"`edge-predict-sizer build` first")
+
+    # every view file from that build
+    pairs = []
+    for view, pattern in COMMITTED.items():
+        for path in sorted((build_dir / view).glob(pattern)):
+            relative = f"{view}/{path.name}"
+            if record["files"].get(relative) != _digest(path):
+                raise ViewError(f"{path} does not come from the last complete build; run "
+                                f"`edge-predict-sizer build` first")
+            pairs.append((path, root / view / path.name))
+    for relative in record["files"]:
+        if relative.split("/")[0] in COMMITTED and not (build_dir / relative).is_file():
+            raise ViewError(f"{build_dir / relative} of the last build is missing; run "
+                            f"`edge-predict-sizer build` first")
+
+    # no cell dropped from a committed view
+    built = {committed: path for path, committed in pairs}
+    for view, pattern in COMMITTED.items():
+        for committed in sorted((root / view).glob(pattern)):
+            if committed not in built:
+                raise ViewError(f"{_relative(committed, root)} has no rebuilt view; update never "
+                                f"removes a committed view")
+            lost = sorted(set(subckts(committed)) - set(subckts(built[committed])))
+            if lost:
+                raise ViewError(f"{_relative(built[committed], root)} lacks {', '.join(lost)}, "
+                                f"which {_relative(committed, root)} holds")
+    cdl = build_dir / "cdl" / "opl.cdl"
+    missing = sorted(set(library.LIBRARY) - set(subckts(cdl))) if cdl.is_file() else ["every cell"]
+    if missing:
+        raise ViewError(f"{cdl} lacks {', '.join(missing)}")
+    return pairs
+
+
+def update(root):
+    """Copy the views of the last complete build over the committed ones."""
+    pairs = check_update(root)
+    for built, committed in pairs:
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        partial = committed.with_name(f".{committed.name}.new")
+        shutil.copyfile(built, partial)
+        os.replace(partial, committed)
+    return pairs

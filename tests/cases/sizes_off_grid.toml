@@ -1,0 +1,16 @@
+# Pull-up pMOS of opl_inv_1 off the 5 nm drawing grid
+kit    = "ihp-sg13g2"
+status = "test case"
+
+[opl_inv_1]
+wn    = 0.74
+wp    = 1.123
+wfoot = 0.74
+wpre  = 1.12
+
+[opl_nand2_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12
+

@@ -1,0 +1,22 @@
+# Sizes a cell that has no description
+kit    = "ihp-sg13g2"
+status = "test case"
+
+[opl_inv_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12
+
+[opl_nand2_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12
+
+
+[opl_nor9_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12

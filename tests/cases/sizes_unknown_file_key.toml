@@ -1,0 +1,16 @@
+# Carries a top-level key that the sizes file does not have
+kit    = "ihp-sg13g2"
+status = "test case"
+separation = 25
+[opl_inv_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12
+
+[opl_nand2_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12
+

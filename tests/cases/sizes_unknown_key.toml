@@ -1,0 +1,16 @@
+# Misspells the precharge key of opl_nand2_1
+kit    = "ihp-sg13g2"
+status = "test case"
+
+[opl_inv_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12
+
+[opl_nand2_1]
+wn    = 0.74
+wp    = 1.12
+wfoot = 0.74
+wpre  = 1.12
+wpree = 1.12

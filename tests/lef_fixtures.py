@@ -128,7 +128,7 @@ def nand2_double(name):
 # ---- reading the result ---------------------------------------------------
 
 def read_lef(path):
-    """One MACRO of a LEF file as a dict; rects in um."""
+    """One MACRO of a LEF file and its library statements as a dict; rects in um."""
     macro = {"pins": {}, "obs": {}, "lines": path.read_text().splitlines()}
     pin = None
     rects = None
@@ -157,6 +157,10 @@ def read_lef(path):
             in_obs = False
         elif key == "END" and pin and words[1:] == [pin["name"]]:
             pin = None
+        elif key in ("VERSION", "BUSBITCHARS", "DIVIDERCHAR") and pin is None and not in_obs:
+            macro[key.lower()] = words[1]
+        elif words == ["END", "LIBRARY"]:
+            macro["ended"] = True
         elif key == "SIZE":
             macro["size"] = (float(words[1]), float(words[3]))
         elif key == "ANTENNAGATEAREA":

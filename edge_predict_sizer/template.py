@@ -41,8 +41,8 @@ def snap_width(extent):
     return round(sites * SITE_WIDTH, 3)
 
 
-def check_keepout(width, shapes, keepout=PIN_KEEPOUT):
-    """Signal metal must stay keepout um clear of the left and right cell sides.
+def keepout_faults(width, shapes, keepout=PIN_KEEPOUT):
+    """Signal metal closer than keepout um to the left or right cell side.
 
     shapes: (net, layer, x0, y0, x1, y1); rails and other power metal are exempt.
     """
@@ -54,5 +54,10 @@ def check_keepout(width, shapes, keepout=PIN_KEEPOUT):
             faults.append(f"{net} {layer} at x = {x0:.3f} is {x0:.3f} um from the left side")
         if round(width - x1, 4) < keepout:
             faults.append(f"{net} {layer} at x = {x1:.3f} is {width - x1:.3f} um from the right side")
+    return faults
+
+
+def check_keepout(width, shapes, keepout=PIN_KEEPOUT):
+    faults = keepout_faults(width, shapes, keepout)
     if faults:
         raise TemplateError("pin keep-out of %.2f um broken: %s" % (keepout, "; ".join(faults)))

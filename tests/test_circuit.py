@@ -2,6 +2,7 @@
 # test_circuit.py : circuit descriptions against their written schematics
 # ---------------------------------------------------------------------------
 
+import tomllib
 from collections import namedtuple
 from pathlib import Path
 
@@ -11,6 +12,8 @@ from edge_predict_sizer import cells, circuit, kit
 from edge_predict_sizer.circuit import CellSpec, CircuitError, parallel, series
 
 CASES = Path(__file__).parent / "cases"
+SIZES_FILE = Path(__file__).parent.parent / "cells" / "sizes.toml"
+COMMITTED_SIZES = tomllib.loads(SIZES_FILE.read_text())
 CELLS = ("opl_inv_1", "opl_nand2_1")
 PORTS = {
     "opl_inv_1":   ["Y", "A", "CLK", "VDD", "VSS"],
@@ -91,6 +94,13 @@ def test_port_order(library, schematics, name):
     assert ports == PORTS[name]
 
 
+def assert_widths(devices, inputs, widths):
+    assert sorted(d.w for d in nmos(devices) if d.gate in inputs) == [widths["wn"]] * len(inputs)
+    assert sorted(d.w for d in pmos(devices) if d.gate in inputs) == [widths["wp"]] * len(inputs)
+    assert [d.w for d in nmos(devices) if d.gate == "CLK"] == [widths["wfoot"]]
+    assert [d.w for d in pmos(devices) if d.gate == "CLK"] == [widths["wpre"]]
+
+
 @pytest.mark.parametrize("name", CELLS)
 def test_sizes(schematics, name):
     _, devices = read_schematic(schematics[name])
@@ -99,11 +109,14 @@ def test_sizes(schematics, name):
     for d in devices:
         assert d.l == kit.GATE_LENGTH
         assert d.bulk == ("VSS" if d.model == kit.NMOS else "VDD")
+    assert_widths(devices, inputs, COMMITTED_SIZES[name])
 
-    assert sorted(d.w for d in nmos(devices) if d.gate in inputs) == [0.74] * len(inputs)
-    assert sorted(d.w for d in pmos(devices) if d.gate in inputs) == [1.12] * len(inputs)
-    assert [d.w for d in nmos(devices) if d.gate == "CLK"] == [0.74]
-    assert [d.w for d in pmos(devices) if d.gate == "CLK"] == [1.12]
+
+def test_each_width_sets_its_own_devices():
+    widths = {"wn": 0.5, "wp": 0.6, "wfoot": 0.7, "wpre": 0.8}
+    cell = circuit.build(cells.SPECS["opl_nand2_1"], widths)
+    _, devices = read_schematic(circuit.spice_subckt(cell))
+    assert_widths(devices, ["A", "B"], widths)
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -152,15 +165,9 @@ def test_inv_stack_order(schematics):
     assert stack_gates(schematics["opl_inv_1"]) == ["A", "CLK"]
 
 
-def test_stack_order_sees_swapped_gates(schematics):
-    swap = {"A": "CLK", "CLK": "A"}
-    lines = []
-    for line in schematics["opl_nand2_1"].splitlines():
-        words = line.split()
-        if words and words[0].startswith("X") and words[5] == kit.NMOS:
-            words[2] = swap.get(words[2], words[2])
-        lines.append(" ".join(words))
-    assert stack_gates("\n".join(lines)) == ["CLK", "B", "A"]
+def test_stack_follows_description_order():
+    cell = circuit.build(nand2(series("B", "A"), parallel("A", "B")), SIZES)
+    assert stack_gates(circuit.spice_subckt(cell)) == ["B", "A", "CLK"]
 
 
 def test_cdl_pins(library, tmp_path):
@@ -201,13 +208,9 @@ def test_unknown_cell():
         cells.load(["opl_nor9_1"])
 
 
-def test_sizes_without_kit(tmp_path):
-    path = tmp_path / "sizes.toml"
-    text = (CASES / "sizes_nokit.toml").read_text()
-    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("kit")))
-    assert not any(line.startswith("kit") for line in path.read_text().splitlines())
-    with pytest.raises(CircuitError, match="names no kit"):
-        cells.load(["opl_inv_1"], sizes_path=path)
+def test_sizes_without_kit():
+    with pytest.raises(CircuitError, match=r"sizes_no_kit_line\.toml names no kit"):
+        cells.load(["opl_nand2_1"], sizes_path=CASES / "sizes_no_kit_line.toml")
 
 
 # ---- pull-up and pull-down duals ------------------------------------------

@@ -60,36 +60,75 @@ def test_tie_strips(drawings, name):
         assert len(contacts) == round(d.width / 0.48)
 
 
-def test_widths_in_sites(drawings):
-    assert drawings["opl_inv_1"].width == 1.92
-    assert drawings["opl_nand2_1"].width == 2.40
+def reach(drawing, rules):
+    """Left and right x claimed by the devices and signal metal, with side clearances.
+
+    An Activ strip claims half of Act.b beyond its edges, which keeps Act.b to
+    the strip of a neighbour, and signal metal claims the pin keep-out.  Tie
+    strips and rails are shared with the neighbours and claim nothing.
+    """
+    rail_ys = [y for _, y in template.rails("single")]
+    spans = []
+    for net, layer, x0, y0, x1, y1 in drawing.shapes:
+        if layer == "Activ" and not any(y0 < y < y1 for y in rail_ys):
+            spans.append((x0 - rules["Act_b"] / 2, x1 + rules["Act_b"] / 2))
+        elif layer == "Metal1" and net not in ("VDD", "VSS"):
+            spans.append((x0 - 0.09, x1 + 0.09))
+    return min(left for left, _ in spans), max(right for _, right in spans)
+
+
+@pytest.mark.parametrize("extent, width", [(0.48, 0.48), (0.481, 0.96), (1.0, 1.44), (1.92, 1.92)])
+def test_snap_width_rounds_up(extent, width):
+    assert template.snap_width(extent) == width
+
+
+@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+def test_width_is_fewest_sites(drawings, name):
+    d = drawings[name]
+    left, right = reach(d, kit.load_rules())
+    sites = round(d.width / 0.48)
+    assert left >= -1e-9 and right <= d.width + 1e-9, (left, right, d.width)
+    assert right - left > (sites - 1) * 0.48 + 1e-9, f"{name} fits {sites - 1} sites"
 
 
 # ---- pin keep-out ---------------------------------------------------------
 
-@pytest.mark.parametrize("gap, ok", [(0.085, False), (0.09, True)])
-def test_keepout_left(gap, ok):
+@pytest.mark.parametrize("gap, faults", [
+    (0.09,  []),
+    (0.085, ["A Metal1 at x = 0.085 is 0.085 um from the left side"]),
+])
+def test_keepout_left(gap, faults):
     shapes = [("A", "Metal1", gap, 1.0, gap + 0.3, 1.3)]
-    if ok:
-        template.check_keepout(1.92, shapes)
-    else:
-        with pytest.raises(template.TemplateError, match="left side"):
-            template.check_keepout(1.92, shapes)
+    assert template.keepout_faults(1.92, shapes) == faults
 
 
-@pytest.mark.parametrize("gap, ok", [(0.085, False), (0.09, True)])
-def test_keepout_right(gap, ok):
+@pytest.mark.parametrize("gap, faults", [
+    (0.09,  []),
+    (0.085, ["Y Metal1 at x = 1.835 is 0.085 um from the right side"]),
+])
+def test_keepout_right(gap, faults):
     shapes = [("Y", "Metal1", 1.5, 1.0, 1.92 - gap, 1.3)]
-    if ok:
-        template.check_keepout(1.92, shapes)
-    else:
-        with pytest.raises(template.TemplateError, match="right side"):
-            template.check_keepout(1.92, shapes)
+    assert template.keepout_faults(1.92, shapes) == faults
 
 
 def test_keepout_spares_rails_and_poly():
-    template.check_keepout(1.92, [("VSS", "Metal1", 0, -0.22, 1.92, 0.22),
-                                  ("A", "GatPoly", 0.0, 1.0, 0.2, 1.2)])
+    shapes = [("VSS", "Metal1", 0, -0.22, 1.92, 0.22),
+              ("VDD", "Metal1", 0, 3.56, 1.92, 4.0),
+              ("A", "GatPoly", 0.0, 1.0, 0.2, 1.2),
+              ("B", "Metal1", 0.05, 1.4, 0.35, 1.7)]
+    assert template.keepout_faults(1.92, shapes) == [
+        "B Metal1 at x = 0.050 is 0.050 um from the left side"]
+
+
+def test_check_keepout_raises_on_faults():
+    shapes = [("A", "Metal1", 0.085, 1.0, 0.385, 1.3), ("Y", "Metal1", 1.5, 1.0, 1.835, 1.3)]
+    message = ("pin keep-out of 0.09 um broken: "
+               "A Metal1 at x = 0.085 is 0.085 um from the left side; "
+               "Y Metal1 at x = 1.835 is 0.085 um from the right side")
+    with pytest.raises(template.TemplateError) as error:
+        template.check_keepout(1.92, shapes)
+    assert str(error.value) == message
+    assert template.check_keepout(1.92, [("A", "Metal1", 0.09, 1.0, 0.39, 1.3)]) is None
 
 
 def test_generator_applies_keepout(monkeypatch):

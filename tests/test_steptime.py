@@ -24,6 +24,15 @@ def write_log(path, rows):
     return path
 
 
+def table_rows(text):
+    """(name, wall, CPU) of each row of a report, the total row last."""
+    rows = []
+    for line in text.splitlines()[1:-1]:
+        name, wall, cpu = line.split()
+        rows.append((name, float(wall), float(cpu)))
+    return rows
+
+
 # ---- measurement ----------------------------------------------------------
 
 def test_cpu_time_of_a_busy_child(tmp_path, capfd):
@@ -50,6 +59,29 @@ def test_exit_code_is_kept(tmp_path):
     assert steptime.read_log(log)[0][3] == 3
 
 
+# ---- fresh log per run -----------------------------------------------------
+
+def test_start_empties_a_log(tmp_path):
+    log = write_log(tmp_path / "steps.tsv", [("views", 10, 20), ("signoff", 30, 40)])
+    assert steptime.main(["--start", str(log)]) == 0
+    assert log.read_text() == ""
+    steptime.run_step("views", [sys.executable, "-c", "pass"], log)
+    assert [row[0] for row in steptime.read_log(log)] == ["views"]
+
+
+def test_start_makes_the_default_log(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert steptime.main(["--start"]) == 0
+    assert (tmp_path / "build" / "steptimes.tsv").read_text() == ""
+
+
+def test_report_needs_a_budget(tmp_path):
+    log = write_log(tmp_path / "steps.tsv", [("views", 10, 20)])
+    with pytest.raises(SystemExit) as stop:
+        steptime.main(["--report", str(log)])
+    assert stop.value.code == 2
+
+
 # ---- budget ---------------------------------------------------------------
 
 @pytest.mark.parametrize("cpu, within", [(6600.0, True), (6600.1, False)])
@@ -60,12 +92,13 @@ def test_budget_limit(tmp_path, cpu, within):
     assert ("within" if within else "over") in text.splitlines()[-1]
 
 
-@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
-def test_totals_in_either_order(tmp_path, order):
-    rows = [("a", 1.5, 30.0), ("b", 2.5, 90.0)]
-    log = write_log(tmp_path / "steps.tsv", [rows[i - 1] for i in order])
+def test_each_row_and_the_total(tmp_path):
+    steps = [("install", 61.5, 30.0), ("views", 2.5, 90.0), ("signoff", 70.2, 178.3)]
+    log = write_log(tmp_path / "steps.tsv", steps)
     text, _ = steptime.report(steptime.read_log(log), 110)
-    assert "total" in text and "4.0" in text and "120.0" in text
+    rows = table_rows(text)
+    assert rows[:-1] == steps
+    assert rows[-1] == ("total", 134.2, 298.3)
 
 
 def test_main_exit_codes(tmp_path):

@@ -17,6 +17,13 @@ class StepLogError(Exception):
     pass
 
 
+def start_log(log=LOG):
+    """Empty the log, or create it, so a run counts only its own steps."""
+    log = Path(log)
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text("")
+
+
 def run_step(step, command, log=LOG):
     """Run command, append its wall and CPU seconds (children included) to log."""
     start = time.monotonic()
@@ -77,9 +84,18 @@ def main(argv=None):
         return run_step(argv[0], argv[2:])
 
     parser = argparse.ArgumentParser(prog="steptime.py")
-    parser.add_argument("--report", type=Path, default=LOG)
-    parser.add_argument("--budget-minutes", type=float, required=True)
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--start", type=Path, nargs="?", const=LOG, metavar="LOG")
+    mode.add_argument("--report", type=Path, default=LOG, metavar="LOG")
+    parser.add_argument("--budget-minutes", type=float)
     args = parser.parse_args(argv)
+
+    if args.start is not None:
+        start_log(args.start)
+        return 0
+
+    if args.budget_minutes is None:
+        parser.error("--report needs --budget-minutes")
     try:
         text, within = report(read_log(args.report), args.budget_minutes)
     except StepLogError as err:

@@ -2,6 +2,8 @@
 # test_layout.py : row template, keep-out and drawn cells
 # ---------------------------------------------------------------------------
 
+import itertools
+
 import klayout.db as db
 import pytest
 
@@ -144,6 +146,100 @@ def test_nand2_strips():
     assert gates == ("CLK", "B", "A")
     assert n_cols == ["VSS", "n1", "n2", "Y"]
     assert p_cols == ["VDD", "Y", "VDD", "Y"]
+
+
+def test_nor3_strips():
+    placement = layout.place(LIBRARY[2])
+    assert placement.gates == ("CLK", "C", "B", "A")
+    assert placement.n.nets == ["VSS", "n1", "Y", "n1", "Y"]
+    assert placement.p.nets == ["VDD", "Y", "p1", "p2", "VDD"]
+    assert [(t.net, t.side) for t in placement.n.tracks] == [("n1", "rail"), ("Y", "inner")]
+
+
+def test_a22oi_breaks_one_strip():
+    placement = layout.place(LIBRARY[3])
+    gaps = [b - a for a, b in zip(placement.positions, placement.positions[1:])]
+    assert sorted(gaps) == [2, 2, 2, 4]
+    assert len(placement.n.islands) + len(placement.p.islands) == 3
+    for strip in (placement.n, placement.p):
+        inner = {net for net in strip.nets if net not in ("VDD", "VSS", "Y")}
+        joined = {t.net for t in strip.tracks}
+        assert {net for net in inner if strip.nets.count(net) > 1} <= joined
+
+
+def metal(drawing):
+    nets = {}
+    for net, layer, x0, y0, x1, y1 in drawing.shapes:
+        if layer == "Metal1":
+            nets.setdefault(net, db.Region()).insert(
+                db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    return nets
+
+
+@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+def test_metal_of_different_nets_apart(drawings, name):
+    nets = metal(drawings[name])
+    for a, b in itertools.combinations(sorted(nets), 2):
+        close = nets[a].merged().separation_check(nets[b].merged(), 180)
+        assert close.is_empty(), f"{name}: {a} and {b} closer than M1.b"
+
+
+@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+def test_each_signal_net_is_one_piece_of_metal(drawings, name):
+    for net, region in metal(drawings[name]).items():
+        if net in ("VDD", "VSS"):
+            continue
+        assert region.merged().count() == 1, f"{name}: {net} is in {region.merged().count()} pieces"
+
+
+@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+def test_diffusion_reaches_past_every_gate(drawings, name):
+    """Act.c beside each gate, over the whole width of the device under it."""
+    d = drawings[name]
+    active = db.Region()
+    for _, layer, x0, y0, x1, y1 in d.shapes:
+        if layer == "Activ":
+            active.insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    active.merge()
+    cell = next(c for c in LIBRARY if c.name == name)
+    gates = [s for s in d.shapes if s[1] == "GatPoly" and s[3] < 1.0]
+    for device in cell.devices:
+        gate = next(s for s in gates if s[0] == device.gate)
+        x_mid = (gate[2] + gate[4]) / 2
+        y0 = 0.48 if device.kind == "n" else 3.30 - device.w
+        need = db.Box(round((x_mid - 0.065 - 0.23) * 1000), round(y0 * 1000),
+                      round((x_mid + 0.065 + 0.23) * 1000), round((y0 + device.w) * 1000))
+        assert (db.Region(need) - active).is_empty(), f"{name}: {device.name} lacks Act.c"
+
+
+def strip_of(kind, nets, span=0.74):
+    return layout.Strip(kind, [layout.Column(0, net, span) for net in nets], [], [])
+
+
+def test_rail_column_is_never_under_a_rail_side_bar():
+    tracks, _, _ = layout.route(strip_of("n", ["VSS", "a", "VSS", "a", "Y"]), kit.load_rules())
+    assert [(t.net, t.side) for t in tracks] == [("a", "inner"), ("Y", "inner")]
+
+
+@pytest.mark.parametrize("nets", [
+    ["VSS", "a", "b", "c", "a", "b", "c", "Y"],
+    ["VSS", "a", "VSS", "Y", "a"],
+])
+def test_strip_that_cannot_be_wired(nets):
+    assert layout.route(strip_of("n", nets), kit.load_rules()) is None
+
+
+def test_narrow_strip_cannot_take_two_bars():
+    rules = kit.load_rules()
+    assert layout.route(strip_of("n", ["VSS", "a", "Y", "a", "Y"], 0.74), rules)
+    assert layout.route(strip_of("n", ["VSS", "a", "Y", "a", "Y"], 0.735), rules) is None
+
+
+def test_cell_that_cannot_be_wired(monkeypatch):
+    monkeypatch.setattr(layout, "route", lambda strip, rules: None)
+    with pytest.raises(layout.LayoutError, match="opl_nor3_1: no gate order gives strips that "
+                                                 "can be wired in Metal1"):
+        layout.place(LIBRARY[2])
 
 
 def test_strips_that_do_not_fit():

@@ -22,6 +22,22 @@ SPECS = {
         pull_up=parallel("A", "B"),
         nearest_kit="sg13g2_nand2_1",
     ),
+    "opl_nor3_1": CellSpec(
+        name="opl_nor3_1",
+        function="!(CLK & (A | B | C))",
+        inputs=("A", "B", "C"),
+        pull_down=parallel("A", "B", "C"),
+        pull_up=series("C", "B", "A"),
+        nearest_kit="sg13g2_nor3_1",
+    ),
+    "opl_a22oi_1": CellSpec(
+        name="opl_a22oi_1",
+        function="!(CLK & (A1 & A2 | B1 & B2))",
+        inputs=("A1", "A2", "B1", "B2"),
+        pull_down=parallel(series("A1", "A2"), series("B1", "B2")),
+        pull_up=series(parallel("A1", "A2"), parallel("B1", "B2")),
+        nearest_kit="sg13g2_a22oi_1",
+    ),
 }
 
 LIBRARY = list(SPECS)

@@ -55,6 +55,7 @@ def test_complete_build_records_every_view(built):
                          f"schematic/{name}.spice"):
             assert record["files"][relative] == snapshot(built / "build")[relative]
     assert views.subckts(built / "build" / "cdl" / "opl.cdl") == cells.LIBRARY
+    assert record["files"]["doc/cells.md"] == snapshot(built / "build")["doc/cells.md"]
     assert not list((built / "build").glob(".stage-*"))
 
 
@@ -62,7 +63,8 @@ def test_update_copies_a_complete_build(project):
     (project / "cdl" / "opl.cdl").write_text("* stale\n")
     pairs = views.update(project)
     assert {committed.relative_to(project).as_posix() for _, committed in pairs} >= {
-        "cdl/opl.cdl", "lef/opl_sites.lef", *(f"lef/{n}.lef" for n in cells.LIBRARY),
+        "cdl/opl.cdl", "doc/cells.md", "lef/opl_sites.lef",
+        *(f"lef/{n}.lef" for n in cells.LIBRARY),
         *(f"verilog/{n}.v" for n in cells.LIBRARY)}
     for built_path, committed_path in pairs:
         assert built_path.read_bytes() == committed_path.read_bytes()
@@ -93,8 +95,8 @@ def test_one_cell_build_in_clean_clone(tmp_path, monkeypatch, capsys):
 
 def test_one_step_build_refused(project):
     views.build(project, steps=["layout"])
-    with pytest.raises(views.ViewError, match=r"partial build \(cells opl_inv_1, opl_nand2_1; "
-                                              r"steps layout\)"):
+    with pytest.raises(views.ViewError, match=r"partial build \(cells opl_inv_1, opl_nand2_1, "
+                                              r"opl_nor3_1, opl_a22oi_1; steps layout\)"):
         views.update(project)
 
 

@@ -2,6 +2,7 @@
 # test_circuit.py : circuit descriptions against their written schematics
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import tomllib
 from collections import namedtuple
 from pathlib import Path
@@ -14,10 +15,12 @@ from edge_predict_sizer.circuit import CellSpec, CircuitError, parallel, series
 CASES = Path(__file__).parent / "cases"
 SIZES_FILE = Path(__file__).parent.parent / "cells" / "sizes.toml"
 COMMITTED_SIZES = tomllib.loads(SIZES_FILE.read_text())
-CELLS = ("opl_inv_1", "opl_nand2_1")
+CELLS = ("opl_inv_1", "opl_nand2_1", "opl_nor3_1", "opl_a22oi_1")
 PORTS = {
     "opl_inv_1":   ["Y", "A", "CLK", "VDD", "VSS"],
     "opl_nand2_1": ["Y", "A", "B", "CLK", "VDD", "VSS"],
+    "opl_nor3_1":  ["Y", "A", "B", "C", "CLK", "VDD", "VSS"],
+    "opl_a22oi_1": ["Y", "A1", "A2", "B1", "B2", "CLK", "VDD", "VSS"],
 }
 
 Transistor = namedtuple("Transistor", "name drain gate source bulk model w l")
@@ -46,16 +49,21 @@ def parse_length(text):
 
 def read_schematic(text):
     ports, devices = None, []
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
-        if not words or line.startswith("*"):
+        if not words or line.startswith("*") or words[0] == ".ends":
             continue
         if words[0] == ".subckt":
             ports = words[2:]
-        elif words[0].startswith("X"):
-            params = dict(word.split("=") for word in words[6:])
-            devices.append(Transistor(words[0], *words[1:6],
-                                      parse_length(params["w"]), parse_length(params["l"])))
+            continue
+
+        # device lines
+        assert words[0].startswith("X") and len(words) > 6, f"line {number} is not a device: {line}"
+        assert words[5] in (kit.NMOS, kit.PMOS), f"line {number} has unknown model {words[5]}"
+        params = dict(word.partition("=")[::2] for word in words[6:])
+        assert {"w", "l"} <= params.keys(), f"line {number} lacks w= or l=: {line}"
+        devices.append(Transistor(words[0], *words[1:6],
+                                  parse_length(params["w"]), parse_length(params["l"])))
     assert ports is not None, "no .subckt line in the schematic"
     return ports, devices
 
@@ -78,7 +86,12 @@ def other_end(device, node):
 
 # ---- devices and sizes ----------------------------------------------------
 
-@pytest.mark.parametrize("name, count", [("opl_inv_1", 4), ("opl_nand2_1", 6)])
+@pytest.mark.parametrize("name, count", [
+    ("opl_inv_1",   4),
+    ("opl_nand2_1", 6),
+    ("opl_nor3_1",  8),
+    ("opl_a22oi_1", 10),
+])
 def test_device_count(library, schematics, name, count):
     built, _ = library
     _, devices = read_schematic(schematics[name])
@@ -170,6 +183,118 @@ def test_stack_follows_description_order():
     assert stack_gates(circuit.spice_subckt(cell)) == ["B", "A", "CLK"]
 
 
+# ---- paths from Y to the rails --------------------------------------------
+
+Route = namedtuple("Route", "gates nodes")
+RAILS = {kit.NMOS: "VSS", kit.PMOS: "VDD"}
+
+
+def routes(text, model):
+    """Every simple path from Y to the rail of this model, with its gates and nodes."""
+    ports, devices = read_schematic(text)
+    rail = RAILS[model]
+    assert "Y" in ports and rail in ports, f"ports {ports} lack Y or {rail}"
+    chosen = [d for d in devices if d.model == model]
+    assert chosen, f"no {model} devices in the schematic"
+    for d in chosen:
+        for node in (d.drain, d.source):
+            assert node in ("Y", rail) or node not in ports, f"{d.name} ends on port {node}"
+
+    found, used = [], set()
+
+    def walk(node, path, nodes):
+        if node == rail:
+            found.append(Route(tuple(d.gate for d in path), tuple(nodes)))
+            used.update(d.name for d in path)
+            return
+        for d in chosen:
+            if touches(d, node) and other_end(d, node) not in nodes:
+                step = other_end(d, node)
+                walk(step, path + [d], nodes + [step])
+
+    walk("Y", [], ["Y"])
+    stray = [d.name for d in chosen if d.name not in used]
+    assert not stray, f"{model} devices on no path from Y to {rail}: {stray}"
+    return found
+
+
+def gate_lists(found):
+    return sorted(route.gates for route in found)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("",
+     r"no \.subckt line"),
+    (".subckt c Y A CLK VDD VSS\nMN_A Y A VSS VSS sg13_lv_nmos W=1u L=0.13u\n.ends c",
+     r"line 2 is not a device"),
+    (".subckt c Y A CLK VDD VSS\nXN_A Y A VSS VSS nfet w=1u l=0.13u\n.ends c",
+     r"line 2 has unknown model nfet"),
+    (".subckt c Y A CLK VDD VSS\nXN_A Y A VSS VSS sg13_lv_nmos w=1u\n.ends c",
+     r"line 2 lacks w= or l="),
+    (".subckt c Y A CLK VDD VSS\nXN_A Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends c",
+     r"no sg13_lv_pmos devices"),
+    (".subckt c Y A CLK VDD VSS\nXP_A Y A A VDD sg13_lv_pmos w=1u l=0.13u\n.ends c",
+     r"XP_A ends on port A"),
+])
+def test_routes_refuse_unreadable_schematic(text, message):
+    with pytest.raises(AssertionError, match=message):
+        routes(text, kit.PMOS)
+
+
+def test_nor3_inputs_share_footer(schematics):
+    found = routes(schematics["opl_nor3_1"], kit.NMOS)
+    assert gate_lists(found) == [("A", "CLK"), ("B", "CLK"), ("C", "CLK")]
+    shared = {route.nodes[1] for route in found}
+    assert len(shared) == 1
+    assert shared.isdisjoint(PORTS["opl_nor3_1"])
+
+
+def test_nor3_pullup_stack(schematics):
+    found = routes(schematics["opl_nor3_1"], kit.PMOS)
+    assert gate_lists(found) == [("C", "B", "A"), ("CLK",)]
+    stack, = [route for route in found if route.gates == ("C", "B", "A")]
+    inner = stack.nodes[1:-1]
+    assert len(set(inner)) == 2
+    assert set(inner).isdisjoint(PORTS["opl_nor3_1"])
+
+
+def test_nor3_precharge_spans_stack(schematics):
+    text = schematics["opl_nor3_1"]
+    _, devices = read_schematic(text)
+    precharge, = [d for d in pmos(devices) if d.gate == "CLK"]
+    stack, = [route for route in routes(text, kit.PMOS) if route.gates == ("C", "B", "A")]
+    assert {precharge.drain, precharge.source} == {stack.nodes[0], stack.nodes[-1]} == {"Y", "VDD"}
+
+
+def test_a22oi_branches_share_footer(schematics):
+    found = routes(schematics["opl_a22oi_1"], kit.NMOS)
+    assert gate_lists(found) == [("A1", "A2", "CLK"), ("B1", "B2", "CLK")]
+    assert len({route.nodes[-2] for route in found}) == 1
+
+
+def test_a22oi_pullup_pairs(schematics):
+    found = routes(schematics["opl_a22oi_1"], kit.PMOS)
+    assert gate_lists(found) == [("A1", "B1"), ("A1", "B2"), ("A2", "B1"), ("A2", "B2"), ("CLK",)]
+    middle = {route.nodes[1] for route in found if route.gates != ("CLK",)}
+    assert len(middle) == 1
+    assert middle.isdisjoint(PORTS["opl_a22oi_1"])
+
+
+def variant(name, **networks):
+    return dataclasses.replace(cells.SPECS[name], **networks)
+
+
+@pytest.mark.parametrize("spec, model, expected", [
+    (variant("opl_nor3_1", pull_up=series("A", "B", "C")),
+     kit.PMOS, [("A", "B", "C"), ("CLK",)]),
+    (variant("opl_a22oi_1", pull_down=parallel(series("A2", "A1"), series("B2", "B1"))),
+     kit.NMOS, [("A2", "A1", "CLK"), ("B2", "B1", "CLK")]),
+], ids=["nor3_pullup", "a22oi_pulldown"])
+def test_routes_follow_description_order(spec, model, expected):
+    cell = circuit.build(spec, SIZES)
+    assert gate_lists(routes(circuit.spice_subckt(cell), model)) == expected
+
+
 def test_cdl_pins(library, tmp_path):
     built, data = library
     text = circuit.write_cdl(list(built.values()), tmp_path / "opl.cdl", data["status"]).read_text()
@@ -237,6 +362,19 @@ def test_dual_networks_build():
 def test_non_dual_networks_fail(pull_down, pull_up, message):
     with pytest.raises(CircuitError, match=message):
         circuit.build(nand2(pull_down, pull_up), SIZES)
+
+
+@pytest.mark.parametrize("spec, message", [
+    (variant("opl_nor3_1", pull_up=series("C", "B")),
+     r"opl_nor3_1: inputs \['A', 'B', 'C'\], pull-down uses \['A', 'B', 'C'\], "
+     r"pull-up uses \['B', 'C'\]"),
+    (variant("opl_a22oi_1", pull_up=series(parallel("A1", "B1"), parallel("A2", "B2"))),
+     r"opl_a22oi_1: pull-down and pull-up are not duals "
+     r"\(both conduct at A1=0 A2=0 B1=1 B2=1\)"),
+], ids=["nor3_short_pullup", "a22oi_crossed_pullup"])
+def test_non_dual_cells_fail(spec, message):
+    with pytest.raises(CircuitError, match=message):
+        circuit.build(spec, SIZES)
 
 
 def test_unused_input_fails():

@@ -6,3 +6,15 @@ status = "test case"
 wn    = 0.74
 wp    = 1.12
 wfoot = 0.74
+
+[opl_nor3_1]
+wn    = 0.74
+wp    = 0.9
+wfoot = 0.96
+wpre  = 0.9
+
+[opl_a22oi_1]
+wn    = 0.74
+wp    = 0.9
+wfoot = 0.96
+wpre  = 0.9

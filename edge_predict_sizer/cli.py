@@ -21,8 +21,8 @@ def main(argv=None):
     make.add_argument("--steps", nargs="+", choices=views.STEPS, default=list(views.STEPS),
                       help="steps to run (default: all)")
     make.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
-    sub.add_parser("update", help="copy the views of the last complete build into lef/, cdl/ "
-                                  "and verilog/")
+    sub.add_parser("update", help="copy the views of the last complete build into lef/, cdl/, "
+                                  "verilog/ and doc/")
     args = parser.parse_args(argv)
 
     root = Path.cwd()

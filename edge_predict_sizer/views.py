@@ -11,10 +11,10 @@ import tempfile
 from pathlib import Path
 
 from . import cells as library
-from . import circuit, layout, lef, verilog
+from . import area, circuit, layout, lef, verilog
 
 STEPS     = ("circuit", "layout", "lef", "verilog")
-COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v"}
+COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v", "doc": "cells.md"}
 MANIFEST  = "views.json"
 GENERATOR = "edge_predict_sizer.views"
 
@@ -51,7 +51,6 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
     # describe every cell, because the library CDL holds them all
     chosen, data = library.load(list(dict.fromkeys(names or library.LIBRARY)), sizes_path)
     every, _ = library.load(None, sizes_path)
-    status = data.get("status", "unknown")
 
     # draw before anything is written
     drawings = [layout.draw(cell) for cell in chosen] if "layout" in steps else []
@@ -62,7 +61,7 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
     except OSError as err:
         raise ViewError(f"cannot write in {build_dir}: {err.strerror}")
     try:
-        _write_views(stage, build_dir, every, chosen, drawings, steps, status)
+        _write_views(stage, build_dir, every, chosen, drawings, steps, data)
         _commit(stage, build_dir, {
             "generator": GENERATOR,
             "cells":     [cell.name for cell in chosen],
@@ -76,7 +75,8 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
     return build_dir
 
 
-def _write_views(stage, build_dir, every, chosen, drawings, steps, status):
+def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes):
+    status = sizes.get("status", "unknown")
     if "circuit" in steps:
         for cell in chosen:
             circuit.write_schematic(cell, stage / "schematic", status)
@@ -91,6 +91,11 @@ def _write_views(stage, build_dir, every, chosen, drawings, steps, status):
         for cell in chosen:
             lef.write_lef(gds_dir / f"{cell.name}.gds", cell, stage / "lef" / f"{cell.name}.lef")
         lef.write_sites_lef(stage / "lef" / "opl_sites.lef")
+        try:
+            area.write_table([cell.spec for cell in chosen], stage / "lef", sizes,
+                             stage / "doc" / "cells.md")
+        except area.AreaError as err:
+            raise ViewError(str(err)) from err
 
     if "verilog" in steps:
         for path, cell in zip(verilog.write_all(chosen, stage / "verilog"), chosen):

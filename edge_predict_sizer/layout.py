@@ -278,7 +278,14 @@ def place(cell, rules=None):
         if best:
             break
     if best is None:
-        raise LayoutError(f"{cell.name}: no gate order gives strips that can be wired in Metal1")
+        need = snap(2 * r["Cnt_c"] + 2 * r["Cnt_a"] + 2 * r["M1_c1"] + r["M1_b"])
+        narrow = [min((d for d in cell.devices if d.kind == kind), key=lambda d: d.w)
+                  for kind in ("n", "p")]
+        raise LayoutError(
+            f"{cell.source}: {cell.name}: no gate order gives strips that can be wired in "
+            f"Metal1; where a strip joins an inner net as well as Y, the devices beside its Y "
+            f"columns must be at least {need:g} um wide, and the narrowest are "
+            f"{_size(cell, narrow[0])} and {_size(cell, narrow[1])}")
 
     _, gates, gaps, *strips = best
     positions = [1]

@@ -61,7 +61,8 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
     except OSError as err:
         raise ViewError(f"cannot write in {build_dir}: {err.strerror}")
     try:
-        _write_views(stage, build_dir, every, chosen, drawings, steps, data)
+        _write_views(stage, build_dir, every, chosen, drawings, steps, data,
+                     _relative(sizes_path, root))
         _commit(stage, build_dir, {
             "generator": GENERATOR,
             "cells":     [cell.name for cell in chosen],
@@ -75,7 +76,7 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
     return build_dir
 
 
-def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes):
+def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes, sizes_name):
     status = sizes.get("status", "unknown")
     if "circuit" in steps:
         for cell in chosen:
@@ -93,7 +94,7 @@ def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes):
         lef.write_sites_lef(stage / "lef" / "opl_sites.lef")
         try:
             area.write_table([cell.spec for cell in chosen], stage / "lef", sizes,
-                             stage / "doc" / "cells.md")
+                             stage / "doc" / "cells.md", source=sizes_name)
         except area.AreaError as err:
             raise ViewError(str(err)) from err
 

@@ -242,6 +242,19 @@ def test_cell_that_cannot_be_wired(monkeypatch):
         layout.place(LIBRARY[2])
 
 
+@pytest.mark.parametrize("wn, fits", [(0.74, True), (0.735, False)])
+def test_nor3_inputs_just_narrow_enough_for_two_bars(wn, fits):
+    sizes = {"wn": wn, "wp": 0.9, "wfoot": 0.96, "wpre": 0.9}
+    cell = cells.build(cells.SPECS["opl_nor3_1"], sizes, source="sizes.toml")
+    if fits:
+        assert layout.draw(cell).width == 2.88
+        return
+    with pytest.raises(layout.LayoutError, match=r"sizes\.toml: opl_nor3_1: .* at least 0\.74 um "
+                                                 r"wide, and the narrowest are opl_nor3_1\.wn = "
+                                                 r"0\.735 um"):
+        layout.draw(cell)
+
+
 def test_strips_that_do_not_fit():
     cell = cells.build(cells.SPECS["opl_inv_1"], {"wn": 0.74, "wp": 1.2, "wfoot": 0.74, "wpre": 1.2})
     with pytest.raises(layout.LayoutError, match="do not fit"):

@@ -21,9 +21,9 @@ MP_CLK Y CLK VDD VDD sg13_lv_pmos W=1.12u L=0.13u m=1
 
 .SUBCKT opl_nor3_1 Y A B C CLK VDD VSS
 *.PININFO Y:O A:I B:I C:I CLK:I VDD:B VSS:B
-MN_A Y A n1 VSS sg13_lv_nmos W=0.74u L=0.13u m=1
-MN_B Y B n1 VSS sg13_lv_nmos W=0.74u L=0.13u m=1
-MN_C Y C n1 VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MN_A Y A n1 VSS sg13_lv_nmos W=0.77u L=0.13u m=1
+MN_B Y B n1 VSS sg13_lv_nmos W=0.77u L=0.13u m=1
+MN_C Y C n1 VSS sg13_lv_nmos W=0.77u L=0.13u m=1
 MN_CLK n1 CLK VSS VSS sg13_lv_nmos W=0.96u L=0.13u m=1
 MP_C Y C p1 VDD sg13_lv_pmos W=0.9u L=0.13u m=1
 MP_B p1 B p2 VDD sg13_lv_pmos W=0.9u L=0.13u m=1

@@ -313,10 +313,8 @@ def draw(cell, rules=None):
     check_widths(cell, r)
     placement = place(cell, r)
     gates = placement.gates
-    n_dev = {d.gate: d for d in cell.devices if d.kind == "n"}
-    p_dev = {d.gate: d for d in cell.devices if d.kind == "p"}
-    n_wide = max(n_dev.values(), key=lambda dev: dev.w)
-    p_wide = max(p_dev.values(), key=lambda dev: dev.w)
+    n_wide, p_wide = (max((dev for dev in cell.devices if dev.kind == kind), key=lambda dev: dev.w)
+                      for kind in ("n", "p"))
 
     # column pitch: contact, two contact-to-gate spaces, gate
     cont = r["Cnt_a"]

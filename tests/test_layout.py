@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from edge_predict_sizer import cells, kit, layout, lef, template
-from lef_fixtures import drawn, read_lef, region_of
+from lef_fixtures import box, drawn, read_lef, region_of
 
 LIBRARY, _ = cells.load()
 
@@ -171,8 +171,7 @@ def metal(drawing):
     nets = {}
     for net, layer, x0, y0, x1, y1 in drawing.shapes:
         if layer == "Metal1":
-            nets.setdefault(net, db.Region()).insert(
-                db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+            nets.setdefault(net, db.Region()).insert(box(x0, y0, x1, y1))
     return nets
 
 
@@ -199,7 +198,7 @@ def test_diffusion_reaches_past_every_gate(drawings, name):
     active = db.Region()
     for _, layer, x0, y0, x1, y1 in d.shapes:
         if layer == "Activ":
-            active.insert(db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+            active.insert(box(x0, y0, x1, y1))
     active.merge()
     cell = next(c for c in LIBRARY if c.name == name)
     gates = [s for s in d.shapes if s[1] == "GatPoly" and s[3] < 1.0]
@@ -207,8 +206,7 @@ def test_diffusion_reaches_past_every_gate(drawings, name):
         gate = next(s for s in gates if s[0] == device.gate)
         x_mid = (gate[2] + gate[4]) / 2
         y0 = 0.48 if device.kind == "n" else 3.30 - device.w
-        need = db.Box(round((x_mid - 0.065 - 0.23) * 1000), round(y0 * 1000),
-                      round((x_mid + 0.065 + 0.23) * 1000), round((y0 + device.w) * 1000))
+        need = box(x_mid - 0.065 - 0.23, y0, x_mid + 0.065 + 0.23, y0 + device.w)
         assert (db.Region(need) - active).is_empty(), f"{name}: {device.name} lacks Act.c"
 
 

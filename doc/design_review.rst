@@ -45,9 +45,12 @@ fix column refer to edge-predict-sizer architecture.
        stage. The separation and Monte Carlo benches carry the block's loads,
        and the separation is measured again on the routed block's extracted
        phase nets (sections 1.3, 5, 6 and 7).
-     - Not built yet (``plan:review:R1``). The phase separation rows at
-       the block's phase loads at tt and ss, and the routed phase separation
-       row, will cover it.
+     - Partly built (``plan:review:R1``). opl_phasegen takes six loads and
+       sizes each D and F stage for its own phase, and the five gap rows
+       ``gap12`` to ``gap56`` run at tt and ss with those loads hung on the
+       phases. The loads are provisional (four CLK pins and 5 fF a phase)
+       until the first block gives its phase nets, and the routed phase
+       separation row is not written.
    * - R2
      - serious
      - Monte Carlo with 1,600 samples of 3 to 7 s takes 17 to 23 minutes on
@@ -95,8 +98,13 @@ fix column refer to edge-predict-sizer architecture.
      - The fault mis-sizes the CLK6 output stage so that CLK6 lands about 0.14
        of a separation late. A command fault requires exactly one of the five
        rows out of limit and the other four within it (section 8.1).
-     - Not built yet (``plan:review:R5``). The CLK6 fault entry on the
-       phase bench will cover it.
+     - The ``phasegen_clk6_late`` fault entry. Its patch draws stage F3 with
+       two fingers of 0.64 um in place of six of 0.5 um, and
+       ``edge_predict_sizer.phasebench`` runs the phase bench and says "exactly
+       one gap out of limit at every corner: CLK5 to CLK6" only when that gap
+       alone is out at tt and at ss. tests/test_phase.py checks the verdict
+       with one end phase early and late, an interior phase (two gaps out) and
+       one corner out.
    * - R6
      - serious
      - The no-mismatch fault patched the bench's own deck, but ``signoff``
@@ -127,8 +135,9 @@ fix column refer to edge-predict-sizer architecture.
        only 0.9 of it.
      - Each gap is judged against the library separation at its corner
        (section 7).
-     - Not built yet (``plan:review:R8``). The five phase separation rows
-       at tt and ss will cover it.
+     - The rows ``gap12`` to ``gap56`` of signoff/opl.toml, which divide each
+       gap by the target separation of the corner in cells/sizes.toml, not by
+       the mean of the gaps.
    * - R9
      - moderate
      - The ss glitch rows and the ss sizing constraint used the tt separation
@@ -178,9 +187,10 @@ fix column refer to edge-predict-sizer architecture.
      - Signals cross the middle rail in GatPoly through a gap in the tie strip
        where possible, and the routed DRC and LVS decide (sections 1.2
        and 10).
-     - Not built yet (``plan:review:R13``). The routed DRC and LVS of a
-       block that holds every double-height cell will cover it. No
-       double-height cell is drawn today.
+     - Partly built (``plan:review:R13``). opl_phasegen carries CLK across
+       its middle rail on the poly line of L1's first gate, through a gap in
+       the well-tie Activ, and uses no Metal2. The routed DRC and LVS of a
+       block that holds it are not run yet.
    * - R14
      - minor
      - A band of 9 to 11 for the clock-blocked slope rejects a correct curve,

@@ -14,6 +14,7 @@ KIT_LEF    = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 SHOWN_LEF  = "build/lef"
 SITE_WIDTH = Decimal(str(template.SITE_WIDTH))
 SIZE_LINE  = re.compile(r"SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;")
+NO_KIT     = ("none", "-", "-")     # kit cell, kit area and ratio of a cell without one
 
 
 class AreaError(Exception):
@@ -25,8 +26,8 @@ class Row:
     cell: str
     width: Decimal
     height: Decimal
-    kit_cell: str
-    kit_area: Decimal
+    kit_cell: str                   # "" when the kit has no counterpart
+    kit_area: Decimal | None
 
     @property
     def sites(self):
@@ -38,7 +39,7 @@ class Row:
 
     @property
     def ratio(self):
-        return self.area / self.kit_area
+        return self.area / self.kit_area if self.kit_cell else None
 
 
 # ---- reading LEF ----------------------------------------------------------
@@ -97,7 +98,8 @@ def read_size(path, macro, cell):
 
 def measure(specs, lef_dir, kit_path=None):
     """One row a cell, in the order given, from lef_dir/<cell>.lef and the kit LEF."""
-    kit_path = Path(kit_path) if kit_path else kit_lef()
+    if any(spec.nearest_kit for spec in specs):
+        kit_path = Path(kit_path) if kit_path else kit_lef()
     rows = []
     for spec in specs:
         path = Path(lef_dir) / f"{spec.name}.lef"
@@ -105,6 +107,9 @@ def measure(specs, lef_dir, kit_path=None):
         if width % SITE_WIDTH:
             raise AreaError(f"{path}: {spec.name} is {width} um wide, not a whole number of "
                             f"{SITE_WIDTH} um sites")
+        if not spec.nearest_kit:
+            rows.append(Row(spec.name, width, height, "", None))
+            continue
         kit_width, kit_height = read_size(kit_path, spec.nearest_kit, spec.name)
         rows.append(Row(spec.name, width, height, spec.nearest_kit, kit_width * kit_height))
     return rows
@@ -145,10 +150,19 @@ def render(rows, sizes, source="cells/sizes.toml"):
     header = ("cell", "width (sites)", "width (um)", "height (um)", "area (um2)",
               "nearest kit cell", "kit area (um2)", "ratio")
     body = [(row.cell, str(row.sites), _fixed(row.width, 2), _fixed(row.height, 2),
-             _fixed(row.area, 3), row.kit_cell, _fixed(row.kit_area, 3), _fixed(row.ratio, 2))
+             _fixed(row.area, 3),
+             *((row.kit_cell, _fixed(row.kit_area, 3), _fixed(row.ratio, 2))
+               if row.kit_cell else NO_KIT))
             for row in rows]
     table = _table(header, body, (False, True, True, True, True, False, True, True))
     sources = [f"{SHOWN_LEF}/{row.cell}.lef" for row in rows]
+
+    # cells the kit has no counterpart for
+    alone = [row.cell for row in rows if not row.kit_cell]
+    notes = ["", f"The sg13g2_stdcell library holds no cell to compare {_listed(alone)} "
+                 f"with, so no kit area or ratio is given."] if alone else []
+    kit_source = (f", and the kit sizes from {KIT_LEF} of {kit.KIT}"
+                  if len(alone) < len(rows) else "")
 
     lines = [
         "# OPL cell areas",
@@ -164,12 +178,13 @@ def render(rows, sizes, source="cells/sizes.toml"):
         f"sg13g2_stdcell cell.",
         "",
         *table,
+        *notes,
         "",
         "## 2 Source",
         "",
         f"The figures come from the build that drew the cells from {source} with "
         f"status \"{sizes['status']}\" and run \"{sizes['run']}\". Their sizes were read "
-        f"from {_listed(sources)}, and the kit sizes from {KIT_LEF} of {kit.KIT}.",
+        f"from {_listed(sources)}{kit_source}.",
     ]
     return "\n".join(lines) + "\n"
 

@@ -2,6 +2,7 @@
 # cells.py : transistor networks of the OPL cells
 # ---------------------------------------------------------------------------
 
+from . import phasegen
 from .circuit import (SIZES_FILE, CellSpec, CircuitError, build, cell_sizes, load_sizes,
                       parallel, series)
 
@@ -40,20 +41,31 @@ SPECS = {
     ),
 }
 
-LIBRARY = list(SPECS)
+LOGIC   = list(SPECS)
+LIBRARY = [*LOGIC, phasegen.NAME]
 
 
 def load(names=None, sizes_path=None):
     """Cells with their devices, sized from cells/sizes.toml."""
     path = sizes_path or SIZES_FILE
     for name in names or ():
-        if name not in SPECS:
+        if name not in LIBRARY:
             raise CircuitError(f"no cell description for {name}")
     data = load_sizes(path)
-    strays = [key for key, value in data.items() if isinstance(value, dict) and key not in SPECS]
+    strays = [key for key, value in data.items() if isinstance(value, dict) and key not in LIBRARY]
     if strays:
         raise CircuitError(f"{path}: [{strays[0]}] sizes a cell that has no description "
                            f"(cells: {', '.join(LIBRARY)})")
-    cells = [build(SPECS[name], cell_sizes(data, name, path), source=path)
-             for name in names or LIBRARY]
+    cells = []
+    for name in names or LIBRARY:
+        if name == phasegen.NAME:
+            params, stages = phasegen.load_params(data.get(name), path)
+            cells.append(phasegen.build(params, stages, source=path))
+        else:
+            cells.append(build(SPECS[name], cell_sizes(data, name, path), source=path))
     return cells, data
+
+
+def logic(cells):
+    """The single-height logic cells among cells."""
+    return [cell for cell in cells if cell.name in SPECS]

@@ -13,6 +13,7 @@ SIZES_FILE = Path(__file__).resolve().parent.parent / "cells" / "sizes.toml"
 SIZE_KEYS  = ("wn", "wp", "wfoot", "wpre")
 CELL_KEYS  = (*SIZE_KEYS, "reason")
 FILE_KEYS  = ("kit", "status", "run")
+OWN_TABLES = ("opl_phasegen",)      # tables that their own module reads
 
 
 class CircuitError(Exception):
@@ -203,12 +204,12 @@ def load_sizes(path=SIZES_FILE):
 
     # unknown keys
     for key, value in data.items():
-        if isinstance(value, dict):
+        if isinstance(value, dict) and key not in OWN_TABLES:
             unknown = [k for k in value if k not in CELL_KEYS]
             if unknown:
                 raise CircuitError(f"{path}: {key} has unknown key '{unknown[0]}' "
                                    f"(known: {', '.join(CELL_KEYS)})")
-        elif key not in FILE_KEYS:
+        elif not isinstance(value, dict) and key not in FILE_KEYS:
             raise CircuitError(f"{path}: unknown key '{key}' (known: {', '.join(FILE_KEYS)}, "
                                f"and one table a cell)")
     return data

@@ -7,10 +7,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import circuit, kit, layout, lef, template, verilog, views
+from . import circuit, kit, layout, lef, phase, phasegen, phasesize, template, verilog, views
 
 ERRORS = (circuit.CircuitError, kit.KitError, layout.LayoutError, lef.LefError,
-          template.TemplateError, verilog.VerilogError, views.ViewError)
+          template.TemplateError, verilog.VerilogError, views.ViewError,
+          phase.PhaseMeasureError)
 
 
 def main(argv=None):
@@ -23,6 +24,14 @@ def main(argv=None):
     make.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     sub.add_parser("update", help="copy the views of the last complete build into lef/, cdl/, "
                                   "verilog/ and doc/")
+    size = sub.add_parser("phasegen", help="size opl_phasegen to the target separation at tt "
+                                           "and measure it at ss")
+    size.add_argument("--extracted", type=Path,
+                      help="extracted netlist of the cell as sized now; the gaps that it adds "
+                           "to the schematic's are taken off the goals")
+    size.add_argument("--write", action="store_true",
+                      help="write the stages and the ss separation into the sizes file")
+    size.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     args = parser.parse_args(argv)
 
     root = Path.cwd()
@@ -31,6 +40,8 @@ def main(argv=None):
             start = time.time()
             views.build(root, args.cells, args.steps, args.sizes)
             print(f"built {', '.join(args.steps)} in {time.time() - start:.1f} s")
+        elif args.command == "phasegen":
+            size_phasegen(root, args)
         else:
             for built, committed in views.update(root):
                 print(f"{built.relative_to(root)} -> {committed.relative_to(root)}")
@@ -42,6 +53,35 @@ def main(argv=None):
         print(f"error: {where}{err.strerror or err}", file=sys.stderr)
         return 1
     return 0
+
+
+def size_phasegen(root, args):
+    sizes_path = args.sizes or circuit.SIZES_FILE
+    data = circuit.load_sizes(sizes_path)
+    folder = root / "build" / "phasesize"
+    shift = None
+    if args.extracted:
+        params, stages = phasegen.load_params(data.get(phasegen.NAME), sizes_path)
+        drawn = phasegen.build(params, stages)
+        netlist = phasesize.read_extracted(args.extracted, drawn)
+        shift = {corner: phasesize.offsets(drawn, netlist, folder, corner)
+                 for corner in phasesize.CORNERS}
+        for corner, values in shift.items():
+            print(f"{corner} gaps of the extracted cell less the schematic's (ps): "
+                  + " ".join(f"{v:+.2f}" for v in values))
+    else:
+        params, _ = phasegen.load_params(data.get(phasegen.NAME), sizes_path, with_stages=False)
+
+    stages, fast, slow = phasesize.balance(params, folder, shift)
+    mean = sum(slow) / len(slow)
+    what = "expected of the drawn cell" if shift else "of the schematic"
+    print(phasesize.stages_toml(stages))
+    print(f"tt gaps {what} (ps): " + " ".join(f"{g:.1f}" for g in fast))
+    print(f"ss gaps {what} (ps): " + " ".join(f"{g:.1f}" for g in slow) + f", mean {mean:.1f}")
+    if args.write:
+        source = "edge-predict-sizer phasegen" + (f" --extracted {args.extracted}" if shift else "")
+        phasesize.write_sizes(sizes_path, stages, mean, source)
+        print(f"wrote {sizes_path}")
 
 
 if __name__ == "__main__":

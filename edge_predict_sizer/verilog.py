@@ -9,11 +9,13 @@ import subprocess
 from pathlib import Path
 
 from .circuit import conducts
+from .phasegen import PhaseSpec
 
 GENERATOR = "edge_predict_sizer.verilog"
 TIMESCALE = "1ns/1ps"
 POWER_PORTS = ("VDD", "VSS")
 TOOL_TIMEOUT = 60                   # s, each of iverilog and vvp
+CLOCK_STEPS = (0, 1, 0)             # CLK levels driven into a phase generator
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 OPERATORS = set("!~&|^() \t")
@@ -27,8 +29,19 @@ def signal_ports(cell):
     return [port for port in cell.ports if port not in POWER_PORTS]
 
 
+def is_generator(cell):
+    return isinstance(cell.spec, PhaseSpec)
+
+
+def output_ports(cell):
+    if is_generator(cell):
+        return list(cell.spec.outputs)
+    return [cell.spec.output]
+
+
 def input_ports(cell):
-    return [port for port in signal_ports(cell) if port != cell.spec.output]
+    outputs = output_ports(cell)
+    return [port for port in signal_ports(cell) if port not in outputs]
 
 
 def check_function(cell):
@@ -50,12 +63,30 @@ def check_function(cell):
     return function.strip()
 
 
+def check_phases(cell):
+    outputs, clock = list(cell.spec.outputs), cell.spec.clock
+    ports = signal_ports(cell)
+    if not outputs:
+        raise VerilogError(f"{cell.name}: no output phases")
+    if sorted(ports) != sorted([*outputs, clock]):
+        raise VerilogError(f"{cell.name}: ports {', '.join(ports)} are not the phases "
+                           f"{', '.join(outputs)} and the clock {clock}")
+
+
+def assignments(cell):
+    """(output, expression) of every output, in port order."""
+    if is_generator(cell):
+        check_phases(cell)
+        return [(port, cell.spec.clock) for port in cell.spec.outputs]
+    return [(cell.spec.output, check_function(cell))]
+
+
 def module_text(cell):
     ports = signal_ports(cell)
     for port in ports:
         if not IDENTIFIER.fullmatch(port):
             raise VerilogError(f"{cell.name}: port '{port}' is not a Verilog identifier")
-    function = check_function(cell)
+    assigned = assignments(cell)
     inputs = input_ports(cell)
 
     lines = [
@@ -66,10 +97,10 @@ def module_text(cell):
         "`celldefine",
         f"module {cell.name} ({', '.join(ports)});",
         "",
-        f"    output {cell.spec.output};",
+        f"    output {', '.join(output for output, _ in assigned)};",
         f"    input  {', '.join(inputs)};",
         "",
-        f"    assign {cell.spec.output} = {function};",
+        *(f"    assign {output} = {expression};" for output, expression in assigned),
         "",
         "endmodule",
         "`endcelldefine",
@@ -91,22 +122,30 @@ def write_all(cells, folder):
 
 # ---- check against the transistor network ---------------------------------
 
+def steps(cell):
+    """Input levels driven in turn: every combination, or the clock sequence."""
+    if is_generator(cell):
+        return [(level,) for level in CLOCK_STEPS]
+    return list(itertools.product((0, 1), repeat=len(input_ports(cell))))
+
+
 def bench_text(cell):
-    inputs, output = input_ports(cell), cell.spec.output
+    inputs, outputs = input_ports(cell), output_ports(cell)
     connections = ", ".join(f".{port}({port})" for port in signal_ports(cell))
-    report = " ".join(f"{port}=%b" for port in [*inputs, output])
+    report = " ".join(f"{port}=%b" for port in [*inputs, *outputs])
 
     lines = [
         f"`timescale {TIMESCALE}",
         "module testbench;",
         f"    reg {', '.join(inputs)};",
-        f"    wire {output};",
+        f"    wire {', '.join(outputs)};",
         f"    {cell.name} dut ({connections});",
         "    initial begin",
     ]
-    for bits in itertools.product((0, 1), repeat=len(inputs)):
+    for bits in steps(cell):
         drive = " ".join(f"{port} = 1'b{bit};" for port, bit in zip(inputs, bits))
-        lines.append(f"        {drive} #1 $display(\"{report}\", {', '.join([*inputs, output])});")
+        lines.append(f"        {drive} #1 $display(\"{report}\", "
+                     f"{', '.join([*inputs, *outputs])});")
     lines += ["        $finish;", "    end", "endmodule"]
     return "\n".join(lines) + "\n"
 
@@ -115,6 +154,24 @@ def network_output(cell, values):
     """Y of the transistor network: 0 exactly when CLK is 1 and the pull-down conducts."""
     low = values[cell.spec.clock] == 1 and conducts(cell.spec.pull_down, values, 1)
     return "0" if low else "1"
+
+
+def stage_levels(cell, level):
+    """Level of every net of the generator's stages, each stage an inverter, for CLK at level."""
+    levels = {cell.spec.clock: level}
+    pending = list(cell.stages)
+    while pending:
+        ready = [stage for stage in pending if stage.inp in levels]
+        if not ready:
+            break
+        for stage in ready:
+            levels[stage.out] = 1 - levels[stage.inp]
+            pending.remove(stage)
+    unreached = [port for port in cell.spec.outputs if port not in levels]
+    if unreached:
+        raise VerilogError(f"{cell.name}: no chain of stages leads from {cell.spec.clock} to "
+                           f"{', '.join(unreached)}")
+    return levels
 
 
 def _run(command, folder, what):
@@ -126,13 +183,8 @@ def _run(command, folder, what):
         raise VerilogError(f"{what} did not finish in {TOOL_TIMEOUT} s")
 
 
-def check_model(cell, model_path, folder):
-    """Simulate the model for every input combination against the network.
-
-    folder is scratch space for the testbench.  Returns the number of
-    combinations checked.
-    """
-    model_path = Path(model_path).resolve()
+def simulate(cell, model_path, folder):
+    """Printed lines of the cell's testbench run on the model."""
     tools = {tool: shutil.which(tool) for tool in ("iverilog", "vvp")}
     missing = [tool for tool, path in tools.items() if not path]
     if missing:
@@ -158,14 +210,32 @@ def check_model(cell, model_path, folder):
         raise VerilogError(f"vvp failed on the {cell.name} testbench of {model_path}: {output}")
 
     # printed rows
-    inputs, output = input_ports(cell), cell.spec.output
-    pattern = re.compile(" ".join([*(f"{port}=([01])" for port in inputs), f"{output}=([01xz])"]))
-    results = {}
+    inputs, outputs = input_ports(cell), output_ports(cell)
+    pattern = re.compile(" ".join([*(f"{port}=([01])" for port in inputs),
+                                   *(f"{port}=([01xz])" for port in outputs)]))
+    rows = []
     for line in ran.stdout.splitlines():
         found = pattern.fullmatch(line.strip())
         if found:
-            *bits, value = found.groups()
-            results[tuple(int(bit) for bit in bits)] = value
+            levels = found.groups()
+            rows.append((tuple(int(bit) for bit in levels[:len(inputs)]),
+                         levels[len(inputs):]))
+    return rows
+
+
+def check_model(cell, model_path, folder):
+    """Simulate the model and compare it with the transistor network.
+
+    folder is scratch space for the testbench.  Returns the number of
+    input combinations (clock steps for a phase generator) checked.
+    """
+    model_path = Path(model_path).resolve()
+    rows = simulate(cell, model_path, folder)
+    if is_generator(cell):
+        return _compare_phases(cell, model_path, rows)
+
+    inputs = input_ports(cell)
+    results = {bits: values[0] for bits, values in rows}
     expected = 2 ** len(inputs)
     if len(results) != expected:
         raise VerilogError(f"{cell.name} testbench of {model_path} printed {len(results)} "
@@ -182,4 +252,26 @@ def check_model(cell, model_path, folder):
     if wrong:
         raise VerilogError(f"{model_path} disagrees with the {cell.name} transistor network "
                            f"in {len(wrong)} of {expected} rows: " + "; ".join(wrong))
+    return expected
+
+
+def _compare_phases(cell, model_path, rows):
+    clock, outputs = cell.spec.clock, output_ports(cell)
+    expected = len(CLOCK_STEPS)
+    if len(rows) != expected:
+        raise VerilogError(f"{cell.name} testbench of {model_path} printed {len(rows)} "
+                           f"of {expected} clock steps")
+
+    # against the stage chains
+    wrong, steps_wrong = [], 0
+    for number, ((level,), values) in enumerate(rows, 1):
+        levels = stage_levels(cell, level)
+        misses = [f"step {number} {clock}={level} gives {port}={value}, "
+                  f"the stages give {levels[port]}"
+                  for port, value in zip(outputs, values) if value != str(levels[port])]
+        wrong += misses
+        steps_wrong += bool(misses)
+    if wrong:
+        raise VerilogError(f"{model_path} disagrees with the {cell.name} stages in "
+                           f"{steps_wrong} of {expected} clock steps: " + "; ".join(wrong))
     return expected

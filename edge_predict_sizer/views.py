@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from . import cells as library
-from . import area, circuit, layout, lef, verilog
+from . import area, circuit, layout, lef, phasegen, verilog
 
 STEPS     = ("circuit", "layout", "lef", "verilog")
 COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v", "doc": "cells.md"}
@@ -53,7 +53,7 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
     every, _ = library.load(None, sizes_path)
 
     # draw before anything is written
-    drawings = [layout.draw(cell) for cell in chosen] if "layout" in steps else []
+    drawings = [draw(cell) for cell in chosen] if "layout" in steps else []
 
     try:
         build_dir.mkdir(parents=True, exist_ok=True)
@@ -76,11 +76,22 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
     return build_dir
 
 
+def draw(cell):
+    if cell.spec.height == "double":
+        from . import phaselayout
+        return phaselayout.draw(cell)
+    return layout.draw(cell)
+
+
 def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes, sizes_name):
     status = sizes.get("status", "unknown")
     if "circuit" in steps:
         for cell in chosen:
             circuit.write_schematic(cell, stage / "schematic", status)
+            if cell.name == phasegen.NAME:
+                (stage / "bench").mkdir()
+                (stage / "bench" / "phasegen_loads.inc").write_text(
+                    phasegen.loads_include(cell.params))
         circuit.write_cdl(every, stage / "cdl" / "opl.cdl", status)
 
     if "layout" in steps:

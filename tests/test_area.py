@@ -8,7 +8,7 @@ from decimal import Decimal
 
 import pytest
 
-from edge_predict_sizer import area, cells, circuit, views
+from edge_predict_sizer import area, cells, circuit, phasegen, views
 
 SPECS = [cells.SPECS["opl_inv_1"], cells.SPECS["opl_nand2_1"]]
 SIZES = circuit.load_sizes()
@@ -56,6 +56,28 @@ def test_table_matches_hand_calculation(lefs):
     ]
     table = [line for line in text.splitlines() if line.startswith("|")]
     assert len({len(line) for line in table}) == 1
+
+
+def test_double_height_row_without_kit_cell(lefs):
+    write_lef(lefs / "lef" / "opl_phasegen.lef", macro("opl_phasegen", "11.52 BY 7.56"))
+    rows = area.measure([*SPECS, phasegen.PhaseSpec()], lefs / "lef", lefs / "kit.lef")
+    assert rows[-1].ratio is None
+    text = area.render(rows, SIZES)
+    assert table_rows(text)[2] == [
+        # 11.52 / 0.48 = 24 sites, 11.52 x 7.56 = 87.0912
+        "opl_phasegen", "24", "11.52", "7.56", "87.091", "none", "-", "-"]
+    assert table_rows(text)[:2] == table_rows(area.render(rows[:2], SIZES))
+    assert ("The sg13g2_stdcell library holds no cell to compare opl_phasegen with, so no kit "
+            "area or ratio is given.") in text
+    table = [line for line in text.splitlines() if line.startswith("|")]
+    assert len({len(line) for line in table}) == 1
+
+
+def test_cell_without_kit_cell_needs_no_kit_lef(lefs):
+    write_lef(lefs / "lef" / "opl_phasegen.lef", macro("opl_phasegen", "11.52 BY 7.56"))
+    rows = area.measure([phasegen.PhaseSpec()], lefs / "lef", lefs / "absent.lef")
+    text = area.render(rows, SIZES)
+    assert "from build/lef/opl_phasegen.lef.\n" in text and "kit sizes" not in text
 
 
 @pytest.mark.parametrize("order", [("sg13g2_inv_1", "sg13g2_inv_16"),

@@ -96,7 +96,7 @@ def test_one_cell_build_in_clean_clone(tmp_path, monkeypatch, capsys):
 def test_one_step_build_refused(project):
     views.build(project, steps=["layout"])
     with pytest.raises(views.ViewError, match=r"partial build \(cells opl_inv_1, opl_nand2_1, "
-                                              r"opl_nor3_1, opl_a22oi_1; steps layout\)"):
+                                              r"opl_nor3_1, opl_a22oi_1, opl_phasegen; steps layout\)"):
         views.update(project)
 
 

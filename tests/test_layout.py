@@ -10,7 +10,7 @@ import pytest
 from edge_predict_sizer import cells, kit, layout, lef, template
 from lef_fixtures import box, drawn, read_lef, region_of
 
-LIBRARY, _ = cells.load()
+LIBRARY = cells.logic(cells.load()[0])
 
 
 @pytest.fixture(scope="module")

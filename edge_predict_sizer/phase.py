@@ -1,0 +1,169 @@
+# ---------------------------------------------------------------------------
+# phase.py : phase gaps from simulated clock waveforms
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import circuit, phasegen
+
+LEVEL = 0.5                         # share of VDD where an edge is timed
+LIMITS = (0.9, 1.1)                 # each gap over the corner's target
+WAVES = ("clk", *(f"clk{k}" for k in range(1, phasegen.PHASES + 1)))
+DATA_FILE = "phasegen.dat"
+
+
+class PhaseMeasureError(Exception):
+    pass
+
+
+# ---- waveforms ------------------------------------------------------------
+
+def read_waveforms(path, names=WAVES):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise PhaseMeasureError(f"{path} not found")
+    rows = [line.split() for line in lines if line.strip()]
+    if not rows:
+        raise PhaseMeasureError(f"{path} is empty")
+
+    header = [name.lower() for name in rows[0]]
+    columns = {}
+    for name in names:
+        for key in (f"v({name})", name):
+            if key in header:
+                columns[name] = header.index(key)
+                break
+        else:
+            raise PhaseMeasureError(f"{path} has no column v({name}); its header is "
+                                    f"'{' '.join(rows[0])}'")
+
+    time, waves = [], {name: [] for name in names}
+    for number, row in enumerate(rows[1:], 2):
+        if len(row) != len(header):
+            raise PhaseMeasureError(f"{path} line {number} has {len(row)} values, "
+                                    f"not {len(header)}")
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise PhaseMeasureError(f"{path} line {number} is not numeric: '{' '.join(row)}'")
+        if not all(math.isfinite(value) for value in values):
+            raise PhaseMeasureError(f"{path} line {number} holds a value that is not finite")
+        if time and values[0] <= time[-1]:
+            raise PhaseMeasureError(f"{path} line {number}: time does not increase")
+        time.append(values[0])
+        for name, column in columns.items():
+            waves[name].append(values[column])
+    if len(time) < 2:
+        raise PhaseMeasureError(f"{path} holds fewer than two time points")
+    return time, waves
+
+
+def crossing(time, volts, level, after=-math.inf, rising=True):
+    """First time after `after` where volts passes level in the given sense."""
+    for k in range(1, len(time)):
+        if time[k] <= after:
+            continue
+        low, high = volts[k - 1], volts[k]
+        if not rising:
+            low, high, level_here = -low, -high, -level
+        else:
+            level_here = level
+        if low < level_here <= high:
+            share = (level_here - low) / (high - low)
+            return time[k - 1] + share * (time[k] - time[k - 1])
+    return None
+
+
+# ---- gaps -----------------------------------------------------------------
+
+def edges(time, waves, vdd):
+    """Rise time of each phase at LEVEL of vdd, after the first rise of CLK."""
+    level = LEVEL * vdd
+    start = crossing(time, waves["clk"], level)
+    if start is None:
+        raise PhaseMeasureError(f"CLK never rises through {level:.3f} V")
+    times = []
+    for name in WAVES[1:]:
+        moment = crossing(time, waves[name], level, after=start)
+        if moment is None:
+            raise PhaseMeasureError(f"{name.upper()} never rises through {level:.3f} V "
+                                    f"after CLK does")
+        times.append(moment)
+    return start, times
+
+
+def gaps(times):
+    return [later - earlier for earlier, later in zip(times, times[1:])]
+
+
+def ratios(gap_list, target):
+    if not target > 0:
+        raise PhaseMeasureError(f"target separation must be positive, not {target}")
+    return [gap / target for gap in gap_list]
+
+
+def outside(ratio_list, limits=LIMITS):
+    """Indices of the gaps whose ratio lies outside the limits."""
+    low, high = limits
+    return [k for k, ratio in enumerate(ratio_list) if not low <= ratio <= high]
+
+
+def gap_names():
+    return [f"{k}{k + 1}" for k in range(1, phasegen.PHASES)]
+
+
+# ---- post script of the phase bench ---------------------------------------
+
+def target(corner, sizes_path=None):
+    path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
+    data = circuit.load_sizes(path)
+    params, _ = phasegen.load_params(data.get(phasegen.NAME), path)
+    if corner not in params.separation_ps:
+        raise PhaseMeasureError(f"{path} gives no target separation at corner '{corner}' "
+                                f"(corners: {', '.join(params.separation_ps)})")
+    return params.separation_ps[corner]
+
+
+def report(data_path, corner, vdd, sizes_path=None):
+    """Figure lines of one run: each gap over the corner's target."""
+    time, waves = read_waveforms(data_path)
+    _, times = edges(time, waves, vdd)
+    separation = target(corner, sizes_path)
+    gap_list = gaps(times)
+    lines = [f"ratio{name} = {ratio:.4f}"
+             for name, ratio in zip(gap_names(), ratios(gap_list, separation * 1e-12))]
+    lines.append(f"gap_mean_ps = {sum(gap_list) / len(gap_list) * 1e12:.3f}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        folder = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as err:
+        print(f"error: {err.args[0]} is not set; this script runs after the phase bench",
+              file=sys.stderr)
+        return 1
+    except ValueError:
+        print(f"error: SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a voltage",
+              file=sys.stderr)
+        return 1
+    try:
+        for line in report(folder / DATA_FILE, corner, vdd):
+            print(line)
+    except (PhaseMeasureError, circuit.CircuitError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

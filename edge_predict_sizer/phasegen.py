@@ -1,0 +1,249 @@
+# ---------------------------------------------------------------------------
+# phasegen.py : opl_phasegen parameters, stages and devices
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+from . import kit
+from .circuit import CircuitError, Device
+
+NAME     = "opl_phasegen"
+PHASES   = 6
+CHAINS   = 3
+CORNERS  = ("tt", "ss")
+OUTPUTS  = tuple(f"CLK{k}" for k in range(1, PHASES + 1))
+PORTS    = (*OUTPUTS, "CLK", "VDD", "VSS")
+
+# Each finger of a stage must hold a diffusion contact and, with its pMOS,
+# fit one half of the double-height row: widest nMOS plus widest pMOS at most
+# 1.86 um, as in the single-height cells.
+FINGER_MIN = 0.30
+FINGER_MAX = 1.86
+ROLES      = ("L", "D", "E", "F")
+
+PARAM_KEYS = ("separation_tt_ps", "separation_ss_ps", "pins", "pin_cap_ff", "net_cap_ff",
+              "provisional", "run", "reason", "stages")
+STAGE_KEYS = ("fingers", "wn", "wp")
+
+
+class PhaseError(CircuitError):
+    pass
+
+
+# ---- topology -------------------------------------------------------------
+
+def chain(k):
+    """Stages of chain k, input to output: (stage, input net, output net)."""
+    late = f"CLK{k + CHAINS}"
+    return [(f"L{k}", "CLK", f"a{k}"),
+            (f"D{k}", f"a{k}", f"CLK{k}"),
+            (f"E{k}", f"CLK{k}", f"e{k}"),
+            (f"F{k}", f"e{k}", late)]
+
+
+TOPOLOGY = {stage: (inp, out) for k in range(1, CHAINS + 1) for stage, inp, out in chain(k)}
+STAGES   = tuple(TOPOLOGY)
+NETS     = {net for pair in TOPOLOGY.values() for net in pair}
+
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    inp: str
+    out: str
+    fingers: int
+    wn: float           # per finger, um
+    wp: float
+
+    @property
+    def width_n(self):
+        return round(self.fingers * self.wn, 3)
+
+    @property
+    def width_p(self):
+        return round(self.fingers * self.wp, 3)
+
+
+# ---- parameters -----------------------------------------------------------
+
+@dataclass
+class Params:
+    separation_ps: dict         # corner: target separation
+    pins: tuple                 # CLK pins on each phase
+    pin_cap_ff: float
+    net_cap_ff: tuple
+    provisional: str = ""
+    reason: str = ""
+
+    @property
+    def loads_ff(self):
+        """Load on each phase: its CLK pins times the pin capacitance, plus its net."""
+        return tuple(round(n * self.pin_cap_ff + c, 4) for n, c in zip(self.pins, self.net_cap_ff))
+
+
+def _number(value, what, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise PhaseError(f"{path}: {NAME}.{what} must be a number, not {value!r}")
+    return float(value)
+
+
+def _six(values, what, path, whole=False):
+    if not isinstance(values, list):
+        raise PhaseError(f"{path}: {NAME}.{what} must be a list of {PHASES} values, one a phase")
+    if len(values) != PHASES:
+        raise PhaseError(f"{path}: {NAME}.{what} holds {len(values)} values, not one for each "
+                         f"of the {PHASES} phases")
+    out = []
+    for k, value in enumerate(values, 1):
+        if whole and (isinstance(value, bool) or not isinstance(value, int)):
+            raise PhaseError(f"{path}: {NAME}.{what} of CLK{k} must be a whole number, "
+                             f"not {value!r}")
+        number = _number(value, f"{what} of CLK{k}", path)
+        if number < 0:
+            raise PhaseError(f"{path}: {NAME}.{what} of CLK{k} is {value}; a load cannot be "
+                             f"negative")
+        out.append(int(number) if whole else number)
+    return tuple(out)
+
+
+def load_params(entry, path, with_stages=True):
+    """Generator parameters and stages from the [opl_phasegen] table."""
+    if not isinstance(entry, dict):
+        raise PhaseError(f"{NAME} has no entry in {path}")
+    unknown = [key for key in entry if key not in PARAM_KEYS]
+    if unknown:
+        raise PhaseError(f"{path}: {NAME} has unknown key '{unknown[0]}' "
+                         f"(known: {', '.join(PARAM_KEYS)})")
+    missing = [key for key in PARAM_KEYS if key not in entry and key not in ("provisional", "run")]
+    if missing:
+        raise PhaseError(f"{path}: {NAME} lacks {', '.join(missing)}")
+
+    separation = {}
+    for corner in CORNERS:
+        value = _number(entry[f"separation_{corner}_ps"], f"separation_{corner}_ps", path)
+        if value <= 0:
+            raise PhaseError(f"{path}: {NAME}.separation_{corner}_ps must be positive, "
+                             f"not {value:g}")
+        separation[corner] = value
+    pin_cap = _number(entry["pin_cap_ff"], "pin_cap_ff", path)
+    if pin_cap <= 0:
+        raise PhaseError(f"{path}: {NAME}.pin_cap_ff must be positive, not {pin_cap:g}")
+    params = Params(separation, _six(entry["pins"], "pins", path, whole=True), pin_cap,
+                    _six(entry["net_cap_ff"], "net_cap_ff", path),
+                    str(entry.get("provisional", "")), str(entry["reason"]))
+    return params, load_stages(entry["stages"], path) if with_stages else None
+
+
+def load_stages(table, path):
+    if not isinstance(table, dict):
+        raise PhaseError(f"{path}: {NAME}.stages must be a table of the stages "
+                         f"{', '.join(STAGES)}")
+    missing = [name for name in STAGES if name not in table]
+    stray = [name for name in table if name not in STAGES]
+    if missing or stray:
+        raise PhaseError(f"{path}: {NAME}.stages " +
+                         (f"lacks {', '.join(missing)}" if missing else
+                          f"has no stage {stray[0]} (stages: {', '.join(STAGES)})"))
+    stages = []
+    for name in STAGES:
+        entry = table[name]
+        if not isinstance(entry, dict) or sorted(entry) != sorted(STAGE_KEYS):
+            raise PhaseError(f"{path}: {NAME}.stages.{name} must give exactly "
+                             f"{', '.join(STAGE_KEYS)}")
+        fingers = entry["fingers"]
+        if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1 \
+                or fingers % 2:
+            raise PhaseError(f"{path}: {NAME}.stages.{name}.fingers must be a positive even "
+                             f"number, not {fingers!r}")
+        inp, out = TOPOLOGY[name]
+        stage = Stage(name, inp, out, fingers,
+                      _number(entry["wn"], f"stages.{name}.wn", path),
+                      _number(entry["wp"], f"stages.{name}.wp", path))
+        check_stage(stage, path)
+        stages.append(stage)
+    return stages
+
+
+def check_stage(stage, path="the sizes given"):
+    for kind, width in (("wn", stage.wn), ("wp", stage.wp)):
+        if width < FINGER_MIN - 1e-9:
+            raise PhaseError(f"{path}: {NAME}.stages.{stage.name}.{kind} = {width:g} um is "
+                             f"narrower than the {FINGER_MIN:g} um that holds a diffusion "
+                             f"contact")
+        if abs(width / 0.005 - round(width / 0.005)) > 1e-6:
+            raise PhaseError(f"{path}: {NAME}.stages.{stage.name}.{kind} = {width:g} um is off "
+                             f"the 0.005 um drawing grid")
+    if stage.wn + stage.wp > FINGER_MAX + 1e-9:
+        raise PhaseError(f"{path}: {NAME}.stages.{stage.name}: wn + wp = "
+                         f"{stage.wn + stage.wp:g} um a finger does not fit one row "
+                         f"(at most {FINGER_MAX:g} um)")
+
+
+# ---- the cell -------------------------------------------------------------
+
+@dataclass
+class PhaseSpec:
+    name: str = NAME
+    height: str = "double"
+    nearest_kit: str = ""
+    clock: str = "CLK"
+    outputs: tuple = OUTPUTS
+
+
+@dataclass
+class PhaseGen:
+    params: Params
+    stages: list
+    spec: PhaseSpec = field(default_factory=PhaseSpec)
+    devices: list = field(default_factory=list)
+    source: str = "the sizes given"
+
+    @property
+    def name(self):
+        return self.spec.name
+
+    @property
+    def ports(self):
+        return list(PORTS)
+
+    def direction(self, port):
+        if port in OUTPUTS:
+            return "OUTPUT"
+        if port == "CLK":
+            return "INPUT"
+        if port in ("VDD", "VSS"):
+            return "INOUT"
+        raise CircuitError(f"{self.name} has no port {port}")
+
+    def use(self, port):
+        self.direction(port)
+        return {"VDD": "POWER", "VSS": "GROUND"}.get(port, "CLOCK")
+
+    def gate_area(self, port):
+        return sum(d.w * d.l for d in self.devices if d.gate == port)
+
+    def stage(self, name):
+        for stage in self.stages:
+            if stage.name == name:
+                return stage
+        raise CircuitError(f"{self.name} has no stage {name}")
+
+
+def loads_include(params):
+    """SPICE lines that hang each phase's load on the bench's phase nets."""
+    lines = [f"* Phase loads of {NAME}, written by edge_predict_sizer.views from the sizes file.",
+             f"* Each is its CLK pins times {params.pin_cap_ff:g} fF plus its net."]
+    for k, load in enumerate(params.loads_ff, 1):
+        lines.append(f"CLOAD{k} clk{k} 0 {load:g}f")
+    return "\n".join(lines) + "\n"
+
+
+def build(params, stages, source=None):
+    cell = PhaseGen(params, list(stages), source=str(source) if source else "the sizes given")
+    for stage in cell.stages:
+        for finger in range(1, stage.fingers + 1):
+            for kind, width, rail in (("n", stage.wn, "VSS"), ("p", stage.wp, "VDD")):
+                cell.devices.append(Device(f"{kind.upper()}_{stage.name}_{finger}", kind,
+                                           stage.out, stage.inp, rail, rail, width,
+                                           kit.GATE_LENGTH, "stage", f"stages.{stage.name}"))
+    return cell

@@ -1,0 +1,414 @@
+# ---------------------------------------------------------------------------
+# phaselayout.py : double-height layout of opl_phasegen
+# ---------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from . import kit, phasegen, template
+from .circuit import CircuitError
+from .layout import Drawing, LayoutError, snap
+
+HEIGHT = template.DOUBLE_HEIGHT
+MIDDLE = template.SINGLE_HEIGHT
+
+# CLK pin, the size of the single cells' input pins
+PIN_W = 0.31
+PIN_H = 0.30
+
+
+# ---- placement ------------------------------------------------------------
+
+@dataclass
+class Placed:
+    stage: phasegen.Stage
+    anchor: int         # input-side rail column, in half pitches from the centre
+    flow: int           # +1 to the right, -1 to the left
+
+    def column(self, k):
+        return self.anchor + self.flow * k
+
+    @property
+    def gates(self):
+        return [self.column(2 * i + 1) for i in range(self.stage.fingers)]
+
+    @property
+    def outputs(self):
+        return [self.column(4 * i + 2) for i in range(self.stage.fingers // 2)]
+
+    @property
+    def rails(self):
+        return [self.column(4 * i) for i in range(self.stage.fingers // 2 + 1)]
+
+    @property
+    def fingers(self):
+        """(left column, right column) of every finger."""
+        return [tuple(sorted((self.column(2 * i), self.column(2 * i + 2))))
+                for i in range(self.stage.fingers)]
+
+    @property
+    def span(self):
+        return tuple(sorted((self.anchor, self.column(2 * self.stage.fingers))))
+
+
+@dataclass
+class Row:
+    top: bool
+    chains: list        # Placed, in flow order, one list a chain
+
+    @property
+    def stages(self):
+        return [placed for chain in self.chains for placed in chain]
+
+    @property
+    def span(self):
+        spans = [placed.span for placed in self.stages]
+        return min(s[0] for s in spans), max(s[1] for s in spans)
+
+
+def _chain(cell, k, anchor, flow):
+    placed = []
+    for name, _, _ in phasegen.chain(k):
+        try:
+            stage = cell.stage(name)
+        except CircuitError as err:
+            raise LayoutError(f"{cell.source}: {err}") from err
+        placed.append(Placed(stage, anchor, flow))
+        anchor += flow * 2 * stage.fingers
+    return placed
+
+
+def place(cell):
+    """Bottom and top rows, around the centre rail column at 0.
+
+    Chains 1 and 3 leave the centre column to the left and to the right, so
+    both first stages take CLK from one pad there.  Chain 2 sits in the top
+    row with its first gate on the line of L1's first gate, and runs in the
+    direction that keeps the cell narrower.
+    """
+    bottom = Row(False, [_chain(cell, 1, 0, -1), _chain(cell, 3, 0, +1)])
+    options = [Row(True, [_chain(cell, 2, 0, -1)]), Row(True, [_chain(cell, 2, -2, +1)])]
+
+    def reach(top):
+        return max(bottom.span[1], top.span[1]) - min(bottom.span[0], top.span[0])
+
+    return bottom, min(options, key=reach)
+
+
+# ---- vertical plan --------------------------------------------------------
+
+@dataclass
+class Plan:
+    n_bot: float
+    n_top: float
+    pad_y: float
+    run_bot: float
+    run_top: float
+    p_bot: float
+    p_top: float
+    psd_bot: float
+
+
+def _where(cell, placed):
+    return f"{cell.source}: {cell.name}.stages.{placed.stage.name}"
+
+
+def _gap(r):
+    """Height from the n strip top to the lowest p strip bottom: contacts, pad row, run row."""
+    n_m1 = -r["Cnt_c"] + r["M1_c1"]
+    return snap(n_m1 + r["M1_b"] + PIN_H + r["M1_b"] + r["M1_a"] + r["M1_b"] + r["M1_c1"]
+                - r["Cnt_c"])
+
+
+def _limits(r):
+    n_bot = snap(template.TIE_PSD_HALF + r["pSD_j"])
+    p_top = snap(MIDDLE - template.TIE_ACTIV_HALF - r["pSD_d1"] - r["pSD_i"])
+    return n_bot, p_top
+
+
+def check_stages(cell, rows, r):
+    least = snap(r["Cnt_a"] + 2 * r["Cnt_c"])
+    grid = r["grid"]
+    n_bot, p_top = _limits(r)
+    room = snap(p_top - n_bot - _gap(r))
+    well = template.NWELL_BOTTOM
+    for row in rows:
+        for placed in row.stages:
+            stage, where = placed.stage, _where(cell, placed)
+            if stage.fingers < 2 or stage.fingers % 2:
+                raise LayoutError(f"{where}.fingers = {stage.fingers}; a stage is drawn with an "
+                                  f"even number of fingers, so both its ends are rail columns")
+            for key, width in (("wn", stage.wn), ("wp", stage.wp)):
+                if abs(width / grid - round(width / grid)) > 1e-6:
+                    raise LayoutError(f"{where}.{key} = {width:g} um is off the {grid:g} um "
+                                      f"drawing grid")
+                if width < least - 1e-9:
+                    raise LayoutError(f"{where}.{key} = {width:g} um is narrower than the "
+                                      f"{least:g} um that holds a diffusion contact")
+            if stage.wn + stage.wp > room + 1e-9:
+                raise LayoutError(f"{where}: wn + wp = {stage.wn + stage.wp:g} um does not fit "
+                                  f"a half row, which holds at most {room:g} um of nMOS and pMOS "
+                                  f"beside its pad and run rows")
+            if n_bot + stage.wn + r["NW_d"] > well + 1e-9:
+                raise LayoutError(f"{where}.wn = {stage.wn:g} um brings the n strip within "
+                                  f"NW.d of the NWell edge at y = {well:g}; at most "
+                                  f"{snap(well - r['NW_d'] - n_bot):g} um fits")
+            if p_top - stage.wp - r["NW_c"] < well - 1e-9:
+                raise LayoutError(f"{where}.wp = {stage.wp:g} um brings the p strip within "
+                                  f"NW.c of the NWell edge at y = {well:g}; at most "
+                                  f"{snap(p_top - r['NW_c'] - well):g} um fits")
+
+
+def plan_row(cell, row, r):
+    """Vertical plan of one half row, in the bottom row's own y."""
+    n_wide = max(row.stages, key=lambda placed: placed.stage.wn)
+    p_wide = max(row.stages, key=lambda placed: placed.stage.wp)
+    n_bot, p_top = _limits(r)
+    n_top = snap(n_bot + n_wide.stage.wn)
+    n_m1_top = snap(n_top - r["Cnt_c"] + r["M1_c1"])
+    pad_y = snap(n_m1_top + r["M1_b"] + PIN_H / 2)
+    run_bot = snap(pad_y + PIN_H / 2 + r["M1_b"])
+    run_top = snap(run_bot + r["M1_a"])
+    p_bot_max = snap(run_top + r["M1_b"] + r["M1_c1"] - r["Cnt_c"])
+    p_bot = snap(p_top - p_wide.stage.wp)
+    if p_bot < p_bot_max - 1e-6:
+        which = "top" if row.top else "bottom"
+        raise LayoutError(
+            f"{cell.source}: {cell.name}.stages.{n_wide.stage.name}.wn = {n_wide.stage.wn:g} um "
+            f"and {cell.name}.stages.{p_wide.stage.name}.wp = {p_wide.stage.wp:g} um share the "
+            f"{which} row and do not fit it together; the widest nMOS and the widest pMOS of a "
+            f"row must add up to at most {snap(p_top - n_bot - _gap(r)):g} um")
+    psd_bot = snap((n_top + r["pSD_j"] + p_bot - r["pSD_i"]) / 2)
+    return Plan(n_bot, n_top, pad_y, run_bot, run_top, p_bot, p_top, psd_bot)
+
+
+# ---- drawing --------------------------------------------------------------
+
+class Half:
+    """One half row, drawn in the bottom row's y and mirrored for the top row."""
+
+    def __init__(self, drawing, row, plan, x):
+        self.drawing, self.row, self.plan, self.x = drawing, row, plan, x
+
+    def y(self, y):
+        return HEIGHT - y if self.row.top else y
+
+    def box(self, net, layer, x0, y0, x1, y1):
+        self.drawing.box(net, layer, x0, self.y(y0), x1, self.y(y1))
+
+    def label(self, text, x, y):
+        self.drawing.label(text, x, self.y(y))
+
+
+def draw(cell, rules=None):
+    """Draw opl_phasegen in a double-height row; returns a Drawing in um."""
+    if cell.spec.height != "double":
+        raise LayoutError(f"{cell.name}: phaselayout draws the double-height phase generator only")
+    r = rules or kit.load_rules()
+    rows = place(cell)
+    check_stages(cell, rows, r)
+    plans = [plan_row(cell, row, r) for row in rows]
+
+    cont = r["Cnt_a"]
+    gate_l = kit.GATE_LENGTH
+    pitch = snap(cont + 2 * r["Cnt_f"] + gate_l)
+    half = snap(pitch / 2)
+    end_cap = snap(cont / 2 + r["Cnt_c"])
+    offset = pad_offset(r)
+
+    # horizontal plan, centred in whole sites
+    side = snap(r["Act_b"] / 2 + 0.005)
+    low = min(row.span[0] for row in rows)
+    high = max(row.span[1] for row in rows)
+    extent = 2 * (side + end_cap) + (high - low) * half
+    width = template.snap_width(extent)
+    x0 = snap(side + end_cap + (width - extent) / 2)
+
+    def x(column):
+        return snap(x0 + (column - low) * half)
+
+    d = Drawing(cell.name, width, HEIGHT)
+    d.box("", "prBoundary", 0, 0, width, HEIGHT)
+
+    # CLK reaches the top row on the poly line of L1's first gate
+    crossing = x(rows[0].chains[0][0].gates[0])
+    _rails_and_ties(d, r, crossing)
+    d.box("VDD", "NWell", -r["NW_e"], template.NWELL_BOTTOM, width + r["NW_e"],
+          HEIGHT - template.NWELL_BOTTOM)
+
+    for row, plan in zip(rows, plans):
+        _half_row(Half(d, row, plan, x), r, half, end_cap, offset)
+    bottom, top = plans
+    d.box("CLK", "GatPoly", crossing - gate_l / 2, bottom.p_top + r["Gat_c"],
+          crossing + gate_l / 2, HEIGHT - top.p_top - r["Gat_c"])
+
+    # CLK pad between L1 and L3
+    centre = x(0)
+    first = [chain[0].gates[0] for chain in rows[0].chains]
+    poly_half = snap(cont / 2 + r["Cnt_d"])
+    d.box("CLK", "GatPoly", x(min(first)) - gate_l / 2, bottom.pad_y - poly_half,
+          x(max(first)) + gate_l / 2, bottom.pad_y + poly_half)
+    d.box("CLK", "Cont", centre - cont / 2, bottom.pad_y - cont / 2, centre + cont / 2,
+          bottom.pad_y + cont / 2)
+    d.box("CLK", "Metal1", centre - PIN_W / 2, bottom.pad_y - PIN_H / 2, centre + PIN_W / 2,
+          bottom.pad_y + PIN_H / 2)
+
+    # pin labels
+    d.label("CLK", centre, bottom.pad_y)
+    d.label("VDD", width / 2, MIDDLE)
+    for _, y in template.rails("double"):
+        if y != MIDDLE:
+            d.label("VSS", width / 2, y)
+
+    template.check_keepout(width, d.shapes)
+    return d
+
+
+def pad_offset(r):
+    """Shift of an input contact from its gate line toward the input-side rail column.
+
+    The pad's Metal1 must keep M1.b from the output strap on the far side of
+    the gate, and its poly Gat.b from the gate of the stage before.
+    """
+    cont, gate_l = r["Cnt_a"], kit.GATE_LENGTH
+    pitch = snap(cont + 2 * r["Cnt_f"] + gate_l)
+    half = snap(pitch / 2)
+    least = snap(r["M1_b"] + cont - half)
+    most = snap(pitch - gate_l / 2 - r["Gat_b"] - cont / 2 - r["Cnt_d"])
+    if least > most + 1e-9:
+        raise LayoutError(f"no input contact fits between the gates: M1.b asks for an offset of "
+                          f"at least {least:g} um and Gat.b allows at most {most:g} um")
+    return snap((least + most) / 2)
+
+
+def _half_row(h, r, half, end_cap, offset):
+    plan = h.plan
+    cont, gate_l = r["Cnt_a"], kit.GATE_LENGTH
+    cap, edge, space = r["M1_c1"], r["Cnt_c"], r["Cnt_b"]
+    low, high = h.row.span
+
+    def pad_x(placed):
+        return snap(h.x(placed.gates[0]) - placed.flow * offset)
+
+    # pSD over the p strip, reaching past the sides
+    psd_top = snap(MIDDLE - template.TIE_ACTIV_HALF - r["pSD_d1"])
+    h.box("", "pSD", 0, plan.psd_bot, h.drawing.width, psd_top)
+    h.box("", "pSD", -r["pSD_c"], plan.p_bot - r["pSD_c"], h.drawing.width + r["pSD_c"], psd_top)
+
+    # widths and nets of every column
+    widths = {"n": {}, "p": {}}
+    nets = {}
+    for placed in h.row.stages:
+        for left, right in placed.fingers:
+            for column in (left, right):
+                widths["n"].setdefault(column, []).append(placed.stage.wn)
+                widths["p"].setdefault(column, []).append(placed.stage.wp)
+        for column in placed.rails:
+            nets[column] = ("VSS", "VDD")
+        for column in placed.outputs:
+            nets[column] = (placed.stage.out, placed.stage.out)
+
+    # diffusion, bottom-aligned for n and top-aligned for p; a wider finger
+    # reaches past a shared column into its narrower neighbour for Act.c
+    step = max(0.0, snap(r["Act_c"] - (half - gate_l / 2)))
+    for placed in h.row.stages:
+        for kind, w in (("n", placed.stage.wn), ("p", placed.stage.wp)):
+            for left, right in placed.fingers:
+                x_left, x_right = h.x(left), h.x(right)
+                if left == low:
+                    x_left -= end_cap
+                elif w > min(widths[kind][left]):
+                    x_left -= step
+                if right == high:
+                    x_right += end_cap
+                elif w > min(widths[kind][right]):
+                    x_right += step
+                if kind == "n":
+                    h.box("", "Activ", x_left, plan.n_bot, x_right, plan.n_bot + w)
+                else:
+                    h.box("", "Activ", x_left, plan.p_top - w, x_right, plan.p_top)
+
+    # gates, joined on the pad row
+    poly_half = snap(cont / 2 + r["Cnt_d"])
+    for placed in h.row.stages:
+        net = placed.stage.inp
+        xs = [h.x(g) for g in placed.gates]
+        for gx in xs:
+            h.box(net, "GatPoly", gx - gate_l / 2, plan.n_bot - r["Gat_c"], gx + gate_l / 2,
+                  plan.p_top + r["Gat_c"])
+        h.box(net, "GatPoly", min(xs) - gate_l / 2, plan.pad_y - gate_l / 2,
+              max(xs) + gate_l / 2, plan.pad_y + gate_l / 2)
+
+    # diffusion contacts and straps
+    for column, (n_net, p_net) in sorted(nets.items()):
+        cx = h.x(column)
+        for kind, net in (("n", n_net), ("p", p_net)):
+            span = min(widths[kind][column])
+            count = int((span - 2 * edge + space + 1e-6) // (cont + space))
+            stack = count * cont + (count - 1) * space
+            first = snap((span - stack) / 2)
+            if kind == "n":
+                ys = [snap(plan.n_bot + first + k * (cont + space)) for k in range(count)]
+            else:
+                ys = [snap(plan.p_top - first - stack + k * (cont + space)) for k in range(count)]
+            for y in ys:
+                h.box(net, "Cont", cx - cont / 2, y, cx + cont / 2, y + cont)
+            low_m1, high_m1 = ys[0] - cap, ys[-1] + cont + cap
+            if net == "VSS":
+                h.box(net, "Metal1", cx - cont / 2, 0, cx + cont / 2, high_m1)
+            elif net == "VDD":
+                h.box(net, "Metal1", cx - cont / 2, low_m1, cx + cont / 2, MIDDLE)
+            elif kind == "n":
+                h.box(net, "Metal1", cx - cont / 2, low_m1, cx + cont / 2, plan.run_top)
+            else:
+                h.box(net, "Metal1", cx - cont / 2, plan.run_bot, cx + cont / 2, high_m1)
+
+    # input pads, fed from the run bar of the stage before; the first stage
+    # of each chain takes CLK in poly instead
+    for chain in h.row.chains:
+        for placed in chain[1:]:
+            net = placed.stage.inp
+            px = pad_x(placed)
+            h.box(net, "GatPoly", px - poly_half, plan.pad_y - poly_half, px + poly_half,
+                  plan.pad_y + poly_half)
+            h.box(net, "Cont", px - cont / 2, plan.pad_y - cont / 2, px + cont / 2,
+                  plan.pad_y + cont / 2)
+            h.box(net, "Metal1", px - cont / 2, plan.pad_y - cont / 2 - cap, px + cont / 2,
+                  plan.run_top)
+
+        # run bars, on to the next stage's pad
+        for k, placed in enumerate(chain):
+            net = placed.stage.out
+            xs = [h.x(column) for column in placed.outputs]
+            bar = xs[:]
+            if k + 1 < len(chain):
+                bar.append(pad_x(chain[k + 1]))
+            h.box(net, "Metal1", min(bar) - cont / 2, plan.run_bot, max(bar) + cont / 2,
+                  plan.run_top)
+            if net in phasegen.OUTPUTS:
+                h.label(net, snap((min(xs) + max(xs)) / 2), snap((plan.run_bot + plan.run_top) / 2))
+
+
+def _rails_and_ties(d, r, crossing):
+    """Rails and ties of the double row, with the VDD tie opened for the CLK poly."""
+    cont, gate_l = r["Cnt_a"], kit.GATE_LENGTH
+    half = template.RAIL_WIDTH / 2
+    gap = gate_l / 2 + r["Gat_d"]
+    clear = max(gap + r["Cnt_c"] + cont / 2, gate_l / 2 + r["Cnt_f"] + cont / 2)
+    for net, y in template.rails("double"):
+        d.box(net, "Metal1", 0, y - half, d.width, y + half)
+        pieces = [(0, d.width)]
+        if net == "VDD":
+            pieces = [(0, crossing - gap), (crossing + gap, d.width)]
+        for x0, x1 in pieces:
+            d.box(net, "Activ", x0, y - template.TIE_ACTIV_HALF, x1, y + template.TIE_ACTIV_HALF)
+        if net == "VSS":
+            reach = r["pSD_c1"]
+            d.box(net, "pSD", -reach, y - template.TIE_PSD_HALF, d.width + reach,
+                  y + template.TIE_PSD_HALF)
+        else:
+            d.box(net, "nSD", 0, y - template.TIE_NSD_HALF, d.width, y + template.TIE_NSD_HALF)
+        for k in range(round(d.width / template.SITE_WIDTH)):
+            x = (k + 0.5) * template.SITE_WIDTH
+            if net == "VDD" and abs(x - crossing) < clear - 1e-9:
+                continue
+            d.box(net, "Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)

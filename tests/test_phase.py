@@ -1,0 +1,355 @@
+# ---------------------------------------------------------------------------
+# test_phase.py : phase gaps, generator parameters and sizing
+# ---------------------------------------------------------------------------
+
+import copy
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from edge_predict_sizer import circuit, kit, phase, phasebench, phasegen, phasesize
+
+REPO = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+# ---- made-up waveforms ----------------------------------------------------
+
+def ramp(t, start, length=30e-12):
+    """0 to VDD in a straight line from start, over length."""
+    return min(max((t - start) / length, 0.0), 1.0) * VDD
+
+
+def write_waves(path, starts, clk_start=100e-12, step=1e-12, stop=600e-12):
+    names = ["time", "v(clk)", *(f"v(clk{k})" for k in range(1, 7))]
+    lines = ["  ".join(names)]
+    t = 0.0
+    while t <= stop + 1e-18:
+        values = [t, ramp(t, clk_start), *(ramp(t, s) for s in starts)]
+        lines.append("  ".join(f"{v:.6e}" for v in values))
+        t += step
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Rises at 50% are 15 ps after each ramp starts; the gaps are set by the starts.
+STARTS = [200e-12, 225e-12, 250e-12, 275e-12, 300e-12, 325e-12]
+
+
+def test_gaps_against_hand_calculation(tmp_path):
+    time, waves = phase.read_waveforms(write_waves(tmp_path / "w.dat", STARTS))
+    start, times = phase.edges(time, waves, VDD)
+    assert start == pytest.approx(115e-12, abs=1e-16)
+    assert times == pytest.approx([s + 15e-12 for s in STARTS], abs=1e-16)
+    assert phase.gaps(times) == pytest.approx([25e-12] * 5, abs=1e-16)
+    assert phase.ratios(phase.gaps(times), 25e-12) == pytest.approx([1.0] * 5)
+
+
+def test_uneven_gaps_by_hand(tmp_path):
+    starts = [200e-12, 222e-12, 250e-12, 271e-12, 300e-12, 330e-12]
+    time, waves = phase.read_waveforms(write_waves(tmp_path / "w.dat", starts))
+    _, times = phase.edges(time, waves, VDD)
+    ratios = phase.ratios(phase.gaps(times), 25e-12)
+    assert ratios == pytest.approx([22 / 25, 28 / 25, 21 / 25, 29 / 25, 30 / 25], abs=1e-6)
+    assert phase.outside(ratios) == [0, 1, 2, 3, 4]
+
+
+def test_crossing_interpolates_between_points():
+    assert phase.crossing([0.0, 1.0], [0.0, 1.2], 0.6) == pytest.approx(0.5)
+    assert phase.crossing([0.0, 1.0, 2.0], [1.2, 0.0, 1.2], 0.6, rising=False) == pytest.approx(0.5)
+    assert phase.crossing([0.0, 1.0, 2.0], [1.2, 0.0, 1.2], 0.6) == pytest.approx(1.5)
+    assert phase.crossing([0.0, 1.0], [0.0, 0.5], 0.6) is None
+
+
+@pytest.mark.parametrize("phase_index, shift, gap", [
+    (5, +4e-12, 4),                 # CLK6 late
+    (5, -4e-12, 4),                 # CLK6 early
+    (0, -4e-12, 0),                 # CLK1 early
+    (0, +4e-12, 0),                 # CLK1 late
+])
+def test_one_end_phase_moved_puts_one_gap_out(tmp_path, phase_index, shift, gap):
+    starts = list(STARTS)
+    starts[phase_index] += shift
+    time, waves = phase.read_waveforms(write_waves(tmp_path / "w.dat", starts))
+    _, times = phase.edges(time, waves, VDD)
+    ratios = phase.ratios(phase.gaps(times), 25e-12)
+    assert phase.outside(ratios) == [gap]
+    assert ratios[gap] == pytest.approx(1 + (shift if phase_index == 5 else -shift) / 25e-12)
+
+
+def test_limits_just_inside_and_past():
+    assert phase.outside([0.9, 1.1, 1.0, 1.0, 1.0]) == []
+    assert phase.outside([0.8999, 1.0, 1.0, 1.0, 1.1001]) == [0, 4]
+
+
+def test_interior_phase_moves_two_gaps(tmp_path):
+    starts = list(STARTS)
+    starts[2] += 4e-12
+    time, waves = phase.read_waveforms(write_waves(tmp_path / "w.dat", starts))
+    _, times = phase.edges(time, waves, VDD)
+    assert phase.outside(phase.ratios(phase.gaps(times), 25e-12)) == [1, 2]
+
+
+# ---- bad waveform files ---------------------------------------------------
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(phase.PhaseMeasureError, match="not found"):
+        phase.read_waveforms(tmp_path / "none.dat")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("time v(clk) v(clk1)\n0 0 0\n1e-12 0 0\n", r"no column v\(clk2\)"),
+    ("time v(clk) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6)\n0 0 0 0 0 0 0 0\n"
+     "1e-12 0 0 oops 0 0 0 0\n", "not numeric"),
+    ("time v(clk) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6)\n0 0 0 0 0 0 0 0\n"
+     "1e-12 0 0 0\n", "has 4 values"),
+    ("time v(clk) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6)\n0 0 0 0 0 0 0 0\n"
+     "0 0 0 0 0 0 0 0\n", "time does not increase"),
+    ("time v(clk) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6)\n0 0 0 0 0 0 0 nan\n"
+     "1e-12 0 0 0 0 0 0 0\n", "not finite"),
+])
+def test_garbled_waveform_file_fails(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(phase.PhaseMeasureError, match=message):
+        phase.read_waveforms(path)
+
+
+def test_phase_that_never_rises_fails(tmp_path):
+    starts = list(STARTS)
+    starts[3] = 1.0                 # far past the end of the run
+    time, waves = phase.read_waveforms(write_waves(tmp_path / "w.dat", starts))
+    with pytest.raises(phase.PhaseMeasureError, match="CLK4 never rises"):
+        phase.edges(time, waves, VDD)
+
+
+# ---- post script ----------------------------------------------------------
+
+def run_post(folder, corner="tt", vdd="1.2"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner, SIGNOFF_VDD=vdd,
+               PYTHONPATH=str(REPO))
+    return subprocess.run([sys.executable, "-m", "edge_predict_sizer.phase"], env=env,
+                          capture_output=True, text=True, cwd=REPO)
+
+
+def test_post_script_prints_ratios_to_the_corner_target(tmp_path):
+    write_waves(tmp_path / phase.DATA_FILE, STARTS)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    target = tomllib.loads(circuit.SIZES_FILE.read_text())["opl_phasegen"]["separation_tt_ps"]
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
+    assert float(figures["ratio12"]) == pytest.approx(25 / target, abs=1e-4)
+    assert float(figures["gap_mean_ps"]) == pytest.approx(25.0, abs=1e-3)
+    assert sorted(figures) == ["gap_mean_ps", "ratio12", "ratio23", "ratio34", "ratio45",
+                               "ratio56"]
+
+
+def test_post_script_fails_without_waveforms_or_corner(tmp_path):
+    assert run_post(tmp_path).returncode == 1
+    write_waves(tmp_path / phase.DATA_FILE, STARTS)
+    assert "no target separation" in run_post(tmp_path, corner="ff").stderr
+    assert "not a voltage" in run_post(tmp_path, vdd="high").stderr
+
+
+# ---- bench verdict --------------------------------------------------------
+
+def sim_text(tt, ss):
+    def line(corner, values):
+        names = [f"ratio{n}" for n in phase.gap_names()]
+        return f"phasegen {corner}: " + ", ".join(f"{n}={v}" for n, v in zip(names, values)) \
+            + ", gap_mean_ps=25.0"
+    return "\n".join([line("tt", tt), line("ss", ss), "Not a sign-off."])
+
+
+def test_verdict_passes_when_every_gap_is_within():
+    passed, lines = phasebench.verdict(phasebench.parse(sim_text([1.0] * 5, [0.95] * 5)))
+    assert passed and len(lines) == 2
+
+
+@pytest.mark.parametrize("late", [1.14, 0.86])
+def test_verdict_names_exactly_one_gap(late):
+    values = [1.0, 1.0, 1.0, 1.0, late]
+    passed, lines = phasebench.verdict(phasebench.parse(sim_text(values, values)))
+    assert not passed
+    assert lines[-1] == "exactly one gap out of limit at every corner: CLK5 to CLK6"
+
+
+def test_verdict_with_two_gaps_out_is_no_single_gap():
+    values = [1.0, 1.0, 1.12, 0.88, 1.0]
+    passed, lines = phasebench.verdict(phasebench.parse(sim_text(values, values)))
+    assert not passed
+    assert not any("every corner" in line for line in lines)
+
+
+def test_verdict_with_one_gap_out_at_one_corner_only():
+    passed, lines = phasebench.verdict(
+        phasebench.parse(sim_text([1.0, 1.0, 1.0, 1.0, 1.14], [1.0] * 5)))
+    assert not passed
+    assert not any("every corner" in line for line in lines)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("phasegen tt: ratio12=1.0\n", "lacks ratio23"),
+    ("phasegen tt: ratio12=one, ratio23=1\n", "cannot read"),
+    ("nothing printed\n", "no phasegen figures printed for tt, ss"),
+])
+def test_bench_output_that_cannot_be_read_fails(text, message):
+    with pytest.raises(phasebench.BenchError, match=message):
+        phasebench.parse(text)
+
+
+# ---- generator parameters -------------------------------------------------
+
+def entry():
+    data = circuit.load_sizes(circuit.SIZES_FILE)
+    return copy.deepcopy(data[phasegen.NAME])
+
+
+def test_committed_parameters_load():
+    params, stages = phasegen.load_params(entry(), "sizes")
+    assert [s.name for s in stages] == list(phasegen.STAGES)
+    assert params.loads_ff == tuple(n * params.pin_cap_ff + c
+                                    for n, c in zip(params.pins, params.net_cap_ff))
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("net_cap_ff", [5.0] * 5, "holds 5 values, not one for each of the 6 phases"),
+    ("pins", [4] * 7, "holds 7 values"),
+    ("net_cap_ff", [5.0, 5.0, -0.1, 5.0, 5.0, 5.0], "cannot be negative"),
+    ("pins", [4, 4, 4, 4, 4, -1], "cannot be negative"),
+    ("pins", [4, 4, 4, 4, 4, 4.5], "whole number"),
+    ("pin_cap_ff", 0, "must be positive"),
+    ("separation_tt_ps", -25.0, "must be positive"),
+    ("separation_ss_ps", "slow", "must be a number"),
+    ("colour", "red", "unknown key 'colour'"),
+])
+def test_parameters_past_their_limits_fail(key, value, message):
+    table = entry()
+    table[key] = value
+    with pytest.raises(phasegen.PhaseError, match=message):
+        phasegen.load_params(table, "sizes")
+
+
+def test_zero_loads_are_allowed():
+    table = entry()
+    table["net_cap_ff"] = [0.0] * 6
+    table["pins"] = [0] * 6
+    params, _ = phasegen.load_params(table, "sizes")
+    assert params.loads_ff == (0.0,) * 6
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"fingers": 3}, "positive even number"),
+    ({"fingers": 0}, "positive even number"),
+    ({"wn": 0.295}, "narrower than the 0.3 um"),
+    ({"wn": 0.741, "wp": 1.0}, "off the 0.005 um drawing grid"),
+    ({"wn": 0.75, "wp": 1.115}, "does not fit one row"),
+])
+def test_stages_past_their_limits_fail(change, message):
+    table = entry()
+    table["stages"]["F3"] = {**table["stages"]["F3"], **change}
+    with pytest.raises(phasegen.PhaseError, match=message):
+        phasegen.load_params(table, "sizes")
+
+
+def test_stage_just_inside_the_row_fits():
+    table = entry()
+    table["stages"]["F3"] = {"fingers": 2, "wn": 0.75, "wp": 1.11}
+    phasegen.load_params(table, "sizes")
+
+
+def test_missing_stage_fails():
+    table = entry()
+    del table["stages"]["E2"]
+    with pytest.raises(phasegen.PhaseError, match="lacks E2"):
+        phasegen.load_params(table, "sizes")
+
+
+# ---- sizing ---------------------------------------------------------------
+
+def test_stage_from_width_uses_even_fingers():
+    assert phasesize.stage("F1", 3.0) == phasegen.Stage("F1", "e1", "CLK4", 6, 0.5, 0.75)
+    assert phasesize.stage("L3", 0.1).wn == phasegen.FINGER_MIN
+    assert phasesize.stage("E1", 1.48).fingers == 2
+    assert phasesize.stage("E1", 1.485).fingers == 4
+
+
+def test_target_below_the_smallest_separation_fails(tmp_path):
+    params, _ = phasegen.load_params(entry(), "sizes")
+    params.separation_ps["tt"] = 15.0
+    with pytest.raises(phasegen.PhaseError, match="below the smallest that three chains give"):
+        phasesize.size(params, tmp_path, log=lambda line: None)
+
+
+def test_write_sizes_replaces_only_the_phasegen_stages(tmp_path):
+    path = tmp_path / "sizes.toml"
+    shutil.copy(circuit.SIZES_FILE, path)
+    before = tomllib.loads(path.read_text())
+    stages = [phasesize.stage(name, 1.0) for name in phasegen.STAGES]
+    phasesize.write_sizes(path, stages, 39.46, "a test run")
+    after = tomllib.loads(path.read_text())
+    assert after["opl_phasegen"]["separation_ss_ps"] == 39.5
+    assert after["opl_phasegen"]["run"] == "a test run"
+    assert after["opl_phasegen"]["stages"]["D2"] == {"fingers": 2, "wn": 0.5, "wp": 0.75}
+    for key in before:
+        if key != "opl_phasegen":
+            assert after[key] == before[key]
+    phasegen.load_params(after["opl_phasegen"], path)
+
+
+def test_extracted_netlist_needs_the_subcircuit_and_its_ends(tmp_path):
+    params, stages = phasegen.load_params(entry(), "sizes")
+    cell = phasegen.build(params, stages)
+    path = tmp_path / "x.spice"
+    path.write_text(f".subckt opl_phasegen {' '.join(cell.ports)}\nX1 a b c\n.ends opl_phasegen\n")
+    assert phasesize.read_extracted(path, cell).startswith(".subckt")
+    path.write_text(f".subckt opl_phasegen {' '.join(cell.ports)}\nX1 a b c\n")
+    with pytest.raises(phasegen.PhaseError, match="holds no .subckt"):
+        phasesize.read_extracted(path, cell)
+
+
+# ---- against a second measurement -----------------------------------------
+
+def test_edges_agree_with_ngspice_measure(tmp_path):
+    """The post script's rise times against ngspice's own .meas on the same run."""
+    params, stages = phasegen.load_params(entry(), "sizes")
+    cell = phasegen.build(params, stages)
+    times = phasesize.simulate(cell, "tt", tmp_path / "run")
+    deck = (tmp_path / "run" / "run.sp").read_text()
+    measures = "\n".join(f"meas tran t{k} when v(clk{k})=0.6 rise=1" for k in range(1, 7))
+    deck = deck.replace("wrdata", "meas tran t0 when v(clk)=0.6 rise=1\n" + measures + "\nwrdata")
+    (tmp_path / "run" / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path / "run", capture_output=True,
+                            text=True, env=dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1"))
+    found = {k: float(v) for k, v in re.findall(r"^(t\d)\s*=\s*(\S+)", result.stdout, flags=re.M)}
+    measured = [(found[f"t{k}"] - found["t0"]) * 1e12 for k in range(1, 7)]
+    assert times == pytest.approx(measured, abs=0.05)
+
+
+# ---- command line ---------------------------------------------------------
+
+def test_phasegen_command_refuses_a_missing_or_foreign_netlist(tmp_path, capsys):
+    from edge_predict_sizer import cli
+
+    assert cli.main(["phasegen", "--extracted", str(tmp_path / "none.spice")]) == 1
+    assert "run `signoff extract signoff/opl.toml opl_phasegen`" in capsys.readouterr().err
+
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt opl_phasegen CLK1 CLK2 CLK VDD VSS\n.ends opl_phasegen\n")
+    assert cli.main(["phasegen", "--extracted", str(other)]) == 1
+    assert "ports of opl_phasegen are 'CLK1 CLK2 CLK VDD VSS'" in capsys.readouterr().err
+
+
+def test_phasegen_command_refuses_a_garbled_sizes_file(capsys):
+    from edge_predict_sizer import cli
+
+    assert cli.main(["phasegen", "--sizes", str(CASES / "sizes_garbled.toml")]) == 1
+    assert "is not valid TOML" in capsys.readouterr().err

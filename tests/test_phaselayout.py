@@ -1,0 +1,215 @@
+# ---------------------------------------------------------------------------
+# test_phaselayout.py : double-height drawing of opl_phasegen
+# ---------------------------------------------------------------------------
+
+import itertools
+
+import klayout.db as db
+import pytest
+
+from edge_predict_sizer import cells, kit, layout, phasegen, phaselayout, template
+from lef_fixtures import box
+
+RULES = kit.load_rules()
+(TODAY,), _ = cells.load([phasegen.NAME])
+
+# Chain 2 is the longest here, so the top row sets the width.
+OTHER = {
+    "L1": (2, 0.74, 1.11), "D1": (6, 0.30, 0.45), "E1": (4, 0.52, 0.78), "F1": (6, 0.66, 0.99),
+    "L2": (4, 0.40, 0.60), "D2": (6, 0.74, 1.11), "E2": (6, 0.30, 0.45), "F2": (8, 0.60, 0.90),
+    "L3": (2, 0.30, 0.45), "D3": (4, 0.62, 0.93), "E3": (2, 0.38, 0.57), "F3": (4, 0.74, 1.11),
+}
+
+
+def resized(sizes, changes=None):
+    sizes = {**sizes, **(changes or {})}
+    stages = [phasegen.Stage(name, inp, out, *sizes[name])
+              for name, (inp, out) in phasegen.TOPOLOGY.items()]
+    return phasegen.build(TODAY.params, stages, source="other.toml")
+
+
+CELLS = {"today": TODAY, "other": resized(OTHER)}
+
+
+@pytest.fixture(scope="module", params=sorted(CELLS))
+def drawn(request):
+    return CELLS[request.param], phaselayout.draw(CELLS[request.param])
+
+
+def boxes(drawing, layer, net=None):
+    return [s[2:] for s in drawing.shapes if s[1] == layer and (net is None or s[0] == net)]
+
+
+def regions(drawing, layer):
+    nets = {}
+    for net, kind, x0, y0, x1, y1 in drawing.shapes:
+        if kind == layer:
+            nets.setdefault(net, db.Region()).insert(box(x0, y0, x1, y1))
+    return {net: region.merged() for net, region in nets.items()}
+
+
+def crossing(drawing):
+    return next(b for b in boxes(drawing, "GatPoly", "CLK") if b[1] < 3.78 < b[3])
+
+
+# ---- template -------------------------------------------------------------
+
+def test_height_width_and_boundary(drawn):
+    _, d = drawn
+    assert d.height == template.DOUBLE_HEIGHT == 7.56
+    assert round(d.width / 0.48, 6) == round(d.width / 0.48)
+    assert boxes(d, "prBoundary") == [(0, 0, d.width, 7.56)]
+
+
+def test_rails(drawn):
+    _, d = drawn
+    rails = [s for s in d.shapes if s[1] == "Metal1" and s[2] == 0 and s[4] == d.width]
+    assert sorted((s[3], s[5], s[0]) for s in rails) == [
+        (-0.22, 0.22, "VSS"), (3.56, 4.0, "VDD"), (7.34, 7.78, "VSS")]
+
+
+def test_ties_open_under_the_crossing(drawn):
+    _, d = drawn
+    cross = crossing(d)
+    for net, y in (("VSS", 0.0), ("VSS", 7.56)):
+        assert (0, round(y - 0.15, 3), d.width, round(y + 0.15, 3)) in boxes(d, "Activ", net)
+        assert any(b[0] <= 0 and b[2] >= d.width and b[1] <= y - 0.15 and b[3] >= y + 0.15
+                   for b in boxes(d, "pSD", net))
+        contacts = [b for b in boxes(d, "Cont", net) if b[1] < y < b[3]]
+        assert len(contacts) == round(d.width / 0.48)
+
+    gap = RULES["Gat_d"]
+    assert sorted(boxes(d, "Activ", "VDD")) == [
+        (0, 3.63, round(cross[0] - gap, 3), 3.93), (round(cross[2] + gap, 3), 3.63, d.width, 3.93)]
+    assert any(b[0] <= 0 and b[2] >= d.width and b[1] <= 3.63 and b[3] >= 3.93
+               for b in boxes(d, "nSD", "VDD"))
+    contacts = boxes(d, "Cont", "VDD")
+    ties = [b for b in contacts if b[1] < 3.78 < b[3]]
+    assert len(ties) >= round(d.width / 0.48) - 2
+    for b in ties:
+        assert b[2] + RULES["Cnt_c"] <= cross[0] - gap + 1e-9 or \
+            b[0] - RULES["Cnt_c"] >= cross[2] + gap - 1e-9
+
+
+def test_nwell_span(drawn):
+    _, d = drawn
+    assert boxes(d, "NWell") == [(-0.24, 1.75, round(d.width + 0.24, 3), 5.81)]
+
+
+def test_keepout(drawn):
+    _, d = drawn
+    assert template.keepout_faults(d.width, d.shapes) == []
+
+
+# ---- metal and poly -------------------------------------------------------
+
+def test_metal_of_different_nets_apart(drawn):
+    _, d = drawn
+    nets = regions(d, "Metal1")
+    space = round(RULES["M1_b"] * 1000)
+    for a, b in itertools.combinations(sorted(nets), 2):
+        assert (nets[a] & nets[b]).is_empty(), f"{a} and {b} overlap"
+        assert nets[a].separation_check(nets[b], space).is_empty(), f"{a} and {b} closer than M1.b"
+
+
+def test_each_net_is_one_piece_of_metal(drawn):
+    _, d = drawn
+    nets = regions(d, "Metal1")
+    assert set(nets) == {*phasegen.PORTS, "a1", "a2", "a3", "e1", "e2", "e3"}
+    for net, region in nets.items():
+        assert region.count() == (2 if net == "VSS" else 1), f"{net} is in {region.count()} pieces"
+
+
+def test_poly_of_different_nets_apart(drawn):
+    _, d = drawn
+    nets = regions(d, "GatPoly")
+    space = round(RULES["Gat_b"] * 1000)
+    for a, b in itertools.combinations(sorted(nets), 2):
+        assert (nets[a] & nets[b]).is_empty(), f"{a} and {b} overlap"
+        assert nets[a].separation_check(nets[b], space).is_empty(), f"{a} and {b} closer than Gat.b"
+    for net, region in nets.items():
+        assert region.count() == 1, f"{net} poly is in {region.count()} pieces"
+
+
+def test_clk_crosses_the_middle_rail(drawn):
+    _, d = drawn
+    cross = crossing(d)
+    assert cross[1] < 3.63 - RULES["Gat_d"] and cross[3] > 3.93 + RULES["Gat_d"]
+    assert len(boxes(d, "Cont", "CLK")) == 1
+    pad, = boxes(d, "Metal1", "CLK")
+    assert round(pad[2] - pad[0], 3) >= 0.31 and round(pad[3] - pad[1], 3) >= 0.30
+
+
+def test_every_input_has_one_poly_contact(drawn):
+    cell, d = drawn
+    poly = regions(d, "GatPoly")
+    for stage in cell.stages:
+        contacts = db.Region([box(*b) for b in boxes(d, "Cont", stage.inp)])
+        assert (contacts & poly[stage.inp]).count() == 1, stage.name
+
+
+def test_pad_offset_from_rules():
+    assert phaselayout.pad_offset(RULES) == 0.1
+
+
+# ---- labels ---------------------------------------------------------------
+
+def test_labels_on_their_own_metal(drawn):
+    _, d = drawn
+    assert sorted(text for text, _, _ in d.labels) == sorted([*phasegen.PORTS, "VSS"])
+    for text, x, y in d.labels:
+        assert any(b[0] <= x <= b[2] and b[1] <= y <= b[3] for b in boxes(d, "Metal1", text)), text
+    assert sorted(y for text, _, y in d.labels if text == "VSS") == [0.0, 7.56]
+
+
+# ---- placement ------------------------------------------------------------
+
+def test_today_places_chain2_over_chain1():
+    bottom, top = phaselayout.place(TODAY)
+    assert [p.stage.name for p in bottom.stages] == ["L1", "D1", "E1", "F1", "L3", "D3", "E3", "F3"]
+    assert [(p.stage.name, p.flow) for p in top.stages] == [
+        ("L2", -1), ("D2", -1), ("E2", -1), ("F2", -1)]
+    assert top.stages[0].gates[0] == bottom.stages[0].gates[0] == -1
+
+
+def test_chain2_turns_right_when_narrower():
+    sizes = {**OTHER, "D1": (2, 0.3, 0.45), "F1": (2, 0.3, 0.45), "F3": (12, 0.3, 0.45)}
+    bottom, top = phaselayout.place(resized(sizes))
+    assert top.stages[0].flow == 1
+    assert top.stages[0].gates[0] == bottom.stages[0].gates[0]
+
+
+# ---- refused sizes --------------------------------------------------------
+
+def test_stage_too_wide_for_a_row():
+    cell = resized(OTHER, {"E1": (4, 0.8, 1.2)})
+    with pytest.raises(layout.LayoutError, match=r"other\.toml: opl_phasegen\.stages\.E1: "
+                                                 r"wn \+ wp = 2 um does not fit a half row, "
+                                                 r"which holds at most 1\.86 um"):
+        phaselayout.draw(cell)
+
+
+def test_row_too_wide_for_its_widest_pair():
+    cell = resized(OTHER, {"E1": (4, 0.3, 1.2)})
+    with pytest.raises(layout.LayoutError, match=r"other\.toml: opl_phasegen\.stages\.L1\.wn = "
+                                                 r"0\.74 um and opl_phasegen\.stages\.E1\.wp = "
+                                                 r"1\.2 um share the bottom row"):
+        phaselayout.draw(cell)
+
+
+def test_pmos_too_close_to_the_well_edge():
+    cell = resized(OTHER, {"F2": (8, 0.3, 1.3)})
+    with pytest.raises(layout.LayoutError, match=r"stages\.F2\.wp = 1\.3 um .* NW\.c"):
+        phaselayout.draw(cell)
+
+
+def test_odd_fingers_refused():
+    cell = resized(OTHER, {"D3": (3, 0.5, 0.75)})
+    with pytest.raises(layout.LayoutError, match=r"stages\.D3\.fingers = 3"):
+        phaselayout.draw(cell)
+
+
+def test_single_height_cell_refused():
+    logic, _ = cells.load(["opl_inv_1"])
+    with pytest.raises(layout.LayoutError, match="double-height"):
+        phaselayout.draw(logic[0])

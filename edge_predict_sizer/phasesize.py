@@ -7,7 +7,6 @@ import os
 import re
 import shutil
 import subprocess
-from dataclasses import replace
 from pathlib import Path
 
 from . import circuit, kit, phase, phasegen
@@ -146,6 +145,13 @@ def smallest_separation(params, folder, corner="tt"):
     return (times[3] - times[0]) / 3
 
 
+def check_target(corner, target, least):
+    if target < least:
+        raise PhaseError(f"target separation {target:g} ps at {corner} is below the smallest "
+                         f"that three chains give at these loads, {least:.1f} ps (a third of "
+                         f"the buffer delay with E1 and F1 at {STAGE_MAX:g} um of nMOS)")
+
+
 def size(params, folder, goals=None, log=print):
     """Stages that give the five gap goals at tt, by default all the target.
 
@@ -154,11 +160,9 @@ def size(params, folder, goals=None, log=print):
     hardly interact; the slope is a share of the delay that the stage sets.
     """
     target = params.separation_ps["tt"]
-    least = smallest_separation(params, Path(folder) / "least", "tt")
-    if target < least:
-        raise PhaseError(f"target separation {target:g} ps at tt is below the smallest that "
-                         f"three chains give at these loads, {least:.1f} ps (a third of the "
-                         f"buffer delay with E1 and F1 at {STAGE_MAX:g} um of nMOS)")
+    for corner in CORNERS:
+        least = smallest_separation(params, Path(folder) / f"least_{corner}", corner)
+        check_target(corner, params.separation_ps[corner], least)
 
     goals = goals or [target] * (phasegen.PHASES - 1)
     table = output_widths(params, {"L1": LAG_LEAD, "L2": LAG_LEAD / 2, "L3": LAG_LEAD / 4,
@@ -179,6 +183,13 @@ def size(params, folder, goals=None, log=print):
             factor = math.exp(value / delay[name])
             table[name] = min(max(width * min(max(factor, 0.75), 1.33),
                                   2 * phasegen.FINGER_MIN), STAGE_MAX)
+            pinned = (factor < 1 and width <= 2 * phasegen.FINGER_MIN + 1e-9) or \
+                     (factor > 1 and width >= STAGE_MAX - 1e-9)
+            if pinned and step >= 2 and abs(value) > TOLERANCE * target:
+                limit = "narrowest" if factor < 1 else "widest"
+                raise PhaseError(f"{name} is at its {limit} ({width:g} um of nMOS) and its gap "
+                                 f"goal is still {abs(value):.1f} ps away, so the target "
+                                 f"{target:g} ps cannot be reached with these loads")
     raise PhaseError(f"opl_phasegen did not reach {target:g} ps within "
                      f"{TOLERANCE * target:.2f} ps in {ITERATIONS} steps; last errors "
                      + ", ".join(f"{k} {v:+.2f} ps" for k, v in error.items()))

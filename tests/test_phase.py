@@ -282,11 +282,19 @@ def test_stage_from_width_uses_even_fingers():
     assert phasesize.stage("E1", 1.485).fingers == 4
 
 
-def test_target_below_the_smallest_separation_fails(tmp_path):
+def test_target_just_below_the_smallest_separation_fails(tmp_path):
     params, _ = phasegen.load_params(entry(), "sizes")
-    params.separation_ps["tt"] = 15.0
-    with pytest.raises(phasegen.PhaseError, match="below the smallest that three chains give"):
+    least = phasesize.smallest_separation(params, tmp_path / "least", "tt")
+    params.separation_ps["tt"] = round(least - 0.1, 2)
+    with pytest.raises(phasegen.PhaseError, match=r"at tt is below the smallest that three "
+                                                  r"chains give at these loads"):
         phasesize.size(params, tmp_path, log=lambda line: None)
+
+
+def test_target_check_at_its_limit():
+    phasesize.check_target("ss", 30.0, 30.0)
+    with pytest.raises(phasegen.PhaseError, match="30 ps at ss is below the smallest"):
+        phasesize.check_target("ss", 30.0, 30.05)
 
 
 def test_write_sizes_replaces_only_the_phasegen_stages(tmp_path):
@@ -353,3 +361,13 @@ def test_phasegen_command_refuses_a_garbled_sizes_file(capsys):
 
     assert cli.main(["phasegen", "--sizes", str(CASES / "sizes_garbled.toml")]) == 1
     assert "is not valid TOML" in capsys.readouterr().err
+
+
+def test_stage_pinned_at_its_narrowest_is_named(monkeypatch, tmp_path):
+    """A lag that stays short with L3 at its narrowest ends the tuning with L3 named."""
+    params, _ = phasegen.load_params(entry(), "sizes")
+    monkeypatch.setattr(phasesize, "smallest_separation", lambda *args: 20.0)
+    monkeypatch.setattr(phasesize, "simulate",
+                        lambda cell, *args: [50.0, 75.0, 90.0, 125.0, 150.0, 165.0])
+    with pytest.raises(phasegen.PhaseError, match=r"L3 is at its narrowest \(0.6 um of nMOS\)"):
+        phasesize.size(params, tmp_path, log=lambda line: None)

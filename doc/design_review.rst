@@ -99,7 +99,7 @@ fix column refer to edge-predict-sizer architecture.
        of a separation late. A command fault requires exactly one of the five
        rows out of limit and the other four within it (section 8.1).
      - The ``phasegen_clk6_late`` fault entry. Its patch draws stage F3 with
-       two fingers of 0.64 um in place of six of 0.5 um, and
+       two fingers of 0.56 um in place of four of 0.645 um, and
        ``edge_predict_sizer.phasebench`` runs the phase bench and says "exactly
        one gap out of limit at every corner: CLK5 to CLK6" only when that gap
        alone is out at tt and at ss. tests/test_phase.py checks the verdict
@@ -187,9 +187,9 @@ fix column refer to edge-predict-sizer architecture.
      - Signals cross the middle rail in GatPoly through a gap in the tie strip
        where possible, and the routed DRC and LVS decide (sections 1.2
        and 10).
-     - Partly built (``plan:review:R13``). opl_phasegen carries CLK across
-       its middle rail on the poly line of L1's first gate, through a gap in
-       the well-tie Activ, and uses no Metal2. The routed DRC and LVS of a
+     - Partly built (``plan:review:R13``). opl_phasegen carries CLK and CLK3
+       across its middle rail on poly lines, each through a gap in the
+       well-tie Activ, and uses no Metal2. The routed DRC and LVS of a
        block that holds it are not run yet.
    * - R14
      - minor

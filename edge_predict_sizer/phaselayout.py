@@ -53,7 +53,7 @@ class Placed:
 @dataclass
 class Row:
     top: bool
-    chains: list        # Placed, in flow order, one list a chain
+    chains: list        # runs of Placed, in flow order
 
     @property
     def stages(self):
@@ -65,13 +65,16 @@ class Row:
         return min(s[0] for s in spans), max(s[1] for s in spans)
 
 
-def _chain(cell, k, anchor, flow):
+def _stage(cell, name):
+    try:
+        return cell.stage(name)
+    except CircuitError as err:
+        raise LayoutError(f"{cell.source}: {err}") from err
+
+
+def _run(stages, anchor, flow):
     placed = []
-    for name, _, _ in phasegen.chain(k):
-        try:
-            stage = cell.stage(name)
-        except CircuitError as err:
-            raise LayoutError(f"{cell.source}: {err}") from err
+    for stage in stages:
         placed.append(Placed(stage, anchor, flow))
         anchor += flow * 2 * stage.fingers
     return placed
@@ -80,18 +83,18 @@ def _chain(cell, k, anchor, flow):
 def place(cell):
     """Bottom and top rows, around the centre rail column at 0.
 
-    Chains 1 and 3 leave the centre column to the left and to the right, so
-    both first stages take CLK from one pad there.  Chain 2 sits in the top
-    row with its first gate on the line of L1's first gate, and runs in the
-    direction that keeps the cell narrower.
+    L1 and L3 leave the centre column to the left and to the right, so both
+    take CLK from one pad there.  Chain 2 runs leftward in the top row with
+    its first gate on the line of L1's first gate.  E3 and F3 sit to its
+    right and also run leftward, so that F3 ends on the column L2 starts from.
     """
-    bottom = Row(False, [_chain(cell, 1, 0, -1), _chain(cell, 3, 0, +1)])
-    options = [Row(True, [_chain(cell, 2, 0, -1)]), Row(True, [_chain(cell, 2, -2, +1)])]
-
-    def reach(top):
-        return max(bottom.span[1], top.span[1]) - min(bottom.span[0], top.span[0])
-
-    return bottom, min(options, key=reach)
+    chains = {k: [_stage(cell, name) for name, _, _ in phasegen.chain(k)]
+              for k in range(1, phasegen.CHAINS + 1)}
+    early, late = chains[3][:2], chains[3][2:]
+    bottom = Row(False, [_run(chains[1], 0, -1), _run(early, 0, +1)])
+    start = 2 * sum(stage.fingers for stage in late)
+    top = Row(True, [_run(chains[2], 0, -1), _run(late, start, -1)])
+    return bottom, top
 
 
 # ---- vertical plan --------------------------------------------------------
@@ -215,13 +218,22 @@ def draw(cell, rules=None):
     end_cap = snap(cont / 2 + r["Cnt_c"])
     offset = pad_offset(r)
 
-    # horizontal plan, centred in whole sites
+    # horizontal plan in whole sites; the right margin holds the CLK3 line,
+    # Gat.b/2 inside the side, and its pad sits flush with the line's right edge
+    poly_half = snap(cont / 2 + r["Cnt_d"])
     side = snap(r["Act_b"] / 2 + 0.005)
     low = min(row.span[0] for row in rows)
     high = max(row.span[1] for row in rows)
-    extent = 2 * (side + end_cap) + (high - low) * half
+    reach = snap(end_cap + r["Gat_d"] + gate_l / 2)
+    pad_reach = snap(reach + gate_l / 2 - poly_half)
+    left = snap(side + end_cap)
+    right = snap(max(left, reach + gate_l / 2 + r["Gat_b"] / 2))
+    extent = snap(left + right + (high - low) * half)
     width = template.snap_width(extent)
-    x0 = snap(side + end_cap + (width - extent) / 2)
+
+    # Centre in the sites, rounding down so the right margin keeps its Gat.b/2.
+    grid = round(r["grid"] * 1000)
+    x0 = snap(left + round((width - extent) * 1000) // 2 // grid * grid / 1000)
 
     def x(column):
         return snap(x0 + (column - low) * half)
@@ -229,22 +241,25 @@ def draw(cell, rules=None):
     d = Drawing(cell.name, width, HEIGHT)
     d.box("", "prBoundary", 0, 0, width, HEIGHT)
 
-    # CLK reaches the top row on the poly line of L1's first gate
+    # CLK reaches the top row on the poly line of L1's first gate, and CLK3
+    # on a line just past the right end of both rows
     crossing = x(rows[0].chains[0][0].gates[0])
-    _rails_and_ties(d, r, crossing)
+    clk3_line = snap(x(high) + reach)
+    _rails_and_ties(d, r, [crossing, clk3_line])
     d.box("VDD", "NWell", -r["NW_e"], template.NWELL_BOTTOM, width + r["NW_e"],
           HEIGHT - template.NWELL_BOTTOM)
 
-    for row, plan in zip(rows, plans):
-        _half_row(Half(d, row, plan, x), r, half, end_cap, offset)
+    halves = [Half(d, row, plan, x) for row, plan in zip(rows, plans)]
+    for h in halves:
+        _half_row(h, r, half, end_cap, offset)
     bottom, top = plans
     d.box("CLK", "GatPoly", crossing - gate_l / 2, bottom.p_top + r["Gat_c"],
           crossing + gate_l / 2, HEIGHT - top.p_top - r["Gat_c"])
+    _late_crossing(halves, r, clk3_line, snap(x(high) + pad_reach))
 
     # CLK pad between L1 and L3
     centre = x(0)
     first = [chain[0].gates[0] for chain in rows[0].chains]
-    poly_half = snap(cont / 2 + r["Cnt_d"])
     d.box("CLK", "GatPoly", x(min(first)) - gate_l / 2, bottom.pad_y - poly_half,
           x(max(first)) + gate_l / 2, bottom.pad_y + poly_half)
     d.box("CLK", "Cont", centre - cont / 2, bottom.pad_y - cont / 2, centre + cont / 2,
@@ -388,27 +403,62 @@ def _half_row(h, r, half, end_cap, offset):
                 h.label(net, snap((min(xs) + max(xs)) / 2), snap((plan.run_bot + plan.run_top) / 2))
 
 
-def _rails_and_ties(d, r, crossing):
-    """Rails and ties of the double row, with the VDD tie opened for the CLK poly."""
+def _late_crossing(halves, r, line, pad):
+    """CLK3 from D3's run bar in the bottom row to E3's poly bar in the top row."""
+    cont, gate_l, cap = r["Cnt_a"], kit.GATE_LENGTH, r["M1_c1"]
+    poly_half = snap(cont / 2 + r["Cnt_d"])
+    lower, upper = halves
+    feed, fed = lower.row.chains[1][-1], upper.row.chains[1][0]
+    net = feed.stage.out
+
+    # pad on the bottom row's pad row
+    plan = lower.plan
+    lower.box(net, "GatPoly", pad - poly_half, plan.pad_y - poly_half, pad + poly_half,
+              plan.pad_y + poly_half)
+    lower.box(net, "Cont", pad - cont / 2, plan.pad_y - cont / 2, pad + cont / 2,
+              plan.pad_y + cont / 2)
+    lower.box(net, "Metal1", pad - cont / 2, plan.pad_y - cont / 2 - cap, pad + cont / 2,
+              plan.run_top)
+    lower.box(net, "Metal1", lower.x(max(feed.outputs)) - cont / 2, plan.run_bot,
+              pad + cont / 2, plan.run_top)
+
+    # line over the middle rail, joined to E3's gates on the pad row
+    top_pad = lower.drawing.height - upper.plan.pad_y
+    lower.box(net, "GatPoly", line - gate_l / 2, plan.pad_y, line + gate_l / 2, top_pad)
+    xs = [upper.x(g) for g in fed.gates]
+    upper.box(net, "GatPoly", min(xs) - gate_l / 2, upper.plan.pad_y - gate_l / 2,
+              line + gate_l / 2, upper.plan.pad_y + gate_l / 2)
+
+
+def _rails_and_ties(d, r, lines):
+    """Rails and ties of the double row, with the VDD tie opened under every poly line."""
     cont, gate_l = r["Cnt_a"], kit.GATE_LENGTH
     half = template.RAIL_WIDTH / 2
     gap = gate_l / 2 + r["Gat_d"]
-    clear = max(gap + r["Cnt_c"] + cont / 2, gate_l / 2 + r["Cnt_f"] + cont / 2)
+    clear = gate_l / 2 + r["Cnt_f"] + cont / 2
+    sites = [(k + 0.5) * template.SITE_WIDTH for k in range(round(d.width / template.SITE_WIDTH))]
     for net, y in template.rails("double"):
         d.box(net, "Metal1", 0, y - half, d.width, y + half)
-        pieces = [(0, d.width)]
-        if net == "VDD":
-            pieces = [(0, crossing - gap), (crossing + gap, d.width)]
-        for x0, x1 in pieces:
+        crossed = sorted(lines) if net == "VDD" else []
+        edges = [0, *(snap(line + side * gap) for line in crossed for side in (-1, 1)), d.width]
+
+        # Tie pieces shorter than a site are left out. Such a piece holds one
+        # contact at most and falls under Act.d (0.122 um2), and a piece with
+        # no contact is an unrelated N+ Activ under NBL.e.
+        for x0, x1 in zip(edges[::2], edges[1::2]):
+            contacts = [x for x in sites
+                        if x0 + r["Cnt_c"] <= x - cont / 2 + 1e-9
+                        and x + cont / 2 <= x1 - r["Cnt_c"] + 1e-9
+                        and all(abs(x - line) >= clear - 1e-9 for line in crossed)]
+            if not contacts or x1 - x0 < template.SITE_WIDTH - 1e-9:
+                continue
             d.box(net, "Activ", x0, y - template.TIE_ACTIV_HALF, x1, y + template.TIE_ACTIV_HALF)
+            for x in contacts:
+                d.box(net, "Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)
+
         if net == "VSS":
             reach = r["pSD_c1"]
             d.box(net, "pSD", -reach, y - template.TIE_PSD_HALF, d.width + reach,
                   y + template.TIE_PSD_HALF)
         else:
             d.box(net, "nSD", 0, y - template.TIE_NSD_HALF, d.width, y + template.TIE_NSD_HALF)
-        for k in range(round(d.width / template.SITE_WIDTH)):
-            x = (k + 0.5) * template.SITE_WIDTH
-            if net == "VDD" and abs(x - crossing) < clear - 1e-9:
-                continue
-            d.box(net, "Cont", x - cont / 2, y - cont / 2, x + cont / 2, y + cont / 2)

@@ -18,9 +18,9 @@ FINGER_WN   = 0.74      # widest nMOS finger: with 1.5 times that in pMOS it fil
 STAGE_MAX   = 4.44      # um of nMOS in one stage, six fingers
 LAG_LEAD    = 4.44      # um of nMOS in L1, the widest stage, so that L3 can lag two gaps
 FANOUT      = 0.15      # um of F-stage nMOS per fF of phase load
-LAG_FANOUT  = 0.20      # um of D-stage nMOS per fF, more than F so that L3 can lag
-ITERATIONS  = 12
-TOLERANCE   = 0.02      # of the separation, on every gap
+LAG_FANOUT  = 0.25      # um of D-stage nMOS per fF, more than F so that L3 can lag
+ITERATIONS  = 16
+TOLERANCE   = 0.01      # of the separation, on every gap
 SIM_LIMIT   = 120       # s, one ngspice run
 STEP_PS     = 0.5
 

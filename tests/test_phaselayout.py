@@ -48,8 +48,13 @@ def regions(drawing, layer):
     return {net: region.merged() for net, region in nets.items()}
 
 
-def crossing(drawing):
-    return next(b for b in boxes(drawing, "GatPoly", "CLK") if b[1] < 3.78 < b[3])
+def crossing(drawing, net="CLK"):
+    return next(b for b in boxes(drawing, "GatPoly", net) if b[1] < 3.78 < b[3])
+
+
+def strips(drawing):
+    """Activ of the transistors, without the ties."""
+    return db.Region([box(*b) for b in boxes(drawing, "Activ", "")])
 
 
 # ---- template -------------------------------------------------------------
@@ -68,9 +73,9 @@ def test_rails(drawn):
         (-0.22, 0.22, "VSS"), (3.56, 4.0, "VDD"), (7.34, 7.78, "VSS")]
 
 
-def test_ties_open_under_the_crossing(drawn):
+def test_ties_open_under_both_crossings(drawn):
     _, d = drawn
-    cross = crossing(d)
+    lines = sorted((crossing(d), crossing(d, "CLK3")))
     for net, y in (("VSS", 0.0), ("VSS", 7.56)):
         assert (0, round(y - 0.15, 3), d.width, round(y + 0.15, 3)) in boxes(d, "Activ", net)
         assert any(b[0] <= 0 and b[2] >= d.width and b[1] <= y - 0.15 and b[3] >= y + 0.15
@@ -79,16 +84,24 @@ def test_ties_open_under_the_crossing(drawn):
         assert len(contacts) == round(d.width / 0.48)
 
     gap = RULES["Gat_d"]
-    assert sorted(boxes(d, "Activ", "VDD")) == [
-        (0, 3.63, round(cross[0] - gap, 3), 3.93), (round(cross[2] + gap, 3), 3.63, d.width, 3.93)]
+    pieces = sorted(boxes(d, "Activ", "VDD"))
+    first, second = lines
+    assert pieces[:2] == [(0, 3.63, round(first[0] - gap, 3), 3.93),
+                          (round(first[2] + gap, 3), 3.63, round(second[0] - gap, 3), 3.93)]
+    assert pieces[2:] in ([], [(round(second[2] + gap, 3), 3.63, d.width, 3.93)])
     assert any(b[0] <= 0 and b[2] >= d.width and b[1] <= 3.63 and b[3] >= 3.93
                for b in boxes(d, "nSD", "VDD"))
-    contacts = boxes(d, "Cont", "VDD")
-    ties = [b for b in contacts if b[1] < 3.78 < b[3]]
-    assert len(ties) >= round(d.width / 0.48) - 2
+
+    ties = [b for b in boxes(d, "Cont", "VDD") if b[1] < 3.78 < b[3]]
+    assert len(ties) >= round(d.width / 0.48) - 4
+    for piece in pieces:
+        assert piece[2] - piece[0] >= 0.48
+        held = [b for b in ties if piece[0] + RULES["Cnt_c"] <= b[0] + 1e-9
+                and b[2] + RULES["Cnt_c"] <= piece[2] + 1e-9]
+        assert held, f"tie piece {piece} holds no contact"
     for b in ties:
-        assert b[2] + RULES["Cnt_c"] <= cross[0] - gap + 1e-9 or \
-            b[0] - RULES["Cnt_c"] >= cross[2] + gap - 1e-9
+        assert any(p[0] + RULES["Cnt_c"] <= b[0] + 1e-9 and b[2] + RULES["Cnt_c"] <= p[2] + 1e-9
+                   for p in pieces)
 
 
 def test_nwell_span(drawn):
@@ -131,6 +144,13 @@ def test_poly_of_different_nets_apart(drawn):
         assert region.count() == 1, f"{net} poly is in {region.count()} pieces"
 
 
+def test_poly_inside_the_sides(drawn):
+    _, d = drawn
+    margin = RULES["Gat_b"] / 2
+    for b in boxes(d, "GatPoly"):
+        assert b[0] >= margin - 1e-9 and b[2] <= d.width - margin + 1e-9, b
+
+
 def test_clk_crosses_the_middle_rail(drawn):
     _, d = drawn
     cross = crossing(d)
@@ -138,6 +158,44 @@ def test_clk_crosses_the_middle_rail(drawn):
     assert len(boxes(d, "Cont", "CLK")) == 1
     pad, = boxes(d, "Metal1", "CLK")
     assert round(pad[2] - pad[0], 3) >= 0.31 and round(pad[3] - pad[1], 3) >= 0.30
+
+
+def test_clk3_line_clears_the_diffusion(drawn):
+    _, d = drawn
+    line = crossing(d, "CLK3")
+    gap = RULES["Gat_d"]
+    assert line[1] < 3.63 - gap and line[3] > 3.93 + gap
+    assert round(line[2] - line[0], 3) == kit.GATE_LENGTH
+    diffusion = strips(d)
+    assert line[0] - gap >= diffusion.bbox().right / 1000 - 1e-9
+    activ = db.Region([box(*b) for b in boxes(d, "Activ")])
+    path = db.Region(box(*line))
+    assert (path & activ).is_empty()
+    assert path.separation_check(activ, round(gap * 1000)).is_empty()
+
+    # reaches into the p strips of both rows, short of the n strips
+    p_strips = [b for b in boxes(d, "Activ", "") if 1.75 < (b[1] + b[3]) / 2 < 5.81]
+    assert line[1] < max(b[3] for b in p_strips if b[3] < 3.78)
+    assert line[3] > min(b[1] for b in p_strips if b[1] > 3.78)
+    n_strips = [b for b in boxes(d, "Activ", "") if b not in p_strips]
+    assert line[1] > max(b[3] for b in n_strips if b[3] < 3.78)
+    assert line[3] < min(b[1] for b in n_strips if b[1] > 3.78)
+
+
+def test_clk3_reaches_e3_in_one_piece(drawn):
+    cell, d = drawn
+    metal = regions(d, "Metal1")["CLK3"]
+    poly = regions(d, "GatPoly")["CLK3"]
+    contacts = db.Region([box(*b) for b in boxes(d, "Cont", "CLK3")])
+    assert metal.count() == 1 and poly.count() == 1
+    joints = contacts & poly
+    assert joints.count() == 1 and (joints - metal).is_empty()
+
+    gates = (poly & strips(d)).merged()
+    assert gates.count() == 2 * cell.stage("E3").fingers
+    assert all(g.bbox().bottom > 3780 for g in gates.each())
+    assert not any(b[1] > 3.78 for b in boxes(d, "Metal1", "CLK3"))
+    assert boxes(d, "Metal2") == [] and boxes(d, "Via1") == []
 
 
 def test_every_input_has_one_poly_contact(drawn):
@@ -164,19 +222,61 @@ def test_labels_on_their_own_metal(drawn):
 
 # ---- placement ------------------------------------------------------------
 
-def test_today_places_chain2_over_chain1():
-    bottom, top = phaselayout.place(TODAY)
-    assert [p.stage.name for p in bottom.stages] == ["L1", "D1", "E1", "F1", "L3", "D3", "E3", "F3"]
-    assert [(p.stage.name, p.flow) for p in top.stages] == [
-        ("L2", -1), ("D2", -1), ("E2", -1), ("F2", -1)]
+def names(row):
+    return [(placed.stage.name, placed.flow) for placed in row.stages]
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_rows_share_the_chains(name):
+    bottom, top = phaselayout.place(CELLS[name])
+    assert names(bottom) == [("L1", -1), ("D1", -1), ("E1", -1), ("F1", -1),
+                             ("L3", 1), ("D3", 1)]
+    assert names(top) == [("L2", -1), ("D2", -1), ("E2", -1), ("F2", -1),
+                          ("E3", -1), ("F3", -1)]
     assert top.stages[0].gates[0] == bottom.stages[0].gates[0] == -1
 
+    # F3 ends on the rail column L2 starts from
+    e3, f3 = top.chains[1]
+    assert f3.span[0] == top.stages[0].anchor == 0
+    assert e3.anchor == top.span[1] == 2 * (e3.stage.fingers + f3.stage.fingers)
 
-def test_chain2_turns_right_when_narrower():
-    sizes = {**OTHER, "D1": (2, 0.3, 0.45), "F1": (2, 0.3, 0.45), "F3": (12, 0.3, 0.45)}
-    bottom, top = phaselayout.place(resized(sizes))
-    assert top.stages[0].flow == 1
-    assert top.stages[0].gates[0] == bottom.stages[0].gates[0]
+
+def test_top_row_may_reach_further_left():
+    bottom, top = phaselayout.place(CELLS["other"])
+    assert top.span[0] < bottom.span[0]
+    assert top.span[1] == bottom.span[1]
+    d = phaselayout.draw(CELLS["other"])
+    half = (RULES["Cnt_a"] + 2 * RULES["Cnt_f"] + kit.GATE_LENGTH) / 2
+    assert d.width >= (top.span[1] - top.span[0]) * half
+    assert round(d.width / 0.48) == 34
+
+
+def test_narrower_than_one_row_of_two_chains():
+    chains = [phasegen.chain(k) for k in (1, 3)]
+    fingers = sum(TODAY.stage(name).fingers for chain in chains for name, _, _ in chain)
+    half = (RULES["Cnt_a"] + 2 * RULES["Cnt_f"] + kit.GATE_LENGTH) / 2
+    margin = RULES["Act_b"] / 2 + 0.005 + RULES["Cnt_a"] / 2 + RULES["Cnt_c"]
+    before = template.snap_width(2 * margin + 2 * fingers * half)
+    d = phaselayout.draw(TODAY)
+    assert round(d.width / 0.48) < round(before / 0.48)
+
+
+@pytest.mark.parametrize("changes", [
+    {"E3": (6, 0.38, 0.57), "F3": (4, 0.74, 1.11)},
+    {"D3": (8, 0.62, 0.93), "E3": (2, 0.38, 0.57), "F3": (2, 0.74, 1.11)},
+], ids=["top_longer", "bottom_longer"])
+def test_uneven_chain3_halves(changes):
+    cell = resized(OTHER, changes)
+    bottom, top = phaselayout.place(cell)
+    assert top.chains[1][1].span[0] == 0
+    assert top.span[1] != bottom.span[1]
+
+    d = phaselayout.draw(cell)
+    line = crossing(d, "CLK3")
+    assert line[0] - RULES["Gat_d"] >= strips(d).bbox().right / 1000 - 1e-9
+    assert line[2] + RULES["Gat_b"] / 2 <= d.width + 1e-9
+    assert regions(d, "GatPoly")["CLK3"].count() == 1
+    assert regions(d, "Metal1")["CLK3"].count() == 1
 
 
 # ---- refused sizes --------------------------------------------------------

@@ -14,11 +14,6 @@ CORNERS  = ("tt", "ss")
 OUTPUTS  = tuple(f"CLK{k}" for k in range(1, PHASES + 1))
 PORTS    = (*OUTPUTS, "CLK", "VDD", "VSS")
 
-# Each finger of a stage must hold a diffusion contact and, with its pMOS,
-# fit one half of the double-height row: widest nMOS plus widest pMOS at most
-# 1.86 um, as in the single-height cells.
-FINGER_MIN = 0.30
-FINGER_MAX = 1.86
 ROLES      = ("L", "D", "E", "F")
 
 PARAM_KEYS = ("separation_tt_ps", "separation_ss_ps", "pins", "pin_cap_ff", "net_cap_ff",
@@ -165,18 +160,11 @@ def load_stages(table, path):
 
 
 def check_stage(stage, path="the sizes given"):
+    # Grid, contact width and row height are the layout's to judge, from the rules.
     for kind, width in (("wn", stage.wn), ("wp", stage.wp)):
-        if width < FINGER_MIN - 1e-9:
-            raise PhaseError(f"{path}: {NAME}.stages.{stage.name}.{kind} = {width:g} um is "
-                             f"narrower than the {FINGER_MIN:g} um that holds a diffusion "
-                             f"contact")
-        if abs(width / 0.005 - round(width / 0.005)) > 1e-6:
-            raise PhaseError(f"{path}: {NAME}.stages.{stage.name}.{kind} = {width:g} um is off "
-                             f"the 0.005 um drawing grid")
-    if stage.wn + stage.wp > FINGER_MAX + 1e-9:
-        raise PhaseError(f"{path}: {NAME}.stages.{stage.name}: wn + wp = "
-                         f"{stage.wn + stage.wp:g} um a finger does not fit one row "
-                         f"(at most {FINGER_MAX:g} um)")
+        if width <= 0:
+            raise PhaseError(f"{path}: {NAME}.stages.{stage.name}.{kind} must be a positive "
+                             f"width in um, not {width:g}")
 
 
 # ---- the cell -------------------------------------------------------------

@@ -343,7 +343,6 @@ def _half_row(h, r, half, end_cap, offset):
                     h.box("", "Activ", x_left, plan.p_top - w, x_right, plan.p_top)
 
     # gates, joined on the pad row
-    poly_half = snap(cont / 2 + r["Cnt_d"])
     for placed in h.row.stages:
         net = placed.stage.inp
         xs = [h.x(g) for g in placed.gates]
@@ -381,14 +380,7 @@ def _half_row(h, r, half, end_cap, offset):
     # of each chain takes CLK in poly instead
     for chain in h.row.chains:
         for placed in chain[1:]:
-            net = placed.stage.inp
-            px = pad_x(placed)
-            h.box(net, "GatPoly", px - poly_half, plan.pad_y - poly_half, px + poly_half,
-                  plan.pad_y + poly_half)
-            h.box(net, "Cont", px - cont / 2, plan.pad_y - cont / 2, px + cont / 2,
-                  plan.pad_y + cont / 2)
-            h.box(net, "Metal1", px - cont / 2, plan.pad_y - cont / 2 - cap, px + cont / 2,
-                  plan.run_top)
+            _pad(h, r, placed.stage.inp, pad_x(placed))
 
         # run bars, on to the next stage's pad
         for k, placed in enumerate(chain):
@@ -403,22 +395,26 @@ def _half_row(h, r, half, end_cap, offset):
                 h.label(net, snap((min(xs) + max(xs)) / 2), snap((plan.run_bot + plan.run_top) / 2))
 
 
+def _pad(h, r, net, px):
+    """Poly contact on the pad row, with Metal1 up to the run row."""
+    cont, cap = r["Cnt_a"], r["M1_c1"]
+    poly_half = snap(cont / 2 + r["Cnt_d"])
+    y = h.plan.pad_y
+    h.box(net, "GatPoly", px - poly_half, y - poly_half, px + poly_half, y + poly_half)
+    h.box(net, "Cont", px - cont / 2, y - cont / 2, px + cont / 2, y + cont / 2)
+    h.box(net, "Metal1", px - cont / 2, y - cont / 2 - cap, px + cont / 2, h.plan.run_top)
+
+
 def _late_crossing(halves, r, line, pad):
     """CLK3 from D3's run bar in the bottom row to E3's poly bar in the top row."""
-    cont, gate_l, cap = r["Cnt_a"], kit.GATE_LENGTH, r["M1_c1"]
-    poly_half = snap(cont / 2 + r["Cnt_d"])
+    cont, gate_l = r["Cnt_a"], kit.GATE_LENGTH
     lower, upper = halves
     feed, fed = lower.row.chains[1][-1], upper.row.chains[1][0]
     net = feed.stage.out
 
     # pad on the bottom row's pad row
     plan = lower.plan
-    lower.box(net, "GatPoly", pad - poly_half, plan.pad_y - poly_half, pad + poly_half,
-              plan.pad_y + poly_half)
-    lower.box(net, "Cont", pad - cont / 2, plan.pad_y - cont / 2, pad + cont / 2,
-              plan.pad_y + cont / 2)
-    lower.box(net, "Metal1", pad - cont / 2, plan.pad_y - cont / 2 - cap, pad + cont / 2,
-              plan.run_top)
+    _pad(lower, r, net, pad)
     lower.box(net, "Metal1", lower.x(max(feed.outputs)) - cont / 2, plan.run_bot,
               pad + cont / 2, plan.run_top)
 

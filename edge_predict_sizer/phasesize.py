@@ -27,12 +27,19 @@ STEP_PS     = 0.5
 
 # ---- stages from widths ---------------------------------------------------
 
+def narrowest():
+    """Narrowest finger: one diffusion contact with its enclosure (Cnt.a, Cnt.c)."""
+    rules = kit.load_rules()
+    return round(rules["Cnt_a"] + 2 * rules["Cnt_c"], 3)
+
+
 def stage(name, width):
     """A stage of about width um of nMOS, in an even number of fingers."""
     inp, out = phasegen.TOPOLOGY[name]
-    width = min(max(width, 2 * phasegen.FINGER_MIN), STAGE_MAX)
+    least = narrowest()
+    width = min(max(width, 2 * least), STAGE_MAX)
     fingers = 2 * math.ceil(width / (2 * FINGER_WN) - 1e-9)
-    wn = max(phasegen.FINGER_MIN, round(width / fingers / 0.005) * 0.005)
+    wn = max(least, round(width / fingers / 0.005) * 0.005)
     wp = round(wn * RATIO / 0.005) * 0.005
     return Stage(name, inp, out, fingers, round(wn, 3), round(wp, 3))
 
@@ -138,7 +145,7 @@ def errors(times, goals):
 
 def smallest_separation(params, folder, corner="tt"):
     """A third of the fastest buffer delay of chain 1, with E1 at its widest."""
-    table = output_widths(params, {name: 2 * phasegen.FINGER_MIN for name in phasegen.STAGES})
+    table = output_widths(params, {name: 2 * narrowest() for name in phasegen.STAGES})
     table.update(L1=LAG_LEAD, E1=STAGE_MAX, F1=STAGE_MAX)
     cell = phasegen.build(params, from_widths(table))
     times = simulate(cell, corner, folder)
@@ -165,6 +172,7 @@ def size(params, folder, goals=None, log=print):
         check_target(corner, params.separation_ps[corner], least)
 
     goals = goals or [target] * (phasegen.PHASES - 1)
+    least = 2 * narrowest()
     table = output_widths(params, {"L1": LAG_LEAD, "L2": LAG_LEAD / 2, "L3": LAG_LEAD / 4,
                                    "E1": 1.0, "E2": 1.0, "E3": 1.0})
     for step in range(ITERATIONS):
@@ -181,9 +189,8 @@ def size(params, folder, goals=None, log=print):
         for name, value in error.items():
             width = widths(stages)[name]
             factor = math.exp(value / delay[name])
-            table[name] = min(max(width * min(max(factor, 0.75), 1.33),
-                                  2 * phasegen.FINGER_MIN), STAGE_MAX)
-            pinned = (factor < 1 and width <= 2 * phasegen.FINGER_MIN + 1e-9) or \
+            table[name] = min(max(width * min(max(factor, 0.75), 1.33), least), STAGE_MAX)
+            pinned = (factor < 1 and width <= least + 1e-9) or \
                      (factor > 1 and width >= STAGE_MAX - 1e-9)
             if pinned and step >= 2 and abs(value) > TOLERANCE * target:
                 limit = "narrowest" if factor < 1 else "widest"

@@ -11,7 +11,7 @@ import tempfile
 from pathlib import Path
 
 from . import cells as library
-from . import area, circuit, layout, lef, phasegen, verilog
+from . import area, circuit, layout, lef, phasegen, phaselayout, verilog
 
 STEPS     = ("circuit", "layout", "lef", "verilog")
 COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v", "doc": "cells.md"}
@@ -78,7 +78,6 @@ def build(root, names=None, steps=STEPS, sizes_path=None):
 
 def draw(cell):
     if cell.spec.height == "double":
-        from . import phaselayout
         return phaselayout.draw(cell)
     return layout.draw(cell)
 

@@ -249,21 +249,15 @@ def test_zero_loads_are_allowed():
 @pytest.mark.parametrize("change, message", [
     ({"fingers": 3}, "positive even number"),
     ({"fingers": 0}, "positive even number"),
-    ({"wn": 0.295}, "narrower than the 0.3 um"),
-    ({"wn": 0.741, "wp": 1.0}, "off the 0.005 um drawing grid"),
-    ({"wn": 0.75, "wp": 1.115}, "does not fit one row"),
+    ({"wn": 0.0}, "wn must be a positive width in um, not 0"),
+    ({"wp": -0.5}, "wp must be a positive width in um, not -0.5"),
+    ({"wn": "wide"}, "must be a number"),
 ])
 def test_stages_past_their_limits_fail(change, message):
     table = entry()
     table["stages"]["F3"] = {**table["stages"]["F3"], **change}
     with pytest.raises(phasegen.PhaseError, match=message):
         phasegen.load_params(table, "sizes")
-
-
-def test_stage_just_inside_the_row_fits():
-    table = entry()
-    table["stages"]["F3"] = {"fingers": 2, "wn": 0.75, "wp": 1.11}
-    phasegen.load_params(table, "sizes")
 
 
 def test_missing_stage_fails():
@@ -277,7 +271,7 @@ def test_missing_stage_fails():
 
 def test_stage_from_width_uses_even_fingers():
     assert phasesize.stage("F1", 3.0) == phasegen.Stage("F1", "e1", "CLK4", 6, 0.5, 0.75)
-    assert phasesize.stage("L3", 0.1).wn == phasegen.FINGER_MIN
+    assert phasesize.stage("L3", 0.1).wn == 0.3         # Cnt.a plus Cnt.c twice
     assert phasesize.stage("E1", 1.48).fingers == 2
     assert phasesize.stage("E1", 1.485).fingers == 4
 

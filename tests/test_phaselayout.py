@@ -289,6 +289,24 @@ def test_stage_too_wide_for_a_row():
         phaselayout.draw(cell)
 
 
+def test_stage_just_inside_a_row_fits():
+    phaselayout.draw(resized(OTHER, {"E1": (4, 0.3, 1.12)}))     # 0.74 + 1.12 = 1.86 um
+
+
+def test_finger_too_narrow_for_a_contact():
+    cell = resized(OTHER, {"E2": (2, 0.295, 0.45)})
+    with pytest.raises(layout.LayoutError, match=r"stages\.E2\.wn = 0\.295 um is narrower than "
+                                                 r"the 0\.3 um that holds a diffusion contact"):
+        phaselayout.draw(cell)
+
+
+def test_width_off_the_grid():
+    cell = resized(OTHER, {"E2": (2, 0.4, 0.602)})
+    with pytest.raises(layout.LayoutError, match=r"stages\.E2\.wp = 0\.602 um is off the "
+                                                 r"0\.005 um drawing grid"):
+        phaselayout.draw(cell)
+
+
 def test_row_too_wide_for_its_widest_pair():
     cell = resized(OTHER, {"E1": (4, 0.3, 1.2)})
     with pytest.raises(layout.LayoutError, match=r"other\.toml: opl_phasegen\.stages\.L1\.wn = "

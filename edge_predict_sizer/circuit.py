@@ -92,16 +92,24 @@ class CellSpec:
     output: str = "Y"
 
 
-@dataclass
-class Cell:
-    spec: CellSpec
-    sizes: dict
-    devices: list = field(default_factory=list)
-    source: str = "the sizes given"
+class Drawn:
+    """What every drawn cell has, from its spec and devices."""
 
     @property
     def name(self):
         return self.spec.name
+
+    def gate_area(self, port):
+        """Gate area in um2 of every device whose gate is on this port."""
+        return sum(d.w * d.l for d in self.devices if d.gate == port)
+
+
+@dataclass
+class Cell(Drawn):
+    spec: CellSpec
+    sizes: dict
+    devices: list = field(default_factory=list)
+    source: str = "the sizes given"
 
     @property
     def ports(self):
@@ -119,10 +127,6 @@ class Cell:
     def use(self, port):
         self.direction(port)
         return {"VDD": "POWER", "VSS": "GROUND", self.spec.clock: "CLOCK"}.get(port, "SIGNAL")
-
-    def gate_area(self, port):
-        """Gate area in um2 of every device whose gate is on this port."""
-        return sum(d.w * d.l for d in self.devices if d.gate == port)
 
     def device(self, name):
         for d in self.devices:

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from . import kit
-from .circuit import CircuitError, Device
+from .circuit import CircuitError, Device, Drawn
 
 NAME     = "opl_phasegen"
 PHASES   = 6
@@ -179,16 +179,12 @@ class PhaseSpec:
 
 
 @dataclass
-class PhaseGen:
+class PhaseGen(Drawn):
     params: Params
     stages: list
     spec: PhaseSpec = field(default_factory=PhaseSpec)
     devices: list = field(default_factory=list)
     source: str = "the sizes given"
-
-    @property
-    def name(self):
-        return self.spec.name
 
     @property
     def ports(self):
@@ -206,9 +202,6 @@ class PhaseGen:
     def use(self, port):
         self.direction(port)
         return {"VDD": "POWER", "VSS": "GROUND"}.get(port, "CLOCK")
-
-    def gate_area(self, port):
-        return sum(d.w * d.l for d in self.devices if d.gate == port)
 
     def stage(self, name):
         for stage in self.stages:

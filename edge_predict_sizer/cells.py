@@ -2,7 +2,7 @@
 # cells.py : transistor networks of the OPL cells
 # ---------------------------------------------------------------------------
 
-from . import phasegen
+from . import layout, phasegen
 from .circuit import (SIZES_FILE, CellSpec, CircuitError, build, cell_sizes, load_sizes,
                       parallel, series)
 
@@ -45,13 +45,18 @@ LOGIC   = list(SPECS)
 LIBRARY = [*LOGIC, phasegen.NAME]
 
 
-def load(names=None, sizes_path=None):
-    """Cells with their devices, sized from cells/sizes.toml."""
+def load(names=None, sizes_path=None, data=None):
+    """Cells with their devices, sized from cells/sizes.toml and folded into fingers.
+
+    data, where given, stands for the sizes file's contents, and the file's
+    path only names them in messages.
+    """
     path = sizes_path or SIZES_FILE
     for name in names or ():
         if name not in LIBRARY:
             raise CircuitError(f"no cell description for {name}")
-    data = load_sizes(path)
+    if data is None:
+        data = load_sizes(path)
     strays = [key for key, value in data.items() if isinstance(value, dict) and key not in LIBRARY]
     if strays:
         raise CircuitError(f"{path}: [{strays[0]}] sizes a cell that has no description "
@@ -62,7 +67,8 @@ def load(names=None, sizes_path=None):
             params, stages = phasegen.load_params(data.get(name), path)
             cells.append(phasegen.build(params, stages, source=path))
         else:
-            cells.append(build(SPECS[name], cell_sizes(data, name, path), source=path))
+            cell = build(SPECS[name], cell_sizes(data, name, path), source=path)
+            cells.append(layout.fold(cell))
     return cells, data
 
 

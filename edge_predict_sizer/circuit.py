@@ -72,6 +72,7 @@ class Device:
     l: float
     role: str           # input, footer, pullup, precharge
     key: str = ""       # entry of the sizes file that sets w
+    fingers: int = 1    # as drawn; w is the width of all of them
 
     @property
     def model(self):

@@ -7,12 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import (block, circuit, kit, layout, lef, phase, phasegen, phasesize, template, verilog,
-               views)
+from . import (block, circuit, kit, layout, lef, phase, phasegen, phasesize, template, variants,
+               verilog, views)
 
 ERRORS = (block.BlockError, circuit.CircuitError, kit.KitError, layout.LayoutError,
           lef.LefError, template.TemplateError, verilog.VerilogError, views.ViewError,
-          phase.PhaseMeasureError)
+          phase.PhaseMeasureError, variants.VariantError)
 
 
 def main(argv=None):
@@ -47,6 +47,26 @@ def main(argv=None):
                         help=f"side copies on each stage's input (default: {block.SIDE_LOADS})")
     chains.add_argument("--chains", nargs="+", default=list(block.CHAIN_CELLS),
                         help="logic cell of each chain (default: the central cells)")
+    vary = sub.add_parser(
+        "variant", help="draw and extract a cell at sizes of its own",
+        description="Describe and draw CELL with the sizes given in place of those of the sizes "
+                    "file, write its schematic, GDS, LEF and signoff configuration into "
+                    "build/variants/CELL/NAME/, run `signoff extract` there and print the path "
+                    "of the extracted netlist. A comma list of values gives one variant each, "
+                    "and several lists their cross product. NAME joins every KEY given to its "
+                    "VALUE, in the order wn, wp, wfoot, wpre (opl_phasegen: stage by stage, "
+                    "fingers, wn, wp), with underscores between them (wn1.48_wp2.24), and a "
+                    f"name over {variants.LONGEST} characters is cut and ends in a digest. An "
+                    "existing folder of that name is replaced; build/gds, build/lef and the "
+                    "committed views are never written.")
+    vary.add_argument("cell", help="cell of the library")
+    vary.add_argument("assignments", nargs="+", metavar="KEY=VALUE[,VALUE...]",
+                      help=f"size in place of the file's: a width in um for KEY one of "
+                           f"{', '.join(circuit.SIZE_KEYS)}, or for opl_phasegen STAGE.KEY "
+                           f"with KEY one of {', '.join(phasegen.STAGE_KEYS)} (L1.wn=0.8)")
+    vary.add_argument("--workers", type=int,
+                      help="extractions run at once, one variant each (default: the CPU count)")
+    vary.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     args = parser.parse_args(argv)
 
     root = Path.cwd()
@@ -60,6 +80,10 @@ def main(argv=None):
         elif args.command == "block":
             path = block.write(args.out, args.chains, args.levels, args.side_loads)
             print(f"wrote {path}")
+        elif args.command == "variant":
+            requests = variants.expand(args.cell, args.assignments)
+            for variant in variants.make(root, requests, args.workers, args.sizes):
+                print(variant.netlist.as_posix())
         else:
             for built, committed in views.update(root):
                 print(f"{built.relative_to(root)} -> {committed.relative_to(root)}")

@@ -56,7 +56,7 @@ RULE_FILE = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 RULES_USED = (
     "grid", "Act_a", "Act_b", "Act_c", "Gat_a", "Gat_b", "Gat_c", "Gat_d",
     "Cnt_a", "Cnt_b", "Cnt_c", "Cnt_d", "Cnt_e", "Cnt_f",
-    "M1_a", "M1_b", "M1_c1", "M1_d",
+    "M1_a", "M1_b", "M1_c1", "M1_d", "M1_e",
     "pSD_a", "pSD_c", "pSD_c1", "pSD_d", "pSD_d1", "pSD_i", "pSD_j",
     "NW_a", "NW_c", "NW_d", "NW_e", "NW_f",
     "V1_a", "V1_c", "V1_c1",

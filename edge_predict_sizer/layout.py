@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import itertools
+import math
 from dataclasses import dataclass, field
 
 from . import kit, template
@@ -38,6 +39,13 @@ class Drawing:
 
 RAILS = {"n": "VSS", "p": "VDD"}
 
+# fingers of the kit's widest inverter, sg13g2_inv_16
+MAX_FINGERS = 16
+
+# gate pads, the pins of the inputs
+PAD_W = 0.31
+PAD_H = 0.30
+
 
 @dataclass
 class Column:
@@ -68,10 +76,11 @@ class Wire:
 class Strip:
     kind: str
     columns: list       # Column, left to right
-    devices: list       # (device, left column, right column)
+    devices: list       # (Finger, left column, right column)
     islands: list       # (first column, last column)
     tracks: list = field(default_factory=list)
     wires: dict = field(default_factory=dict)
+    height: float = 0.0 # metal, from the rail-side edge of the diffusion
 
     @property
     def nets(self):
@@ -79,77 +88,124 @@ class Strip:
 
 
 @dataclass
+class Finger:
+    device: object
+    index: int          # finger of its device, from 0
+    slot: int           # poly line, from 0 at the left
+    w: float
+
+
+@dataclass
 class Placement:
     gates: tuple
-    positions: list     # x of each gate in half pitches
+    slots: list         # gate of every poly line, left to right
+    positions: list     # x of each poly line in half pitches
     n: Strip
     p: Strip
 
 
-def _ends(devices, flips):
-    return [(d.source, d.drain) if f else (d.drain, d.source) for d, f in zip(devices, flips)]
+def _fingers(gates, devices, flips, first):
+    """Fingers of one strip in gate order, and the (left, right) nets of each.
+
+    Fingers of one device alternate their ends, so neighbours share a column.
+    A device takes the first poly lines of its gate; where the other strip's
+    device has more fingers, this strip's diffusion runs on under the rest.
+    """
+    fingers, ends = [], []
+    for gate, device, flip in zip(gates, devices, flips):
+        a, b = (device.source, device.drain) if flip else (device.drain, device.source)
+        width = finger_width(device)
+        for k in range(device.fingers):
+            fingers.append(Finger(device, k, first[gate] + k, width))
+            ends.append((a, b) if k % 2 == 0 else (b, a))
+    return fingers, tuple(ends)
 
 
 def _breaks(ends):
     return {i for i in range(len(ends) - 1) if ends[i][1] != ends[i + 1][0]}
 
 
-def _strip(kind, devices, ends, breaks):
-    """Columns of one strip, shared between devices and doubled at its breaks."""
+def _gaps(fingers, breaks):
+    """Poly lines after which a break needs a doubled pitch in both strips.
+
+    A break under an empty poly line of its strip has that pitch already.
+    """
+    return {fingers[i].slot for i in breaks if fingers[i + 1].slot == fingers[i].slot + 1}
+
+
+def _strip(kind, fingers, ends, breaks):
+    """Columns of one strip, shared between fingers and doubled at its breaks."""
     columns = [Column(0, ends[0][0])]
     placed, islands, first = [], [], 0
-    for i, device in enumerate(devices):
+    for i, finger in enumerate(fingers):
         left = len(columns) - 1
         columns.append(Column(0, ends[i][1]))
         if i in breaks:
             islands.append((first, len(columns) - 1))
             columns.append(Column(0, ends[i + 1][0]))
             first = len(columns) - 1
-        placed.append((device, left, left + 1))
+        placed.append((finger, left, left + 1))
     islands.append((first, len(columns) - 1))
     for index, column in enumerate(columns):
-        column.span = min(d.w for d, left, right in placed if index in (left, right))
+        column.span = min(f.w for f, left, right in placed if index in (left, right))
     return Strip(kind, columns, placed, islands)
 
 
-def _position(strip, positions, gaps):
-    """x of every column in half pitches, once the gate positions are known."""
-    columns, devices = strip.columns, strip.devices
-    columns[0].pos = positions[0] - 1
-    for i, (_, _, right) in enumerate(devices):
-        if i + 1 < len(devices) and devices[i + 1][1] != right:
-            columns[right].pos = positions[i] + 1
-            columns[right + 1].pos = positions[i + 1] - 1
+def _position(strip, positions):
+    """x of every column in half pitches, once the poly lines are placed."""
+    columns, fingers = strip.columns, strip.devices
+    columns[0].pos = positions[fingers[0][0].slot] - 1
+    for i, (finger, _, right) in enumerate(fingers):
+        here = positions[finger.slot]
+        if i + 1 == len(fingers):
+            columns[right].pos = here + 1
+            continue
+        after, left = fingers[i + 1][0], fingers[i + 1][1]
+        there = positions[after.slot]
+        if left != right:
+            columns[right].pos = here + 1
+            columns[left].pos = there - 1
         else:
-            columns[right].pos = positions[i] + (2 if i in gaps else 1)
+            columns[right].pos = (here + there) // 2
 
 
-def route(strip, rules):
+def route(strip, rules, height=None):
     """Metal1 plan of one strip, or None where the strip cannot be wired.
 
     A net that takes several columns is joined by a bar over a row of
     contacts, either the row nearest the rail or the row nearest the middle of
     the cell.  A column that a bar of another net crosses keeps its contacts
     clear of that bar; a rail column must still reach its rail, and a Y column
-    of the p strip that is strapped to the Y run must still reach it.
+    of the p strip that is strapped to the Y run must still reach it.  The n
+    strip's Y bar runs on to the output column, on the inner row where it can
+    and otherwise on the rail row, where it must pass no rail column.
+
+    Given a metal height, the rows move apart for fingers too narrow to hold
+    both: the rail row to M1.e from the rail, outside the diffusion, and the
+    inner row to that height, which may lie past the diffusion.
     """
     rail = RAILS[strip.kind]
     nets = strip.nets
     choices = [[(net, "rail"), (net, "inner")] for net in dict.fromkeys(nets)
                if net not in (rail, "Y") and nets.count(net) > 1]
-    if strip.kind == "n":
-        choices.append([("Y", "inner")])
-    elif nets.count("Y") > 1:
-        choices.append([("Y", None), ("Y", "rail"), ("Y", "inner")])
+    if strip.kind == "p":
+        if nets.count("Y") > 1:
+            choices.append([("Y", None), ("Y", "rail"), ("Y", "inner")])
+        return _best(strip, rules, choices, height)
+    return (_best(strip, rules, [*choices, [("Y", "inner")]], height)
+            or _best(strip, rules, [*choices, [("Y", "rail")]], height))
+
+
+def _best(strip, rules, choices, height):
     best = None
     for combination in itertools.product(*choices):
-        plan = _plan(strip, rules, [c for c in combination if c[1]])
+        plan = _plan(strip, rules, [c for c in combination if c[1]], height)
         if plan and (best is None or plan[2] < best[2]):
             best = plan
     return best
 
 
-def _plan(strip, rules, assignment):
+def _plan(strip, rules, assignment, height=None):
     rail = RAILS[strip.kind]
     nets = strip.nets
     count = len(nets)
@@ -168,12 +224,16 @@ def _plan(strip, rules, assignment):
 
     # rows of the bars
     rail_row = (snap(edge - cap), snap(edge + cont + cap))
+    if height is not None:
+        rail_row = rail_row_apart(rules)
     for track in tracks:
         if track.side == "rail":
             track.depth = rail_row
         elif not track.trivial:
             top = min(strip.columns[i].span for i in range(track.first, min(track.last, count - 1) + 1)
                       if nets[i] == track.net) - edge
+            if height is not None:
+                top = height - edge
             track.depth = (snap(top - cont - cap), snap(top + cap))
             if track.depth[0] < rail_row[1] + space - 1e-6 and any(
                     other.side == "rail" and not (other.last < track.first or track.last < other.first)
@@ -221,54 +281,89 @@ def _plan(strip, rules, assignment):
 
 
 def place(cell, rules=None):
+    """Fingers, gate order and wired strips of a cell, the widest n strip first.
+
+    A cell that no gate order wires is folded again with a narrower n strip,
+    and the first failure is the one reported.
+    """
+    r = rules or kit.load_rules()
+    first = None
+    for n_room in n_rooms(cell, r):
+        fold(cell, r, n_room)
+        try:
+            return _place(cell, r)
+        except LayoutError as err:
+            first = first or err
+    fold(cell, r)
+    raise first
+
+
+def _place(cell, r):
     """Gate order and the wired columns of both strips, fewest columns first.
 
     Every gate signal drives one nMOS and one pMOS, placed one above the other
-    on a shared gate.  A strip breaks its diffusion where two neighbouring
-    devices share no net, and the other strip then runs on under a doubled
-    pitch, so both keep their gates in line.
+    on shared poly lines, one line a finger of the device with more fingers.
+    A strip breaks its diffusion where two neighbouring fingers share no net,
+    and the other strip then runs on under a doubled pitch, so both keep
+    their gates in line.
     """
-    r = rules or kit.load_rules()
     by_gate = {}
     for d in cell.devices:
         by_gate.setdefault(d.gate, {}).setdefault(d.kind, []).append(d)
     for gate, kinds in by_gate.items():
         if len(kinds.get("n", [])) != 1 or len(kinds.get("p", [])) != 1:
             raise LayoutError(f"{cell.name}: gate {gate} must drive one nMOS and one pMOS")
+    lines = {g: max(kinds["n"][0].fingers, kinds["p"][0].fingers) for g, kinds in by_gate.items()}
+    widest = {kind: max(finger_width(d) for d in cell.devices if d.kind == kind) for kind in "np"}
+    deep = {kind: max(widest[kind], two_bars(r)) for kind in "np"}
 
-    # strip options of every gate order, by the breaks they need
+    # strip options of every gate order, by the doubled pitches they need
     orders = []
     for gates in itertools.permutations(sorted(by_gate)):
+        first = dict(zip(gates, itertools.accumulate((lines[g] for g in gates), initial=0)))
         options = {}
         for kind in ("n", "p"):
             devices = [by_gate[g][kind][0] for g in gates]
-            ends = dict.fromkeys(tuple(_ends(devices, flips))
-                                 for flips in itertools.product((False, True), repeat=len(gates)))
-            options[kind] = [(e, _breaks(e), devices) for e in ends]
+            found = {}
+            for flips in itertools.product((False, True), repeat=len(gates)):
+                fingers, ends = _fingers(gates, devices, flips, first)
+                if ends not in found:
+                    breaks = _breaks(ends)
+                    found[ends] = (fingers, breaks, _gaps(fingers, breaks))
+            options[kind] = [(ends, *found[ends]) for ends in found]
         orders.append((gates, options))
 
-    # Wiring is tried on the fewest breaks first, because it is the slow part.
+    # Wiring is tried on the fewest gaps first, because it is the slow part.
+    # A strip that its diffusion cannot wire is tried again with its rows apart.
     routed = {}
 
-    def wired(gates, kind, ends, breaks, devices):
+    def wired(gates, kind, ends, fingers, breaks):
         key = (gates, kind, ends)
         if key not in routed:
-            strip = _strip(kind, devices, ends, breaks)
+            strip = _strip(kind, fingers, ends, breaks)
+            strip.height = widest[kind]
             plan = route(strip, r)
+            if not plan:
+                strip.height = deep[kind]
+                plan = route(strip, r, deep[kind])
             routed[key] = (strip, plan) if plan else None
         return routed[key]
 
     best = None
-    for allowed in range(len(by_gate)):
+    most = sum(max(len(option[3]) for _, options in orders for option in options[kind])
+               for kind in "np")
+    for allowed in range(most + 1):
         for gates, options in orders:
-            n_options = [(b, wired(gates, "n", e, b, devs)) for e, b, devs in options["n"]
-                         if len(b) <= allowed]
-            p_options = [(b, wired(gates, "p", e, b, devs)) for e, b, devs in options["p"]
-                         if len(b) <= allowed]
-            for n_breaks, n_wired in n_options:
-                for p_breaks, p_wired in p_options:
-                    gaps = n_breaks | p_breaks
-                    if not n_wired or not p_wired or len(gaps) > allowed:
+            n_options = [(g, wired(gates, "n", e, f, b)) for e, f, b, g in options["n"]
+                         if len(g) <= allowed]
+            p_options = [(g, wired(gates, "p", e, f, b)) for e, f, b, g in options["p"]
+                         if len(g) <= allowed]
+            n_options = [option for option in n_options if option[1]]
+            p_options = [option for option in p_options if option[1]] if n_options else []
+            for n_gaps, n_wired in n_options:
+                for p_gaps, p_wired in p_options:
+                    gaps = n_gaps | p_gaps
+                    if len(gaps) > allowed:
                         continue
                     (n, n_plan), (p, p_plan) = n_wired, p_wired
                     score = (n_plan[2][0] + p_plan[2][0], n_plan[2][1] + p_plan[2][1],
@@ -278,23 +373,26 @@ def place(cell, rules=None):
         if best:
             break
     if best is None:
-        need = snap(2 * r["Cnt_c"] + 2 * r["Cnt_a"] + 2 * r["M1_c1"] + r["M1_b"])
-        narrow = [min((d for d in cell.devices if d.kind == kind), key=lambda d: d.w)
+        least = crossed_least(r)
+        narrow = [min((d for d in cell.devices if d.kind == kind), key=finger_width)
                   for kind in ("n", "p")]
         raise LayoutError(
             f"{cell.source}: {cell.name}: no gate order gives strips that can be wired in "
-            f"Metal1; where a strip joins an inner net as well as Y, the devices beside its Y "
-            f"columns must be at least {need:g} um wide, and the narrowest are "
-            f"{_size(cell, narrow[0])} and {_size(cell, narrow[1])}")
+            f"Metal1; a strip can join at most one inner net across other columns on each of "
+            f"its two rows, the fingers beside a column that a rail-row bar crosses must be at "
+            f"least {least:g} um wide ({two_bars(r):g} um with both rows inside the "
+            f"diffusion), and the narrowest are {_size(cell, narrow[0])} and "
+            f"{_size(cell, narrow[1])}")
 
     _, gates, gaps, *strips = best
+    slots = [g for g in gates for _ in range(lines[g])]
     positions = [1]
-    for i in range(len(gates) - 1):
+    for i in range(len(slots) - 1):
         positions.append(positions[-1] + (4 if i in gaps else 2))
     for strip, (tracks, wires, _) in strips:
-        _position(strip, positions, gaps)
+        _position(strip, positions)
         strip.tracks, strip.wires = tracks, wires
-    return Placement(gates, positions, strips[0][0], strips[1][0])
+    return Placement(gates, slots, positions, strips[0][0], strips[1][0])
 
 
 def order_strips(cell):
@@ -305,15 +403,51 @@ def order_strips(cell):
 
 # ---- drawing --------------------------------------------------------------
 
+def rail_row_apart(rules):
+    """Rail row outside the diffusion, M1.e from the rail that it runs beside."""
+    low = snap(template.RAIL_WIDTH / 2 + rules["M1_e"] - rooms(rules)["n_bot"])
+    return low, snap(low + rules["M1_a"])
+
+
+def crossed_least(rules):
+    """Finger width beside a column that a rail row outside the diffusion crosses."""
+    r = rules
+    return snap(rail_row_apart(r)[1] + r["M1_b"] + r["M1_c1"] + r["Cnt_a"] + r["Cnt_c"])
+
+
+def two_bars(rules):
+    """Strip height that holds a contact between a rail-row and an inner-row bar."""
+    r = rules
+    return snap(2 * r["Cnt_c"] + 2 * r["Cnt_a"] + 2 * r["M1_c1"] + r["M1_b"])
+
+
+def rooms(rules):
+    """Strip limits of the single-height template, in um.
+
+    n_bot and p_top bound the strips.  The widest nMOS finger is held below
+    the NWell edge by NW.d and the widest pMOS finger above it by NW.c, and
+    together they share what the pad and run rows leave of the row.
+    """
+    r = rules
+    n_bot = snap(template.TIE_PSD_HALF + r["pSD_j"])
+    p_top = snap(template.SINGLE_HEIGHT - template.TIE_ACTIV_HALF - r["pSD_d1"] - r["pSD_i"])
+    between = snap(2 * (r["M1_c1"] - r["Cnt_c"]) + 3 * r["M1_b"] + PAD_H + r["M1_a"])
+    return {
+        "n_bot": n_bot,
+        "p_top": p_top,
+        "n":     snap(template.NWELL_BOTTOM - r["NW_d"] - n_bot),
+        "p":     snap(p_top - r["NW_c"] - template.NWELL_BOTTOM),
+        "row":   snap(p_top - n_bot - between),
+    }
+
+
 def draw(cell, rules=None):
     """Draw a single-height cell; returns a Drawing in um."""
     if cell.spec.height != "single":
         raise LayoutError(f"{cell.name}: only single-height cells are drawn so far")
     r = rules or kit.load_rules()
-    check_widths(cell, r)
     placement = place(cell, r)
-    gates = placement.gates
-    n_wide, p_wide = (max((dev for dev in cell.devices if dev.kind == kind), key=lambda dev: dev.w)
+    n_wide, p_wide = (max((dev for dev in cell.devices if dev.kind == kind), key=finger_width)
                       for kind in ("n", "p"))
 
     # column pitch: contact, two contact-to-gate spaces, gate
@@ -322,27 +456,26 @@ def draw(cell, rules=None):
     pitch = snap(cont + 2 * r["Cnt_f"] + gate_l)
     half = snap(pitch / 2)
     end_cap = cont / 2 + r["Cnt_c"]
-    pad_w, pad_h = 0.31, 0.30
     out_w = 0.26
     out_gap = snap(cont / 2 + r["M1_b"] + out_w / 2 - 0.05)
 
     # vertical plan
+    room = rooms(r)
     height = template.SINGLE_HEIGHT
-    n_bot = snap(template.TIE_PSD_HALF + r["pSD_j"])
-    p_top = snap(height - template.TIE_ACTIV_HALF - r["pSD_d1"] - r["pSD_i"])
-    n_top = snap(n_bot + n_wide.w)
-    n_m1_top = snap(n_top - r["Cnt_c"] + r["M1_c1"])
-    pad_y = snap(n_m1_top + r["M1_b"] + pad_h / 2)
-    run_bot = snap(pad_y + pad_h / 2 + r["M1_b"])
+    n_bot, p_top = room["n_bot"], room["p_top"]
+    n_top = snap(n_bot + finger_width(n_wide))
+    n_m1_top = snap(n_bot + placement.n.height - r["Cnt_c"] + r["M1_c1"])
+    pad_y = snap(n_m1_top + r["M1_b"] + PAD_H / 2)
+    run_bot = snap(pad_y + PAD_H / 2 + r["M1_b"])
     run_top = snap(run_bot + r["M1_a"])
     p_bot_max = snap(run_top + r["M1_b"] + r["M1_c1"] - r["Cnt_c"])
-    p_bot = snap(p_top - p_wide.w)
-    if p_bot < p_bot_max - 1e-6:
+    p_bot = snap(p_top - finger_width(p_wide))
+    if p_top - placement.p.height < p_bot_max - 1e-6:
         raise LayoutError(
             f"{cell.source}: {_size(cell, n_wide)} and {_size(cell, p_wide)} do not fit one row; "
             f"the n strip ends at y = {n_top:.3f} and the p strip must start at or above "
-            f"y = {p_bot_max:.3f}, so {n_wide.key} + {p_wide.key} must be at most "
-            f"{p_top - p_bot_max + n_top - n_bot:.3f} um")
+            f"y = {p_bot_max:.3f}, so the widest nMOS and pMOS fingers must add up to at most "
+            f"{room['row']:.3f} um")
     well_bot = template.NWELL_BOTTOM
     if not n_top + r["NW_d"] <= well_bot <= p_bot - r["NW_c"]:
         raise LayoutError(
@@ -354,10 +487,15 @@ def draw(cell, rules=None):
     # horizontal plan, centred in whole sites
     side = snap(r["Act_b"] / 2 + 0.005)
     last = max(placement.n.columns[-1].pos, placement.p.columns[-1].pos)
+
+    # An output column that rises from the rail row passes beside the last n
+    # column, which then needs the full M1.b from it (a notch where it is Y).
+    if any(t.net == "Y" and t.side == "rail" for t in placement.n.tracks):
+        out_gap = snap(cont / 2 + r["M1_b"] + out_w / 2)
     extent = side + end_cap + last * half + out_gap + out_w / 2 + template.PIN_KEEPOUT
     width = template.snap_width(extent)
     x0 = snap(side + end_cap + (width - extent) / 2)
-    gate_x = [snap(x0 + pos * half) for pos in placement.positions]
+    line_x = [snap(x0 + pos * half) for pos in placement.positions]
     out_x = snap(x0 + last * half + out_gap)
 
     d = Drawing(cell.name, width, height)
@@ -373,34 +511,47 @@ def draw(cell, rules=None):
     d.box("", "pSD", -r["pSD_c"], p_bot - r["pSD_c"], width + r["pSD_c"], psd_top)
 
     # diffusion, bottom-aligned for n and top-aligned for p; where a wider
-    # device meets a narrower one, the wider reaches past the shared column to
+    # finger meets a narrower one, the wider reaches past the shared column to
     # keep Act.c beside its own gate
     step = max(0.0, snap(r["Act_c"] - (half - gate_l / 2)))
     for strip in (placement.n, placement.p):
         ends = {i for island in strip.islands for i in island}
         width_at = {}
-        for device, left, right in strip.devices:
-            width_at.setdefault(left, []).append(device.w)
-            width_at.setdefault(right, []).append(device.w)
-        for device, left, right in strip.devices:
+        for finger, left, right in strip.devices:
+            width_at.setdefault(left, []).append(finger.w)
+            width_at.setdefault(right, []).append(finger.w)
+        for finger, left, right in strip.devices:
             x_left = x0 + strip.columns[left].pos * half - (end_cap if left in ends else 0)
             x_right = x0 + strip.columns[right].pos * half + (end_cap if right in ends else 0)
-            if left not in ends and device.w > min(width_at[left]):
+            if left not in ends and finger.w > min(width_at[left]):
                 x_left -= step
-            if right not in ends and device.w > min(width_at[right]):
+            if right not in ends and finger.w > min(width_at[right]):
                 x_right += step
             if strip.kind == "n":
-                d.box("", "Activ", x_left, n_bot, x_right, n_bot + device.w)
+                d.box("", "Activ", x_left, n_bot, x_right, n_bot + finger.w)
             else:
-                d.box("", "Activ", x_left, p_top - device.w, x_right, p_top)
+                d.box("", "Activ", x_left, p_top - finger.w, x_right, p_top)
 
-    # gates with their contact pads
-    for g, gx in zip(gates, gate_x):
-        d.box(g, "GatPoly", gx - gate_l / 2, n_bot - r["Gat_c"], gx + gate_l / 2, p_top + r["Gat_c"])
-        poly_half = cont / 2 + r["Cnt_d"]
-        d.box(g, "GatPoly", gx - poly_half, pad_y - poly_half, gx + poly_half, pad_y + poly_half)
-        d.box(g, "Cont", gx - cont / 2, pad_y - cont / 2, gx + cont / 2, pad_y + cont / 2)
-        d.box(g, "Metal1", gx - pad_w / 2, pad_y - pad_h / 2, gx + pad_w / 2, pad_y + pad_h / 2)
+    # Poly lines cross the strips where they gate a finger.  A line with a
+    # finger in one strip only stops at the pad row, clear of the other.
+    poly_half = cont / 2 + r["Cnt_d"]
+    crossing = {kind: {finger.slot for finger, _, _ in strip.devices}
+                for kind, strip in (("n", placement.n), ("p", placement.p))}
+    for slot, (gate, x) in enumerate(zip(placement.slots, line_x)):
+        bottom = n_bot - r["Gat_c"] if slot in crossing["n"] else pad_y - poly_half
+        top = p_top + r["Gat_c"] if slot in crossing["p"] else pad_y + poly_half
+        d.box(gate, "GatPoly", x - gate_l / 2, bottom, x + gate_l / 2, top)
+        d.box(gate, "Cont", x - cont / 2, pad_y - cont / 2, x + cont / 2, pad_y + cont / 2)
+
+    # one pad a gate, over all of its poly lines
+    pins = {}
+    for gate, x in zip(placement.slots, line_x):
+        pins.setdefault(gate, []).append(x)
+    for gate, xs in pins.items():
+        d.box(gate, "GatPoly", xs[0] - poly_half, pad_y - poly_half, xs[-1] + poly_half,
+              pad_y + poly_half)
+        d.box(gate, "Metal1", xs[0] - PAD_W / 2, pad_y - PAD_H / 2, xs[-1] + PAD_W / 2,
+              pad_y + PAD_H / 2)
 
     # diffusion contacts and their metal
     out = (out_x, out_w)
@@ -408,8 +559,8 @@ def draw(cell, rules=None):
     _wire(d, r, placement.p, lambda depth: p_top - depth, x0, half, height, (run_bot, run_top), out)
 
     # pin labels
-    for g, gx in zip(gates, gate_x):
-        d.label(g, gx, pad_y)
+    for gate, xs in pins.items():
+        d.label(gate, xs[0], pad_y)
     d.label("Y", out_x, pad_y)
     d.label("VSS", width / 2, 0)
     d.label("VDD", width / 2, height)
@@ -476,7 +627,14 @@ def _wire(d, r, strip, y, x0, half, rail_y, run, out):
 
 
 def _size(cell, device):
-    return f"{cell.name}.{device.key} = {device.w:g} um"
+    text = f"{cell.name}.{device.key} = {device.w:g} um"
+    if device.fingers > 1:
+        text += f" in {device.fingers} fingers of {finger_width(device):g} um"
+    return text
+
+
+def finger_width(device):
+    return snap(device.w / device.fingers)
 
 
 def check_widths(cell, rules):
@@ -490,6 +648,68 @@ def check_widths(cell, rules):
         if device.w < least - 1e-9:
             raise LayoutError(f"{cell.source}: {_size(cell, device)} is narrower than the "
                               f"{least:g} um that holds a diffusion contact (Cnt.a and Cnt.c)")
+
+
+def split(width, room, grid=0.005):
+    """Fewest equal fingers of at most room um for width um: (count, finger width).
+
+    A finger width off the grid is rounded to the nearest grid step, and up
+    where rounding down would leave the fingers no wider than one fewer could be.
+    """
+    count = max(1, math.ceil(width / room - 1e-9))
+    steps = round(width / grid)
+    each = round(steps / count)
+    if count * each * grid <= (count - 1) * room + 1e-9:
+        each += 1
+    return count, snap(each * grid, grid)
+
+
+def fold(cell, rules=None, n_room=None):
+    """Draw every device of a single-height cell in the fewest fingers that fit.
+
+    nMOS fingers are set first, up to n_room or the width that NW.d leaves
+    below the NWell edge.  The pMOS then take what the n strip leaves of the
+    row, up to the width that NW.c leaves above the NWell edge.  The n strip
+    keeps at least the height of two bars, so narrow nMOS fingers can still be
+    wired.  Each device's width becomes the sum of its fingers, which the
+    schematic then states.
+    """
+    r = rules or kit.load_rules()
+    for device in cell.devices:
+        device.w, device.fingers = cell.sizes[device.key], 1
+    check_widths(cell, r)
+    room = rooms(r)
+    limit = {"n": n_room or room["n"]}
+    for kind in ("n", "p"):
+        if kind == "p":
+            widest = max(max(finger_width(d) for d in cell.devices if d.kind == "n"), two_bars(r))
+            limit["p"] = min(room["p"], snap(room["row"] - widest))
+        for device in cell.devices:
+            if device.kind != kind:
+                continue
+            if device.w > MAX_FINGERS * limit[kind] + 1e-9:
+                raise LayoutError(
+                    f"{cell.source}: {_size(cell, device)} needs more than {MAX_FINGERS} "
+                    f"fingers of at most {limit[kind]:g} um, the most that a device is drawn in")
+            device.fingers, each = split(device.w, limit[kind], r["grid"])
+            device.w = snap(device.fingers * each)
+    return cell
+
+
+def n_rooms(cell, rules):
+    """n strip limits to fold with, the widest first.
+
+    Each narrower one leaves one pMOS size of the cell its own single finger,
+    for a cell whose pMOS fingers are too narrow to wire beside the widest n
+    strip.
+    """
+    room = rooms(rules)
+    choices = [room["n"]]
+    for width in sorted({cell.sizes[d.key] for d in cell.devices if d.kind == "p"}):
+        n_room = snap(room["row"] - width)
+        if two_bars(rules) <= n_room < room["n"] and n_room not in choices:
+            choices.append(n_room)
+    return choices
 
 
 def _rails_and_ties(d, r):

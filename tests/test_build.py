@@ -175,8 +175,8 @@ def test_missing_or_garbled_manifest(project, text, message):
     ("sizes_no_contact.toml", layout.LayoutError,
      r"sizes_no_contact\.toml: opl_inv_1\.wn = 0\.01 um is narrower than the 0\.3 um"),
     ("sizes_too_wide.toml", layout.LayoutError,
-     r"sizes_too_wide\.toml: opl_nand2_1\.wn = 50 um and opl_nand2_1\.wp = 1\.12 um do not "
-     r"fit one row"),
+     r"sizes_too_wide\.toml: opl_nand2_1\.wn = 50 um needs more than 16 fingers of at most "
+     r"0\.96 um"),
     ("sizes_off_grid.toml", layout.LayoutError,
      r"sizes_off_grid\.toml: opl_inv_1\.wp = 1\.123 um is off the 0\.005 um drawing grid"),
 ])

@@ -7,22 +7,49 @@ import itertools
 import klayout.db as db
 import pytest
 
-from edge_predict_sizer import cells, kit, layout, lef, template
+from edge_predict_sizer import cells, circuit, kit, layout, lef, template
 from lef_fixtures import box, drawn, read_lef, region_of
 
 LIBRARY = cells.logic(cells.load()[0])
+SIZES   = {cell.name: dict(cell.sizes) for cell in LIBRARY}
+
+
+def variant(name, **sizes):
+    return layout.fold(cells.build(cells.SPECS[name], {**SIZES[name], **sizes},
+                                   source="sizes.toml"))
+
+
+# Variants in fingers: Wp of twice the kit's, four times the kit's _1 widths,
+# both ways of wiring narrow fingers and the sizes that the extraction tests use.
+VARIANTS = {
+    "opl_inv_1[wp=2.24]":             variant("opl_inv_1", wp=2.24),
+    "opl_inv_1[wn=2.96,wp=4.48]":     variant("opl_inv_1", wn=2.96, wp=4.48),
+    "opl_inv_1[4x]":                  variant("opl_inv_1", wn=2.96, wfoot=2.96, wp=4.48, wpre=4.48),
+    "opl_nand2_1[wn=1.48,wp=2.24]":   variant("opl_nand2_1", wn=1.48, wp=2.24),
+    "opl_nand2_1[4x]":                variant("opl_nand2_1", wn=2.96, wfoot=2.96, wp=4.48, wpre=4.48),
+    "opl_nor3_1[wp=1.0]":             variant("opl_nor3_1", wp=1.0),
+    "opl_nor3_1[wp=1.16]":            variant("opl_nor3_1", wp=1.16),
+    "opl_nor3_1[wp=2.24]":            variant("opl_nor3_1", wp=2.24),
+    "opl_a22oi_1[wp=2.24]":           variant("opl_a22oi_1", wp=2.24),
+}
+DRAWN = {**{cell.name: cell for cell in LIBRARY}, **VARIANTS}
 
 
 @pytest.fixture(scope="module")
 def drawings():
-    return {cell.name: layout.draw(cell) for cell in LIBRARY}
+    return {key: layout.draw(cell) for key, cell in DRAWN.items()}
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    layout.write_gds([layout.draw(cell) for cell in LIBRARY], folder)
-    return folder
+def gds(tmp_path_factory, drawings):
+    """One folder a drawing, because variants share their cell's name."""
+    root = tmp_path_factory.mktemp("gds")
+    folders = {}
+    for key, drawing in drawings.items():
+        folders[key] = root / key.replace("[", "_").replace("]", "").replace("=", "").replace(",", "_")
+        folders[key].mkdir()
+        layout.write_gds([drawing], folders[key])
+    return folders
 
 
 def boxes(drawing, layer, net=None):
@@ -31,7 +58,7 @@ def boxes(drawing, layer, net=None):
 
 # ---- template -------------------------------------------------------------
 
-@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+@pytest.mark.parametrize("name", DRAWN)
 def test_height_width_and_boundary(drawings, name):
     d = drawings[name]
     assert d.height == template.SINGLE_HEIGHT == 3.78
@@ -39,7 +66,7 @@ def test_height_width_and_boundary(drawings, name):
     assert boxes(d, "prBoundary") == [(0, 0, d.width, 3.78)]
 
 
-@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+@pytest.mark.parametrize("name", DRAWN)
 def test_rails(drawings, name):
     d = drawings[name]
     rails = [b for b in boxes(d, "Metal1") if b[0] == 0 and b[2] == d.width]
@@ -48,7 +75,7 @@ def test_rails(drawings, name):
     assert nets == {"VDD", "VSS"}
 
 
-@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+@pytest.mark.parametrize("name", DRAWN)
 def test_tie_strips(drawings, name):
     d = drawings[name]
     ties = [b for b in boxes(d, "Activ") if b[0] == 0 and b[2] == d.width]
@@ -84,7 +111,7 @@ def test_snap_width_rounds_up(extent, width):
     assert template.snap_width(extent) == width
 
 
-@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+@pytest.mark.parametrize("name", DRAWN)
 def test_width_is_fewest_sites(drawings, name):
     d = drawings[name]
     left, right = reach(d, kit.load_rules())
@@ -175,7 +202,7 @@ def metal(drawing):
     return nets
 
 
-@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+@pytest.mark.parametrize("name", DRAWN)
 def test_metal_of_different_nets_apart(drawings, name):
     nets = metal(drawings[name])
     for a, b in itertools.combinations(sorted(nets), 2):
@@ -183,7 +210,7 @@ def test_metal_of_different_nets_apart(drawings, name):
         assert close.is_empty(), f"{name}: {a} and {b} closer than M1.b"
 
 
-@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
+@pytest.mark.parametrize("name", DRAWN)
 def test_each_signal_net_is_one_piece_of_metal(drawings, name):
     for net, region in metal(drawings[name]).items():
         if net in ("VDD", "VSS"):
@@ -191,23 +218,56 @@ def test_each_signal_net_is_one_piece_of_metal(drawings, name):
         assert region.merged().count() == 1, f"{name}: {net} is in {region.merged().count()} pieces"
 
 
-@pytest.mark.parametrize("name", [c.name for c in LIBRARY])
-def test_diffusion_reaches_past_every_gate(drawings, name):
-    """Act.c beside each gate, over the whole width of the device under it."""
-    d = drawings[name]
-    active = db.Region()
-    for _, layer, x0, y0, x1, y1 in d.shapes:
+def active(drawing):
+    region = db.Region()
+    for _, layer, x0, y0, x1, y1 in drawing.shapes:
         if layer == "Activ":
-            active.insert(box(x0, y0, x1, y1))
-    active.merge()
-    cell = next(c for c in LIBRARY if c.name == name)
-    gates = [s for s in d.shapes if s[1] == "GatPoly" and s[3] < 1.0]
-    for device in cell.devices:
-        gate = next(s for s in gates if s[0] == device.gate)
-        x_mid = (gate[2] + gate[4]) / 2
-        y0 = 0.48 if device.kind == "n" else 3.30 - device.w
-        need = box(x_mid - 0.065 - 0.23, y0, x_mid + 0.065 + 0.23, y0 + device.w)
-        assert (db.Region(need) - active).is_empty(), f"{name}: {device.name} lacks Act.c"
+            region.insert(box(x0, y0, x1, y1))
+    return region.merged()
+
+
+def poly_lines(drawing, kind):
+    """(gate, x centre) of every poly line that crosses the n or the p strip."""
+    lines = [s for s in drawing.shapes if s[1] == "GatPoly" and round(s[4] - s[2], 3) == 0.13]
+    crosses = (lambda s: s[3] < 0.48) if kind == "n" else (lambda s: s[5] > 3.30)
+    return sorted(((s[0], round((s[2] + s[4]) / 2, 3)) for s in lines if crosses(s)),
+                  key=lambda line: line[1])
+
+
+def finger_span(cell, gate, kind):
+    """y range of the fingers of the device that gate drives in one strip."""
+    device = next(d for d in cell.devices if d.gate == gate and d.kind == kind)
+    width = layout.finger_width(device)
+    return (0.48, 0.48 + width) if kind == "n" else (3.30 - width, 3.30)
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_diffusion_reaches_past_every_gate(drawings, name):
+    """Act.c beside each poly line, over the whole width of the finger under it."""
+    d, cell = drawings[name], DRAWN[name]
+    diffusion = active(d)
+    for kind in ("n", "p"):
+        lines = poly_lines(d, kind)
+        device = {dev.gate: dev for dev in cell.devices if dev.kind == kind}
+        assert len(lines) == sum(dev.fingers for dev in device.values()), f"{name}: {kind} lines"
+        for gate, x in lines:
+            y0, y1 = finger_span(cell, gate, kind)
+            need = box(x - 0.065 - 0.23, y0, x + 0.065 + 0.23, y1)
+            assert (db.Region(need) - diffusion).is_empty(), f"{name}: {gate} at {x} lacks Act.c"
+
+
+@pytest.mark.parametrize("name", VARIANTS)
+def test_fingers_of_one_gate_share_diffusion(drawings, name):
+    d, cell = drawings[name], DRAWN[name]
+    diffusion = active(d)
+    for kind in ("n", "p"):
+        lines = poly_lines(d, kind)
+        for (gate, x0), (other, x1) in zip(lines, lines[1:]):
+            if gate != other:
+                continue
+            y0, y1 = finger_span(cell, gate, kind)
+            between = db.Region(box(x0, y0, x1, y1))
+            assert (between - diffusion).is_empty(), f"{name}: gap between {gate} fingers"
 
 
 def strip_of(kind, nets, span=0.74):
@@ -221,50 +281,191 @@ def test_rail_column_is_never_under_a_rail_side_bar():
 
 @pytest.mark.parametrize("nets", [
     ["VSS", "a", "b", "c", "a", "b", "c", "Y"],
-    ["VSS", "a", "VSS", "Y", "a"],
+    ["VSS", "a", "VSS", "Y", "a", "VSS"],
 ])
 def test_strip_that_cannot_be_wired(nets):
     assert layout.route(strip_of("n", nets), kit.load_rules()) is None
 
 
+def test_n_strip_y_takes_the_rail_row_only_where_the_inner_row_is_taken():
+    rules = kit.load_rules()
+    tracks, _, _ = layout.route(strip_of("n", ["VSS", "a", "VSS", "Y", "a"]), rules)
+    assert [(t.net, t.side) for t in tracks] == [("a", "inner"), ("Y", "rail")]
+    tracks, _, _ = layout.route(strip_of("n", ["VSS", "a", "Y", "a", "Y"]), rules)
+    assert [(t.net, t.side) for t in tracks] == [("a", "rail"), ("Y", "inner")]
+
+
 def test_narrow_strip_cannot_take_two_bars():
     rules = kit.load_rules()
+    assert layout.two_bars(rules) == 0.74
     assert layout.route(strip_of("n", ["VSS", "a", "Y", "a", "Y"], 0.74), rules)
     assert layout.route(strip_of("n", ["VSS", "a", "Y", "a", "Y"], 0.735), rules) is None
 
 
+@pytest.mark.parametrize("kind, nets", [("n", ["VSS", "a", "Y", "a", "Y"]),
+                                        ("p", ["VDD", "Y", "a", "Y", "a", "VDD"])])
+@pytest.mark.parametrize("span, fits", [(0.58, True), (0.575, False)])
+def test_rows_apart_wire_fingers_down_to_the_rail_row_clearance(kind, nets, span, fits):
+    """With the rail row outside the diffusion, a column that it crosses needs
+    M1.b above it, a contact and Cnt.c: 0.12 + 0.18 + 0.05 + 0.16 + 0.07 um."""
+    rules = kit.load_rules()
+    plan = layout.route(strip_of(kind, nets, span), rules, height=0.74)
+    assert bool(plan) == fits
+    if fits:
+        depths = {t.side: t.depth for t in plan[0] if not t.trivial}
+        assert depths["rail"] == (-0.04, 0.12)
+        assert depths.get("inner", (0.46, 0.72)) == (0.46, 0.72)
+
+
+def test_rail_row_outside_the_diffusion_keeps_m1e_to_both_rails():
+    """M1.e, because the bar runs beside the 0.44 um rail for more than 1 um."""
+    rules, room = kit.load_rules(), layout.rooms(kit.load_rules())
+    low = layout.route(strip_of("n", ["VSS", "a", "Y", "a", "Y"], 0.6), rules, height=0.74)[0][0]
+    assert low.side == "rail" and rules["M1_e"] == 0.22
+    assert round(room["n_bot"] + low.depth[0] - template.RAIL_WIDTH / 2, 3) == rules["M1_e"]
+    assert round(template.SINGLE_HEIGHT - template.RAIL_WIDTH / 2 - room["p_top"] - (-low.depth[0]),
+                 3) == rules["M1_e"]
+    assert layout.crossed_least(rules) == 0.58
+
+
 def test_cell_that_cannot_be_wired(monkeypatch):
-    monkeypatch.setattr(layout, "route", lambda strip, rules: None)
+    monkeypatch.setattr(layout, "route", lambda strip, rules, height=None: None)
     with pytest.raises(layout.LayoutError, match="opl_nor3_1: no gate order gives strips that "
                                                  "can be wired in Metal1"):
         layout.place(LIBRARY[2])
 
 
-@pytest.mark.parametrize("wn, fits", [(0.74, True), (0.735, False)])
-def test_nor3_inputs_just_narrow_enough_for_two_bars(wn, fits):
+@pytest.mark.parametrize("wn, fits", [(0.58, True), (0.575, False)])
+def test_nor3_inputs_just_wide_enough_for_the_crossed_column(wn, fits):
+    """The n1 bar crosses a Y column, which then keeps its contact above the bar."""
     sizes = {"wn": wn, "wp": 0.9, "wfoot": 0.96, "wpre": 0.9}
     cell = cells.build(cells.SPECS["opl_nor3_1"], sizes, source="sizes.toml")
     if fits:
         assert layout.draw(cell).width == 2.88
         return
-    with pytest.raises(layout.LayoutError, match=r"sizes\.toml: opl_nor3_1: .* at least 0\.74 um "
-                                                 r"wide, and the narrowest are opl_nor3_1\.wn = "
-                                                 r"0\.735 um"):
+    with pytest.raises(layout.LayoutError, match=r"sizes\.toml: opl_nor3_1: .* at least 0\.58 um "
+                                                 r"wide .* and the narrowest are opl_nor3_1\.wn = "
+                                                 r"0\.575 um"):
         layout.draw(cell)
 
 
-def test_strips_that_do_not_fit():
-    cell = cells.build(cells.SPECS["opl_inv_1"], {"wn": 0.74, "wp": 1.2, "wfoot": 0.74, "wpre": 1.2})
-    with pytest.raises(layout.LayoutError, match="do not fit"):
-        layout.draw(cell)
+# ---- fingers --------------------------------------------------------------
+
+def fingers(name, **sizes):
+    return {d.name: (d.fingers, layout.finger_width(d)) for d in variant(name, **sizes).devices}
+
+
+def test_strip_rooms():
+    room = layout.rooms(kit.load_rules())
+    assert (room["n"], room["p"], room["row"]) == (0.96, 1.24, 1.86)
+
+
+@pytest.mark.parametrize("wn, count", [(0.96, 1), (0.97, 2)])
+def test_widest_n_finger(wn, count):
+    assert fingers("opl_inv_1", wn=wn)["N_A"][0] == count
+
+
+@pytest.mark.parametrize("wp, count", [(1.12, 1), (1.13, 2)])
+def test_widest_p_finger_beside_a_074_um_n_strip(wp, count):
+    assert fingers("opl_inv_1", wp=wp)["P_A"][0] == count
+
+
+def test_p_fingers_take_what_the_n_strip_leaves():
+    assert fingers("opl_nor3_1", wp=0.9)["P_A"] == (1, 0.9)
+    assert fingers("opl_nor3_1", wp=0.905)["P_A"] == (2, 0.455)
+
+
+def test_narrower_n_strip_where_p_fingers_cannot_be_wired():
+    """0.905 um of pMOS in two fingers is too narrow for the bars of the series
+    pull-up, so the footer takes two fingers and the pull-up one."""
+    cell = variant("opl_nor3_1", wp=0.905)
+    assert layout.n_rooms(cell, kit.load_rules()) == [0.96, 0.955]
+    layout.place(cell)
+    drawn = {d.name: (d.fingers, layout.finger_width(d)) for d in cell.devices}
+    assert drawn["P_A"] == (1, 0.905) and drawn["N_CLK"] == (2, 0.48)
+
+
+def test_n_strip_keeps_two_bars_of_height_for_the_p_fingers():
+    assert fingers("opl_inv_1", wn=0.5, wfoot=0.5, wp=1.125)["P_A"][0] == 2
+
+
+@pytest.mark.parametrize("width, room, split", [
+    (2.24, 1.12, (2, 1.12)),
+    (2.27, 1.12, (3, 0.755)),       # 0.7567 rounds to the grid
+    (3.365, 1.12, (4, 0.845)),      # 0.84125 would round down to three fingers' worth
+    (0.3, 1.12, (1, 0.3)),
+])
+def test_split(width, room, split):
+    count, each = layout.split(width, room)
+    assert (count, each) == split
+    assert each <= room and count * each > (count - 1) * room
+    assert abs(count * each - width) <= 0.01 * width
+
+
+def test_fold_twice_draws_the_same_fingers():
+    cell = variant("opl_inv_1", wp=2.27)
+    first = [(d.fingers, d.w) for d in cell.devices]
+    layout.fold(cell)
+    assert [(d.fingers, d.w) for d in cell.devices] == first
+    assert cell.device("P_A").w == 2.265
+
+
+@pytest.mark.parametrize("wp, fits", [(17.92, True), (17.925, False)])
+def test_at_most_sixteen_fingers(wp, fits):
+    if fits:
+        assert fingers("opl_inv_1", wp=wp)["P_A"] == (16, 1.12)
+        return
+    with pytest.raises(layout.LayoutError, match="needs more than 16 fingers of at most 1.12 um"):
+        variant("opl_inv_1", wp=wp)
+
+
+KIT_WIDTHS = {"opl_inv_1": (0.74, 1.12), "opl_nand2_1": (0.74, 1.12), "opl_nor3_1": (0.77, 1.12),
+              "opl_a22oi_1": (0.74, 1.12)}       # nMOS and pMOS of the nearest kit _1 cell
+MISSES = {
+    ("opl_a22oi_1", "wn"):  "plan:layout:a22oi_stacks",
+    ("opl_a22oi_1", "all"): "plan:layout:a22oi_stacks",
+}
+
+
+def four_times(name, key):
+    n, p = KIT_WIDTHS[name]
+    widths = {"wn": 4 * n, "wfoot": 4 * n, "wp": 4 * p, "wpre": 4 * p}
+    return widths if key == "all" else {key: widths[key]}
+
+
+@pytest.mark.parametrize("name, key", [
+    pytest.param(name, key, marks=pytest.mark.xfail(strict=True, reason=MISSES[name, key])
+                 if (name, key) in MISSES else ())
+    for name in KIT_WIDTHS for key in (*circuit.SIZE_KEYS, "all")])
+def test_four_times_the_kit_widths_draw(name, key):
+    cell = variant(name, **{k: round(v, 3) for k, v in four_times(name, key).items()})
+    drawing = layout.draw(cell)
+    assert not template.keepout_faults(drawing.width, drawing.shapes)
+
+
+@pytest.mark.parametrize("name, sizes, row", [
+    ("opl_inv_1", {"wn": 1.0}, "plan:layout:narrow_fingers"),
+    ("opl_nor3_1", {"wp": 1.12}, "plan:layout:narrow_fingers"),
+    ("opl_a22oi_1", {"wp": 2.24, "wpre": 2.24}, "plan:layout:a22oi_stacks"),
+])
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending")
+def test_listed_sizes_that_do_not_draw_yet(name, sizes, row):
+    layout.draw(variant(name, **sizes))
+
+
+def test_lines_of_a_gate_follow_its_wider_strip():
+    placement = layout.place(variant("opl_inv_1", wp=2.24))
+    assert placement.slots.count("A") == 2 and placement.slots.count("CLK") == 1
+    assert len(placement.n.devices) == 2 and len(placement.p.devices) == 3
 
 
 # ---- written layout and its abstract --------------------------------------
 
-@pytest.mark.parametrize("cell", LIBRARY, ids=lambda c: c.name)
-def test_gds_layers_and_labels(gds, cell):
+@pytest.mark.parametrize("name", DRAWN)
+def test_gds_layers_and_labels(gds, name):
+    cell = DRAWN[name]
     source = db.Layout()
-    source.read(str(gds / f"{cell.name}.gds"))
+    source.read(str(gds[name] / f"{cell.name}.gds"))
     top = source.top_cells()
     assert [t.name for t in top] == [cell.name]
     texts = {s.text.string for s in top[0].shapes(source.layer(*kit.LAYERS["Metal1.text"])).each()
@@ -272,13 +473,15 @@ def test_gds_layers_and_labels(gds, cell):
     assert texts == set(cell.ports)
 
 
-@pytest.mark.parametrize("cell", LIBRARY, ids=lambda c: c.name)
-def test_lef_of_drawn_cell(gds, tmp_path, cell):
-    out = lef.write_lef(gds / f"{cell.name}.gds", cell, tmp_path / f"{cell.name}.lef")
+@pytest.mark.parametrize("name", DRAWN)
+def test_lef_of_drawn_cell(gds, tmp_path, name):
+    cell = DRAWN[name]
+    path = gds[name] / f"{cell.name}.gds"
+    out = lef.write_lef(path, cell, tmp_path / f"{cell.name}.lef")
     macro = read_lef(out)
-    boundary = drawn(gds / f"{cell.name}.gds", "prBoundary").bbox()
+    boundary = drawn(path, "prBoundary").bbox()
     assert macro["size"] == (boundary.width() / 1000, boundary.height() / 1000)
     covered = region_of([r for pin in macro["pins"].values() for r in pin["rects"]]
                         + macro["obs"].get("Metal1", []))
-    assert (drawn(gds / f"{cell.name}.gds", "Metal1") - covered).is_empty()
+    assert (drawn(path, "Metal1") - covered).is_empty()
     assert list(macro["pins"]) == cell.ports

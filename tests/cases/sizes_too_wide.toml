@@ -1,4 +1,4 @@
-# Input nMOS of opl_nand2_1 far wider than a single-height row holds
+# Input nMOS of opl_nand2_1 wider than sixteen fingers of a single-height row
 kit    = "ihp-sg13g2"
 status = "test case"
 

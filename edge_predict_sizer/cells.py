@@ -48,6 +48,10 @@ LIBRARY = [*LOGIC, phasegen.NAME]
 def load(names=None, sizes_path=None, data=None):
     """Cells with their devices, sized from cells/sizes.toml and folded into fingers.
 
+    The fingers are those of the drawing, which may fold a cell again with a
+    narrower n strip, so a schematic written without drawing states the same
+    widths as one written after it.
+
     data, where given, stands for the sizes file's contents, and the file's
     path only names them in messages.
     """
@@ -68,7 +72,8 @@ def load(names=None, sizes_path=None, data=None):
             cells.append(phasegen.build(params, stages, source=path))
         else:
             cell = build(SPECS[name], cell_sizes(data, name, path), source=path)
-            cells.append(layout.fold(cell))
+            layout.place(cell)
+            cells.append(cell)
     return cells, data
 
 

@@ -90,7 +90,6 @@ class Strip:
 @dataclass
 class Finger:
     device: object
-    index: int          # finger of its device, from 0
     slot: int           # poly line, from 0 at the left
     w: float
 
@@ -116,7 +115,7 @@ def _fingers(gates, devices, flips, first):
         a, b = (device.source, device.drain) if flip else (device.drain, device.source)
         width = finger_width(device)
         for k in range(device.fingers):
-            fingers.append(Finger(device, k, first[gate] + k, width))
+            fingers.append(Finger(device, first[gate] + k, width))
             ends.append((a, b) if k % 2 == 0 else (b, a))
     return fingers, tuple(ends)
 

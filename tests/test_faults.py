@@ -22,6 +22,6 @@ def test_every_fault_is_listed_in_the_signoff_configuration():
 def test_fault_applies_to_the_sources(path):
     """signoff applies each patch to a copy; one that no longer applies is an error there."""
     assert path.read_text().startswith("Deliberate test bug")
-    ran = subprocess.run(["patch", "-p1", "--dry-run", "--force", "-d", str(REPO), "-i", str(path)],
-                         capture_output=True, text=True)
+    ran = subprocess.run(["patch", "-p1", "--dry-run", "-d", str(REPO), "-i", str(path)],
+                         stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert ran.returncode == 0, ran.stdout + ran.stderr

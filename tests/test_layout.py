@@ -453,6 +453,13 @@ def test_listed_sizes_that_do_not_draw_yet(name, sizes, row):
     layout.draw(variant(name, **sizes))
 
 
+def test_load_states_the_fingers_of_the_drawing():
+    data = circuit.load_sizes()
+    data["opl_nor3_1"] = {**data["opl_nor3_1"], "wp": 1.0}
+    (cell,), _ = cells.load(["opl_nor3_1"], "sizes.toml", data)
+    assert (cell.device("N_CLK").fingers, cell.device("P_A").fingers) == (2, 1)
+
+
 def test_lines_of_a_gate_follow_its_wider_strip():
     placement = layout.place(variant("opl_inv_1", wp=2.24))
     assert placement.slots.count("A") == 2 and placement.slots.count("CLK") == 1

@@ -456,7 +456,6 @@ def draw(cell, rules=None):
     half = snap(pitch / 2)
     end_cap = cont / 2 + r["Cnt_c"]
     out_w = 0.26
-    out_gap = snap(cont / 2 + r["M1_b"] + out_w / 2 - 0.05)
 
     # vertical plan
     room = rooms(r)
@@ -487,15 +486,21 @@ def draw(cell, rules=None):
     side = snap(r["Act_b"] / 2 + 0.005)
     last = max(placement.n.columns[-1].pos, placement.p.columns[-1].pos)
 
-    # An output column that rises from the rail row passes beside the last n
-    # column, which then needs the full M1.b from it (a notch where it is Y).
+    # The output column keeps M1.b from the last gate pad.  Below the pads it
+    # meets only the n strip's Y bar, because the columns that the bar crosses
+    # keep their metal under it.  A column that rises from the rail row passes
+    # beside the last n column, which then needs the full M1.b from it (a
+    # notch where it is Y).
+    out_rel = snap(placement.positions[-1] * half + PAD_W / 2 + r["M1_b"] + out_w / 2)
     if any(t.net == "Y" and t.side == "rail" for t in placement.n.tracks):
-        out_gap = snap(cont / 2 + r["M1_b"] + out_w / 2)
-    extent = side + end_cap + last * half + out_gap + out_w / 2 + template.PIN_KEEPOUT
+        beside = placement.n.columns[-1].pos * half + cont / 2 + r["M1_b"] + out_w / 2
+        out_rel = max(out_rel, snap(beside))
+    extent = side + end_cap + max(out_rel + out_w / 2 + template.PIN_KEEPOUT,
+                                  last * half + end_cap + side)
     width = template.snap_width(extent)
     x0 = snap(side + end_cap + (width - extent) / 2)
     line_x = [snap(x0 + pos * half) for pos in placement.positions]
-    out_x = snap(x0 + last * half + out_gap)
+    out_x = snap(x0 + out_rel)
 
     d = Drawing(cell.name, width, height)
     d.box("", "prBoundary", 0, 0, width, height)

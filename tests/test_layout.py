@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import itertools
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -12,6 +13,7 @@ from lef_fixtures import box, drawn, read_lef, region_of
 
 LIBRARY = cells.logic(cells.load()[0])
 SIZES   = {cell.name: dict(cell.sizes) for cell in LIBRARY}
+ROOT    = Path(__file__).resolve().parents[1]
 
 
 def variant(name, **sizes):
@@ -118,6 +120,36 @@ def test_width_is_fewest_sites(drawings, name):
     sites = round(d.width / 0.48)
     assert left >= -1e-9 and right <= d.width + 1e-9, (left, right, d.width)
     assert right - left > (sites - 1) * 0.48 + 1e-9, f"{name} fits {sites - 1} sites"
+
+
+# Five gates and one diffusion break of opl_a22oi_1, against the kit's six sites
+@pytest.mark.parametrize("name, sites", [("opl_inv_1", 4), ("opl_nand2_1", 5), ("opl_nor3_1", 6),
+                                         ("opl_a22oi_1", 8)])
+def test_library_widths(drawings, name, sites):
+    assert round(drawings[name].width / 0.48, 6) == sites
+    assert read_lef(ROOT / "lef" / f"{name}.lef")["size"] == (round(sites * 0.48, 3), 3.78)
+
+
+def output_column(drawing):
+    """The Y metal under the Y label, which rises through the pad row."""
+    _, x, y = next(label for label in drawing.labels if label[0] == "Y")
+    return next(b for b in boxes(drawing, "Metal1", "Y")
+                if b[0] < x < b[2] and b[1] < y < b[3] and round(b[2] - b[0], 3) == 0.26)
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_output_column_beside_the_last_pad(drawings, name):
+    """M1.b from the last gate pad, and no further where it rises from the inner row."""
+    d = drawings[name]
+    column = output_column(d)
+    pads = [b for b in boxes(d, "Metal1") if round(b[3] - b[1], 3) == layout.PAD_H
+            and any(s[0] != "Y" and s[1] == "Metal1" and s[2:] == b for s in d.shapes)]
+    last = max(pads, key=lambda b: b[2])
+    gap = round(column[0] - last[2], 3)
+    rail_row = any(t.net == "Y" and t.side == "rail" for t in layout.place(DRAWN[name]).n.tracks)
+    assert gap >= 0.18
+    if not rail_row:
+        assert gap == 0.18
 
 
 # ---- pin keep-out ---------------------------------------------------------

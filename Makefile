@@ -54,10 +54,8 @@ views: venv
 
 update: venv
 	$(STEP) views -- $(PY) -m edge_predict_sizer.cli build
-	$(PY) -m edge_predict_sizer.cli update
 	$(SUBMAKE) --no-print-directory block-steps
-	cp $(BLOCK_DIR)/$(BLOCK_TOP).v block/$(BLOCK_TOP).v
-	cp $(BLOCK_DIR)/phase_loads.md doc/phase_loads.md
+	$(PY) -m edge_predict_sizer.cli update
 
 circuit layout lef verilog: venv
 	$(PY) -m edge_predict_sizer.cli build --steps $@ $(CELL_ARGS)

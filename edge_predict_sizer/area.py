@@ -138,23 +138,46 @@ def _listed(words):
     return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def render(rows, sizes, source="cells/sizes.toml"):
-    """The Markdown page of the rows, built from sizes (the loaded sizes file)."""
-    if not rows:
-        raise AreaError("no cell to list in the area table")
+def runs(rows, sizes, source="cells/sizes.toml"):
+    """The run that set each row's sizes: its cell's own run, else the file's."""
     for key in ("status", "run"):
         if not isinstance(sizes.get(key), str) or not sizes[key].strip():
             raise AreaError(f"the sizes file has no '{key}', so the area table cannot name "
                             f"the run of {', '.join(row.cell for row in rows)}")
+    found = []
+    for row in rows:
+        entry = sizes.get(row.cell)
+        if not isinstance(entry, dict) or "run" not in entry:
+            found.append(sizes["run"])
+        elif isinstance(entry["run"], str) and entry["run"].strip():
+            found.append(entry["run"])
+        else:
+            raise AreaError(f"{source}: {row.cell}.run must be the text of a run, not "
+                            f"{entry['run']!r}")
+    return found
+
+
+def render(rows, sizes, source="cells/sizes.toml"):
+    """The Markdown page of the rows, built from sizes (the loaded sizes file)."""
+    if not rows:
+        raise AreaError("no cell to list in the area table")
+    row_runs = runs(rows, sizes, source)
+    numbers = {run: str(number) for number, run in enumerate(dict.fromkeys(row_runs), 1)}
 
     header = ("cell", "width (sites)", "width (um)", "height (um)", "area (um2)",
-              "nearest kit cell", "kit area (um2)", "ratio")
+              "nearest kit cell", "kit area (um2)", "ratio", "run")
     body = [(row.cell, str(row.sites), _fixed(row.width, 2), _fixed(row.height, 2),
              _fixed(row.area, 3),
              *((row.kit_cell, _fixed(row.kit_area, 3), _fixed(row.ratio, 2))
-               if row.kit_cell else NO_KIT))
-            for row in rows]
-    table = _table(header, body, (False, True, True, True, True, False, True, True))
+               if row.kit_cell else NO_KIT),
+             numbers[run])
+            for row, run in zip(rows, row_runs)]
+    table = _table(header, body, (False, True, True, True, True, False, True, True, True))
+    run_table = _table(("run", "cells", "sizes set by"),
+                       [(number, _listed([row.cell for row, of in zip(rows, row_runs)
+                                          if of == run]), run.replace("|", "\\|"))
+                        for run, number in numbers.items()],
+                       (True, False, False))
     sources = [f"{SHOWN_LEF}/{row.cell}.lef" for row in rows]
 
     # cells the kit has no counterpart for
@@ -174,8 +197,8 @@ def render(rows, sizes, source="cells/sizes.toml"):
         "## 1 Areas",
         "",
         f"Each OPL cell is listed below with its width in sites of {SITE_WIDTH} um, its area "
-        f"from the LEF SIZE, and the ratio of that area to the area of the nearest "
-        f"sg13g2_stdcell cell.",
+        f"from the LEF SIZE, the ratio of that area to the area of the nearest "
+        f"sg13g2_stdcell cell, and the run that set its device sizes (section 2).",
         "",
         *table,
         *notes,
@@ -183,8 +206,14 @@ def render(rows, sizes, source="cells/sizes.toml"):
         "## 2 Source",
         "",
         f"The figures come from the build that drew the cells from {source} with "
-        f"status \"{sizes['status']}\" and run \"{sizes['run']}\". Their sizes were read "
-        f"from {_listed(sources)}{kit_source}.",
+        f"status \"{sizes['status']}\". Their widths and heights were read from "
+        f"{_listed(sources)}{kit_source}.",
+        "",
+        f"The device sizes of each cell were set by the run of its number below, which is "
+        f"the run named in the cell's own table of {source} where there is one, and the "
+        f"file's run otherwise.",
+        "",
+        *run_table,
     ]
     return "\n".join(lines) + "\n"
 

@@ -23,8 +23,15 @@ def main(argv=None):
     make.add_argument("--steps", nargs="+", choices=views.STEPS, default=list(views.STEPS),
                       help="steps to run (default: all)")
     make.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
-    sub.add_parser("update", help="copy the views of the last complete build into lef/, cdl/, "
-                                  "verilog/ and doc/")
+    sub.add_parser(
+        "update", help="copy the views of the last complete build and its block into lef/, "
+                       "cdl/, verilog/, doc/ and block/",
+        description="Copy the views of the last complete build (build/views.json) and the "
+                    "block netlist and phase loads of build/block over the committed files in "
+                    "lef/, cdl/, verilog/, doc/ and block/, listing each file that changes. The "
+                    f"sha256 of every file written is kept in {views.RECORD}, and a listed file "
+                    "whose committed copy differs from it is marked as edited since the last "
+                    "update.")
     size = sub.add_parser("phasegen", help="size opl_phasegen to the target separation at tt "
                                            "and measure it at ss")
     size.add_argument("--extracted", type=Path,
@@ -85,8 +92,15 @@ def main(argv=None):
             for variant in variants.make(root, requests, args.workers, args.sizes):
                 print(variant.netlist.as_posix())
         else:
-            for built, committed in views.update(root):
-                print(f"{built.relative_to(root)} -> {committed.relative_to(root)}")
+            changed, recorded = views.update(root)
+            for change in changed:
+                mark = f" ({change.mark})" if change.mark else ""
+                print(f"{change.built.relative_to(root)} -> "
+                      f"{change.committed.relative_to(root)}{mark}")
+            if not changed:
+                print("no committed file changes")
+            if recorded:
+                print(f"wrote {views.RECORD}")
     except ERRORS as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

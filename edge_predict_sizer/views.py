@@ -8,15 +8,20 @@ import os
 import re
 import shutil
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as library
-from . import area, circuit, layout, lef, phasegen, phaselayout, verilog
+from . import area, block, circuit, layout, lef, phasegen, phaselayout, verilog
 
 STEPS     = ("circuit", "layout", "lef", "verilog")
 COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v", "doc": "cells.md"}
+BLOCK     = {f"block/{block.TOP}.v": f"block/{block.TOP}.v",       # build/ path: committed path
+             "block/phase_loads.md": "doc/phase_loads.md"}
 MANIFEST  = "views.json"
+RECORD    = "updated.json"
 GENERATOR = "edge_predict_sizer.views"
+SHA256    = re.compile(r"[0-9a-f]{64}")
 
 
 class ViewError(Exception):
@@ -201,15 +206,115 @@ def check_update(root):
     missing = sorted(set(library.LIBRARY) - set(subckts(cdl))) if cdl.is_file() else ["every cell"]
     if missing:
         raise ViewError(f"{cdl} lacks {', '.join(missing)}")
+
+    # block netlist and phase loads, made from this build's views
+    built_at = (build_dir / MANIFEST).stat().st_mtime_ns
+    for made, committed in BLOCK.items():
+        path = build_dir / made
+        if not path.is_file():
+            raise ViewError(f"{path} not found; run `make block-steps` after the build")
+        if path.stat().st_mtime_ns < built_at:
+            raise ViewError(f"{path} is older than the build in {build_dir}; run "
+                            f"`make block-steps` after the build")
+        pairs.append((path, root / committed))
     return pairs
+
+
+# ---- record of the last update --------------------------------------------
+
+@dataclass(frozen=True)
+class Change:
+    built: Path
+    committed: Path
+    mark: str                       # "" when the committed copy is the last update's
+
+
+def read_record(root, written):
+    """Digests of the last update by committed path, or None before the first update."""
+    path = Path(root) / RECORD
+    if not path.is_file():
+        return None
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise ViewError(f"{path} is not valid JSON ({err}); restore it from git")
+    files = record.get("files") if isinstance(record, dict) else None
+    if not isinstance(files, dict) or not all(
+            isinstance(digest, str) and SHA256.fullmatch(digest) for digest in files.values()):
+        raise ViewError(f"{path} has no readable 'files' (committed path: sha256); restore it "
+                        f"from git")
+    unknown = sorted(set(files) - set(written))
+    if unknown:
+        raise ViewError(f"{path} names {', '.join(unknown)}, which update does not write; "
+                        f"restore the record from git")
+    return files
+
+
+def changes(root, pairs):
+    """The pairs whose committed file would change, each marked against the record."""
+    root = Path(root)
+    recorded = read_record(root, [_relative(committed, root) for _, committed in pairs])
+    found = []
+    for built, committed in pairs:
+        relative = _relative(committed, root)
+        if not committed.is_file():
+            gone = recorded is not None and relative in recorded
+            found.append(Change(built, committed, "removed since the last update" if gone
+                                else "new"))
+            continue
+        now = _digest(committed)
+        if now == _digest(built):
+            continue
+        if recorded is None:
+            mark = f"no {RECORD} of an earlier update"
+        elif relative not in recorded:
+            mark = f"not in {RECORD}"
+        elif recorded[relative] != now:
+            mark = "edited since the last update"
+        else:
+            mark = ""
+        found.append(Change(built, committed, mark))
+    return found
+
+
+def _record_text(root, pairs):
+    return json.dumps({
+        "generated": f"by `edge-predict-sizer update` ({GENERATOR}); do not edit",
+        "files":     {_relative(committed, root): _digest(built) for built, committed in pairs},
+    }, indent=2) + "\n"
 
 
 def update(root):
-    """Copy the views of the last complete build over the committed ones."""
+    """Copy the last complete build and its block over the committed files.
+
+    Returns the changes and whether the record was rewritten. Every copy is
+    written beside its target before any target is replaced, so a folder
+    that cannot be written leaves every committed file as it was.
+    """
+    root = Path(root)
     pairs = check_update(root)
-    for built, committed in pairs:
-        committed.parent.mkdir(parents=True, exist_ok=True)
-        partial = committed.with_name(f".{committed.name}.new")
-        shutil.copyfile(built, partial)
-        os.replace(partial, committed)
-    return pairs
+    found = changes(root, pairs)
+    record = root / RECORD
+    text = _record_text(root, pairs)
+    rewrite = not record.is_file() or record.read_text() != text
+
+    staged = []
+    try:
+        for change in found:
+            change.committed.parent.mkdir(parents=True, exist_ok=True)
+            partial = change.committed.with_name(f".{change.committed.name}.new")
+            staged.append(partial)
+            shutil.copyfile(change.built, partial)
+        if rewrite:
+            partial = record.with_name(f".{record.name}.new")
+            staged.append(partial)
+            partial.write_text(text)
+    except OSError:
+        for partial in staged:
+            partial.unlink(missing_ok=True)
+        raise
+    for change in found:
+        os.replace(change.committed.with_name(f".{change.committed.name}.new"), change.committed)
+    if rewrite:
+        os.replace(record.with_name(f".{record.name}.new"), record)
+    return found, rewrite

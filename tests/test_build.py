@@ -29,11 +29,14 @@ def committed(root):
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """A project root with the committed views and one complete build."""
+    """A project root with the committed views, one complete build and its block files."""
     root = tmp_path_factory.mktemp("complete")
-    for view in views.COMMITTED:
+    for view in (*views.COMMITTED, "block"):
         shutil.copytree(REPO / view, root / view)
     views.build(root)
+    for made, committed_path in views.BLOCK.items():
+        (root / "build" / made).parent.mkdir(exist_ok=True)
+        shutil.copyfile(REPO / committed_path, root / "build" / made)
     return root
 
 
@@ -61,13 +64,159 @@ def test_complete_build_records_every_view(built):
 
 def test_update_copies_a_complete_build(project):
     (project / "cdl" / "opl.cdl").write_text("* stale\n")
-    pairs = views.update(project)
-    assert {committed.relative_to(project).as_posix() for _, committed in pairs} >= {
-        "cdl/opl.cdl", "doc/cells.md", "lef/opl_sites.lef",
+    pairs = views.check_update(project)
+    assert {committed.relative_to(project).as_posix() for _, committed in pairs} == {
+        "cdl/opl.cdl", "doc/cells.md", "lef/opl_sites.lef", "block/opl_chains.v",
+        "doc/phase_loads.md",
         *(f"lef/{n}.lef" for n in cells.LIBRARY),
         *(f"verilog/{n}.v" for n in cells.LIBRARY)}
+    changed, _ = views.update(project)
+    assert "cdl/opl.cdl" in listed(project, changed)
     for built_path, committed_path in pairs:
         assert built_path.read_bytes() == committed_path.read_bytes()
+    record = json.loads((project / views.RECORD).read_text())
+    assert "do not edit" in record["generated"]
+    assert record["files"] == {committed_path.relative_to(project).as_posix():
+                               snapshot(project)[committed_path.relative_to(project).as_posix()]
+                               for _, committed_path in pairs}
+
+
+# ---- what update lists ----------------------------------------------------
+
+def listed(root, changed):
+    """Mark of each listed file, by committed path."""
+    return {change.committed.relative_to(root).as_posix(): change.mark for change in changed}
+
+
+@pytest.fixture
+def updated(project):
+    """The project after one update, so that its record holds every committed file."""
+    views.update(project)
+    return project
+
+
+def last_update_wrote(root, relative, text):
+    """Put text in a committed file and in the record, as an older update would have."""
+    (root / relative).write_text(text)
+    record = json.loads((root / views.RECORD).read_text())
+    record["files"][relative] = hashlib.sha256(text.encode()).hexdigest()
+    (root / views.RECORD).write_text(json.dumps(record))
+
+
+def test_update_of_unchanged_views_lists_nothing(updated, monkeypatch, capsys):
+    before = snapshot(updated)
+    assert views.update(updated) == ([], False)
+    monkeypatch.chdir(updated)
+    assert cli.main(["update"]) == 0
+    assert capsys.readouterr().out == "no committed file changes\n"
+    assert snapshot(updated) == before
+
+
+@pytest.mark.parametrize("edited, stale", [("lef/opl_inv_1.lef", "verilog/opl_nand2_1.v"),
+                                           ("verilog/opl_nand2_1.v", "lef/opl_inv_1.lef")])
+def test_update_marks_a_view_edited_by_hand(updated, monkeypatch, capsys, edited, stale):
+    last_update_wrote(updated, stale, "// older update\n")
+    (updated / edited).write_text((updated / edited).read_text() + "// edited\n")
+    monkeypatch.chdir(updated)
+    assert cli.main(["update"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert sorted(out) == sorted([f"build/{edited} -> {edited} (edited since the last update)",
+                                  f"build/{stale} -> {stale}", f"wrote {views.RECORD}"])
+    assert (updated / edited).read_bytes() == (updated / "build" / edited).read_bytes()
+    assert views.update(updated) == ([], False)
+
+
+@pytest.mark.parametrize("made, committed_path", list(views.BLOCK.items()))
+def test_update_marks_a_block_file_edited_by_hand(updated, made, committed_path):
+    (updated / committed_path).write_text("edited\n")
+    changed, recorded = views.update(updated)
+    assert listed(updated, changed) == {committed_path: "edited since the last update"}
+    assert not recorded
+    assert (updated / committed_path).read_bytes() == (updated / "build" / made).read_bytes()
+
+
+def test_update_marks_a_removed_and_a_new_view(updated):
+    (updated / "verilog" / "opl_inv_1.v").unlink()
+    record = json.loads((updated / views.RECORD).read_text())
+    del record["files"]["lef/opl_nand2_1.lef"]
+    (updated / views.RECORD).write_text(json.dumps(record))
+    (updated / "lef" / "opl_nand2_1.lef").unlink()
+    changed, recorded = views.update(updated)
+    assert listed(updated, changed) == {"verilog/opl_inv_1.v": "removed since the last update",
+                                        "lef/opl_nand2_1.lef": "new"}
+    assert recorded
+
+
+def test_first_update_marks_every_changed_file(updated):
+    (updated / views.RECORD).unlink()
+    (updated / "cdl" / "opl.cdl").write_text("* stale\n")
+    changed, recorded = views.update(updated)
+    assert listed(updated, changed) == {"cdl/opl.cdl": f"no {views.RECORD} of an earlier update"}
+    assert recorded and (updated / views.RECORD).is_file()
+    assert views.update(updated) == ([], False)
+
+
+def test_record_without_a_changed_file_marks_it(updated):
+    record = json.loads((updated / views.RECORD).read_text())
+    del record["files"]["cdl/opl.cdl"]
+    (updated / views.RECORD).write_text(json.dumps(record))
+    (updated / "cdl" / "opl.cdl").write_text("* stale\n")
+    changed, recorded = views.update(updated)
+    assert listed(updated, changed) == {"cdl/opl.cdl": f"not in {views.RECORD}"}
+    assert recorded
+
+
+ONE_DIGEST = "ab" * 32
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{ not json", r"updated\.json is not valid JSON"),
+    ('["cdl/opl.cdl"]', r"updated\.json has no readable 'files'"),
+    ('{"files": ["cdl/opl.cdl"]}', r"updated\.json has no readable 'files'"),
+    ('{"files": {"cdl/opl.cdl": "abc"}}', r"updated\.json has no readable 'files'"),
+    ('{"files": {"cdl/opl.cdl": "' + ONE_DIGEST.upper() + '"}}',
+     r"updated\.json has no readable 'files'"),
+    ('{"files": {"lef/opl_old_1.lef": "' + ONE_DIGEST + '"}}',
+     r"updated\.json names lef/opl_old_1\.lef, which update does not write"),
+    ('{"files": {"block/flow.tcl": "' + ONE_DIGEST + '", "cdl/opl.cdl": "' + ONE_DIGEST + '"}}',
+     r"updated\.json names block/flow\.tcl, which update does not write"),
+])
+def test_garbled_record_refused(updated, text, message):
+    (updated / views.RECORD).write_text(text)
+    (updated / "cdl" / "opl.cdl").write_text("* stale\n")
+    before = snapshot(updated)
+    with pytest.raises(views.ViewError, match=message):
+        views.update(updated)
+    assert snapshot(updated) == before
+
+
+# ---- block files ----------------------------------------------------------
+
+@pytest.mark.parametrize("made", list(views.BLOCK))
+def test_missing_block_file_refused(project, made):
+    (project / "build" / made).unlink()
+    with pytest.raises(views.ViewError, match=rf"build/{made} not found; run `make block-steps`"):
+        views.update(project)
+
+
+@pytest.mark.parametrize("made", list(views.BLOCK))
+@pytest.mark.parametrize("offset, refused", [(-1, True), (1, False)])
+def test_block_file_older_than_build_refused(project, made, offset, refused):
+    built_at = (project / "build" / views.MANIFEST).stat().st_mtime_ns
+    os.utime(project / "build" / made, ns=(built_at + offset, built_at + offset))
+    if refused:
+        with pytest.raises(views.ViewError, match=rf"build/{made} is older than the build"):
+            views.update(project)
+    else:
+        views.update(project)
+
+
+def test_update_help_says_what_it_reads_and_writes(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["update", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "build/views.json" in text and "build/block" in text and views.RECORD in text
+    assert "edited since the last update" in text
 
 
 # ---- partial builds never reach the committed views -----------------------
@@ -214,11 +363,13 @@ def freeze(path, on):
         subprocess.run(["chmod", "-R", "a-w" if on else "u+w", str(path)], check=True)
 
 
-@pytest.mark.parametrize("command, folder", [(["build"], "build"), (["update"], "lef")])
+@pytest.mark.parametrize("command, folder", [(["build"], "build"), (["update"], "lef"),
+                                             (["update"], "doc")])
 def test_read_only_folder(project, monkeypatch, capsys, command, folder):
     monkeypatch.chdir(project)
     if command == ["update"]:
         (project / "lef" / "opl_inv_1.lef").write_text("# stale\n")
+        (project / "doc" / "cells.md").write_text("# stale\n")
     before = snapshot(project)
     freeze(project / folder, True)
     try:

@@ -137,14 +137,27 @@ Each step can also be run on its own with the targets below. Every target except
 | `verilog` | writes the Verilog models into build/verilog                                  |
 | `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads and runs its Icarus bench, all in build/block |
 | `block-steps` | the steps of `block` alone, on the views already in build/ and untimed   |
-| `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, block/opl_chains.v and doc/phase_loads.md, where they are committed |
+| `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, block/opl_chains.v and doc/phase_loads.md, where they are committed, and lists each file that changes |
 | `pytest`  | runs the tests                                                                |
 | `signoff` | builds as `make` does, then runs `signoff run signoff/opl.toml`               |
 | `clean`   | removes build/                                                                |
 
 CELLS limits the build steps to the named cells, for example `make layout CELLS=opl_nand2_1`, and several cells are given as `CELLS="opl_inv_1 opl_nand2_1"`. The tests and `signoff` always cover the whole library, and `update` ignores CELLS.
 
-Every build describes and draws its cells before it writes a view, writes the views into a staging folder and moves them into build/ only when all are written, so a bad size leaves build/ as it was. The CDL in build/cdl always holds every cell of the library. The build records its cells, steps, sizes file and the hash of each view in build/views.json. `edge-predict-sizer update` copies views only from a build of every cell and every step, made from cells/sizes.toml as it is now, whose files are all unchanged since. It never removes a committed view, and it refuses a CDL that lacks a cell that the committed one holds. `edge-predict-sizer build --sizes FILE` draws from another sizes file, which update then refuses.
+Every build describes and draws its cells before it writes a view, writes the views into a staging folder and moves them into build/ only when all are written, so a bad size leaves build/ as it was. The CDL in build/cdl always holds every cell of the library. The build records its cells, steps, sizes file and the hash of each view in build/views.json. `edge-predict-sizer update` copies views only from a build of every cell and every step, made from cells/sizes.toml as it is now, whose files are all unchanged since. It copies the block netlist and phase loads of build/block with them, and refuses either when it is missing or older than build/views.json. It never removes a committed view, and it refuses a CDL that lacks a cell that the committed one holds. `edge-predict-sizer build --sizes FILE` draws from another sizes file, which update then refuses.
+
+Update lists each committed file whose content it changes, or says that none changes. It keeps the sha256 of every file that it writes in updated.json, which is committed with the views, so that a file edited by hand is named when update writes over it. Each listed file carries one of the marks below.
+
+| mark                                 | the committed file before the update                |
+|--------------------------------------|-----------------------------------------------------|
+| no mark                              | is the copy that the last update wrote              |
+| edited since the last update         | differs from the copy that the last update wrote    |
+| removed since the last update        | is missing, though the last update wrote it         |
+| new                                  | is missing and not in updated.json                  |
+| not in updated.json                  | exists, and updated.json does not name it           |
+| no updated.json of an earlier update | exists, and there is no updated.json (first update) |
+
+An updated.json that is not valid JSON, holds a digest that is not a lower-case sha256, or names a file that update does not write stops the update before any file is written, and must then be restored from git.
 
 The CI job is `.ci/run`, which installs any missing machine packages, runs `make test`, prints signoff/pending and the wall and CPU time of every step, and fails when `make test` fails or the CPU time exceeds the budget of 110 minutes. The times are kept in build/steptimes.tsv. Every `make test` empties that file first and then adds one row for each step, in the order install (`make venv`), views, block, pytest and signoff. It stops at the first step that fails.
 

@@ -77,6 +77,11 @@ def load(names=None, sizes_path=None, data=None):
     return cells, data
 
 
+def check(sizes_path=None):
+    """Every cell of the sizes file described, as a build would, before anything runs."""
+    return load(None, sizes_path)
+
+
 def logic(cells):
     """The single-height logic cells among cells."""
     return [cell for cell in cells if cell.name in SPECS]

@@ -7,8 +7,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (block, circuit, kit, layout, lef, phase, phasegen, phasesize, template, variants,
-               verilog, views)
+from . import (block, cells, circuit, kit, layout, lef, phase, phasegen, phasesize, template,
+               variants, verilog, views)
 
 ERRORS = (block.BlockError, circuit.CircuitError, kit.KitError, layout.LayoutError,
           lef.LefError, template.TemplateError, verilog.VerilogError, views.ViewError,
@@ -18,15 +18,25 @@ ERRORS = (block.BlockError, circuit.CircuitError, kit.KitError, layout.LayoutErr
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edge-predict-sizer")
     sub = parser.add_subparsers(dest="command", required=True)
-    make = sub.add_parser("build", help="write schematics, layouts and views into build/")
+    make = sub.add_parser(
+        "build", help="write schematics, layouts and views into build/",
+        description="Describe and draw the cells from the sizes file and write their schematics, "
+                    "CDL, GDS, LEF and Verilog views and the area table into build/, with a "
+                    "record of the build in build/views.json. The committed views are written "
+                    "only by `update`.")
     make.add_argument("--cells", nargs="+", help="cells to build (default: the whole library)")
     make.add_argument("--steps", nargs="+", choices=views.STEPS, default=list(views.STEPS),
                       help="steps to run (default: all)")
     make.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     sub.add_parser("update", help="copy the views of the last complete build into lef/, cdl/, "
                                   "verilog/ and doc/")
-    size = sub.add_parser("phasegen", help="size opl_phasegen to the target separation at tt "
-                                           "and measure it at ss")
+    size = sub.add_parser(
+        "phasegen", help="size opl_phasegen to the target separation at tt and measure it at ss",
+        description="Tune the L2, L3 and E1 to E3 stages of opl_phasegen to the target "
+                    "separation in the [opl_phasegen] table of the sizes file, within 1% at tt, "
+                    "by ngspice runs of its schematic (and of the --extracted netlist) in "
+                    "build/phasesize/. It prints the stages and the gaps at tt and ss, and "
+                    "--write puts the stages and the ss separation into the sizes file.")
     size.add_argument("--extracted", type=Path,
                       help="extracted netlist of the cell as sized now; the gaps that it adds "
                            "to the schematic's are taken off the goals")
@@ -35,9 +45,11 @@ def main(argv=None):
     size.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     chains = sub.add_parser(
         "block", help="write the structural Verilog of the chain test block",
-        description="Write the structural Verilog of the chain test block (opl_chains.v) and "
-                    "the testbench include that names its chain nets (opl_chains_probes.vh). "
-                    "Each chain stage k is clocked by phase CLKk of one opl_phasegen.")
+        description="Write the structural Verilog of the chain test block, in which chain "
+                    "stage k is clocked by phase CLKk of one opl_phasegen, from the library's "
+                    "cell descriptions after checking cells/sizes.toml. It writes opl_chains.v "
+                    "and the testbench include that names the chain nets, "
+                    "opl_chains_probes.vh, into --out.")
     chains.add_argument("--out", type=Path, default=Path("build/block"),
                         help="output folder (default: build/block)")
     chains.add_argument("--levels", type=int, default=block.LEVELS,
@@ -49,16 +61,16 @@ def main(argv=None):
                         help="logic cell of each chain (default: the central cells)")
     vary = sub.add_parser(
         "variant", help="draw and extract a cell at sizes of its own",
-        description="Describe and draw CELL with the sizes given in place of those of the sizes "
-                    "file, write its schematic, GDS, LEF and signoff configuration into "
-                    "build/variants/CELL/NAME/, run `signoff extract` there and print the path "
-                    "of the extracted netlist. A comma list of values gives one variant each, "
-                    "and several lists their cross product. NAME joins every KEY given to its "
-                    "VALUE, in the order wn, wp, wfoot, wpre (opl_phasegen: stage by stage, "
-                    "fingers, wn, wp), with underscores between them (wn1.48_wp2.24), and a "
-                    f"name over {variants.LONGEST} characters is cut and ends in a digest. An "
-                    "existing folder of that name is replaced; build/gds, build/lef and the "
-                    "committed views are never written.")
+        description="Describe and draw CELL from the sizes file with the sizes given in place "
+                    "of its own, and extract it with `signoff extract`. Each variant's "
+                    "schematic, GDS, LEF, signoff configuration and extracted netlist are "
+                    "written into build/variants/CELL/NAME/, and the netlist's path is printed.",
+        epilog="A comma list of values gives one variant each, and several lists their cross "
+               "product. NAME joins every KEY given to its VALUE, in the order wn, wp, wfoot, "
+               "wpre (opl_phasegen: stage by stage, fingers, wn, wp), with underscores between "
+               f"them (wn1.48_wp2.24), and a name over {variants.LONGEST} characters is cut and "
+               "ends in a digest. An existing folder of that name is replaced. build/gds, "
+               "build/lef and the committed views are never written.")
     vary.add_argument("cell", help="cell of the library")
     vary.add_argument("assignments", nargs="+", metavar="KEY=VALUE[,VALUE...]",
                       help=f"size in place of the file's: a width in um for KEY one of "
@@ -71,6 +83,7 @@ def main(argv=None):
 
     root = Path.cwd()
     try:
+        cells.check(getattr(args, "sizes", None) or circuit.SIZES_FILE)
         if args.command == "build":
             start = time.time()
             views.build(root, args.cells, args.steps, args.sizes)
@@ -101,9 +114,9 @@ def size_phasegen(root, args):
     sizes_path = args.sizes or circuit.SIZES_FILE
     data = circuit.load_sizes(sizes_path)
     folder = root / "build" / "phasesize"
+    params, stages = phasegen.load_params(data.get(phasegen.NAME), sizes_path)
     shift = None
     if args.extracted:
-        params, stages = phasegen.load_params(data.get(phasegen.NAME), sizes_path)
         drawn = phasegen.build(params, stages)
         netlist = phasesize.read_extracted(args.extracted, drawn)
         shift = {corner: phasesize.offsets(drawn, netlist, folder, corner)
@@ -111,8 +124,6 @@ def size_phasegen(root, args):
         for corner, values in shift.items():
             print(f"{corner} gaps of the extracted cell less the schematic's (ps): "
                   + " ".join(f"{v:+.2f}" for v in values))
-    else:
-        params, _ = phasegen.load_params(data.get(phasegen.NAME), sizes_path, with_stages=False)
 
     stages, fast, slow = phasesize.balance(params, folder, shift)
     mean = sum(slow) / len(slow)

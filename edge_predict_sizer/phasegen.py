@@ -158,10 +158,13 @@ def load_stages(table, path):
                          f"{', '.join(STAGES)}")
     missing = [name for name in STAGES if name not in table]
     stray = [name for name in table if name not in STAGES]
-    if missing or stray:
-        raise PhaseError(f"{path}: {NAME}.stages " +
-                         (f"lacks {', '.join(missing)}" if missing else
-                          f"has no stage {stray[0]} (stages: {', '.join(STAGES)})"))
+    if stray:
+        lacks = f" and lacks {', '.join(missing)}" if missing else ""
+        raise PhaseError(f"{path}: {NAME}.stages has no stage {stray[0]}{lacks} "
+                         f"(stages: {', '.join(STAGES)})")
+    if missing:
+        raise PhaseError(f"{path}: {NAME}.stages lacks {', '.join(missing)} "
+                         f"(stages: {', '.join(STAGES)})")
     stages = []
     for name in STAGES:
         entry = table[name]

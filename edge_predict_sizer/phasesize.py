@@ -2,6 +2,7 @@
 # phasesize.py : sizing of opl_phasegen to a target separation
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import math
 import os
 import re
@@ -23,6 +24,8 @@ ITERATIONS  = 16
 TOLERANCE   = 0.01      # of the separation, on every gap
 SIM_LIMIT   = 120       # s, one ngspice run
 STEP_PS     = 0.5
+GRID        = 0.005     # um, drawing grid of a finger
+TRIM_STEPS  = 8         # grid steps that trim may take wp off RATIO times wn
 
 
 # ---- stages from widths ---------------------------------------------------
@@ -39,8 +42,8 @@ def stage(name, width):
     least = narrowest()
     width = min(max(width, 2 * least), STAGE_MAX)
     fingers = 2 * math.ceil(width / (2 * FINGER_WN) - 1e-9)
-    wn = max(least, round(width / fingers / 0.005) * 0.005)
-    wp = round(wn * RATIO / 0.005) * 0.005
+    wn = max(least, round(width / fingers / GRID) * GRID)
+    wp = round(wn * RATIO / GRID) * GRID
     return Stage(name, inp, out, fingers, round(wn, 3), round(wp, 3))
 
 
@@ -159,26 +162,30 @@ def check_target(corner, target, least):
                          f"the buffer delay with E1 and F1 at {STAGE_MAX:g} um of nMOS)")
 
 
-def size(params, folder, goals=None, log=print):
+def size(params, folder, goals=None, log=print, check=True):
     """Stages that give the five gap goals at tt, by default all the target.
 
     L2 and L3 set the lags and E1 to E3 the buffer delays.  Each is moved on
     its own by a damped Newton step on log width, because the five errors
     hardly interact; the slope is a share of the delay that the stage sets.
+    Once a step leads back to stages already tried, the grid is too coarse
+    for it, and trim takes over from the best stages so far.
     """
     target = params.separation_ps["tt"]
-    for corner in CORNERS:
-        least = smallest_separation(params, Path(folder) / f"least_{corner}", corner)
-        check_target(corner, params.separation_ps[corner], least)
+    if check:
+        for corner in CORNERS:
+            least = smallest_separation(params, Path(folder) / f"least_{corner}", corner)
+            check_target(corner, params.separation_ps[corner], least)
 
     goals = goals or [target] * (phasegen.PHASES - 1)
     least = 2 * narrowest()
     table = output_widths(params, {"L1": LAG_LEAD, "L2": LAG_LEAD / 2, "L3": LAG_LEAD / 4,
                                    "E1": 1.0, "E2": 1.0, "E3": 1.0})
+    tried = {}
+    stages = from_widths(table)
     for step in range(ITERATIONS):
-        stages = from_widths(table)
-        cell = phasegen.build(params, stages)
-        times = simulate(cell, "tt", Path(folder) / "tune")
+        times = simulate(phasegen.build(params, stages), "tt", Path(folder) / "tune")
+        tried[tuple(stages)] = times
         error = errors(times, goals)
         log(f"step {step}: " + ", ".join(f"{k} {v:+.2f} ps" for k, v in error.items()))
         if all(abs(v) <= TOLERANCE * target for v in error.values()):
@@ -197,9 +204,87 @@ def size(params, folder, goals=None, log=print):
                 raise PhaseError(f"{name} is at its {limit} ({width:g} um of nMOS) and its gap "
                                  f"goal is still {abs(value):.1f} ps away, so the target "
                                  f"{target:g} ps cannot be reached with these loads")
+        stages = from_widths(table)
+        if tuple(stages) in tried:
+            return trim(params, folder, goals, tried, log)
     raise PhaseError(f"opl_phasegen did not reach {target:g} ps within "
                      f"{TOLERANCE * target:.2f} ps in {ITERATIONS} steps; last errors "
                      + ", ".join(f"{k} {v:+.2f} ps" for k, v in error.items()))
+
+
+def excess(error, band):
+    """How far the errors lie outside the band, summed, in ps."""
+    return sum(max(abs(v) - band, 0.0) for v in error.values())
+
+
+def neighbours(stages, name):
+    """Stages with one grid step of name's wp, then of its wn with wp at RATIO times."""
+    stages = list(stages)
+    index = [s.name for s in stages].index(name)
+    old = stages[index]
+    least, widest = narrowest(), round(FINGER_WN * RATIO, 3)
+
+    def ratio(wn):
+        return round(round(wn * RATIO / GRID) * GRID, 3)
+
+    out = []
+    for wp in (old.wp - GRID, old.wp + GRID):
+        wp = round(wp, 3)
+        if least <= wp <= widest and abs(wp - ratio(old.wn)) <= TRIM_STEPS * GRID + 1e-9:
+            out.append(dataclasses.replace(old, wp=wp))
+    for wn in (old.wn - GRID, old.wn + GRID):
+        wn = round(wn, 3)
+        if least <= wn <= FINGER_WN + 1e-9:
+            out.append(dataclasses.replace(old, wn=wn, wp=ratio(wn)))
+    return [tuple(stages[:index] + [stage] + stages[index + 1:]) for stage in out]
+
+
+def trim(params, folder, goals, tried, log=print):
+    """Single grid steps of one stage at a time, from the best stages tried.
+
+    Near the narrowest, one grid step of a stage's wn moves its gap by more
+    than the tolerance band (0.7 ps for two fingers of L3 at 0.39 um), and
+    one of its wp by about a sixteenth of that, so both are tried.  A step is
+    taken only where it brings the errors closer to the band.
+    """
+    band = TOLERANCE * params.separation_ps["tt"]
+
+    def outside(key):
+        return excess(errors(tried[key], goals), band)
+
+    best = min(tried, key=outside)
+    for _ in range(ITERATIONS):
+        error = errors(tried[best], goals)
+        if outside(best) == 0:
+            return list(best), tried[best]
+        names = sorted((name for name, value in error.items() if abs(value) > band),
+                       key=lambda name: -abs(error[name]))
+        step, left = None, outside(best)
+        for name in names:
+            for candidate in neighbours(best, name):
+                if candidate not in tried:
+                    tried[candidate] = simulate(phasegen.build(params, candidate), "tt",
+                                                Path(folder) / "tune")
+                    moved = next(s for s, t in zip(candidate, best) if s != t)
+                    log(f"trim {name} to wn {moved.wn:.3f} wp {moved.wp:.3f}: "
+                        + ", ".join(f"{k} {v:+.2f} ps"
+                                    for k, v in errors(tried[candidate], goals).items()))
+                if outside(candidate) < left - 1e-6:
+                    step, left = candidate, outside(candidate)
+                if left == 0:
+                    break
+            if step is not None:
+                break
+        if step is None:
+            raise PhaseError(f"{names[0]} stalls {error[names[0]]:+.2f} ps from its gap goal, "
+                             f"outside the {band:.2f} ps tolerance, and no grid step of its wn "
+                             f"or wp comes closer; last errors "
+                             + ", ".join(f"{k} {v:+.2f} ps" for k, v in error.items()))
+        best = step
+    error = errors(tried[best], goals)
+    name = max(error, key=lambda key: abs(error[key]))
+    raise PhaseError(f"{name} is still {error[name]:+.2f} ps from its gap goal after "
+                     f"{ITERATIONS} grid steps, outside the {band:.2f} ps tolerance")
 
 
 def balance(params, folder, shift=None, log=print):
@@ -220,7 +305,7 @@ def balance(params, folder, shift=None, log=print):
     spread = [gap / (sum(slow) / len(slow)) - 1 for gap in slow]
     goals = [target * (1 - share / 2) - extra for share, extra in zip(spread, shift["tt"])]
     log("tt gap goals (ps): " + " ".join(f"{g:.2f}" for g in goals))
-    stages, times = size(params, folder, goals, log=log)
+    stages, times = size(params, folder, goals, log=log, check=False)
     slow = phase.gaps(simulate(phasegen.build(params, stages), "ss", Path(folder) / "ss"))
     fast = [gap + extra for gap, extra in zip(phase.gaps(times), shift["tt"])]
     return stages, fast, [gap + extra for gap, extra in zip(slow, shift["ss"])]

@@ -1,0 +1,140 @@
+# ---------------------------------------------------------------------------
+# test_phasesize.py : opl_phasegen tuner on made-up delays
+# ---------------------------------------------------------------------------
+
+import copy
+
+import pytest
+
+from edge_predict_sizer import circuit, phasegen, phasesize
+
+TARGET = 25.0
+GOALS  = [TARGET] * (phasegen.PHASES - 1)
+BAND   = phasesize.TOLERANCE * TARGET
+
+
+def params():
+    data = circuit.load_sizes(circuit.SIZES_FILE)
+    loaded, _ = phasegen.load_params(copy.deepcopy(data[phasegen.NAME]), "sizes",
+                                     with_stages=False)
+    return loaded
+
+
+class Chains:
+    """Rise times of a made-up generator, ps: each stage adds a delay of 40 ps um over its
+    nMOS width, slope ps per um of its pMOS, and an offset of its own."""
+
+    def __init__(self, slope=10.0, offsets=None):
+        self.slope = slope
+        self.offsets = offsets or {}
+        self.runs = []
+
+    def delay(self, stage):
+        return 40.0 / stage.width_n + self.slope * stage.wp + self.offsets.get(stage.name, 0.0)
+
+    def times(self, stages):
+        named = {stage.name: stage for stage in stages}
+        lead = [40.0 + self.delay(named[f"L{k}"]) for k in range(1, phasegen.CHAINS + 1)]
+        return lead + [lead[k - 1] + 30.0 + self.delay(named[f"E{k}"])
+                       for k in range(1, phasegen.CHAINS + 1)]
+
+    def simulate(self, cell, corner, folder, netlist=None):
+        self.runs.append(tuple(cell.stages))
+        return self.times(cell.stages)
+
+
+@pytest.fixture
+def chains(monkeypatch):
+    def make(**kwargs):
+        model = Chains(**kwargs)
+        monkeypatch.setattr(phasesize, "simulate", model.simulate)
+        monkeypatch.setattr(phasesize, "smallest_separation", lambda *args: 20.0)
+        return model
+    return make
+
+
+# ---- stalls on the grid ---------------------------------------------------
+
+def test_stall_on_the_grid_is_trimmed_to_the_target(chains, tmp_path):
+    """L3's grid step overshoots the band; a few grid steps of its wp reach the goals."""
+    model = chains(offsets={"L3": 0.3})
+    log = []
+    stages, times = phasesize.size(params(), tmp_path, log=log.append)
+    assert all(abs(v) <= BAND for v in phasesize.errors(times, GOALS).values())
+    assert len(set(model.runs)) == len(model.runs)
+    assert any(line.startswith("trim L3") for line in log)
+    l3 = next(s for s in stages if s.name == "L3")
+    assert l3.wp != phasesize.stage("L3", l3.width_n).wp
+
+
+def test_stall_without_a_finer_step_names_the_stage(chains, tmp_path):
+    """With wp of no effect the search ends at once, L3 and its gap named."""
+    model = chains(slope=0.0, offsets={"L3": 0.6})
+    with pytest.raises(phasegen.PhaseError, match=r"L3 stalls \+0\.41 ps from its gap goal, "
+                                                  r"outside the 0\.25 ps tolerance"):
+        phasesize.size(params(), tmp_path, log=lambda line: None)
+    assert len(set(model.runs)) == len(model.runs) <= 10
+
+
+@pytest.mark.parametrize("errors, first", [({"L2": 0.40, "E2": -0.30}, "L2"),
+                                           ({"L2": 0.30, "E2": -0.40}, "E2")])
+def test_trim_starts_with_the_worst_stage(chains, tmp_path, errors, first):
+    base = tuple(phasesize.from_widths({"L1": 4.44, "D1": 4.3, "E1": 1.1, "F1": 2.6,
+                                        "L2": 1.2, "D2": 4.3, "E2": 1.1, "F2": 2.6,
+                                        "L3": 0.7, "D3": 4.3, "E3": 1.1, "F3": 2.6}))
+    start = phasesize.errors(Chains(slope=0.0).times(base), GOALS)
+    wanted = {name: errors.get(name, 0.0) for name in start}
+    model = chains(slope=0.0, offsets={name: wanted[name] - start[name] for name in start})
+    log = []
+    _, times = phasesize.trim(params(), tmp_path, GOALS, {base: model.times(base)},
+                              log=log.append)
+    assert log[0].startswith(f"trim {first} ")
+    assert all(abs(v) <= BAND for v in phasesize.errors(times, GOALS).values())
+
+
+def test_excess_at_the_band_and_just_past():
+    assert phasesize.excess({"L2": BAND, "L3": -BAND}, BAND) == 0
+    assert phasesize.excess({"L2": BAND + 0.01, "L3": 0.0}, BAND) == pytest.approx(0.01)
+    assert phasesize.excess({"L2": 0.0, "L3": -BAND - 0.01}, BAND) == pytest.approx(0.01)
+
+
+# ---- grid steps -----------------------------------------------------------
+
+def steps(stage, name=None):
+    stages = phasesize.from_widths({n: 1.0 for n in phasegen.STAGES})
+    stages = [stage if s.name == stage.name else s for s in stages]
+    return [next(s for s in found if s.name == stage.name)
+            for found in phasesize.neighbours(stages, stage.name)]
+
+
+def test_neighbours_are_one_grid_step_of_wp_or_wn():
+    stage = phasegen.Stage("L3", "CLK", "a3", 2, 0.39, 0.585)
+    found = {(s.wn, s.wp) for s in steps(stage)}
+    assert found == {(0.39, 0.58), (0.39, 0.59), (0.385, 0.58), (0.395, 0.59)}
+
+
+def test_neighbours_stop_at_the_trim_limit():
+    limit = round(0.585 + phasesize.TRIM_STEPS * phasesize.GRID, 3)
+    at = phasegen.Stage("L3", "CLK", "a3", 2, 0.39, limit)
+    assert (0.39, round(limit + phasesize.GRID, 3)) not in {(s.wn, s.wp) for s in steps(at)}
+    inside = phasegen.Stage("L3", "CLK", "a3", 2, 0.39, round(limit - phasesize.GRID, 3))
+    assert (0.39, limit) in {(s.wn, s.wp) for s in steps(inside)}
+
+
+def test_neighbours_stay_inside_the_row_and_the_contact():
+    widest = phasegen.Stage("E1", "CLK1", "e1", 2, phasesize.FINGER_WN, 1.11)
+    assert all(s.wn <= phasesize.FINGER_WN and s.wp <= 1.11 for s in steps(widest))
+    least = phasesize.narrowest()
+    narrow = phasegen.Stage("L3", "CLK", "a3", 2, least, 0.45)
+    assert all(s.wn >= least for s in steps(narrow))
+    assert (round(least + phasesize.GRID, 3), 0.46) in {(s.wn, s.wp) for s in steps(narrow)}
+
+
+def test_balance_checks_the_targets_once(chains, monkeypatch, tmp_path):
+    chains(offsets={"L3": 0.3})
+    corners = []
+    monkeypatch.setattr(phasesize, "smallest_separation",
+                        lambda params, folder, corner: corners.append(corner) or 20.0)
+    stages, fast, slow = phasesize.balance(params(), tmp_path, log=lambda line: None)
+    assert corners == list(phasesize.CORNERS)
+    assert len(fast) == len(slow) == phasegen.PHASES - 1

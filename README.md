@@ -35,7 +35,7 @@ A finger width off the grid is rounded to it, and the device is then drawn and d
 
 opl_phasegen gives six clocks spaced by one separation from three interleaved chains of inverters (Output Prediction Logic, section IV, figure 12). Chain k has four stages: L (CLK to ak), D (ak to CLKk), E (CLKk to ek) and F (ek to CLK(k+3)). L2 and L3 are narrower than L1, so that chain 2 lags chain 1 by one separation and chain 3 by two, and E sets each chain's buffer delay to three separations. D and F are sized for their own phase's load, 0.25 and 0.15 um of nMOS per fF, and L1 is the widest stage, so that L3 can lag by two separations. Every stage has an even number of fingers with a pMOS 1.5 times its nMOS.
 
-The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance and each phase's net capacitance. The tt target of 25 ps, four pins a phase and 5 fF a net are provisional until the sizing loop gives its separation and the generator is re-sized for the phase loads of the chain block (section 1.2). The ss target is what the sized cell gives at ss. `edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt and writes them with `--write`. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to the target. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner (19.8 ps at tt and 31.7 ps at ss at today's loads, from `phasesize.smallest_separation` on the schematic).
+The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance and each phase's net capacitance. The tt target of 25 ps, four pins a phase and 5 fF a net are provisional until the sizing loop gives its separation and the generator is re-sized for the phase loads of the chain block (section 1.2). The ss target is what the sized cell gives at ss. `edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt until each of the five gap goals is met within 1% of the separation (0.25 ps at 25 ps), and writes them with `--write`. A Newton step on each stage's width does most of the tuning, but near the narrowest a grid step (0.005 um) of a stage's wn moves its gap by more than the tolerance, 0.7 ps for L3 at two fingers of 0.39 um. Once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp instead, with wp at most eight grid steps from 1.5 times wn, and it stops with the stage and its gap named when no step comes closer. On today's cells/sizes.toml the bare command reaches every goal in 67 s (`time edge-predict-sizer phasegen`), after two grid steps of L3's pMOS in its first pass. Like every other command, it checks the whole sizes file before it simulates anything, so a stage with no fingers, a width written as text or a missing or misnamed stage stops it at once with the stage named. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to the target. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner (19.8 ps at tt and 31.7 ps at ss at today's loads, from `phasesize.smallest_separation` on the schematic).
 
 The bottom row holds chain 1 and the first half of chain 3 (L3 and D3), running out to either side of a centre column where L1 and L3 take CLK from one pad. The top row holds chain 2 above chain 1 and E3 and F3 above L3 and D3. CLK reaches the top row on L1's first poly line, and CLK3 on a second poly line just past the right end of both rows. Each crosses the middle rail through a gap in the well-tie Activ, so no Metal2 is used. Each stage's output is joined on a Metal1 run row and continues on it to the next stage's input contact.
 

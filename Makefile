@@ -42,7 +42,7 @@ $(VENV)/ready: pyproject.toml
 	rm -rf $(VENV)
 	$(PYTHON312) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check uv
-	$(VENV)/bin/uv pip install --quiet --python $(PY) 'gdsfactory~=9.51.0' 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf klayout pytest
+	$(VENV)/bin/uv pip install --quiet --python $(PY) klayout pytest
 	$(VENV)/bin/uv pip install --quiet --python $(PY) --no-deps ihp-gdsfactory==2.0.1
 	$(VENV)/bin/uv pip install --quiet --python $(PY) --no-deps -e .
 	touch $@

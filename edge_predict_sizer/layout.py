@@ -730,38 +730,113 @@ def _rails_and_ties(d, r):
 
 # ---- GDS ------------------------------------------------------------------
 
-def write_gds(drawings, folder):
-    """Write each drawing to folder/NAME.gds with gdsfactory and the kit's layer names."""
-    import gdsfactory as gf
-    from ihp import LAYER, PDK
+# ihp-gdsfactory's names of the kit's layers. The layers are written in the
+# order in which gdsfactory registered them (its generic map first, then
+# ihp-gdsfactory's), so the GDS stays byte-equal to what gdsfactory wrote.
+IHP_LAYERS = {
+    "Activ":       "Activdrawing",
+    "GatPoly":     "GatPolydrawing",
+    "Cont":        "Contdrawing",
+    "Metal1":      "Metal1drawing",
+    "Metal1.pin":  "Metal1pin",
+    "Metal1.text": "Metal1text",
+    "Metal2":      "Metal2drawing",
+    "NWell":       "NWelldrawing",
+    "Via1":        "Via1drawing",
+    "nSD":         "nSDdrawing",
+    "pSD":         "pSDdrawing",
+    "prBoundary":  "prBoundarydrawing",
+}
 
-    PDK.activate()
 
-    layer_names = {
-        "Activ": "Activdrawing", "GatPoly": "GatPolydrawing", "Cont": "Contdrawing",
-        "nSD": "nSDdrawing", "Metal1": "Metal1drawing", "Metal1.pin": "Metal1pin",
-        "Metal1.text": "Metal1text", "Metal2": "Metal2drawing", "pSD": "pSDdrawing",
-        "Via1": "Via1drawing", "NWell": "NWelldrawing", "prBoundary": "prBoundarydrawing",
-    }
+def ihp_layer_file():
+    """ihp-gdsfactory's tech.py, which holds its layer map, found without importing the package."""
+    import importlib.util
+    from pathlib import Path
+
+    spec = importlib.util.find_spec("ihp")
+    if spec is None or not spec.submodule_search_locations:
+        raise LayoutError("ihp-gdsfactory (package ihp) is not installed; run make venv")
+    return Path(spec.submodule_search_locations[0]) / "tech.py"
+
+
+def read_ihp_layers(path):
+    """Members of the LAYER class in ihp-gdsfactory's tech.py, each a (layer, datatype)
+    pair, or None where the value is not one.
+
+    The file is parsed rather than imported, because importing ihp loads its models
+    and their simulator toolkit, which takes longer than a whole build.
+    """
+    import ast
+
+    try:
+        tree = ast.parse(path.read_text(), filename=str(path))
+    except (OSError, SyntaxError, ValueError) as error:
+        raise LayoutError(f"cannot read ihp-gdsfactory's layer map: {error}") from None
+
+    # LAYER is an alias of the layer map class
+    name = "LAYER"
+    for node in tree.body:
+        if (isinstance(node, ast.Assign) and isinstance(node.value, ast.Name)
+                and any(isinstance(target, ast.Name) and target.id == "LAYER" for target in node.targets)):
+            name = node.value.id
+    classes = [node for node in tree.body if isinstance(node, ast.ClassDef) and node.name == name]
+    if not classes:
+        raise LayoutError(f"{path}: no class {name} for LAYER, so ihp-gdsfactory's layer map cannot be read")
+
     layers = {}
-    for name, ihp_name in layer_names.items():
-        layer = getattr(LAYER, ihp_name)
-        pair = (int(layer.layer), int(layer.datatype))
+    for node in classes[-1].body:
+        if isinstance(node, ast.AnnAssign) and isinstance(node.target, ast.Name):
+            try:
+                pair = ast.literal_eval(node.value)
+            except (ValueError, TypeError, SyntaxError):
+                pair = None
+            ok = isinstance(pair, tuple) and len(pair) == 2 and all(type(n) is int for n in pair)
+            layers[node.target.id] = pair if ok else None
+    return layers
+
+
+def check_ihp_layers(path=None):
+    """Check that ihp-gdsfactory's tech.py, or path, puts every drawn layer where the kit does."""
+    path = path or ihp_layer_file()
+    layers = read_ihp_layers(path)
+    for name, ihp_name in IHP_LAYERS.items():
+        if ihp_name not in layers:
+            raise LayoutError(f"{path}: LAYER has no {ihp_name}, the kit's {name} on {kit.LAYERS[name]}")
+        pair = layers[ihp_name]
+        if pair is None:
+            raise LayoutError(f"{path}: LAYER.{ihp_name} is not a (layer, datatype) pair of integers")
         if pair != kit.LAYERS[name]:
             raise LayoutError(f"ihp-gdsfactory puts {name} on {pair}, the kit on {kit.LAYERS[name]}")
-        layers[name] = layer
+
+
+def write_gds(drawings, folder, layer_map=None):
+    """Write each drawing to folder/NAME.gds on the kit's layers."""
+    import klayout.db as db
+
+    check_ihp_layers(layer_map)
+
+    # the save options with which gdsfactory wrote these files
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    options.gds2_write_timestamps = False
+    options.gds2_write_cell_properties = True
+    options.gds2_write_file_properties = True
+    options.gds2_max_cellname_length = 64
 
     paths = []
     for drawing in drawings:
-        component = gf.Component(drawing.name)
+        gds = db.Layout()
+        cell = gds.create_cell(drawing.name)
+        layers = {name: gds.layer(*kit.LAYERS[name]) for name in IHP_LAYERS}
         for _, layer, x0, y0, x1, y1 in drawing.shapes:
-            component.add_polygon([(x0, y0), (x1, y0), (x1, y1), (x0, y1)], layer=layers[layer])
+            points = [db.DPoint(x0, y0), db.DPoint(x1, y0), db.DPoint(x1, y1), db.DPoint(x0, y1)]
+            cell.shapes(layers[layer]).insert(db.DPolygon(points).to_itype(gds.dbu))
         for text, x, y in drawing.labels:
-            component.add_label(text, position=(x, y), layer=layers["Metal1.text"])
-        path = folder / f"{drawing.name}.gds"
-        component.write_gds(path, with_metadata=False)
-        paths.append(path)
+            cell.shapes(layers["Metal1.text"]).insert(db.DText(text, db.DTrans(0, False, x, y)))
 
-        # free the name, so the same process can draw the cell again
-        component.delete()
+        path = folder / f"{drawing.name}.gds"
+        cell.write(str(path), options)
+        paths.append(path)
     return paths

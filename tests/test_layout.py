@@ -2,7 +2,12 @@
 # test_layout.py : row template, keep-out and drawn cells
 # ---------------------------------------------------------------------------
 
+import hashlib
+import importlib.util
 import itertools
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -492,3 +497,96 @@ def test_lef_of_drawn_cell(gds, tmp_path, name):
                         + macro["obs"].get("Metal1", []))
     assert (drawn(path, "Metal1") - covered).is_empty()
     assert list(macro["pins"]) == cell.ports
+
+
+# ---- ihp-gdsfactory layer map and GDS writer -------------------------------
+
+IHP_TECH = layout.ihp_layer_file()
+# sha256 of every_layer() as gdsfactory 9.51 with ihp-gdsfactory 2.0.1 wrote it
+EVERY_LAYER_SHA256 = "9fe7e244e7144037094a03afbc383f942d4d9f29756205a1fa7a8ab99af31ac4"
+
+
+def changed_layer_map(tmp_path, old, new):
+    """ihp-gdsfactory's tech.py with one passage changed, written to tmp_path."""
+    text = IHP_TECH.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "tech.py"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def every_layer():
+    """One box on each layer of the kit, in reverse order, and two labels."""
+    drawing = layout.Drawing("every_layer", 3.36, 3.78)
+    for k, name in enumerate(reversed(kit.LAYERS)):
+        drawing.box("net", name, 0.12 * k, 0.005 * k, 0.12 * k + 0.3, 0.5 + 0.135 * k)
+    drawing.box("net", "Activ", -0.07, 1.0, 0.0, 3.78)
+    drawing.labels += [("A", 0.145, 1.89), ("VDD", 1.68, 3.78)]
+    return drawing
+
+
+def test_ihp_layer_map_agrees_with_kit():
+    layers = layout.read_ihp_layers(IHP_TECH)
+    assert {name: layers[ihp_name] for name, ihp_name in layout.IHP_LAYERS.items()} == kit.LAYERS
+    assert set(layout.IHP_LAYERS) == set(kit.LAYERS)
+    layout.check_ihp_layers()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Metal1pin: Layer = (8, 2)", "Metal1pin: Layer = (8, 3)",
+     r"ihp-gdsfactory puts Metal1\.pin on \(8, 3\), the kit on \(8, 2\)"),
+    ("Activdrawing: Layer = (1, 0)", "Activdrawing: Layer = (2, 0)",
+     r"ihp-gdsfactory puts Activ on \(2, 0\), the kit on \(1, 0\)"),
+    ("    Via1drawing: Layer = (19, 0)\n", "",
+     r"tech\.py: LAYER has no Via1drawing, the kit's Via1 on \(19, 0\)"),
+    ("prBoundarydrawing: Layer = (189, 0)", "prBoundarydrawing: Layer = (189, 0, 0)",
+     r"LAYER\.prBoundarydrawing is not a \(layer, datatype\) pair"),
+    ("nSDdrawing: Layer = (7, 0)", 'nSDdrawing: Layer = ("7", 0)',
+     r"LAYER\.nSDdrawing is not a \(layer, datatype\) pair"),
+    ("LAYER = LayerMapIHP", "LAYER = LayerMapNokit",
+     "no class LayerMapNokit for LAYER"),
+    ("class LayerMapIHP(LayerMap):", "class LayerMapIHP(LayerMap)",
+     "cannot read ihp-gdsfactory's layer map"),
+], ids=["datatype_moved", "layer_moved", "missing", "three_numbers", "text_number", "no_class", "garbled"])
+def test_changed_ihp_layer_map(tmp_path, old, new, message):
+    path = changed_layer_map(tmp_path, old, new)
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.check_ihp_layers(path)
+
+
+def test_missing_ihp_layer_map(tmp_path):
+    with pytest.raises(layout.LayoutError, match=r"cannot read ihp-gdsfactory's layer map: .*tech\.py"):
+        layout.check_ihp_layers(tmp_path / "tech.py")
+
+
+def test_ihp_not_installed(monkeypatch):
+    monkeypatch.setattr(importlib.util, "find_spec", lambda name: None)
+    with pytest.raises(layout.LayoutError, match=r"ihp-gdsfactory \(package ihp\) is not installed"):
+        layout.check_ihp_layers()
+
+
+def test_write_gds_checks_layer_map(tmp_path, drawings):
+    path = changed_layer_map(tmp_path, "Metal1drawing: Layer = (8, 0)", "Metal1drawing: Layer = (8, 1)")
+    folder = tmp_path / "gds"
+    folder.mkdir()
+    with pytest.raises(layout.LayoutError, match=r"puts Metal1 on \(8, 1\), the kit on \(8, 0\)"):
+        layout.write_gds([drawings["opl_inv_1"]], folder, path)
+    assert list(folder.iterdir()) == []
+
+
+def test_gds_bytes_as_gdsfactory_wrote_them(tmp_path):
+    path, = layout.write_gds([every_layer()], tmp_path)
+    assert hashlib.sha256(path.read_bytes()).hexdigest() == EVERY_LAYER_SHA256
+
+
+def test_write_gds_imports_neither_ihp_nor_gdsfactory(tmp_path):
+    script = ("import sys\n"
+              "from pathlib import Path\n"
+              "from edge_predict_sizer import cells, layout\n"
+              "cell = next(c for c in cells.logic(cells.load()[0]) if c.name == 'opl_inv_1')\n"
+              f"layout.write_gds([layout.draw(cell)], Path({str(tmp_path)!r}))\n"
+              "print(sorted(m for m in sys.modules if m.split('.')[0] in ('ihp', 'gdsfactory', 'kfactory')))\n")
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "[]"
+    assert (tmp_path / "opl_inv_1.gds").is_file()

@@ -96,7 +96,7 @@ The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesi
 | extract.log          | the `signoff extract` command and its output                    |
 | extracted/CELL.spice | netlist from `signoff extract`, which matched it to the schematic |
 
-Every variant is described and drawn in one process, before anything is written, because importing ihp-gdsfactory takes about 30 s. Extractions then run in parallel, one variant a worker, with `--workers N` of them (default: the CPU count). An unknown cell, an unknown key, a value that is not a number or a size that cannot be drawn stops the command with one error line and leaves build/variants as it was. A variant never writes build/gds, build/lef or a committed view. In Python, `variants.make` takes the requests as a list, for the sizing loop, which is not built yet.
+Every variant is described and drawn in one process, before anything is written, which saves the start-up of a process for each variant (a layout build of one cell takes about 1 s, section 2). Extractions then run in parallel, one variant a worker, with `--workers N` of them (default: the CPU count). An unknown cell, an unknown key, a value that is not a number or a size that cannot be drawn stops the command with one error line and leaves build/variants as it was. A variant never writes build/gds, build/lef or a committed view. In Python, `variants.make` takes the requests as a list, for the sizing loop, which is not built yet.
 
 The variants below passed `signoff run build/variants/CELL/NAME/extract.toml --only drc,lvs,lef,abutment,original` (KLayout DRC, LVS, LEF, abutment and originality), eight at a time. Four times the kit's _1 widths is wn = wfoot = 2.96 um (3.08 um for opl_nor3_1) and wp = wpre = 4.48 um.
 
@@ -146,6 +146,19 @@ CELLS limits the build steps to the named cells, for example `make layout CELLS=
 
 Every build describes and draws its cells before it writes a view, writes the views into a staging folder and moves them into build/ only when all are written, so a bad size leaves build/ as it was. The CDL in build/cdl always holds every cell of the library. The build records its cells, steps, sizes file and the hash of each view in build/views.json. `edge-predict-sizer update` copies views only from a build of every cell and every step, made from cells/sizes.toml as it is now, whose files are all unchanged since. It never removes a committed view, and it refuses a CDL that lacks a cell that the committed one holds. `edge-predict-sizer build --sizes FILE` draws from another sizes file, which update then refuses.
 
+A layout build of one cell takes about 1 s. The time covers the start of Python and its imports, describing every cell from cells/sizes.toml, drawing the cell, checking ihp-gdsfactory's layer map and writing build/gds/opl_inv_1.gds and build/views.json. The GDS is written with KLayout's Python module, and the layer map is parsed from ihp/tech.py of ihp-gdsfactory, because importing that package loads its device models and their simulator toolkit. Written through gdsfactory with ihp-gdsfactory imported, the same build took 23 s, and the five GDS files of `make views` were byte-equal (sha256) to today's. The table below gives the median wall time of seven runs of each, taken from the repository root on 8 cores shared with other jobs (load average 0.8 to 4.7 in the first set of runs and 2.6 in the second), with this command:
+
+```
+for i in 1 2 3 4 5 6 7; do
+    /usr/bin/time -f %e -a -o times.txt .venv/bin/python -m edge_predict_sizer.cli build --cells opl_inv_1 --steps layout
+done
+```
+
+| GDS writer                                           | runs | median (s) | range (s)      |
+|------------------------------------------------------|------|------------|----------------|
+| gdsfactory 9.51, with ihp-gdsfactory 2.0.1 imported  | 7    | 23.05      | 21.24 to 25.51 |
+| KLayout, layer map parsed from ihp/tech.py           | 7    | 0.94       | 0.83 to 1.10   |
+
 The CI job is `.ci/run`, which installs any missing machine packages, runs `make test`, prints signoff/pending and the wall and CPU time of every step, and fails when `make test` fails or the CPU time exceeds the budget of 110 minutes. The times are kept in build/steptimes.tsv. Every `make test` empties that file first and then adds one row for each step, in the order install (`make venv`), views, block, pytest and signoff. It stops at the first step that fails.
 
 The tools below must be on the machine, and `.ci/run` stops with an error naming any that is missing.
@@ -168,9 +181,9 @@ Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN 
 
 .venv is made with the Python 3.12 given as PYTHON312, on the make command line or in the environment (`make PYTHON312=/path/to/python3.12`), and otherwise with the `python3.12` found on PATH. pyenv's `python3.12` shim does not run while 3.12 is not one of pyenv's selected versions, so a shim that fails is asked for its 3.12 with PYENV_VERSION=3.12. When no Python 3.12 is found that way, make stops with an error that names PYTHON312.
 
-The first `make` downloads the packages from PyPI and installs them into .venv, which then holds about 1.1 GB (1.1G from `du -sh .venv` after a complete install). .venv is made again from the start whenever pyproject.toml changes.
+The first `make` downloads the packages from PyPI and installs them into .venv, which then holds about 180 MB (178M from `du -sh .venv` after a complete install). .venv is made again from the start whenever pyproject.toml changes.
 
-The generator draws with gdsfactory 9.51 and the kit's layer names from ihp-gdsfactory 2.0.1, which is installed with `--no-deps`. Installed that way it does not import, so the packages that it imports are installed beside it by name: pdk-schema, gplugins[sax] 2.1 and scikit-rf. Rule values are read from the kit's DRC rule data, not from ihp-gdsfactory's technology, whose Metal1 and Metal2 width and spacing are wrong.
+The generator writes GDS with KLayout's Python module. It checks every layer that it draws against the layer map of ihp-gdsfactory 2.0.1, in the package's ihp/tech.py, which it parses and never imports. The package is installed with `--no-deps`, because nothing of it runs. Rule values are read from the kit's DRC rule data, not from ihp-gdsfactory's technology, whose Metal1 and Metal2 width and spacing are wrong.
 
 ## 4 Repository
 

@@ -146,7 +146,7 @@ CELLS limits the build steps to the named cells, for example `make layout CELLS=
 
 Every build describes and draws its cells before it writes a view, writes the views into a staging folder and moves them into build/ only when all are written, so a bad size leaves build/ as it was. The CDL in build/cdl always holds every cell of the library. The build records its cells, steps, sizes file and the hash of each view in build/views.json. `edge-predict-sizer update` copies views only from a build of every cell and every step, made from cells/sizes.toml as it is now, whose files are all unchanged since. It copies the block netlist and phase loads of build/block with them, and refuses either when it is missing or older than build/views.json. It never removes a committed view, and it refuses a CDL that lacks a cell that the committed one holds. `edge-predict-sizer build --sizes FILE` draws from another sizes file, which update then refuses.
 
-Update lists each committed file whose content it changes, or says that none changes. It keeps the sha256 of every file that it writes in updated.json, which is committed with the views, so that a file edited by hand is named when update writes over it. Each listed file carries one of the marks below.
+Update lists each committed file whose content it changes, or says that none changes. It keeps the sha256 of every file that it writes in updated.json, which is committed with the views, so that a committed file changed since the last update is named when update writes over it. Each listed file carries one of the marks below.
 
 | mark                                 | the committed file before the update                |
 |--------------------------------------|-----------------------------------------------------|

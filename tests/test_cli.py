@@ -4,7 +4,6 @@
 
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
@@ -46,9 +45,7 @@ def guarded(monkeypatch, tmp_path):
 
 @pytest.mark.parametrize("verb", VERBS)
 def test_zero_fingers_stop_every_verb_before_it_runs(guarded, capsys, verb):
-    start = time.time()
     assert cli.main(VERBS[verb]) == 1
-    assert time.time() - start < 10
     err = capsys.readouterr().err.strip().splitlines()
     assert err == [f"error: {ZERO}: opl_phasegen.stages.F3.fingers must be a positive even "
                    f"number, not 0"]

@@ -2,9 +2,14 @@
 # layout.py : single-height OPL cell layout from the circuit
 # ---------------------------------------------------------------------------
 
+import ast
+import importlib.util
 import itertools
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
 
 from . import kit, template
 
@@ -756,9 +761,6 @@ IHP_LAYERS = {
 
 def ihp_layer_file():
     """ihp-gdsfactory's tech.py, which holds its layer map, found without importing the package."""
-    import importlib.util
-    from pathlib import Path
-
     spec = importlib.util.find_spec("ihp")
     if spec is None or not spec.submodule_search_locations:
         raise LayoutError("ihp-gdsfactory (package ihp) is not installed; run make venv")
@@ -772,8 +774,6 @@ def read_ihp_layers(path):
     The file is parsed rather than imported, because importing ihp loads its models
     and their simulator toolkit, which takes longer than a whole build.
     """
-    import ast
-
     try:
         tree = ast.parse(path.read_text(), filename=str(path))
     except (OSError, SyntaxError, ValueError) as error:
@@ -817,8 +817,6 @@ def check_ihp_layers(path=None):
 
 def write_gds(drawings, folder, layer_map=None):
     """Write each drawing to folder/NAME.gds on the kit's layers."""
-    import klayout.db as db
-
     check_ihp_layers(layer_map)
 
     # the save options with which gdsfactory wrote these files

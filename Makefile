@@ -27,7 +27,7 @@ BLOCK_DIR    := build/block
 BLOCK_TOP    := opl_chains
 NUM_CORES    := $(shell nproc)
 
-.PHONY: all venv views update circuit layout lef verilog block block-steps test pytest signoff clean
+.PHONY: all venv views update circuit layout lef verilog block block-steps scan test pytest signoff clean
 
 all: views block
 
@@ -79,12 +79,20 @@ block-steps:
 	$(PY) -m edge_predict_sizer.gatesim $(BLOCK_DIR)/$(BLOCK_TOP)_routed.v \
 	    $(BLOCK_DIR)/$(BLOCK_TOP)_probes.vh --out $(BLOCK_DIR)/sim
 
+# ---- width scan -------------------------------------------------------------
+
+# Every width of every size key from one half to four times the kit's, drawn
+# and held to the row template; listed misses are plan:layout: rows of
+# signoff/pending.
+scan: venv
+	$(STEP) scan -- $(PY) -m edge_predict_sizer.widthscan --workers $(NUM_CORES)
+
 # ---- tests and sign-off ---------------------------------------------------
 
 test:
 	$(STEP) --start
 	$(STEP) install -- $(SUBMAKE) --no-print-directory venv
-	$(MAKE) --no-print-directory views block pytest signoff
+	$(MAKE) --no-print-directory views block scan pytest signoff
 
 pytest: venv
 	$(STEP) pytest -- $(PY) -m pytest -q tests

@@ -4,17 +4,18 @@ edge-predict-sizer design review
 
 edge-predict-sizer is a library of Output Prediction Logic (OPL) row cells for
 IHP SG13G2 at 1.2 V, with the Python loop that sizes, draws, extracts and
-characterises them. Two reviews of its plan have reported findings, and every
-finding of both is listed here with the rule that the design adopts and the
-test or run that covers it.
+characterises them. Reviews of its plan have reported findings, and the
+findings of the first two reviews and the width finding of the fourth are
+listed here with the rule that the design adopts and the test or run that
+covers it.
 
 The parts that exist today are the row template, the circuit descriptions
 and layouts of the central cells and the phase generator, the LEF writer, the
 Verilog models, the phase bench, a routed test block of chains of the central
-cells with its Icarus bench, the drawn and routed checks of ``signoff`` and the
-CI job. Most findings concern the chain and Monte Carlo benches, the sizing
-loop and the adder block, so their covering test is not built yet, and it is
-held in signoff/pending under the key given in its row. R3 and R12 are covered
+cells with its Icarus bench, the width scan, the drawn and routed checks of
+``signoff`` and the CI job. Most findings concern the chain and Monte Carlo
+benches, the sizing loop and the adder block, so their covering test is not
+built yet, and it is held in signoff/pending under the key given in its row. R3 and R12 are covered
 by the CI job and the fault entries that exist.
 
 
@@ -303,3 +304,44 @@ The results of the two cases are given below.
        of VDD, against 575 ps for 0.3 um and 176 ps for the initial 1.12 um.
      - The case holds for the narrowest device, so the width sweep must carry
        the precharge time rule of section 2.
+
+
+4 Findings of the fourth review
+===============================
+
+The fourth review ran the routed chain block and the sizing knobs on drawn
+cells (Design review of the plan, fourth review). The finding on the widths
+that the generator can draw is listed below. The review's other findings, on
+the phase loads, the pull-up knob, the chain delay and light loads, are not
+covered yet and stay on their own rows of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - Width holes
+     - serious
+     - The layout generator does not draw the kit's 1.12 um pull-up on
+       opl_nor3_1 or opl_a22oi_1, nor nMOS of 0.965 to 1.15 um on
+       opl_inv_1, opl_nand2_1 and opl_nor3_1, nor nMOS below 0.58 um on
+       opl_nor3_1, because two fingers of 0.48 to 0.575 um cannot hold a
+       contact above a rail-row bar. The sizing loop's middle Wp point then
+       falls in a hole on two of the four central cells.
+     - Fingers narrower than 0.58 um are lifted off the strip's rail-side
+       edge, so their contacts clear a rail-row bar, and the pMOS are folded
+       again where the lifted n strip takes more of the row. The p strip's Y
+       bar may join only a run of its Y columns, which draws opl_a22oi_1 with
+       its pull-up and precharge both in fingers. opl_a22oi_1 with its inputs
+       in fingers (wn from 0.965 um) still does not draw
+       (``plan:layout:a22oi_inputs`` and ``plan:layout:a22oi_inputs_all``).
+     - The width scan (``make scan``, run in CI) draws every key of the four
+       cells from one half to four times the kit's widths on a 0.01 um grid,
+       and all four keys at each multiple, and fails on any width outside the
+       listed misses. test_layout.py draws the former gaps, and
+       test_variants.py passes opl_inv_1 with wn = 1.0 um and opl_a22oi_1
+       with wp = wpre = 2.24 um through signoff's DRC, LVS, LEF and abutment.

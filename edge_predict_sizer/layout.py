@@ -6,7 +6,7 @@ import ast
 import importlib.util
 import itertools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -44,6 +44,9 @@ class Drawing:
 
 RAILS = {"n": "VSS", "p": "VDD"}
 
+# bar rows of a strip, from the rail side toward the middle of the cell
+SIDES = ("rail", "inner")
+
 # fingers of the kit's widest inverter, sg13g2_inv_16
 MAX_FINGERS = 16
 
@@ -56,13 +59,14 @@ PAD_H = 0.30
 class Column:
     pos: int            # x in half pitches from the first column
     net: str
-    span: float = 0.0   # height of the diffusion beside the column
+    span: float = 0.0   # diffusion beside the column, from base to span in um
+    base: float = 0.0   # from the rail-side edge of the strip
 
 
 @dataclass
 class Track:
     net: str
-    side: str           # "rail" or "inner" half of the strip
+    side: str           # "rail" or "inner" row of the strip
     first: int          # first and last column joined; the n strip's Y runs
     last: int           # on to the output, past the last column
     trivial: bool = False
@@ -97,6 +101,7 @@ class Finger:
     device: object
     slot: int           # poly line, from 0 at the left
     w: float
+    base: float = 0.0   # rail-side edge of its diffusion, from the strip's edge
 
 
 @dataclass
@@ -108,21 +113,39 @@ class Placement:
     p: Strip
 
 
-def _fingers(gates, devices, flips, first):
-    """Fingers of one strip in gate order, and the (left, right) nets of each.
+class RowError(LayoutError):
+    """Both strips wire, but no pair of them fits one row; p_room is the pMOS
+    finger limit that the least n strip leaves."""
 
-    Fingers of one device alternate their ends, so neighbours share a column.
+    def __init__(self, message, p_room):
+        super().__init__(message)
+        self.p_room = p_room
+
+
+def _fingers(gates, devices, first):
+    """Fingers of one strip in gate order.
+
     A device takes the first poly lines of its gate; where the other strip's
     device has more fingers, this strip's diffusion runs on under the rest.
     """
-    fingers, ends = [], []
-    for gate, device, flip in zip(gates, devices, flips):
-        a, b = (device.source, device.drain) if flip else (device.drain, device.source)
+    fingers = []
+    for gate, device in zip(gates, devices):
         width = finger_width(device)
-        for k in range(device.fingers):
-            fingers.append(Finger(device, first[gate] + k, width))
-            ends.append((a, b) if k % 2 == 0 else (b, a))
-    return fingers, tuple(ends)
+        fingers.extend(Finger(device, first[gate] + k, width) for k in range(device.fingers))
+    return fingers
+
+
+def _orientations(devices):
+    """Both (left, right) net sequences of every device's fingers, unflipped
+    first; fingers of one device alternate their ends, so neighbours share a
+    column."""
+    both = []
+    for device in devices:
+        ways = []
+        for a, b in ((device.drain, device.source), (device.source, device.drain)):
+            ways.append(tuple((a, b) if k % 2 == 0 else (b, a) for k in range(device.fingers)))
+        both.append(ways)
+    return both
 
 
 def _breaks(ends):
@@ -137,8 +160,16 @@ def _gaps(fingers, breaks):
     return {fingers[i].slot for i in breaks if fingers[i + 1].slot == fingers[i].slot + 1}
 
 
-def _strip(kind, fingers, ends, breaks):
-    """Columns of one strip, shared between fingers and doubled at its breaks."""
+def _strip(kind, fingers, ends, breaks, lift=None):
+    """Columns of one strip, shared between fingers and doubled at its breaks.
+
+    With lift, every finger narrower than lift is drawn with its far edge at
+    lift um from the strip's rail-side edge, which clears room for a rail-row
+    bar under its contacts.  A lifted finger then lies within the diffusion of
+    any wider neighbour.
+    """
+    if lift:
+        fingers = [Finger(f.device, f.slot, f.w, snap(max(0.0, lift - f.w))) for f in fingers]
     columns = [Column(0, ends[0][0])]
     placed, islands, first = [], [], 0
     for i, finger in enumerate(fingers):
@@ -150,8 +181,14 @@ def _strip(kind, fingers, ends, breaks):
             first = len(columns) - 1
         placed.append((finger, left, left + 1))
     islands.append((first, len(columns) - 1))
-    for index, column in enumerate(columns):
-        column.span = min(f.w for f, left, right in placed if index in (left, right))
+    for finger, left, right in placed:
+        top = snap(finger.base + finger.w) if finger.base else finger.w
+        for index in (left, right):
+            column = columns[index]
+            if column.span:
+                column.base, column.span = max(column.base, finger.base), min(column.span, top)
+            else:
+                column.base, column.span = finger.base, top
     return Strip(kind, columns, placed, islands)
 
 
@@ -173,7 +210,45 @@ def _position(strip, positions):
             columns[right].pos = (here + there) // 2
 
 
-def route(strip, rules, height=None):
+# plans of strips already routed, by their columns and options, and the net
+# sequences that no width can wire; a scan over widths meets the same strips
+# again and again
+ROUTES = {}
+ROUTES_KEPT = 200000
+POSSIBLE = {}
+ROOMY = 100.0
+ROUTE_RULES = ("Cnt_a", "Cnt_c", "M1_a", "M1_b", "M1_c1", "M1_e", "pSD_j")
+
+
+def _rule_key(rules):
+    return tuple(rules[name] for name in ROUTE_RULES)
+
+
+def _nets(ends, breaks):
+    """Column nets of a strip from the ends of its fingers."""
+    nets = [ends[0][0]]
+    for i, (_, right) in enumerate(ends):
+        nets.append(right)
+        if i in breaks:
+            nets.append(ends[i + 1][0])
+    return tuple(nets)
+
+
+def possible(kind, nets, rules, level=1):
+    """False where no bar plan of the level wires these column nets even with
+    unlimited diffusion and row height, so that no width can.
+
+    Every contact window only grows with the diffusion and the rows only move
+    apart with the height, so a plan that fails here fails at every size.
+    """
+    key = (kind, tuple(nets), level, _rule_key(rules))
+    if key not in POSSIBLE:
+        strip = Strip(kind, [Column(0, net, ROOMY) for net in nets], [], [])
+        POSSIBLE[key] = _route(strip, rules, ROOMY, level > 0) is not None
+    return POSSIBLE[key]
+
+
+def route(strip, rules, height=None, partial=False):
     """Metal1 plan of one strip, or None where the strip cannot be wired.
 
     A net that takes several columns is joined by a bar over a row of
@@ -186,27 +261,64 @@ def route(strip, rules, height=None):
 
     Given a metal height, the rows move apart for fingers too narrow to hold
     both: the rail row to M1.e from the rail, outside the diffusion, and the
-    inner row to that height, which may lie past the diffusion.
+    inner row to that height, which may lie past the diffusion.  With partial,
+    the p strip's Y bar may join only a run of its Y columns, and the others
+    are strapped to the Y run.
     """
+    key = (strip.kind, tuple((c.net, c.span, c.base) for c in strip.columns), height, partial,
+           _rule_key(rules))
+    if key not in ROUTES:
+        if len(ROUTES) >= ROUTES_KEPT:
+            ROUTES.clear()
+        ROUTES[key] = _route(strip, rules, height, partial)
+    plan = ROUTES[key]
+    if plan is None:
+        return None
+    tracks, wires, score = plan
+    return [replace(t) for t in tracks], dict(wires), score
+
+
+def _route(strip, rules, height, partial):
     rail = RAILS[strip.kind]
     nets = strip.nets
-    choices = [[(net, "rail"), (net, "inner")] for net in dict.fromkeys(nets)
-               if net not in (rail, "Y") and nets.count(net) > 1]
+    count = len(nets)
+    choices = []
+    for net in dict.fromkeys(nets):
+        where = [i for i, other in enumerate(nets) if other == net]
+        if net not in (rail, "Y") and len(where) > 1:
+            choices.append([(net, side, where[0], where[-1]) for side in SIDES])
+    ys = [i for i, net in enumerate(nets) if net == "Y"]
     if strip.kind == "p":
-        if nets.count("Y") > 1:
-            choices.append([("Y", None), ("Y", "rail"), ("Y", "inner")])
+        if len(ys) > 1:
+            runs = [(ys[0], ys[-1])]
+            if partial:
+                runs += [(ys[a], ys[b]) for a in range(len(ys)) for b in range(a + 1, len(ys))
+                         if (a, b) != (0, len(ys) - 1)]
+            choices.append([None, *(("Y", side, a, b) for a, b in runs for side in SIDES)])
         return _best(strip, rules, choices, height)
-    return (_best(strip, rules, [*choices, [("Y", "inner")]], height)
-            or _best(strip, rules, [*choices, [("Y", "rail")]], height))
+    return (_best(strip, rules, [*choices, [("Y", "inner", ys[0], count)]], height)
+            or _best(strip, rules, [*choices, [("Y", "rail", ys[0], count)]], height))
 
 
 def _best(strip, rules, choices, height):
     best = None
     for combination in itertools.product(*choices):
-        plan = _plan(strip, rules, [c for c in combination if c[1]], height)
+        bars = [c for c in combination if c]
+        if _overlap(bars):
+            continue
+        plan = _plan(strip, rules, bars, height)
         if plan and (best is None or plan[2] < best[2]):
             best = plan
     return best
+
+
+def _overlap(bars):
+    """True where two bars of one row share a column."""
+    for k, (_, side, first, last) in enumerate(bars):
+        for _, other, a, b in bars[k + 1:]:
+            if side == other and not (last < a or b < first):
+                return True
+    return False
 
 
 def _plan(strip, rules, assignment, height=None):
@@ -215,30 +327,37 @@ def _plan(strip, rules, assignment, height=None):
     count = len(nets)
     edge, cont = rules["Cnt_c"], rules["Cnt_a"]
     cap, space = rules["M1_c1"], rules["M1_b"]
+    if _overlap(assignment):
+        return None
 
     tracks = []
-    for net, side in assignment:
-        where = [i for i, other in enumerate(nets) if other == net]
-        last = count if strip.kind == "n" and net == "Y" else where[-1]
-        inside = [i for i in range(where[0] + 1, min(last, count)) if nets[i] != net]
-        tracks.append(Track(net, side, where[0], last, trivial=side == "inner" and not inside))
-    for a, b in itertools.combinations(tracks, 2):
-        if a.side == b.side and not (a.last < b.first or b.last < a.first):
-            return None
+    own = [None] * count
+    over = {side: [[] for _ in range(count)] for side in SIDES}
+    for net, side, first, last in assignment:
+        inside = [i for i in range(first + 1, min(last, count)) if nets[i] != net]
+        track = Track(net, side, first, last, trivial=side == "inner" and not inside)
+        tracks.append(track)
+        for i in inside:
+            over[side][i].append(track)
+        for i in range(first, min(last, count - 1) + 1):
+            if nets[i] == net:
+                own[i] = track
 
     # rows of the bars
     rail_row = (snap(edge - cap), snap(edge + cont + cap))
     if height is not None:
         rail_row = rail_row_apart(rules)
+        inner_row = (snap(height - edge - cont - cap), snap(height - edge + cap))
     for track in tracks:
         if track.side == "rail":
             track.depth = rail_row
         elif not track.trivial:
-            top = min(strip.columns[i].span for i in range(track.first, min(track.last, count - 1) + 1)
-                      if nets[i] == track.net) - edge
-            if height is not None:
-                top = height - edge
-            track.depth = (snap(top - cont - cap), snap(top + cap))
+            if height is None:
+                top = min(strip.columns[i].span for i in range(track.first, min(track.last, count - 1) + 1)
+                          if nets[i] == track.net) - edge
+                track.depth = (snap(top - cont - cap), snap(top + cap))
+            else:
+                track.depth = inner_row
             if track.depth[0] < rail_row[1] + space - 1e-6 and any(
                     other.side == "rail" and not (other.last < track.first or track.last < other.first)
                     for other in tracks):
@@ -246,63 +365,115 @@ def _plan(strip, rules, assignment, height=None):
 
     # contact window of every column
     wires, crossings = {}, 0
+    below = snap(rail_row[1] + space + cap)
     for i, column in enumerate(strip.columns):
         net = column.net
-        own = next((track for track in tracks if track.net == net), None)
-        over = {side: [t for t in tracks if t.side == side and t.net != net and t.first < i < t.last]
-                for side in ("rail", "inner")}
-        crossings += len(over["rail"]) + len(over["inner"])
-        if not (net == rail or own or (strip.kind == "p" and net == "Y")):
+        rail_over, inner_over = over["rail"][i], over["inner"][i]
+        crossings += len(rail_over) + len(inner_over)
+        strapped = strip.kind == "p" and net == "Y"
+        if not (net == rail or own[i] or strapped):
             continue
 
-        lo, hi = edge, snap(column.span - edge)
-        if over["rail"]:
+        lo, hi = snap(column.base + edge), snap(column.span - edge)
+        if rail_over:
             if net == rail:
                 return None
-            lo = snap(rail_row[1] + space + cap)
-        if over["inner"]:
-            hi = min(hi, snap(min(t.depth[0] for t in over["inner"]) - space - cap))
+            lo = max(lo, below)
+        if inner_over:
+            hi = min(hi, snap(min(t.depth[0] for t in inner_over) - space - cap))
         if hi - lo < cont - 1e-6:
             return None
 
         if net == rail:
-            align = "rail" if over["inner"] else "centre"
-        elif own and own.side == "rail":
+            align = "rail" if inner_over else "centre"
+        elif own[i] and own[i].side == "rail":
             align = "rail"
-        elif own and not own.trivial:
+        elif own[i] and not own[i].trivial:
             align = "inner"
         else:
             align = "centre"
-        inward = strip.kind == "p" and net == "Y" and not over["inner"]
-        if strip.kind == "p" and net == "Y" and own is None and not inward:
+        inward = strapped and not inner_over
+        if strapped and own[i] is None and not inward:
             return None
         wires[i] = Wire(lo, hi, align, inward)
     if strip.kind == "p" and not any(w.inward for w in wires.values()):
         return None
 
+    # a p strip's Y bar reaches the Y run through one of its own columns
+    for track in tracks:
+        if strip.kind == "p" and track.net == "Y" and not any(
+                wires[i].inward for i in range(track.first, track.last + 1) if nets[i] == "Y"):
+            return None
+
     score = (sum(1 for t in tracks if not t.trivial), crossings)
     return tracks, wires, score
+
+
+def _wired(kind, fingers, ends, breaks, widest, deep, rules, level):
+    """Strip and plan of one strip option, or None.
+
+    Rows inside the diffusion are tried first, then rows apart.  Level 1 adds
+    the p strip's partial Y bars and then lifted narrow fingers, so a strip
+    that wires without them keeps its plan.
+    """
+    if not possible(kind, _nets(ends, breaks), rules, level):
+        return None
+    strip = _strip(kind, fingers, ends, breaks)
+    strip.height = widest
+    plan = route(strip, rules)
+    if plan:
+        return strip, plan
+    strip.height = deep
+    plan = route(strip, rules, deep)
+    if plan:
+        return strip, plan
+    if level == 0:
+        return None
+
+    attempts = [(strip, None), (strip, deep)] if kind == "p" else []
+    least = crossed_least(rules)
+    if any(f.w < least for f in fingers):
+        lifted = _strip(kind, fingers, ends, breaks, lift=least)
+        attempts.append((lifted, max(deep, snap(max(c.base for c in lifted.columns)
+                                                 + two_bars(rules)))))
+    for candidate, height in attempts:
+        plan = route(candidate, rules, height, partial=True)
+        if plan:
+            candidate.height = widest if height is None else height
+            return candidate, plan
+    return None
 
 
 def place(cell, rules=None):
     """Fingers, gate order and wired strips of a cell, the widest n strip first.
 
-    A cell that no gate order wires is folded again with a narrower n strip,
-    and the first failure is the one reported.
+    A cell that no gate order wires is folded again with a narrower n strip.
+    Where that fails too, the search is repeated with the further wiring of
+    level 1, and where only the row height is short, the pMOS are folded into
+    narrower fingers.  The last failure is the one reported.
     """
     r = rules or kit.load_rules()
-    first = None
-    for n_room in n_rooms(cell, r):
-        fold(cell, r, n_room)
-        try:
-            return _place(cell, r)
-        except LayoutError as err:
-            first = first or err
+    error = None
+    for level in (0, 1):
+        for n_room in n_rooms(cell, r):
+            p_room = None
+            for _ in range(3):
+                fold(cell, r, n_room, p_room)
+                try:
+                    return _place(cell, r, level)
+                except RowError as err:
+                    error = err
+                    if p_room is not None and err.p_room >= p_room - 1e-9:
+                        break
+                    p_room = err.p_room
+                except LayoutError as err:
+                    error = err
+                    break
     fold(cell, r)
-    raise first
+    raise error
 
 
-def _place(cell, r):
+def _place(cell, r, level=0):
     """Gate order and the wired columns of both strips, fewest columns first.
 
     Every gate signal drives one nMOS and one pMOS, placed one above the other
@@ -320,6 +491,7 @@ def _place(cell, r):
     lines = {g: max(kinds["n"][0].fingers, kinds["p"][0].fingers) for g, kinds in by_gate.items()}
     widest = {kind: max(finger_width(d) for d in cell.devices if d.kind == kind) for kind in "np"}
     deep = {kind: max(widest[kind], two_bars(r)) for kind in "np"}
+    row = rooms(r)["row"]
 
     # strip options of every gate order, by the doubled pitches they need
     orders = []
@@ -328,9 +500,10 @@ def _place(cell, r):
         options = {}
         for kind in ("n", "p"):
             devices = [by_gate[g][kind][0] for g in gates]
+            fingers = _fingers(gates, devices, first)
             found = {}
-            for flips in itertools.product((False, True), repeat=len(gates)):
-                fingers, ends = _fingers(gates, devices, flips, first)
+            for ways in itertools.product(*_orientations(devices)):
+                ends = tuple(itertools.chain.from_iterable(ways))
                 if ends not in found:
                     breaks = _breaks(ends)
                     found[ends] = (fingers, breaks, _gaps(fingers, breaks))
@@ -338,44 +511,55 @@ def _place(cell, r):
         orders.append((gates, options))
 
     # Wiring is tried on the fewest gaps first, because it is the slow part.
-    # A strip that its diffusion cannot wire is tried again with its rows apart.
     routed = {}
 
     def wired(gates, kind, ends, fingers, breaks):
         key = (gates, kind, ends)
         if key not in routed:
-            strip = _strip(kind, fingers, ends, breaks)
-            strip.height = widest[kind]
-            plan = route(strip, r)
-            if not plan:
-                strip.height = deep[kind]
-                plan = route(strip, r, deep[kind])
-            routed[key] = (strip, plan) if plan else None
+            routed[key] = _wired(kind, fingers, ends, breaks, widest[kind], deep[kind], r, level)
         return routed[key]
 
-    best = None
+    # Each order keeps its wired options, taken up in order of their gaps.
+    best, lowest = None, None
     most = sum(max(len(option[3]) for _, options in orders for option in options[kind])
                for kind in "np")
+    queues = [{kind: sorted(enumerate(options[kind]), key=lambda option: len(option[1][3]))
+               for kind in "np"} for _, options in orders]
+    ready = [{"n": [], "p": []} for _ in orders]
+    taken = [{"n": 0, "p": 0} for _ in orders]
     for allowed in range(most + 1):
-        for gates, options in orders:
-            n_options = [(g, wired(gates, "n", e, f, b)) for e, f, b, g in options["n"]
-                         if len(g) <= allowed]
-            p_options = [(g, wired(gates, "p", e, f, b)) for e, f, b, g in options["p"]
-                         if len(g) <= allowed]
-            n_options = [option for option in n_options if option[1]]
-            p_options = [option for option in p_options if option[1]] if n_options else []
-            for n_gaps, n_wired in n_options:
-                for p_gaps, p_wired in p_options:
+        for k, (gates, _) in enumerate(orders):
+            for kind in ("n", "p"):
+                if kind == "p" and not ready[k]["n"]:
+                    break
+                queue = queues[k][kind]
+                while taken[k][kind] < len(queue) and len(queue[taken[k][kind]][1][3]) <= allowed:
+                    index, (e, f, b, g) = queue[taken[k][kind]]
+                    taken[k][kind] += 1
+                    result = wired(gates, kind, e, f, b)
+                    if result:
+                        ready[k][kind].append((index, g, result))
+                        ready[k][kind].sort(key=lambda option: option[0])
+            for _, n_gaps, n_wired in ready[k]["n"]:
+                for _, p_gaps, p_wired in ready[k]["p"]:
                     gaps = n_gaps | p_gaps
                     if len(gaps) > allowed:
                         continue
                     (n, n_plan), (p, p_plan) = n_wired, p_wired
+                    if n.height + p.height > row + 1e-6:
+                        lowest = min(lowest or n.height, n.height)
+                        continue
                     score = (n_plan[2][0] + p_plan[2][0], n_plan[2][1] + p_plan[2][1],
                              n.nets.count("Y") + p.nets.count("Y"), p.nets[-1] != "Y")
                     if best is None or score < best[0]:
                         best = (score, gates, gaps, (n, n_plan), (p, p_plan))
         if best:
             break
+    if best is None and lowest is not None:
+        raise RowError(
+            f"{cell.source}: {cell.name}: the strips wire, but the least n strip takes "
+            f"{lowest:g} um of the {row:g} um row, which leaves the pMOS fingers "
+            f"{snap(row - lowest):g} um", snap(row - lowest))
     if best is None:
         least = crossed_least(r)
         narrow = [min((d for d in cell.devices if d.kind == kind), key=finger_width)
@@ -383,9 +567,9 @@ def _place(cell, r):
         raise LayoutError(
             f"{cell.source}: {cell.name}: no gate order gives strips that can be wired in "
             f"Metal1; a strip can join at most one inner net across other columns on each of "
-            f"its two rows, the fingers beside a column that a rail-row bar crosses must be at "
-            f"least {least:g} um wide ({two_bars(r):g} um with both rows inside the "
-            f"diffusion), and the narrowest are {_size(cell, narrow[0])} and "
+            f"its two rows, a column that a rail-row bar crosses needs diffusion up to "
+            f"{least:g} um from the strip's edge, which narrower fingers are lifted to reach, "
+            f"and the narrowest fingers are {_size(cell, narrow[0])} and "
             f"{_size(cell, narrow[1])}")
 
     _, gates, gaps, *strips = best
@@ -466,13 +650,15 @@ def draw(cell, rules=None):
     room = rooms(r)
     height = template.SINGLE_HEIGHT
     n_bot, p_top = room["n_bot"], room["p_top"]
-    n_top = snap(n_bot + finger_width(n_wide))
+    reach = {strip.kind: max(snap(f.base + f.w) for f, _, _ in strip.devices)
+             for strip in (placement.n, placement.p)}
+    n_top = snap(n_bot + reach["n"])
     n_m1_top = snap(n_bot + placement.n.height - r["Cnt_c"] + r["M1_c1"])
     pad_y = snap(n_m1_top + r["M1_b"] + PAD_H / 2)
     run_bot = snap(pad_y + PAD_H / 2 + r["M1_b"])
     run_top = snap(run_bot + r["M1_a"])
     p_bot_max = snap(run_top + r["M1_b"] + r["M1_c1"] - r["Cnt_c"])
-    p_bot = snap(p_top - finger_width(p_wide))
+    p_bot = snap(p_top - reach["p"])
     if p_top - placement.p.height < p_bot_max - 1e-6:
         raise LayoutError(
             f"{cell.source}: {_size(cell, n_wide)} and {_size(cell, p_wide)} do not fit one row; "
@@ -519,9 +705,9 @@ def draw(cell, rules=None):
     d.box("", "pSD", 0, psd_bot, width, psd_top)
     d.box("", "pSD", -r["pSD_c"], p_bot - r["pSD_c"], width + r["pSD_c"], psd_top)
 
-    # diffusion, bottom-aligned for n and top-aligned for p; where a wider
-    # finger meets a narrower one, the wider reaches past the shared column to
-    # keep Act.c beside its own gate
+    # diffusion, from the rail-side edge of each strip or lifted off it; where
+    # a wider finger meets a narrower one, the wider reaches past the shared
+    # column to keep Act.c beside its own gate
     step = max(0.0, snap(r["Act_c"] - (half - gate_l / 2)))
     for strip in (placement.n, placement.p):
         ends = {i for island in strip.islands for i in island}
@@ -537,9 +723,9 @@ def draw(cell, rules=None):
             if right not in ends and finger.w > min(width_at[right]):
                 x_right += step
             if strip.kind == "n":
-                d.box("", "Activ", x_left, n_bot, x_right, n_bot + finger.w)
+                d.box("", "Activ", x_left, n_bot + finger.base, x_right, n_bot + finger.base + finger.w)
             else:
-                d.box("", "Activ", x_left, p_top - finger.w, x_right, p_top)
+                d.box("", "Activ", x_left, p_top - finger.base - finger.w, x_right, p_top - finger.base)
 
     # Poly lines cross the strips where they gate a finger.  A line with a
     # finger in one strip only stops at the pad row, clear of the other.
@@ -673,15 +859,16 @@ def split(width, room, grid=0.005):
     return count, snap(each * grid, grid)
 
 
-def fold(cell, rules=None, n_room=None):
+def fold(cell, rules=None, n_room=None, p_room=None):
     """Draw every device of a single-height cell in the fewest fingers that fit.
 
     nMOS fingers are set first, up to n_room or the width that NW.d leaves
     below the NWell edge.  The pMOS then take what the n strip leaves of the
-    row, up to the width that NW.c leaves above the NWell edge.  The n strip
-    keeps at least the height of two bars, so narrow nMOS fingers can still be
-    wired.  Each device's width becomes the sum of its fingers, which the
-    schematic then states.
+    row, up to the width that NW.c leaves above the NWell edge, and up to
+    p_room where the n strip's wiring takes more of the row than its fingers.
+    The n strip keeps at least the height of two bars, so narrow nMOS fingers
+    can still be wired.  Each device's width becomes the sum of its fingers,
+    which the schematic then states.
     """
     r = rules or kit.load_rules()
     for device in cell.devices:
@@ -692,7 +879,7 @@ def fold(cell, rules=None, n_room=None):
     for kind in ("n", "p"):
         if kind == "p":
             widest = max(max(finger_width(d) for d in cell.devices if d.kind == "n"), two_bars(r))
-            limit["p"] = min(room["p"], snap(room["row"] - widest))
+            limit["p"] = min(room["p"], snap(room["row"] - widest), p_room or room["p"])
         for device in cell.devices:
             if device.kind != kind:
                 continue

@@ -26,7 +26,8 @@ def variant(name, **sizes):
 
 
 # Variants in fingers: Wp of twice the kit's, four times the kit's _1 widths,
-# both ways of wiring narrow fingers and the sizes that the extraction tests use.
+# both ways of wiring narrow fingers, lifted narrow fingers in either strip, a
+# partial Y bar and the sizes that the extraction tests use.
 VARIANTS = {
     "opl_inv_1[wp=2.24]":             variant("opl_inv_1", wp=2.24),
     "opl_inv_1[wn=2.96,wp=4.48]":     variant("opl_inv_1", wn=2.96, wp=4.48),
@@ -37,6 +38,13 @@ VARIANTS = {
     "opl_nor3_1[wp=1.16]":            variant("opl_nor3_1", wp=1.16),
     "opl_nor3_1[wp=2.24]":            variant("opl_nor3_1", wp=2.24),
     "opl_a22oi_1[wp=2.24]":           variant("opl_a22oi_1", wp=2.24),
+    "opl_inv_1[wn=1.0]":              variant("opl_inv_1", wn=1.0),
+    "opl_nand2_1[wn=1.1]":            variant("opl_nand2_1", wn=1.1),
+    "opl_nor3_1[wn=0.4]":             variant("opl_nor3_1", wn=0.4),
+    "opl_nor3_1[wn=1.0]":             variant("opl_nor3_1", wn=1.0),
+    "opl_nor3_1[wp=1.12]":            variant("opl_nor3_1", wp=1.12),
+    "opl_a22oi_1[wp=1.12]":           variant("opl_a22oi_1", wp=1.12),
+    "opl_a22oi_1[wp=2.24,wpre=2.24]": variant("opl_a22oi_1", wp=2.24, wpre=2.24),
 }
 DRAWN = {**{cell.name: cell for cell in LIBRARY}, **VARIANTS}
 
@@ -272,9 +280,11 @@ def poly_lines(drawing, kind):
 
 def finger_span(cell, gate, kind):
     """y range of the fingers of the device that gate drives in one strip."""
-    device = next(d for d in cell.devices if d.gate == gate and d.kind == kind)
-    width = layout.finger_width(device)
-    return (0.48, 0.48 + width) if kind == "n" else (3.30 - width, 3.30)
+    strip = getattr(layout.place(cell), kind)
+    finger = next(f for f, _, _ in strip.devices if f.device.gate == gate)
+    if kind == "n":
+        return (round(0.48 + finger.base, 3), round(0.48 + finger.base + finger.w, 3))
+    return (round(3.30 - finger.base - finger.w, 3), round(3.30 - finger.base, 3))
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -365,24 +375,110 @@ def test_rail_row_outside_the_diffusion_keeps_m1e_to_both_rails():
 
 
 def test_cell_that_cannot_be_wired(monkeypatch):
-    monkeypatch.setattr(layout, "route", lambda strip, rules, height=None: None)
+    monkeypatch.setattr(layout, "route", lambda strip, rules, height=None, **options: None)
     with pytest.raises(layout.LayoutError, match="opl_nor3_1: no gate order gives strips that "
                                                  "can be wired in Metal1"):
         layout.place(LIBRARY[2])
 
 
-@pytest.mark.parametrize("wn, fits", [(0.58, True), (0.575, False)])
-def test_nor3_inputs_just_wide_enough_for_the_crossed_column(wn, fits):
-    """The n1 bar crosses a Y column, which then keeps its contact above the bar."""
+@pytest.mark.parametrize("wn, lifted", [(0.58, False), (0.575, True)])
+def test_nor3_inputs_lifted_below_the_crossed_column_clearance(wn, lifted):
+    """The n1 bar crosses a Y column, which keeps its contact above the bar.
+    Inputs narrower than 0.58 um are lifted off the strip's edge to make room."""
     sizes = {"wn": wn, "wp": 0.9, "wfoot": 0.96, "wpre": 0.9}
     cell = cells.build(cells.SPECS["opl_nor3_1"], sizes, source="sizes.toml")
-    if fits:
-        assert layout.draw(cell).width == 2.88
-        return
-    with pytest.raises(layout.LayoutError, match=r"sizes\.toml: opl_nor3_1: .* at least 0\.58 um "
-                                                 r"wide .* and the narrowest are opl_nor3_1\.wn = "
-                                                 r"0\.575 um"):
-        layout.draw(cell)
+    assert layout.draw(cell).width == 2.88
+    bases = {f.device.name: f.base for f, _, _ in layout.place(cell).n.devices}
+    assert bases["N_CLK"] == 0
+    assert bases["N_A"] == (0.005 if lifted else 0)
+
+
+def lifted_strip(nets, width, lift=0.58):
+    """An n strip of one finger a gap between nets, each finger width um wide."""
+    device = circuit.Device("N_A", "n", "a", "A", "b", "VSS", width, 0.13, "input")
+    fingers = [layout.Finger(device, slot, width) for slot in range(len(nets) - 1)]
+    ends = tuple(zip(nets, nets[1:]))
+    return layout._strip("n", fingers, ends, set(), lift=lift)
+
+
+def test_lifted_fingers_end_at_the_crossed_column_clearance():
+    strip = lifted_strip(["VSS", "a", "Y", "a", "Y"], 0.5)
+    assert [(c.base, c.span) for c in strip.columns] == [(0.08, 0.58)] * 5
+    assert lifted_strip(["VSS", "a"], 0.6).columns[0].base == 0
+
+
+@pytest.mark.parametrize("width, fits", [(0.3, True), (0.295, False)])
+def test_lifted_fingers_wire_down_to_one_contact(width, fits):
+    """A lifted finger holds the contact window 0.35 to 0.51 um above a
+    rail-row bar while it is at least Cnt.a and twice Cnt.c wide."""
+    rules = kit.load_rules()
+    strip = lifted_strip(["VSS", "a", "Y", "a", "Y"], width)
+    height = round(0.58 - width + layout.two_bars(rules), 3)
+    assert bool(layout.route(strip, rules, height)) == fits
+
+
+def test_lifted_column_under_an_inner_bar_needs_the_height_of_two_bars_above_its_base():
+    rules = kit.load_rules()
+    strip = lifted_strip(["VSS", "a", "Y", "a", "Y"], 0.5)
+    assert layout.route(strip, rules, 0.82)
+    assert layout.route(strip, rules, 0.815) is None
+
+
+PARTIAL = ["p1", "VDD", "p1", "Y", "p1", "Y", "VDD", "Y"]
+
+
+def test_partial_y_bar_reaches_the_y_run_through_a_column_of_its_own():
+    """Y's column 3 lies under the p1 bar, so a rail-row Y bar joins it to
+    column 5; a whole Y bar would cross the VDD column 6."""
+    rules = kit.load_rules()
+    assert layout.route(strip_of("p", PARTIAL), rules) is None
+    tracks, wires, _ = layout.route(strip_of("p", PARTIAL), rules, partial=True)
+    assert [(t.net, t.side, t.first, t.last) for t in tracks] == [("p1", "inner", 0, 4),
+                                                                  ("Y", "rail", 3, 5)]
+    assert [i for i, wire in wires.items() if wire.inward] == [5, 7]
+
+
+def test_partial_y_bar_without_a_way_to_the_y_run_is_refused():
+    rules = kit.load_rules()
+    nets = ["p1", "VDD", "p1", "Y", "p1", "Y", "p1", "VDD"]
+    assert layout.route(strip_of("p", nets), rules, partial=True) is None
+
+
+# Three nets that each hold a column inside the others' bars, as the inputs of
+# opl_a22oi_1 in two fingers do
+INTERLEAVED = ["x", "Y", "x", "n", "x", "n", "VSS", "y", "n", "y", "Y", "y"]
+
+
+@pytest.mark.parametrize("nets, expected", [
+    (["VSS", "a", "Y", "a", "Y"], True),
+    (["VSS", "a", "VSS", "Y", "a", "VSS"], False),
+    (INTERLEAVED, False),
+])
+def test_possible_at_any_width(nets, expected):
+    rules = kit.load_rules()
+    assert layout.possible("n", nets, rules) == expected
+    if not expected:
+        for span in (0.3, 0.74, 0.96, 2.0):
+            assert layout.route(strip_of("n", nets, span), rules) is None
+            assert layout.route(strip_of("n", nets, span), rules, span) is None
+
+
+def test_row_error_folds_the_pmos_for_a_lifted_n_strip():
+    """opl_inv_1 with wn = 1.0: two lifted nMOS fingers of 0.5 um need 0.82 um
+    of n strip, which leaves 1.04 um for the pMOS, so the 1.12 um pull-up and
+    precharge take two fingers each."""
+    cell = variant("opl_inv_1", wn=1.0)
+    placement = layout.place(cell)
+    assert placement.n.height == 0.82
+    assert {f.base for f, _, _ in placement.n.devices} == {0, 0.08}
+    drawn = {d.name: (d.fingers, layout.finger_width(d)) for d in cell.devices}
+    assert drawn == {"N_A": (2, 0.5), "N_CLK": (1, 0.74), "P_A": (2, 0.56), "P_CLK": (2, 0.56)}
+
+
+def test_lifted_diffusion_is_drawn_off_the_strip_edge(drawings):
+    d = drawings["opl_inv_1[wn=1.0]"]
+    bottoms = sorted({b[1] for b in boxes(d, "Activ") if 0.4 < b[1] < 1.0})
+    assert bottoms == [0.48, 0.56]
 
 
 # ---- fingers --------------------------------------------------------------
@@ -458,8 +554,8 @@ def test_at_most_sixteen_fingers(wp, fits):
 KIT_WIDTHS = {"opl_inv_1": (0.74, 1.12), "opl_nand2_1": (0.74, 1.12), "opl_nor3_1": (0.77, 1.12),
               "opl_a22oi_1": (0.74, 1.12)}       # nMOS and pMOS of the nearest kit _1 cell
 MISSES = {
-    ("opl_a22oi_1", "wn"):  "plan:layout:a22oi_stacks",
-    ("opl_a22oi_1", "all"): "plan:layout:a22oi_stacks",
+    ("opl_a22oi_1", "wn"):  "plan:layout:a22oi_inputs",
+    ("opl_a22oi_1", "all"): "plan:layout:a22oi_inputs_all",
 }
 
 
@@ -479,14 +575,24 @@ def test_four_times_the_kit_widths_draw(name, key):
     assert not template.keepout_faults(drawing.width, drawing.shapes)
 
 
-@pytest.mark.parametrize("name, sizes, row", [
-    ("opl_inv_1", {"wn": 1.0}, "plan:layout:narrow_fingers"),
-    ("opl_nor3_1", {"wp": 1.12}, "plan:layout:narrow_fingers"),
-    ("opl_a22oi_1", {"wp": 2.24, "wpre": 2.24}, "plan:layout:a22oi_stacks"),
+# sizes that did not draw before lifted fingers, partial Y bars and the
+# refold of the pMOS, with the sites that they take now
+@pytest.mark.parametrize("name, sizes, sites", [
+    ("opl_inv_1", {"wn": 1.0}, 6),
+    ("opl_nand2_1", {"wn": 1.1}, 8),
+    ("opl_nor3_1", {"wn": 1.0}, 9),
+    ("opl_nor3_1", {"wp": 1.12}, 10),
+    ("opl_a22oi_1", {"wp": 1.12}, 9),
+    ("opl_a22oi_1", {"wp": 2.24, "wpre": 2.24}, 19),
 ])
-@pytest.mark.xfail(strict=True, reason="listed in signoff/pending")
-def test_listed_sizes_that_do_not_draw_yet(name, sizes, row):
-    layout.draw(variant(name, **sizes))
+def test_former_gaps_draw(name, sizes, sites):
+    drawing = layout.draw(variant(name, **sizes))
+    assert round(drawing.width / 0.48) == sites
+
+
+@pytest.mark.xfail(strict=True, reason="listed in signoff/pending as plan:layout:a22oi_inputs")
+def test_a22oi_inputs_in_fingers_do_not_draw_yet():
+    layout.draw(variant("opl_a22oi_1", wn=1.48))
 
 
 def test_load_states_the_fingers_of_the_drawing():

@@ -98,4 +98,4 @@ def test_step_log_started_first():
     lines = dry_run("test")
     steps = [match.group(1) for line in lines
              if (match := re.search(r"tools/steptime\.py (\S+)", line))]
-    assert steps == ["--start", "install", "views", "block", "pytest", "signoff"]
+    assert steps == ["--start", "install", "views", "block", "scan", "pytest", "signoff"]

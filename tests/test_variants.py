@@ -297,13 +297,10 @@ def test_variant_writes_no_build_or_committed_view(project, pair):
     assert (project / "build" / "gds" / "opl_inv_1.gds").read_text() == "built by make views\n"
 
 
-# ---- sign-off of variants with their rows apart -------------------------
+# ---- sign-off of variants with their rows apart or lifted ---------------
 
-@pytest.fixture(scope="module")
-def rows_apart(project):
-    """opl_nor3_1 with two pull-up fingers of 0.58 um, whose rail row lies
-    outside the diffusion, and with wp = 1.0 um, folded with a narrower n strip."""
-    requests = [("opl_nor3_1", {"wp": 1.16}), ("opl_nor3_1", {"wp": 1.0})]
+def judged(project, requests):
+    """signoff's DRC, LVS, LEF and abutment of each variant, two at a time."""
     made = variants.make(project, requests, workers=2)
 
     def judge(variant):
@@ -313,14 +310,37 @@ def rows_apart(project):
         return subprocess.run(command, cwd=project, capture_output=True, text=True)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(zip((v.name for v in made), pool.map(judge, made)))
+        return dict(zip((f"{v.cell}/{v.name}" for v in made), pool.map(judge, made)))
 
 
-@pytest.mark.parametrize("label", ["wp1.16", "wp1"])
-def test_rows_apart_pass_drc_lvs_and_abutment(rows_apart, label):
-    ran = rows_apart[label]
+@pytest.fixture(scope="module")
+def rows_apart(project):
+    """opl_nor3_1 with two pull-up fingers of 0.58 um, whose rail row lies
+    outside the diffusion, and with wp = 1.0 um, folded with a narrower n strip."""
+    return judged(project, [("opl_nor3_1", {"wp": 1.16}), ("opl_nor3_1", {"wp": 1.0})])
+
+
+@pytest.fixture(scope="module")
+def former_gaps(project):
+    """opl_inv_1 with its input in two lifted fingers of 0.5 um, and
+    opl_a22oi_1 with pull-up and precharge in fingers, whose Y bar joins only a
+    run of the p strip's Y columns."""
+    return judged(project, [("opl_inv_1", {"wn": 1.0}),
+                            ("opl_a22oi_1", {"wp": 2.24, "wpre": 2.24})])
+
+
+def passed_four(ran):
     lines = ran.stdout.splitlines()
     assert ran.returncode == 0 and lines, ran.stdout + ran.stderr
     assert lines[-1].startswith("SIGNOFF PARTIAL") and "4 passed" in lines[-1], ran.stdout
     assert not [line for line in lines if line.startswith(("FAIL", "ERROR"))], ran.stdout
 
+
+@pytest.mark.parametrize("label", ["opl_nor3_1/wp1.16", "opl_nor3_1/wp1"])
+def test_rows_apart_pass_drc_lvs_and_abutment(rows_apart, label):
+    passed_four(rows_apart[label])
+
+
+@pytest.mark.parametrize("label", ["opl_inv_1/wn1", "opl_a22oi_1/wp2.24_wpre2.24"])
+def test_former_gaps_pass_drc_lvs_and_abutment(former_gaps, label):
+    passed_four(former_gaps[label])

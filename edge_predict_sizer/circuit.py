@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import itertools
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -227,7 +228,8 @@ def cell_sizes(data, name, path=SIZES_FILE):
     sizes = {}
     for key in SIZE_KEYS:
         value = entry.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        if (not isinstance(value, (int, float)) or isinstance(value, bool)
+                or not math.isfinite(value) or value <= 0):
             raise CircuitError(f"{path}: {name}.{key} must be a positive width in um, not {value!r}")
         sizes[key] = float(value)
     return sizes

@@ -206,7 +206,7 @@ def table(results):
 
 
 def scan(names=None, keys=KEYS, workers=None, step=STEP, sizes_path=None):
-    data = circuit.load_sizes(sizes_path or circuit.SIZES_FILE)
+    _, data = cells.check(sizes_path or circuit.SIZES_FILE)
     tasks = []
     for cell in names or list(KIT_WIDTHS):
         if cell not in KIT_WIDTHS:
@@ -235,6 +235,8 @@ def main(argv=None):
     parser.add_argument("--keys", nargs="+", choices=KEYS, default=list(KEYS),
                         help="size keys, and 'all' for every key at one multiple (default: all)")
     parser.add_argument("--workers", type=int, help="processes (default: the CPU count)")
+    parser.add_argument("--sizes", type=Path,
+                        help="sizes file of the other keys (default: cells/sizes.toml)")
     parser.add_argument("--pending", type=Path, default=PENDING,
                         help="pending list that holds the listed misses (default: the "
                              "project's signoff/pending)")
@@ -244,8 +246,9 @@ def main(argv=None):
 
     try:
         misses = read_misses(args.pending)
-        results = scan(args.cells, args.keys, args.workers)
-    except (ScanError, circuit.CircuitError, kit.KitError) as err:
+        results = scan(args.cells, args.keys, args.workers, sizes_path=args.sizes)
+    except (ScanError, circuit.CircuitError, kit.KitError, layout.LayoutError,
+            template.TemplateError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
 

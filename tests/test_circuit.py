@@ -309,6 +309,8 @@ def test_cdl_pins(library, tmp_path):
     ("sizes_missing_cell.toml",   CircuitError, r"opl_nand2_1 has no entry in .*sizes_missing_cell\.toml"),
     ("sizes_negative_width.toml", CircuitError, r"opl_nand2_1\.wfoot must be a positive width in um, not -0\.74"),
     ("sizes_zero_width.toml",     CircuitError, r"opl_nand2_1\.wn must be a positive width in um, not 0\.0"),
+    ("sizes_inf_width.toml",      CircuitError, r"opl_nand2_1\.wp must be a positive width in um, not inf"),
+    ("sizes_nan_width.toml",      CircuitError, r"opl_nand2_1\.wn must be a positive width in um, not nan"),
     ("sizes_missing_width.toml",  CircuitError, r"opl_nand2_1\.wpre must be a positive width in um, not None"),
     ("sizes_text_width.toml",     CircuitError, r"opl_nand2_1\.wp must be a positive width in um, not '1\.12'"),
     ("sizes_nokit.toml",          kit.KitError, r"kit 'nokit' is not supported"),

@@ -349,7 +349,7 @@ def scanned(monkeypatch):
     """Stands in for the scan; tests set calls["results"] to what it returns."""
     calls = {"results": []}
 
-    def scan(names, keys, workers):
+    def scan(names, keys, workers, sizes_path=None):
         calls["args"] = (names, keys, workers)
         return calls["results"]
 
@@ -414,3 +414,11 @@ def test_no_workers_refused(scanned, empty, capsys):
 def test_cell_not_covered_on_command_line(empty, capsys):
     assert widthscan.main(["--pending", str(empty), "--cells", "opl_nokit_1"]) == 2
     assert capsys.readouterr().err.startswith("error: no logic cell opl_nokit_1")
+
+
+@pytest.mark.parametrize("case", ["sizes_inf_width.toml", "sizes_nan_width.toml"])
+def test_sizes_file_with_a_width_that_is_not_finite(case, capsys):
+    assert widthscan.main(["--sizes", str(CASES / case), "--cells", "opl_nand2_1",
+                           "--keys", "wn", "--workers", "1"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and err[0].startswith("error: ") and "must be a positive width" in err[0]

@@ -28,8 +28,14 @@ The fingers follow the limits below. nMOS fingers are set first, and the pMOS ta
 | finger width                            | the device width over the finger count, on the 0.005 um grid |
 | fingers of one device                   | at most 16, as in sg13g2_inv_16                              |
 | fingers beside a column that a bar crosses | 0.74 um, or 0.58 um with the rail row outside the diffusion |
+| lifted finger                           | narrower than 0.58 um, its far edge 0.58 um from the strip's edge |
+| strip height with lifted fingers        | 0.74 um above the highest lifted diffusion edge              |
 
-A finger width off the grid is rounded to it, and the device is then drawn and described at the sum of its fingers, within 0.6% of the width asked for (2.27 um becomes three fingers of 0.755 um). Where the fingers are too narrow for both rows inside the diffusion, the rail row moves out of the diffusion to M1.e (0.22 um) from the rail, and the middle row to the strip's height of at least 0.74 um. Where the pMOS fingers still cannot be wired, the cell is folded again with an n strip narrow enough to leave one pMOS size a single finger (opl_nor3_1 with wp = 1.0 um takes its footer in two fingers of 0.48 um and its pull-up in one finger). Some sizes cannot be drawn yet: nMOS of 0.965 to 1.15 um where a bar crosses their columns (wn of opl_inv_1, opl_nand2_1 and opl_nor3_1), the pull-ups of opl_nor3_1 and opl_a22oi_1 from about 1.095 to 1.15 um, the inputs of opl_a22oi_1 in fingers, and its pull-up and precharge both in fingers. They are rows of signoff/pending.
+A finger width off the grid is rounded to it, and the device is then drawn and described at the sum of its fingers, within 0.6% of the width asked for (2.27 um becomes three fingers of 0.755 um). Where the fingers are too narrow for both rows inside the diffusion, the rail row moves out of the diffusion to M1.e (0.22 um) from the rail, and the middle row to the strip's height of at least 0.74 um. Where the pMOS fingers still cannot be wired, the cell is folded again with an n strip narrow enough to leave one pMOS size a single finger (opl_nor3_1 with wp = 1.0 um takes its footer in two fingers of 0.48 um and its pull-up in one finger).
+
+A cell that none of these wires is searched again with two further means, and a strip that wires without them keeps its plan, so every size drawn before is drawn as before. First, a finger narrower than 0.58 um is lifted off the strip's rail-side edge until its far edge lies 0.58 um from it. Its contacts then sit above a rail-row bar outside the diffusion, and the strip's metal height grows to 0.74 um above the lifted diffusion edge, so that the middle row still clears them. A lifted finger lies within the diffusion of any wider neighbour, which reaches past the shared column as before. opl_inv_1 with wn = 1.0 um lifts its two input fingers of 0.5 um by 0.08 um, and opl_nor3_1 with wp = 1.12 um lifts its pull-up fingers of 0.56 um by 0.02 um. Where the lifted n strip takes more of the row than its fingers, the pMOS are folded again into the fingers that the row leaves them (opl_inv_1 with wn = 1.0 um takes its 1.12 um pull-up and precharge in two fingers of 0.56 um each). Second, the p strip's Y bar may join only a run of its Y columns, as long as one of them is strapped to the Y run and the others are strapped to it on their own. opl_a22oi_1 with wp = wpre = 2.24 um joins the Y columns under its p1 bar on the rail row to one beyond it.
+
+A strip whose column nets no plan wires at any width, found once with unlimited diffusion and row height, is skipped at every later size, because every contact window only grows with the diffusion. Only opl_a22oi_1 with its inputs in fingers (wn from 0.965 um) cannot be drawn yet. Each series pair's inner net then lies at both ends of its fingers, and it, Y and the footer's net each hold a column inside the others' bars, which two bar rows cannot join. It is a row of signoff/pending with its range, and section 1.4 gives the scan that holds every other width.
 
 ### 1.1 Phase generator
 
@@ -98,22 +104,59 @@ The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesi
 
 Every variant is described and drawn in one process, before anything is written, which saves the start-up of a process for each variant (a layout build of one cell takes about 1 s, section 2). Extractions then run in parallel, one variant a worker, with `--workers N` of them (default: the CPU count). An unknown cell, an unknown key, a value that is not a number or a size that cannot be drawn stops the command with one error line and leaves build/variants as it was. A variant never writes build/gds, build/lef or a committed view. In Python, `variants.make` takes the requests as a list, for the sizing loop, which is not built yet.
 
-The variants below passed `signoff run build/variants/CELL/NAME/variantK.toml --only drc,lvs,lef,abutment,original` (KLayout DRC, LVS, LEF, abutment and originality), four at a time. Each variantK.toml is a copy of the variant's extract.toml with K counting the variants, because signoff keeps one run folder for each configuration name. Four times the kit's _1 widths is wn = wfoot = 2.96 um (3.08 um for opl_nor3_1) and wp = wpre = 4.48 um.
+The variants below passed `signoff run build/variants/CELL/NAME/variantK.toml --only drc,lvs,lef,abutment,original` (KLayout DRC, LVS, LEF, abutment and originality), all of them in one run, four at a time, on the generator that draws the former gaps of section 1. Each variantK.toml is a copy of the variant's extract.toml with K counting the variants, because signoff keeps one run folder for each configuration name. Four times the kit's _1 widths is wn = wfoot = 2.96 um (3.08 um for opl_nor3_1) and wp = wpre = 4.48 um. opl_a22oi_1 at four times every device and with wn = 1.48 um does not draw (section 1).
 
 | cell          | sizes                                   | width (sites) | area (um2) |
 |---------------|-----------------------------------------|---------------|------------|
+| opl_inv_1     | wn = 1.0 (lifted input fingers)         | 6             | 10.89      |
 | opl_inv_1     | wp = 2.24                               | 5             | 9.07       |
 | opl_inv_1     | four times, every device                | 11            | 19.96      |
+| opl_nand2_1   | wn = 1.1 (lifted input fingers)         | 8             | 14.52      |
 | opl_nand2_1   | wn = 1.48, wp = 2.24                    | 8             | 14.52      |
 | opl_nand2_1   | four times, every device                | 16            | 29.03      |
+| opl_nor3_1    | wn = 1.0 (lifted input fingers)         | 9             | 16.33      |
 | opl_nor3_1    | wp = 1.0 (narrower n strip)             | 8             | 14.52      |
+| opl_nor3_1    | wp = 1.12 (lifted pull-up fingers)      | 10            | 18.14      |
 | opl_nor3_1    | wp = 1.16 (rail row outside the diffusion) | 10         | 18.14      |
 | opl_nor3_1    | wp = 2.24                               | 13            | 23.59      |
 | opl_nor3_1    | four times, every device                | 23            | 41.73      |
-| opl_a22oi_1   | wp = 2.24                               | 17            | 30.85      |
+| opl_a22oi_1   | wp = 1.12                               | 9             | 16.33      |
+| opl_a22oi_1   | wp = 2.24                               | 17            | 30.84      |
+| opl_a22oi_1   | wp = 2.24, wpre = 2.24 (partial Y bar)  | 19            | 34.47      |
 | opl_a22oi_1   | wp = 4.48                               | 25            | 45.36      |
 | opl_a22oi_1   | wfoot = 2.96, wpre = 4.48               | 11            | 19.96      |
 | opl_phasegen  | every stage four fingers of 0.74 and 1.12 um | 27       | 97.98      |
+
+### 1.4 Width scan
+
+`make scan` (`python -m edge_predict_sizer.widthscan`) draws each logic cell at every width of each size key from one half to four times the kit's _1 width on a 0.01 um grid, with the other keys at their values in cells/sizes.toml, and at every multiple from 0.5 to 4.0 in steps of 0.01 with all four keys at that multiple of the kit's widths. It holds every drawing to the row template (height, whole sites, boundary, full-width rails and pin keep-out), and it fails on any point that does not draw or breaks the template. A point that a plan:layout: row of signoff/pending names is a listed miss and does not fail the scan. Such a row begins with the cell, the key and its range (`opl_a22oi_1 wn 0.965 to 2.96 um` or `opl_a22oi_1 all 1.31 to 4 times`), and the scan also fails where a listed range draws throughout, because the row must then go. It runs in CI as a step of `make test`, one process a core.
+
+The table below gives the count of points drawn and the cell width in sites at each multiple of the kit's width, from `make scan` on the generator of section 1 (395 CPU seconds on 8 cores, 158 s wall). A dash marks a listed miss.
+
+| cell | key | drawn | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 1.75 | 2 | 2.25 | 2.5 | 2.75 | 3 | 3.25 | 3.5 | 3.75 | 4 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| opl_inv_1 | wn | 260 of 260 | 4 | 4 | 4 | 6 | 6 | 5 | 5 | 6 | 6 | 6 | 6 | 7 | 7 | 7 | 7 |
+| opl_inv_1 | wp | 393 of 393 | 4 | 4 | 4 | 5 | 5 | 5 | 5 | 6 | 6 | 6 | 6 | 7 | 7 | 7 | 7 |
+| opl_inv_1 | wfoot | 260 of 260 | 4 | 4 | 4 | 6 | 5 | 5 | 5 | 6 | 6 | 6 | 6 | 7 | 7 | 7 | 7 |
+| opl_inv_1 | wpre | 393 of 393 | 4 | 4 | 4 | 5 | 5 | 5 | 5 | 6 | 6 | 6 | 6 | 7 | 7 | 7 | 7 |
+| opl_inv_1 | all | 351 of 351 | 4 | 4 | 4 | 6 | 7 | 7 | 7 | 8 | 8 | 9 | 9 | 10 | 10 | 13 | 11 |
+| opl_nand2_1 | wn | 260 of 260 | 5 | 5 | 5 | 8 | 8 | 8 | 8 | 8 | 8 | 9 | 9 | 10 | 10 | 10 | 13 |
+| opl_nand2_1 | wp | 393 of 393 | 5 | 5 | 5 | 7 | 7 | 7 | 7 | 9 | 9 | 9 | 9 | 11 | 11 | 11 | 11 |
+| opl_nand2_1 | wfoot | 260 of 260 | 5 | 5 | 5 | 8 | 6 | 6 | 6 | 8 | 8 | 7 | 7 | 9 | 9 | 9 | 8 |
+| opl_nand2_1 | wpre | 393 of 393 | 5 | 5 | 5 | 6 | 6 | 6 | 6 | 7 | 7 | 7 | 7 | 8 | 8 | 8 | 8 |
+| opl_nand2_1 | all | 351 of 351 | 5 | 5 | 5 | 8 | 9 | 9 | 9 | 11 | 11 | 11 | 11 | 15 | 15 | 18 | 16 |
+| opl_nor3_1 | wn | 270 of 270 | 6 | 6 | 6 | 6 | 9 | 9 | 9 | 9 | 13 | 13 | 13 | 13 | 13 | 16 | 16 |
+| opl_nor3_1 | wp | 393 of 393 | 6 | 6 | 10 | 10 | 10 | 13 | 13 | 13 | 17 | 17 | 17 | 19 | 19 | 19 | 19 |
+| opl_nor3_1 | wfoot | 270 of 270 | 6 | 6 | 6 | 6 | 8 | 8 | 8 | 8 | 9 | 9 | 9 | 9 | 9 | 10 | 10 |
+| opl_nor3_1 | wpre | 393 of 393 | 6 | 6 | 7 | 7 | 7 | 8 | 8 | 8 | 9 | 9 | 9 | 10 | 10 | 10 | 10 |
+| opl_nor3_1 | all | 351 of 351 | 6 | 6 | 11 | 11 | 12 | 12 | 15 | 15 | 15 | 15 | 20 | 20 | 23 | 20 | 23 |
+| opl_a22oi_1 | wn | 60 of 260 | 8 | 8 | 8 | 8 | - | - | - | - | - | - | - | - | - | - | - |
+| opl_a22oi_1 | wp | 393 of 393 | 8 | 8 | 9 | 13 | 13 | 17 | 17 | 17 | 21 | 21 | 21 | 25 | 25 | 25 | 25 |
+| opl_a22oi_1 | wfoot | 260 of 260 | 9 | 9 | 8 | 8 | 9 | 9 | 9 | 9 | 9 | 10 | 10 | 10 | 10 | 10 | 11 |
+| opl_a22oi_1 | wpre | 393 of 393 | 8 | 8 | 8 | 8 | 8 | 9 | 9 | 9 | 10 | 10 | 10 | 11 | 11 | 11 | 11 |
+| opl_a22oi_1 | all | 81 of 351 | 8 | 8 | 8 | 14 | - | - | - | - | - | - | - | - | - | - | - |
+
+Of 6,648 points, 6,178 draw. The 470 that do not are opl_a22oi_1 with its inputs in fingers: wn from 0.97 to 2.96 um (200 points) and every key at 1.31 to 4 times the kit's widths (270 points). Cells grow where a device first splits into fingers and where the pMOS fold again beside a wider n strip, so a width is not always the fewest sites of the widths beside it (opl_inv_1 with wn = 0.93 um takes 6 sites, because its pull-up and precharge then take two fingers each, and with wn = 1.3 um 5 sites).
 
 ## 2 Set-up and use
 
@@ -122,7 +165,7 @@ Two commands do all set-up on a fresh machine, from the repository root:
 | command     | what it does                                                                                          |
 |-------------|-------------------------------------------------------------------------------------------------------|
 | `make`      | main job: makes the Python 3.12 environment in .venv, builds schematics, layouts and views in build/, and routes and simulates the chain block in build/block |
-| `make test` | makes .venv, builds as `make` does, then runs the tests (pytest) and `signoff run signoff/opl.toml`     |
+| `make test` | makes .venv, builds as `make` does, then runs the width scan, the tests (pytest) and `signoff run signoff/opl.toml` |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`, and PDK_ROOT defaults to /opt/pdk when it is not set. The block flow takes the ihp-sg13g2 platform of OpenROAD-flow-scripts from `$FLOW_HOME`, which defaults to /opt/orfs/flow.
 
@@ -138,6 +181,7 @@ Each step can also be run on its own with the targets below. Every target except
 | `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads and runs its Icarus bench, all in build/block |
 | `block-steps` | the steps of `block` alone, on the views already in build/ and untimed   |
 | `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, block/opl_chains.v and doc/phase_loads.md, where they are committed, and lists each file that changes |
+| `scan`    | runs the width scan of section 1.4, timed as a step                           |
 | `pytest`  | runs the tests                                                                |
 | `signoff` | builds as `make` does, then runs `signoff run signoff/opl.toml`               |
 | `clean`   | removes build/                                                                |
@@ -172,7 +216,7 @@ done
 | gdsfactory 9.51, with ihp-gdsfactory 2.0.1 imported  | 7    | 23.05      | 21.24 to 25.51 |
 | KLayout, layer map parsed from ihp/tech.py           | 7    | 0.94       | 0.83 to 1.10   |
 
-The CI job is `.ci/run`, which installs any missing machine packages, runs `make test`, prints signoff/pending and the wall and CPU time of every step, and fails when `make test` fails or the CPU time exceeds the budget of 110 minutes. The times are kept in build/steptimes.tsv. Every `make test` empties that file first and then adds one row for each step, in the order install (`make venv`), views, block, pytest and signoff. It stops at the first step that fails.
+The CI job is `.ci/run`, which installs any missing machine packages, runs `make test`, prints signoff/pending and the wall and CPU time of every step, and fails when `make test` fails or the CPU time exceeds the budget of 110 minutes. The times are kept in build/steptimes.tsv. Every `make test` empties that file first and then adds one row for each step, in the order install (`make venv`), views, block, scan, pytest and signoff. It stops at the first step that fails.
 
 The tools below must be on the machine, and `.ci/run` stops with an error naming any that is missing.
 
@@ -204,7 +248,7 @@ The repository is laid out as below.
 
 | path                 | contents                                                      |
 |----------------------|---------------------------------------------------------------|
-| edge_predict_sizer/  | circuit descriptions, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, phase generator sizing and its bench scripts, the block generator, its phase loads and its Icarus runner |
+| edge_predict_sizer/  | circuit descriptions, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the block generator, its phase loads and its Icarus runner |
 | block/               | OpenROAD flow, GDS merge, behavioural model and testbench of the chain block, and its committed netlist |
 | cells/sizes.toml     | device widths, with their status and reasons                  |
 | lef/, cdl/, verilog/ | committed views, each written by the generator named in its header |

@@ -789,7 +789,8 @@ def _wire(d, r, strip, y, x0, half, rail_y, run, out):
     # trivial bars take the metal of their one stack
     for track in strip.tracks:
         if track.trivial:
-            own = [stacks[i] for i in stacks if strip.columns[i].net == track.net]
+            own = [stacks[i] for i in stacks
+                   if strip.columns[i].net == track.net and track.first <= i <= track.last]
             track.depth = (max(s[0] for s in own), min(s[1] for s in own))
 
     # straps
@@ -797,7 +798,7 @@ def _wire(d, r, strip, y, x0, half, rail_y, run, out):
     run_left = None
     for i, (near, far) in stacks.items():
         net = strip.columns[i].net
-        own = next((t for t in strip.tracks if t.net == net), None)
+        own = next((t for t in strip.tracks if t.net == net and t.first <= i <= t.last), None)
         if net == rail:
             d.box(net, "Metal1", x(i) - cont / 2, rail_y, x(i) + cont / 2, y(far))
             continue

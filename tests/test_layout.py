@@ -438,6 +438,23 @@ def test_partial_y_bar_reaches_the_y_run_through_a_column_of_its_own():
     assert [i for i, wire in wires.items() if wire.inward] == [5, 7]
 
 
+def test_y_column_beyond_a_partial_bar_keeps_its_strap_to_the_y_run():
+    """Column 7 is strapped to the Y run alone and must not reach down to the
+    Y bar's rail row, where other nets' bars may pass under it."""
+    rules = kit.load_rules()
+    strip = strip_of("p", PARTIAL)
+    strip.tracks, strip.wires, _ = layout.route(strip, rules, partial=True)
+    for i, column in enumerate(strip.columns):
+        column.pos = 2 * i
+    drawing = layout.Drawing("partial", 5.0, 3.78)
+    layout._wire(drawing, rules, strip, lambda depth: round(3.30 - depth, 3), 0.5, 0.255, 3.78,
+                 (2.0, 2.16), (4.8, 0.26))
+    x7 = 0.5 + 7 * 2 * 0.255
+    strap = [s for s in drawing.shapes if s[0] == "Y" and s[1] == "Metal1" and s[2] < x7 < s[4]]
+    rail_row_top = round(3.30 - strip.tracks[1].depth[0], 3)
+    assert strap and max(s[5] for s in strap) < rail_row_top
+
+
 def test_partial_y_bar_without_a_way_to_the_y_run_is_refused():
     rules = kit.load_rules()
     nets = ["p1", "VDD", "p1", "Y", "p1", "Y", "p1", "VDD"]

@@ -104,7 +104,7 @@ The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesi
 
 Every variant is described and drawn in one process, before anything is written, which saves the start-up of a process for each variant (a layout build of one cell takes about 1 s, section 2). Extractions then run in parallel, one variant a worker, with `--workers N` of them (default: the CPU count). An unknown cell, an unknown key, a value that is not a number or a size that cannot be drawn stops the command with one error line and leaves build/variants as it was. A variant never writes build/gds, build/lef or a committed view. In Python, `variants.make` takes the requests as a list, for the sizing loop, which is not built yet.
 
-The variants below passed `signoff run build/variants/CELL/NAME/variantK.toml --only drc,lvs,lef,abutment,original` (KLayout DRC, LVS, LEF, abutment and originality), all of them in one run, four at a time, on the generator that draws the former gaps of section 1. Each variantK.toml is a copy of the variant's extract.toml with K counting the variants, because signoff keeps one run folder for each configuration name. Four times the kit's _1 widths is wn = wfoot = 2.96 um (3.08 um for opl_nor3_1) and wp = wpre = 4.48 um. opl_a22oi_1 at four times every device and with wn = 1.48 um does not draw (section 1).
+The variants below passed `signoff run build/variants/CELL/NAME/variantK.toml --only drc,lvs,lef,abutment,original` (KLayout DRC, LVS, LEF, abutment and originality), all of them in one run, four at a time, on the generator that draws the former gaps of section 1. The one with a partial Y bar, opl_a22oi_1 with wp = wpre = 2.24 um, passed again after a Y column beyond its bar lost a stray strap toward the bar's row. Each variantK.toml is a copy of the variant's extract.toml with K counting the variants, because signoff keeps one run folder for each configuration name. Four times the kit's _1 widths is wn = wfoot = 2.96 um (3.08 um for opl_nor3_1) and wp = wpre = 4.48 um. opl_a22oi_1 at four times every device and with wn = 1.48 um does not draw (section 1).
 
 | cell          | sizes                                   | width (sites) | area (um2) |
 |---------------|-----------------------------------------|---------------|------------|

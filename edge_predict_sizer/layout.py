@@ -181,14 +181,13 @@ def _strip(kind, fingers, ends, breaks, lift=None):
             first = len(columns) - 1
         placed.append((finger, left, left + 1))
     islands.append((first, len(columns) - 1))
+    beside = [[] for _ in columns]
     for finger, left, right in placed:
-        top = snap(finger.base + finger.w) if finger.base else finger.w
-        for index in (left, right):
-            column = columns[index]
-            if column.span:
-                column.base, column.span = max(column.base, finger.base), min(column.span, top)
-            else:
-                column.base, column.span = finger.base, top
+        beside[left].append(finger)
+        beside[right].append(finger)
+    for column, near in zip(columns, beside):
+        column.base = max(f.base for f in near)
+        column.span = min(snap(f.base + f.w) for f in near)
     return Strip(kind, columns, placed, islands)
 
 
@@ -303,10 +302,7 @@ def _route(strip, rules, height, partial):
 def _best(strip, rules, choices, height):
     best = None
     for combination in itertools.product(*choices):
-        bars = [c for c in combination if c]
-        if _overlap(bars):
-            continue
-        plan = _plan(strip, rules, bars, height)
+        plan = _plan(strip, rules, [c for c in combination if c], height)
         if plan and (best is None or plan[2] < best[2]):
             best = plan
     return best

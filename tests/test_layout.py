@@ -12,7 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from edge_predict_sizer import cells, circuit, kit, layout, lef, template
+from edge_predict_sizer import cells, circuit, kit, layout, lef, template, widthscan
 from lef_fixtures import box, drawn, read_lef, region_of
 
 LIBRARY = cells.logic(cells.load()[0])
@@ -568,8 +568,7 @@ def test_at_most_sixteen_fingers(wp, fits):
         variant("opl_inv_1", wp=wp)
 
 
-KIT_WIDTHS = {"opl_inv_1": (0.74, 1.12), "opl_nand2_1": (0.74, 1.12), "opl_nor3_1": (0.77, 1.12),
-              "opl_a22oi_1": (0.74, 1.12)}       # nMOS and pMOS of the nearest kit _1 cell
+KIT_WIDTHS = widthscan.KIT_WIDTHS
 MISSES = {
     ("opl_a22oi_1", "wn"):  "plan:layout:a22oi_inputs",
     ("opl_a22oi_1", "all"): "plan:layout:a22oi_inputs_all",

@@ -62,22 +62,24 @@ circuit layout lef verilog: venv
 
 # ---- chain block -----------------------------------------------------------
 
-# Netlist, place and route, merged GDS, phase loads and the Icarus run of the
-# routed netlist, timed as one step.
+# Netlist, place and route, merged GDS, phase loads held to those the phase
+# generator was sized for, and the Icarus run of the routed netlist, timed as
+# one step.
 block: views
 	$(STEP) block -- $(SUBMAKE) --no-print-directory block-steps
 
-block-steps:
+block-steps: venv
 	$(PY) -m edge_predict_sizer.cli block --out $(BLOCK_DIR)
 	BLOCK_DIR=$(BLOCK_DIR) BLOCK_TOP=$(BLOCK_TOP) LEF_DIR=build/lef PLATFORM_DIR=$(PLATFORM_DIR) \
-	    openroad -threads $(NUM_CORES) -no_init -exit block/flow.tcl > $(BLOCK_DIR)/flow.log 2>&1 \
-	    || { tail -n 20 $(BLOCK_DIR)/flow.log; echo "error: the block flow failed; see $(BLOCK_DIR)/flow.log" >&2; exit 1; }
+	    $(PY) -m edge_predict_sizer.flowrun --log $(BLOCK_DIR)/flow.log -- \
+	    openroad -threads $(NUM_CORES) -no_init -exit block/flow.tcl
 	PLATFORM_DIR=$(PLATFORM_DIR) $(PY) block/merge_gds.py $(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_TOP) \
 	    $(BLOCK_DIR)/$(BLOCK_TOP).gds $(PLATFORM_DIR)/lef/sg13g2_tech.lef \
 	    $(PLATFORM_DIR)/lef/sg13g2_stdcell.lef build/lef/opl_*.lef -- $(KIT_GDS) build/gds/opl_*.gds
 	$(PY) -m edge_predict_sizer.phaseload $(BLOCK_DIR)/$(BLOCK_TOP).spef --out $(BLOCK_DIR)/phase_loads.md
+	$(PY) -m edge_predict_sizer.loadcheck $(BLOCK_DIR)/phase_loads.md
 	$(PY) -m edge_predict_sizer.gatesim $(BLOCK_DIR)/$(BLOCK_TOP)_routed.v \
-	    $(BLOCK_DIR)/$(BLOCK_TOP)_probes.vh --out $(BLOCK_DIR)/sim
+	    $(BLOCK_DIR)/$(BLOCK_TOP)_probes.vh --models build/verilog --out $(BLOCK_DIR)/sim
 
 # ---- width scan -------------------------------------------------------------
 

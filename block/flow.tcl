@@ -31,6 +31,20 @@ set phasegen_origin [list [expr {$core_x0 + 87 * $site_w}] [expr {$core_y0 + 8 *
 set phases   {CLK1 CLK2 CLK3 CLK4 CLK5 CLK6}
 set fillers  {sg13g2_fill_2 sg13g2_fill_1}
 
+# ---- step lines -------------------------------------------------------------
+
+# edge_predict_sizer.flowrun echoes these lines and fails a run that misses
+# one.  Tcl holds stdout in a full buffer when it is a pipe, so each line is
+# flushed at once.
+proc report_step {text} {
+    puts "block flow: $text"
+    flush stdout
+}
+
+proc instance_count {} {
+    return [llength [[ord::get_db_block] getInsts]]
+}
+
 # ---- technology and cells ---------------------------------------------------
 
 read_lef $platform/lef/sg13g2_tech.lef
@@ -59,6 +73,12 @@ foreach net $phases {
     set_dont_touch [get_nets $net]
 }
 
+set core    [[ord::get_db_block] getCoreArea]
+set dbu     [[ord::get_db_block] getDbUnitsPerMicron]
+set core_w  [format %.2f [expr {double([$core dx]) / $dbu}]]
+set core_h  [format %.2f [expr {double([$core dy]) / $dbu}]]
+report_step "floorplan done, core $core_w x $core_h um"
+
 # ---- placement --------------------------------------------------------------
 
 place_pins -hor_layers Metal3 -ver_layers Metal2 -random
@@ -68,8 +88,11 @@ global_placement -density 0.6
 detailed_placement
 optimize_mirroring
 check_placement -verbose
+set placed   [instance_count]
 filler_placement $fillers
 check_placement -verbose
+set filled   [expr {[instance_count] - $placed}]
+report_step "placed $placed instances, $filled fillers"
 
 # ---- routing ----------------------------------------------------------------
 
@@ -78,6 +101,7 @@ set_global_routing_layer_adjustment Metal2-Metal5 0.05
 global_route -congestion_report_file $out/congestion.rpt
 detailed_route -output_drc $out/route_drc.rpt -verbose 0
 set violations [detailed_route_num_drvs]
+report_step "routed, $violations violations"
 if {$violations != 0} {
     puts "error: detailed route left $violations violations; see $out/route_drc.rpt"
     exit 1
@@ -92,3 +116,5 @@ write_verilog $out/${top}_routed.v
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $platform/rcx_patterns.rules
 write_spef $out/$top.spef
+set nets [llength [[ord::get_db_block] getNets]]
+report_step "extracted $nets nets"

@@ -59,84 +59,116 @@ MN_L1_5 a1 CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_L1_5 a1 CLK VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_L1_6 a1 CLK VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_L1_6 a1 CLK VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
-MN_D1_1 CLK1 a1 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D1_1 CLK1 a1 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D1_2 CLK1 a1 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D1_2 CLK1 a1 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D1_3 CLK1 a1 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D1_3 CLK1 a1 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D1_4 CLK1 a1 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D1_4 CLK1 a1 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D1_5 CLK1 a1 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D1_5 CLK1 a1 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D1_6 CLK1 a1 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D1_6 CLK1 a1 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_E1_1 e1 CLK1 VSS VSS sg13_lv_nmos W=0.405u L=0.13u m=1
-MP_E1_1 e1 CLK1 VDD VDD sg13_lv_pmos W=0.61u L=0.13u m=1
-MN_E1_2 e1 CLK1 VSS VSS sg13_lv_nmos W=0.405u L=0.13u m=1
-MP_E1_2 e1 CLK1 VDD VDD sg13_lv_pmos W=0.61u L=0.13u m=1
-MN_F1_1 CLK4 e1 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F1_1 CLK4 e1 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F1_2 CLK4 e1 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F1_2 CLK4 e1 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F1_3 CLK4 e1 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F1_3 CLK4 e1 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F1_4 CLK4 e1 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F1_4 CLK4 e1 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_L2_1 a2 CLK VSS VSS sg13_lv_nmos W=0.57u L=0.13u m=1
-MP_L2_1 a2 CLK VDD VDD sg13_lv_pmos W=0.855u L=0.13u m=1
-MN_L2_2 a2 CLK VSS VSS sg13_lv_nmos W=0.57u L=0.13u m=1
-MP_L2_2 a2 CLK VDD VDD sg13_lv_pmos W=0.855u L=0.13u m=1
-MN_D2_1 CLK2 a2 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D2_1 CLK2 a2 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D2_2 CLK2 a2 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D2_2 CLK2 a2 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D2_3 CLK2 a2 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D2_3 CLK2 a2 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D2_4 CLK2 a2 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D2_4 CLK2 a2 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D2_5 CLK2 a2 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D2_5 CLK2 a2 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D2_6 CLK2 a2 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D2_6 CLK2 a2 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_E2_1 e2 CLK2 VSS VSS sg13_lv_nmos W=0.44u L=0.13u m=1
-MP_E2_1 e2 CLK2 VDD VDD sg13_lv_pmos W=0.66u L=0.13u m=1
-MN_E2_2 e2 CLK2 VSS VSS sg13_lv_nmos W=0.44u L=0.13u m=1
-MP_E2_2 e2 CLK2 VDD VDD sg13_lv_pmos W=0.66u L=0.13u m=1
-MN_F2_1 CLK5 e2 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F2_1 CLK5 e2 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F2_2 CLK5 e2 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F2_2 CLK5 e2 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F2_3 CLK5 e2 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F2_3 CLK5 e2 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F2_4 CLK5 e2 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F2_4 CLK5 e2 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_L3_1 a3 CLK VSS VSS sg13_lv_nmos W=0.33u L=0.13u m=1
-MP_L3_1 a3 CLK VDD VDD sg13_lv_pmos W=0.495u L=0.13u m=1
-MN_L3_2 a3 CLK VSS VSS sg13_lv_nmos W=0.33u L=0.13u m=1
-MP_L3_2 a3 CLK VDD VDD sg13_lv_pmos W=0.495u L=0.13u m=1
-MN_D3_1 CLK3 a3 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D3_1 CLK3 a3 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D3_2 CLK3 a3 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D3_2 CLK3 a3 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D3_3 CLK3 a3 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D3_3 CLK3 a3 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D3_4 CLK3 a3 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D3_4 CLK3 a3 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D3_5 CLK3 a3 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D3_5 CLK3 a3 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_D3_6 CLK3 a3 VSS VSS sg13_lv_nmos W=0.715u L=0.13u m=1
-MP_D3_6 CLK3 a3 VDD VDD sg13_lv_pmos W=1.07u L=0.13u m=1
-MN_E3_1 e3 CLK3 VSS VSS sg13_lv_nmos W=0.48u L=0.13u m=1
-MP_E3_1 e3 CLK3 VDD VDD sg13_lv_pmos W=0.72u L=0.13u m=1
-MN_E3_2 e3 CLK3 VSS VSS sg13_lv_nmos W=0.48u L=0.13u m=1
-MP_E3_2 e3 CLK3 VDD VDD sg13_lv_pmos W=0.72u L=0.13u m=1
-MN_F3_1 CLK6 e3 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F3_1 CLK6 e3 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F3_2 CLK6 e3 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F3_2 CLK6 e3 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F3_3 CLK6 e3 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F3_3 CLK6 e3 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
-MN_F3_4 CLK6 e3 VSS VSS sg13_lv_nmos W=0.645u L=0.13u m=1
-MP_F3_4 CLK6 e3 VDD VDD sg13_lv_pmos W=0.97u L=0.13u m=1
+MN_D1_1 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D1_1 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D1_2 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D1_2 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D1_3 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D1_3 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D1_4 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D1_4 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D1_5 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D1_5 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D1_6 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D1_6 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_E1_1 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
+MP_E1_1 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
+MN_E1_2 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
+MP_E1_2 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
+MN_E1_3 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
+MP_E1_3 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
+MN_E1_4 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
+MP_E1_4 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
+MN_F1_1 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F1_1 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F1_2 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F1_2 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F1_3 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F1_3 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F1_4 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F1_4 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F1_5 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F1_5 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F1_6 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F1_6 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_L2_1 a2 CLK VSS VSS sg13_lv_nmos W=0.54u L=0.13u m=1
+MP_L2_1 a2 CLK VDD VDD sg13_lv_pmos W=0.81u L=0.13u m=1
+MN_L2_2 a2 CLK VSS VSS sg13_lv_nmos W=0.54u L=0.13u m=1
+MP_L2_2 a2 CLK VDD VDD sg13_lv_pmos W=0.81u L=0.13u m=1
+MN_D2_1 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D2_1 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D2_2 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D2_2 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D2_3 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D2_3 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D2_4 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D2_4 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D2_5 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D2_5 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D2_6 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D2_6 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_E2_1 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
+MP_E2_1 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
+MN_E2_2 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
+MP_E2_2 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
+MN_E2_3 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
+MP_E2_3 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
+MN_E2_4 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
+MP_E2_4 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
+MN_E2_5 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
+MP_E2_5 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
+MN_E2_6 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
+MP_E2_6 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
+MN_F2_1 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F2_1 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F2_2 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F2_2 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F2_3 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F2_3 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F2_4 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F2_4 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F2_5 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F2_5 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F2_6 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F2_6 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_L3_1 a3 CLK VSS VSS sg13_lv_nmos W=0.325u L=0.13u m=1
+MP_L3_1 a3 CLK VDD VDD sg13_lv_pmos W=0.49u L=0.13u m=1
+MN_L3_2 a3 CLK VSS VSS sg13_lv_nmos W=0.325u L=0.13u m=1
+MP_L3_2 a3 CLK VDD VDD sg13_lv_pmos W=0.49u L=0.13u m=1
+MN_D3_1 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D3_1 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D3_2 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D3_2 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D3_3 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D3_3 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D3_4 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D3_4 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D3_5 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D3_5 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_D3_6 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_D3_6 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_E3_1 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
+MP_E3_1 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
+MN_E3_2 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
+MP_E3_2 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
+MN_E3_3 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
+MP_E3_3 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
+MN_E3_4 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
+MP_E3_4 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
+MN_E3_5 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
+MP_E3_5 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
+MN_E3_6 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
+MP_E3_6 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
+MN_F3_1 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F3_1 CLK6 e3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F3_2 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F3_2 CLK6 e3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F3_3 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F3_3 CLK6 e3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F3_4 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F3_4 CLK6 e3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F3_5 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F3_5 CLK6 e3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
+MN_F3_6 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
+MP_F3_6 CLK6 e3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 .ENDS

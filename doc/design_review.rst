@@ -5,8 +5,8 @@ edge-predict-sizer design review
 edge-predict-sizer is a library of Output Prediction Logic (OPL) row cells for
 IHP SG13G2 at 1.2 V, with the Python loop that sizes, draws, extracts and
 characterises them. Reviews of its plan have reported findings, and the
-findings of the first two reviews and the width finding of the fourth are
-listed here with the rule that the design adopts and the test or run that
+findings of the first two reviews and those of the fourth on the width holes
+and the routed chain block are listed here with the rule that the design adopts and the test or run that
 covers it.
 
 The parts that exist today are the row template, the circuit descriptions
@@ -47,14 +47,20 @@ fix column refer to edge-predict-sizer architecture.
        stage. The separation and Monte Carlo benches carry the block's loads,
        and the separation is measured again on the routed block's extracted
        phase nets (sections 1.3, 5, 6 and 7).
-     - Partly built (``plan:review:R1``). opl_phasegen takes six loads and
-       sizes each D and F stage for its own phase, and the five gap rows
-       ``gap12`` to ``gap56`` run at tt and ss with those loads hung on the
-       phases. The loads are still the provisional four CLK pins and 5 fF a
-       phase. The routed chain block now gives its phase nets in
-       build/block/phase_loads.md (16 CLK pins and 8 to 12 fF of wire a
-       phase), but the generator is not re-sized for them, and the routed
-       phase separation row is not written.
+     - Measured and repaired. Run at the routed chain block's loads (16 CLK
+       pins and 8.8 to 12.9 fF of wire, 57.6 to 61.7 fF a phase), the
+       generator sized for 17.2 fF missed every gap row, with CLK4 2.98
+       separations after CLK3 at tt. It is now sized for those loads, which
+       cells/sizes.toml takes from doc/phase_loads.md, and every gap row
+       passes at tt and ss on the extracted cell at a tt target of 28.5 ps,
+       the least that the tuner reaches within six-finger stages
+       (``plan:phasegen:target``). ``make block-steps`` runs
+       edge_predict_sizer.loadcheck on the block's fresh phase loads and fails
+       when any phase lies more than 10% from the sizing loads
+       (tests/test_loadcheck.py, with loads just inside and just past 10% in
+       both directions, a missing phase and garbled tables). The separation
+       on the routed block's own extracted phase nets is not measured yet
+       (``plan:review:R1``).
    * - R2
      - serious
      - Monte Carlo with 1,600 samples of 3 to 7 s takes 17 to 23 minutes on
@@ -310,10 +316,11 @@ The results of the two cases are given below.
 ===============================
 
 The fourth review ran the routed chain block and the sizing knobs on drawn
-cells (Design review of the plan, fourth review). The finding on the widths
-that the generator can draw is listed below. The review's other findings, on
-the phase loads, the pull-up knob, the chain delay and light loads, are not
-covered yet and stay on their own rows of signoff/pending.
+cells (Design review of the plan, fourth review). Its findings on the widths
+that the generator can draw and on the light load of the block's side copies
+are listed below, and its measurement of the phase loads is recorded under R1
+in section 1. The findings on the pull-up knob and the chain delay concern the
+chain bench and the sizing loop, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -345,3 +352,18 @@ covered yet and stay on their own rows of signoff/pending.
        listed misses. test_layout.py draws the former gaps, and
        test_variants.py passes opl_inv_1 with wn = 1.0 um and opl_a22oi_1
        with wp = wpre = 2.24 um through signoff's DRC, LVS, LEF and abutment.
+   * - Light load
+     - serious
+     - Every side copy of the chain block left its output open. With
+       extracted cells and the SPEF's capacitance the chain stages held
+       0.65 V or more, but the open side-copy outputs dipped to 0.45 V at tt
+       and 0.42 V at ss, and to 0.30 V with the SPEF's coupling, because a
+       gate glitches deepest when its own output carries almost no load.
+     - No OPL output of a block is left open. Each side copy drives the
+       input of an sg13g2_inv_1, the kit cell with the input devices of
+       opl_inv_1, whose own output stays open.
+     - test_block.py (``test_no_opl_output_is_open``) fails on any logic
+       cell whose Y drives no input pin, and the routed block passes
+       signoff's routed DRC and LVS with the sinks in place. The glitch depth
+       of the loaded side copies is measured by the transistor-level bench
+       of the routed block, which is not built yet.

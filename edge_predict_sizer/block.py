@@ -12,6 +12,7 @@ from .circuit import conducts
 TOP        = "opl_chains"
 FLOP       = "sg13g2_dfrbp_1"
 CLOCK_INV  = "sg13g2_inv_2"
+SIDE_SINK  = "sg13g2_inv_1"       # input devices of opl_inv_1, output left open
 TIE_CELLS  = {1: ("sg13g2_tiehi", "L_HI"), 0: ("sg13g2_tielo", "L_LO")}
 CHAIN_CELLS = ("opl_inv_1", "opl_nand2_1", "opl_nor3_1", "opl_a22oi_1")
 LEVELS     = phasegen.PHASES
@@ -138,10 +139,16 @@ def netlist(chain_cells=CHAIN_CELLS, levels=LEVELS, side_loads=SIDE_LOADS):
             lines.append(_instance(c.cell, f"{c.tag}_s{level}",
                                    [("Y", n[level]), (c.driven, n[level - 1]), *tied,
                                     ("CLK", f"CLK{level}")]))
+            # An OPL output is never left open, because a gate with no load on
+            # its output glitches deepest.
             for side in range(1, side_loads + 1):
-                lines.append(_instance(c.cell, f"{c.tag}_s{level}_side{side}",
-                                       [("Y", ""), (c.driven, n[level - 1]), *tied,
+                name = f"{c.tag}_s{level}_side{side}"
+                lines.append(f"    wire   {name}_y;")
+                lines.append(_instance(c.cell, name,
+                                       [("Y", f"{name}_y"), (c.driven, n[level - 1]), *tied,
                                         ("CLK", f"CLK{level}")]))
+                lines.append(_instance(SIDE_SINK, f"{name}_sink",
+                                       [("A", f"{name}_y"), ("Y", "")]))
         lines.append(_instance(FLOP, f"{c.tag}_capture",
                                [("Q", f"Q_{c.tag.upper()}"), ("Q_N", ""), ("CLK", "CLK_N"),
                                 ("D", n[levels]), ("RESET_B", "RESET_B")]))

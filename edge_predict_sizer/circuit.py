@@ -14,6 +14,7 @@ SIZES_FILE = Path(__file__).resolve().parent.parent / "cells" / "sizes.toml"
 SIZE_KEYS  = ("wn", "wp", "wfoot", "wpre")
 CELL_KEYS  = (*SIZE_KEYS, "reason")
 FILE_KEYS  = ("kit", "status", "run")
+TEXT_KEYS  = ("status", "run")      # file keys written into views and tables
 OWN_TABLES = ("opl_phasegen",)      # tables that their own module reads
 
 
@@ -202,7 +203,9 @@ def load_sizes(path=SIZES_FILE):
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise CircuitError(f"{path} not found")
-    except tomllib.TOMLDecodeError as err:
+    except ValueError as err:
+        # Text that is not UTF-8 and integers past Python's 4300-digit conversion
+        # limit raise a plain ValueError, not a TOMLDecodeError.
         raise CircuitError(f"{path} is not valid TOML: {err}")
     if "kit" not in data:
         raise CircuitError(f"{path} names no kit")
@@ -218,7 +221,27 @@ def load_sizes(path=SIZES_FILE):
         elif not isinstance(value, dict) and key not in FILE_KEYS:
             raise CircuitError(f"{path}: unknown key '{key}' (known: {', '.join(FILE_KEYS)}, "
                                f"and one table a cell)")
+
+    # file text
+    for key in TEXT_KEYS:
+        if key in data and not isinstance(data[key], str):
+            raise CircuitError(f"{path}: {key} must be text, not {data[key]!r}")
     return data
+
+
+def finite(value):
+    """A number of the sizes file as a float, or None where it is not finite.
+
+    An integer too large for a float counts as not finite, because math.isfinite
+    raises OverflowError on it.
+    """
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        return None
+    try:
+        number = float(value)
+    except OverflowError:
+        return None
+    return number if math.isfinite(number) else None
 
 
 def cell_sizes(data, name, path=SIZES_FILE):
@@ -228,10 +251,10 @@ def cell_sizes(data, name, path=SIZES_FILE):
     sizes = {}
     for key in SIZE_KEYS:
         value = entry.get(key)
-        if (not isinstance(value, (int, float)) or isinstance(value, bool)
-                or not math.isfinite(value) or value <= 0):
+        width = finite(value)
+        if width is None or width <= 0:
             raise CircuitError(f"{path}: {name}.{key} must be a positive width in um, not {value!r}")
-        sizes[key] = float(value)
+        sizes[key] = width
     return sizes
 
 

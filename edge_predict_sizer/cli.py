@@ -7,12 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import (block, cells, circuit, kit, layout, lef, phase, phasegen, phasesize, template,
-               variants, verilog, views)
+from . import (block, cells, circuit, kit, layout, lef, phase, phasegen, phasesize, root,
+               template, variants, verilog, views)
 
 ERRORS = (block.BlockError, circuit.CircuitError, kit.KitError, layout.LayoutError,
           lef.LefError, template.TemplateError, verilog.VerilogError, views.ViewError,
-          phase.PhaseMeasureError, variants.VariantError)
+          phase.PhaseMeasureError, variants.VariantError, root.RootError)
 
 
 def main(argv=None):
@@ -88,28 +88,31 @@ def main(argv=None):
     vary.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     args = parser.parse_args(argv)
 
-    root = Path.cwd()
+    # A command line must start in the project root, because build/ and the
+    # committed views are written relative to the current folder.  Callers that
+    # pass argv, the tests among them, run the verbs in project copies of their own.
     try:
+        project = root.check() if argv is None else Path.cwd()
         cells.check(getattr(args, "sizes", None) or circuit.SIZES_FILE)
         if args.command == "build":
             start = time.time()
-            views.build(root, args.cells, args.steps, args.sizes)
+            views.build(project, args.cells, args.steps, args.sizes)
             print(f"built {', '.join(args.steps)} in {time.time() - start:.1f} s")
         elif args.command == "phasegen":
-            size_phasegen(root, args)
+            size_phasegen(project, args)
         elif args.command == "block":
             path = block.write(args.out, args.chains, args.levels, args.side_loads)
             print(f"wrote {path}")
         elif args.command == "variant":
             requests = variants.expand(args.cell, args.assignments)
-            for variant in variants.make(root, requests, args.workers, args.sizes):
+            for variant in variants.make(project, requests, args.workers, args.sizes):
                 print(variant.netlist.as_posix())
         else:
-            changed, recorded = views.update(root)
+            changed, recorded = views.update(project)
             for change in changed:
                 mark = f" ({change.mark})" if change.mark else ""
-                print(f"{change.built.relative_to(root)} -> "
-                      f"{change.committed.relative_to(root)}{mark}")
+                print(f"{change.built.relative_to(project)} -> "
+                      f"{change.committed.relative_to(project)}{mark}")
             if not changed:
                 print("no committed file changes")
             if recorded:
@@ -124,10 +127,10 @@ def main(argv=None):
     return 0
 
 
-def size_phasegen(root, args):
+def size_phasegen(project, args):
     sizes_path = args.sizes or circuit.SIZES_FILE
     data = circuit.load_sizes(sizes_path)
-    folder = root / "build" / "phasesize"
+    folder = project / "build" / "phasesize"
     params, stages = phasegen.load_params(data.get(phasegen.NAME), sizes_path)
     shift = None
     if args.extracted:

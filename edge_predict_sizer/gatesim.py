@@ -8,10 +8,10 @@ import shutil
 import sys
 from pathlib import Path
 
-from . import kit, verilog
+from . import kit, root, verilog
 
 REPO         = Path(__file__).resolve().parent.parent
-MODEL_DIR    = REPO / "verilog"
+MODEL_DIR    = REPO / "build" / "verilog"
 BENCH_DIR    = REPO / "block"
 BENCH        = "chains_tb.v"
 MODEL        = "chains_model.v"
@@ -227,8 +227,14 @@ def main(argv=None):
     parser.add_argument("probes", help="probe include written with the netlist")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--models", default=str(MODEL_DIR),
-                        help="folder of the opl cell models (default: verilog/)")
+                        help="folder of the opl cell models (default: build/verilog/)")
     args = parser.parse_args(argv)
+    if argv is None:
+        try:
+            root.check()
+        except root.RootError as err:
+            print(f"error: {err}", file=sys.stderr)
+            return 2
 
     try:
         passed, failed = run(args.netlist, args.probes, args.out, model_dir=args.models)

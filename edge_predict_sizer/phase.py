@@ -7,7 +7,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import circuit, phasegen
+from . import circuit, kit, phasegen, root
 
 LEVEL = 0.5                         # share of VDD where an edge is timed
 LIMITS = (0.9, 1.1)                 # each gap over the corner's target
@@ -186,6 +186,13 @@ def report(data_path, corner, vdd, sizes_path=None):
 
 
 def main(argv=None):
+    # Only a command line is held to the project root, as in cli.main.
+    if argv is None:
+        try:
+            root.check()
+        except root.RootError as err:
+            print(f"error: {err}", file=sys.stderr)
+            return 1
     argv = sys.argv[1:] if argv is None else argv
     try:
         folder = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"])
@@ -202,8 +209,12 @@ def main(argv=None):
     try:
         for line in report(folder / DATA_FILE, corner, vdd):
             print(line)
-    except (PhaseMeasureError, circuit.CircuitError) as err:
+    except (PhaseMeasureError, circuit.CircuitError, kit.KitError) as err:
         print(f"error: {err}", file=sys.stderr)
+        return 1
+    except OSError as err:
+        where = f"{err.filename}: " if err.filename else ""
+        print(f"error: {where}{err.strerror or err}", file=sys.stderr)
         return 1
     return 0
 

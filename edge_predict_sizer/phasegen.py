@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from . import kit
-from .circuit import CircuitError, Device, Drawn
+from .circuit import CircuitError, Device, Drawn, finite
 
 NAME     = "opl_phasegen"
 PHASES   = 6
@@ -16,11 +16,12 @@ PORTS    = (*OUTPUTS, "CLK", "VDD", "VSS")
 
 ROLES      = ("L", "D", "E", "F")
 
-PARAM_KEYS = ("separation_tt_ps", "separation_ss_ps", "pins", "pin_cap_ff", "net_cap_ff",
-              "delay_tt_ps", "provisional", "run", "reason", "stages")
+PARAM_KEYS = ("separation_tt_ps", "separation_ss_ps", "load_source", "pins", "pin_cap_ff",
+              "net_cap_ff", "delay_tt_ps", "provisional", "run", "reason", "stages")
 OPTIONAL   = ("delay_tt_ps", "provisional", "run")
 EDGES      = ("rise", "fall")
 STAGE_KEYS = ("fingers", "wn", "wp")
+MAX_FINGERS = 16        # a stage, as the kit's widest inverter, sg13g2_inv_16
 
 
 class PhaseError(CircuitError):
@@ -69,6 +70,7 @@ class Params:
     pins: tuple                 # CLK pins on each phase
     pin_cap_ff: float
     net_cap_ff: tuple
+    load_source: str = ""
     provisional: str = ""
     reason: str = ""
     delay_tt_ps: dict = field(default_factory=dict)     # edge: delay of each phase behind CLK
@@ -82,7 +84,10 @@ class Params:
 def _number(value, what, path):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise PhaseError(f"{path}: {NAME}.{what} must be a number, not {value!r}")
-    return float(value)
+    number = finite(value)
+    if number is None:
+        raise PhaseError(f"{path}: {NAME}.{what} must be a finite number, not {value!r}")
+    return number
 
 
 def _six(values, what, path, whole=False):
@@ -93,10 +98,10 @@ def _six(values, what, path, whole=False):
                          f"of the {PHASES} phases")
     out = []
     for k, value in enumerate(values, 1):
-        if whole and (isinstance(value, bool) or not isinstance(value, int)):
+        number = _number(value, f"{what} of CLK{k}", path)
+        if whole and not isinstance(value, int):
             raise PhaseError(f"{path}: {NAME}.{what} of CLK{k} must be a whole number, "
                              f"not {value!r}")
-        number = _number(value, f"{what} of CLK{k}", path)
         if number < 0:
             raise PhaseError(f"{path}: {NAME}.{what} of CLK{k} is {value}; a load cannot be "
                              f"negative")
@@ -126,8 +131,12 @@ def load_params(entry, path, with_stages=True):
     pin_cap = _number(entry["pin_cap_ff"], "pin_cap_ff", path)
     if pin_cap <= 0:
         raise PhaseError(f"{path}: {NAME}.pin_cap_ff must be positive, not {pin_cap:g}")
+    source = entry["load_source"]
+    if not isinstance(source, str) or not source.strip():
+        raise PhaseError(f"{path}: {NAME}.load_source must name the phase load table that the "
+                         f"pins and net capacitance were taken from, not {source!r}")
     params = Params(separation, _six(entry["pins"], "pins", path, whole=True), pin_cap,
-                    _six(entry["net_cap_ff"], "net_cap_ff", path),
+                    _six(entry["net_cap_ff"], "net_cap_ff", path), source,
                     str(entry.get("provisional", "")), str(entry["reason"]),
                     load_delays(entry.get("delay_tt_ps"), path))
     return params, load_stages(entry["stages"], path) if with_stages else None
@@ -173,9 +182,9 @@ def load_stages(table, path):
                              f"{', '.join(STAGE_KEYS)}")
         fingers = entry["fingers"]
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1 \
-                or fingers % 2:
+                or fingers % 2 or fingers > MAX_FINGERS:
             raise PhaseError(f"{path}: {NAME}.stages.{name}.fingers must be a positive even "
-                             f"number, not {fingers!r}")
+                             f"number of at most {MAX_FINGERS}, not {fingers!r}")
         inp, out = TOPOLOGY[name]
         stage = Stage(name, inp, out, fingers,
                       _number(entry["wn"], f"stages.{name}.wn", path),

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from . import circuit, phasegen
+from . import circuit, kit, phasegen, root
 
 GENERATOR   = "edge_predict_sizer.phaseload"
 DRIVER      = "phasegen"
@@ -449,6 +449,12 @@ def main(argv=None):
     parser.add_argument("--out", default=OUT_FILE, help="Markdown report to write")
     parser.add_argument("--driver", default=DRIVER, help="instance of opl_phasegen")
     args = parser.parse_args(argv)
+    if argv is None:
+        try:
+            root.check()
+        except root.RootError as err:
+            print(f"error: {err}", file=sys.stderr)
+            return 1
 
     try:
         sizes = Path(args.sizes)
@@ -460,7 +466,7 @@ def main(argv=None):
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
-    except (PhaseLoadError, circuit.CircuitError, OSError) as err:
+    except (PhaseLoadError, circuit.CircuitError, kit.KitError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     print(text, end="")

@@ -146,13 +146,18 @@ def errors(times, goals):
             "E3": times[5] - times[2] - g[2] - g[3] - g[4]}
 
 
-def smallest_separation(params, folder, corner="tt"):
-    """A third of the fastest buffer delay of chain 1, with E1 at its widest."""
+def smallest_separation(params, folder, corner="tt", shift=None):
+    """A third of the fastest buffer delay of chain 1, with E1 at its widest.
+
+    shift, the drawn cell's gaps less the schematic's at this corner, moves
+    the buffer delay by what the drawing adds to CLK1 to CLK4.
+    """
     table = output_widths(params, {name: 2 * narrowest() for name in phasegen.STAGES})
     table.update(L1=LAG_LEAD, E1=STAGE_MAX, F1=STAGE_MAX)
     cell = phasegen.build(params, from_widths(table))
     times = simulate(cell, corner, folder)
-    return (times[3] - times[0]) / 3
+    drawn = sum(shift[:phasegen.CHAINS]) if shift else 0.0
+    return (times[3] - times[0] + drawn) / 3
 
 
 def check_target(corner, target, least):
@@ -162,7 +167,7 @@ def check_target(corner, target, least):
                          f"the buffer delay with E1 and F1 at {STAGE_MAX:g} um of nMOS)")
 
 
-def size(params, folder, goals=None, log=print, check=True):
+def size(params, folder, goals=None, log=print, check=True, shift=None):
     """Stages that give the five gap goals at tt, by default all the target.
 
     L2 and L3 set the lags and E1 to E3 the buffer delays.  Each is moved on
@@ -174,7 +179,8 @@ def size(params, folder, goals=None, log=print, check=True):
     target = params.separation_ps["tt"]
     if check:
         for corner in CORNERS:
-            least = smallest_separation(params, Path(folder) / f"least_{corner}", corner)
+            least = smallest_separation(params, Path(folder) / f"least_{corner}", corner,
+                                        shift[corner] if shift else None)
             check_target(corner, params.separation_ps[corner], least)
 
     goals = goals or [target] * (phasegen.PHASES - 1)
@@ -299,7 +305,7 @@ def balance(params, folder, shift=None, log=print):
     target = params.separation_ps["tt"]
     shift = shift or {corner: [0.0] * (phasegen.PHASES - 1) for corner in CORNERS}
     goals = [target - extra for extra in shift["tt"]]
-    stages, _ = size(params, folder, goals, log=log)
+    stages, _ = size(params, folder, goals, log=log, shift=shift)
     slow = phase.gaps(simulate(phasegen.build(params, stages), "ss", Path(folder) / "ss"))
     slow = [gap + extra for gap, extra in zip(slow, shift["ss"])]
     spread = [gap / (sum(slow) / len(slow)) - 1 for gap in slow]

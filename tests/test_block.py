@@ -24,6 +24,7 @@ PIN = re.compile(r"\.(\w+)\((\w*)\)")
 # Pins of the kit cells that the block uses, outputs first.
 KIT_PINS = {
     "sg13g2_dfrbp_1": (("Q", "Q_N"), ("CLK", "D", "RESET_B")),
+    "sg13g2_inv_1":   (("Y",), ("A",)),
     "sg13g2_inv_2":   (("Y",), ("A",)),
     "sg13g2_tiehi":   (("L_HI",), ()),
     "sg13g2_tielo":   (("L_LO",), ()),
@@ -85,9 +86,33 @@ def test_chain_runs_from_launch_to_capture(netlist):
             assert by_name[f"{tag}_s{level}"][driven] == names[level - 1]
             assert by_name[f"{tag}_s{level}"]["Y"] == names[level]
             sides = [pins for name, pins in by_name.items()
-                     if name.startswith(f"{tag}_s{level}_side")]
+                     if re.fullmatch(rf"{tag}_s{level}_side\d+", name)]
             assert len(sides) == block.SIDE_LOADS
-            assert all(pins[driven] == names[level - 1] and pins["Y"] == "" for pins in sides)
+            assert all(pins[driven] == names[level - 1] for pins in sides)
+
+
+def test_no_opl_output_is_open(netlist):
+    """Every logic cell's Y drives at least one input pin; a kit cell's may stay open."""
+    _, _, found = netlist
+    loaded = set()
+    for cell, _, pins in found:
+        _, inputs = pins_of(cell)
+        loaded |= {pins[pin] for pin in inputs if pins.get(pin)}
+    outputs = [(name, pins.get("Y", "")) for cell, name, pins in found if cell in cells.SPECS]
+    assert len(outputs) == len(block.CHAIN_CELLS) * block.LEVELS * (1 + block.SIDE_LOADS)
+    for name, net in outputs:
+        assert net and net in loaded, f"{name}.Y is open"
+
+
+def test_side_copy_drives_one_kit_sink(netlist):
+    _, _, found = netlist
+    by_name = {name: (cell, pins) for cell, name, pins in found}
+    sides = [name for cell, name, _ in found if cell in cells.SPECS and "_side" in name]
+    assert sides
+    for name in sides:
+        cell, pins = by_name[f"{name}_sink"]
+        assert cell == block.SIDE_SINK
+        assert pins == {"A": by_name[name][1]["Y"], "Y": ""}
 
 
 def test_no_input_floats(netlist):

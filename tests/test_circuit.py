@@ -314,6 +314,9 @@ def test_cdl_pins(library, tmp_path):
     ("sizes_missing_width.toml",  CircuitError, r"opl_nand2_1\.wpre must be a positive width in um, not None"),
     ("sizes_text_width.toml",     CircuitError, r"opl_nand2_1\.wp must be a positive width in um, not '1\.12'"),
     ("sizes_nokit.toml",          kit.KitError, r"kit 'nokit' is not supported"),
+    ("sizes_status_number.toml",  CircuitError, r"sizes_status_number\.toml: status must be text, not nan"),
+    ("sizes_huge_width.toml",     CircuitError, r"opl_nand2_1\.wn must be a positive width in um, not 10{400}$"),
+    ("sizes_long_integer.toml",   CircuitError, r"sizes_long_integer\.toml is not valid TOML: Exceeds the limit"),
 ])
 def test_bad_sizes_file(case, error, message):
     with pytest.raises(error, match=message):

@@ -3,13 +3,17 @@
 # ---------------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from edge_predict_sizer import block, circuit, cli, phasesize, variants, views
 
+ROOT      = Path(__file__).resolve().parent.parent
 CASES     = Path(__file__).parent / "cases"
 ZERO      = CASES / "sizes_stage_zero_fingers.toml"
 COMMITTED = circuit.SIZES_FILE
@@ -48,7 +52,7 @@ def test_zero_fingers_stop_every_verb_before_it_runs(guarded, capsys, verb):
     assert cli.main(VERBS[verb]) == 1
     err = capsys.readouterr().err.strip().splitlines()
     assert err == [f"error: {ZERO}: opl_phasegen.stages.F3.fingers must be a positive even "
-                   f"number, not 0"]
+                   f"number of at most 16, not 0"]
     assert not (guarded / "build").exists()
 
 
@@ -61,7 +65,7 @@ STAGES = "L1, D1, E1, F1, L2, D2, E2, F2, L3, D3, E3, F3"
     ("sizes_stage_missing.toml", f"opl_phasegen.stages lacks D2 (stages: {STAGES})"),
     ("sizes_stage_text_width.toml", "opl_phasegen.stages.E2.wn must be a number, not '0.440'"),
     ("sizes_stage_zero_fingers.toml", "opl_phasegen.stages.F3.fingers must be a positive even "
-                                      "number, not 0"),
+                                      "number of at most 16, not 0"),
 ])
 @pytest.mark.parametrize("verb", ["phasegen", "build"])
 def test_stage_entries_are_named(guarded, capsys, case, message, verb):
@@ -87,6 +91,91 @@ def test_committed_sizes_pass_the_check(guarded, monkeypatch, capsys):
     monkeypatch.setattr(block, "write", lambda *args: written.append(args) or Path("x.v"))
     assert cli.main(["block"]) == 0
     assert len(written) == 1
+
+
+# ---- numbers that are not finite ------------------------------------------
+
+UNBOUNDED = {
+    "sizes_phasegen_separation_nan.toml":    "opl_phasegen.separation_tt_ps must be a finite "
+                                             "number, not nan",
+    "sizes_phasegen_separation_ss_inf.toml": "opl_phasegen.separation_ss_ps must be a finite "
+                                             "number, not inf",
+    "sizes_phasegen_pin_cap_inf.toml":       "opl_phasegen.pin_cap_ff must be a finite number, "
+                                             "not inf",
+    "sizes_phasegen_pins_inf.toml":          "opl_phasegen.pins of CLK5 must be a finite number, "
+                                             "not inf",
+    "sizes_phasegen_net_cap_minus_inf.toml": "opl_phasegen.net_cap_ff of CLK2 must be a finite "
+                                             "number, not -inf",
+    "sizes_phasegen_net_cap_nan.toml":       "opl_phasegen.net_cap_ff of CLK6 must be a finite "
+                                             "number, not nan",
+    "sizes_phasegen_delay_nan.toml":         "opl_phasegen.delay_tt_ps.rise of CLK3 must be a "
+                                             "finite number, not nan",
+    "sizes_phasegen_delay_fall_inf.toml":    "opl_phasegen.delay_tt_ps.fall of CLK6 must be a "
+                                             "finite number, not inf",
+    "sizes_phasegen_stage_wn_nan.toml":      "opl_phasegen.stages.L1.wn must be a finite number, "
+                                             "not nan",
+    "sizes_phasegen_stage_wp_inf.toml":      "opl_phasegen.stages.E3.wp must be a finite number, "
+                                             "not inf",
+    "sizes_status_number.toml":              "status must be text, not nan",
+    "sizes_huge_width.toml":                 f"opl_nand2_1.wn must be a positive width in um, "
+                                             f"not 1{'0' * 400}",
+}
+
+
+@pytest.mark.parametrize("case", UNBOUNDED)
+def test_number_not_finite_stops_the_build(guarded, capsys, case):
+    assert cli.main(["build", "--sizes", str(CASES / case), "--steps", "circuit"]) == 1
+    err = capsys.readouterr().err.splitlines()
+    assert err == [f"error: {CASES / case}: {UNBOUNDED[case]}"]
+    assert not (guarded / "build").exists()
+
+
+@pytest.mark.parametrize("verb", VERBS)
+def test_number_not_finite_stops_every_verb(guarded, monkeypatch, capsys, verb):
+    case = CASES / "sizes_phasegen_delay_nan.toml"
+    monkeypatch.setattr(circuit, "SIZES_FILE", case)
+    command = [str(case) if word == str(ZERO) else word for word in VERBS[verb]]
+    assert cli.main(command) == 1
+    err = capsys.readouterr().err.splitlines()
+    assert err == [f"error: {case}: {UNBOUNDED[case.name]}"]
+    assert not (guarded / "build").exists()
+
+
+def test_number_not_finite_stops_the_sizing_before_it_simulates(guarded, capsys):
+    case = CASES / "sizes_phasegen_stage_wn_nan.toml"
+    assert cli.main(["phasegen", "--sizes", str(case)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"error: {case}: {UNBOUNDED[case.name]}"]
+    assert not (guarded / "build" / "phasesize").exists()
+
+
+def test_integer_past_the_conversion_limit_is_one_line(guarded, capsys):
+    case = CASES / "sizes_long_integer.toml"
+    assert cli.main(["build", "--sizes", str(case), "--steps", "circuit"]) == 1
+    err = capsys.readouterr().err.splitlines()
+    assert len(err) == 1
+    assert err[0].startswith(f"error: {case} is not valid TOML: Exceeds the limit")
+
+
+@pytest.fixture
+def project_copy(tmp_path):
+    """A project root of its own, so a build that ran past the check would write there."""
+    shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    (tmp_path / "cells").mkdir()
+    shutil.copy(COMMITTED, tmp_path / "cells")
+    return tmp_path
+
+
+@pytest.mark.parametrize("case", UNBOUNDED)
+def test_command_line_stops_on_a_number_not_finite_within_seconds(project_copy, case):
+    start = time.monotonic()
+    ran = subprocess.run([sys.executable, "-m", "edge_predict_sizer.cli", "build",
+                          "--sizes", str(CASES / case)],
+                         cwd=project_copy, capture_output=True, text=True, timeout=60)
+    took = time.monotonic() - start
+    assert ran.returncode == 1, ran.stdout + ran.stderr
+    assert ran.stderr.splitlines() == [f"error: {CASES / case}: {UNBOUNDED[case]}"]
+    assert took < 20
+    assert not (project_copy / "build").exists()
 
 
 # ---- help -----------------------------------------------------------------

@@ -2,6 +2,7 @@
 # test_gatesim.py : gate-level simulation of the chain block
 # ---------------------------------------------------------------------------
 
+import inspect
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from edge_predict_sizer import block, gatesim, kit
+from edge_predict_sizer import block, cells, gatesim, kit, verilog
 
 REPO   = Path(__file__).resolve().parent.parent
 FAULTS = Path(__file__).parent / "faults"
@@ -17,6 +18,15 @@ FAULTS = Path(__file__).parent / "faults"
 # 16 values each after its complement, 2 periods to flush, 3 checks a period
 PERIODS = 2 * 2 ** 4 + 2
 CHECKS  = PERIODS * 3 * 4
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    """Cell models written as the build writes them into build/verilog."""
+    chosen, _ = cells.load(None)
+    folder = tmp_path_factory.mktemp("verilog")
+    verilog.write_all(chosen, folder)
+    return folder
 
 
 @pytest.fixture
@@ -32,19 +42,20 @@ def failure_lines(folder):
 
 # ---- whole bench ----------------------------------------------------------
 
-def test_generated_block_passes(generated, tmp_path):
+def test_generated_block_passes(generated, models, tmp_path):
     netlist, probes = generated
-    assert gatesim.run(netlist, probes, tmp_path / "sim") == (CHECKS, 0)
+    assert gatesim.run(netlist, probes, tmp_path / "sim", model_dir=models) == (CHECKS, 0)
     assert failure_lines(tmp_path / "sim") == []
 
 
-def test_command_line_passes(generated, tmp_path, capsys):
+def test_command_line_passes(generated, models, tmp_path, capsys):
     netlist, probes = generated
-    assert gatesim.main([str(netlist), str(probes), "--out", str(tmp_path / "sim")]) == 0
+    assert gatesim.main([str(netlist), str(probes), "--models", str(models),
+                         "--out", str(tmp_path / "sim")]) == 0
     assert capsys.readouterr().out == f"block bench: {CHECKS} passed, 0 failed\n"
 
 
-def test_inverted_model_output_names_one_chain(generated, tmp_path):
+def test_inverted_model_output_names_one_chain(generated, models, tmp_path):
     netlist, probes = generated
     tree = tmp_path / "tree"
     shutil.copytree(REPO / "block", tree / "block")
@@ -52,7 +63,8 @@ def test_inverted_model_output_names_one_chain(generated, tmp_path):
                              cwd=tree, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
-    passed, failed = gatesim.run(netlist, probes, tmp_path / "sim", bench_dir=tree / "block")
+    passed, failed = gatesim.run(netlist, probes, tmp_path / "sim", model_dir=models,
+                                 bench_dir=tree / "block")
     assert (passed, failed) == (CHECKS - PERIODS, PERIODS)
     lines = failure_lines(tmp_path / "sim")
     assert lines
@@ -60,7 +72,7 @@ def test_inverted_model_output_names_one_chain(generated, tmp_path):
     assert all(", q " in line for line in lines)
 
 
-def test_swapped_stage_wire_fails(generated, tmp_path, capsys):
+def test_swapped_stage_wire_fails(generated, models, tmp_path, capsys):
     netlist, probes = generated
     text = netlist.read_text()
     pairs = {"opl_inv_1 inv_s3 (.Y(inv_n3), .A(inv_n2)":
@@ -72,7 +84,8 @@ def test_swapped_stage_wire_fails(generated, tmp_path, capsys):
         text = text.replace(old, new)
     netlist.write_text(text)
 
-    assert gatesim.main([str(netlist), str(probes), "--out", str(tmp_path / "sim")]) == 1
+    assert gatesim.main([str(netlist), str(probes), "--models", str(models),
+                         "--out", str(tmp_path / "sim")]) == 1
     found = gatesim.COUNT_LINE.fullmatch(capsys.readouterr().out.strip())
     assert int(found.group(2)) > 0
     chains = {re.search(r"chain (\d+),", line).group(1)
@@ -80,7 +93,7 @@ def test_swapped_stage_wire_fails(generated, tmp_path, capsys):
     assert chains <= {"0", "1"} and chains
 
 
-def test_stopped_bench_fails(generated, tmp_path):
+def test_stopped_bench_fails(generated, models, tmp_path):
     netlist, probes = generated
     bench = tmp_path / "bench"
     shutil.copytree(REPO / "block", bench)
@@ -88,10 +101,10 @@ def test_stopped_bench_fails(generated, tmp_path):
     text = text.replace("endmodule", '    initial #30 $fatal(1, "bench stopped");\n\nendmodule')
     (bench / gatesim.BENCH).write_text(text)
     with pytest.raises(gatesim.GateSimError, match="(?s)vvp failed on the bench of .*bench stopped"):
-        gatesim.run(netlist, probes, tmp_path / "sim", bench_dir=bench)
+        gatesim.run(netlist, probes, tmp_path / "sim", model_dir=models, bench_dir=bench)
 
 
-def test_endless_bench_is_stopped(generated, tmp_path, monkeypatch):
+def test_endless_bench_is_stopped(generated, models, tmp_path, monkeypatch):
     netlist, probes = generated
     monkeypatch.setattr(gatesim, "TOOL_TIMEOUT", 2)
     bench = tmp_path / "bench"
@@ -101,14 +114,32 @@ def test_endless_bench_is_stopped(generated, tmp_path, monkeypatch):
             "    always @(spin) spin <= !spin;\n\nendmodule")
     (bench / gatesim.BENCH).write_text(text.replace("endmodule", spin))
     with pytest.raises(gatesim.GateSimError, match="vvp on the bench of .* did not finish in 2 s"):
-        gatesim.run(netlist, probes, tmp_path / "sim", bench_dir=bench)
+        gatesim.run(netlist, probes, tmp_path / "sim", model_dir=models, bench_dir=bench)
 
 
-def test_broken_netlist_fails(generated, tmp_path):
+def test_broken_netlist_fails(generated, models, tmp_path):
     netlist, probes = generated
     netlist.write_text(netlist.read_text().replace("endmodule", "wire ;\nendmodule"))
     with pytest.raises(gatesim.GateSimError, match="iverilog rejected the bench of"):
-        gatesim.run(netlist, probes, tmp_path / "sim")
+        gatesim.run(netlist, probes, tmp_path / "sim", model_dir=models)
+
+
+# ---- model folder ---------------------------------------------------------
+
+def test_default_models_are_the_built_ones(tmp_path, monkeypatch):
+    built = REPO / "build" / "verilog"
+    assert inspect.signature(gatesim.run).parameters["model_dir"].default == built
+
+    given = {}
+
+    def record(netlist, probes, folder, model_dir):
+        given["models"] = Path(model_dir)
+        return 1, 0
+
+    monkeypatch.setattr(gatesim, "run", record)
+    assert gatesim.main(["opl_chains_routed.v", "opl_chains_probes.vh",
+                         "--out", str(tmp_path / "sim")]) == 0
+    assert given["models"] == built
 
 
 # ---- missing inputs -------------------------------------------------------
@@ -146,13 +177,13 @@ def test_probes_one_stage_short(generated, tmp_path):
         gatesim.run(netlist, probes, tmp_path / "sim")
 
 
-def test_missing_cell_model(generated, tmp_path):
+def test_missing_cell_model(generated, models, tmp_path):
     netlist, probes = generated
-    models = tmp_path / "models"
-    shutil.copytree(REPO / "verilog", models)
-    (models / "opl_nor3_1.v").unlink()
+    partial = tmp_path / "models"
+    shutil.copytree(models, partial)
+    (partial / "opl_nor3_1.v").unlink()
     with pytest.raises(gatesim.GateSimError, match=r"model of opl_nor3_1 .* not found"):
-        gatesim.run(netlist, probes, tmp_path / "sim", model_dir=models)
+        gatesim.run(netlist, probes, tmp_path / "sim", model_dir=partial)
 
 
 def kit_verilog():

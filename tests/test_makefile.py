@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_makefile.py : Python 3.12 choice and the test target's step log
+# test_makefile.py : Python 3.12 choice, step log and block steps
 # ---------------------------------------------------------------------------
 
 import os
@@ -40,6 +40,11 @@ def fake_python(folder, code):
     python.write_text(f"#!/bin/sh\nexit {code}\n")
     python.chmod(0o755)
     return python
+
+
+def commands(lines):
+    """Recipe lines with their continued lines joined."""
+    return "\n".join(lines).replace("\\\n", " ").splitlines()
 
 
 def venv_line(lines):
@@ -99,3 +104,35 @@ def test_step_log_started_first():
     steps = [match.group(1) for line in lines
              if (match := re.search(r"tools/steptime\.py (\S+)", line))]
     assert steps == ["--start", "install", "views", "block", "scan", "pytest", "signoff"]
+
+
+# ---- block steps ----------------------------------------------------------
+
+def test_block_steps_make_venv_first(tmp_path):
+    for name in ("Makefile", "pyproject.toml"):
+        shutil.copy(ROOT / name, tmp_path / name)
+    result = subprocess.run([MAKE, "-n", "-f", "Makefile", "block-steps"], cwd=tmp_path,
+                            env=make_env(python312="/nonexistent/python3.12"),
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    lines = commands(result.stdout.splitlines())
+    netlist = [index for index, line in enumerate(lines)
+               if "-m edge_predict_sizer.cli block " in line]
+    assert len(netlist) == 1, lines
+    assert lines.index(venv_line(lines)) < netlist[0]
+    assert not any("-m edge_predict_sizer.cli build" in line for line in lines)
+
+
+def test_block_bench_runs_built_models():
+    lines = [line for line in commands(dry_run("block-steps"))
+             if "-m edge_predict_sizer.gatesim " in line]
+    assert len(lines) == 1
+    assert re.search(r" --models build/verilog(\s|$)", lines[0]), lines[0]
+
+
+def test_block_flow_runs_through_flowrun():
+    lines = [line for line in commands(dry_run("block-steps")) if "openroad " in line]
+    assert len(lines) == 1
+    assert re.search(r"\.venv/bin/python -m edge_predict_sizer\.flowrun "
+                     r"--log build/block/flow\.log -- +openroad .* block/flow\.tcl$", lines[0]), \
+        lines[0]

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import math
 import os
 import re
 import shutil
@@ -217,6 +218,26 @@ def test_post_script_fails_without_waveforms_or_corner(tmp_path):
     assert "not a voltage" in run_post(tmp_path, vdd="high").stderr
 
 
+@pytest.mark.parametrize("case, message", [
+    ("sizes_phasegen_delay_nan.toml", "opl_phasegen.delay_tt_ps.rise of CLK3 must be a finite "
+                                      "number, not nan"),
+    ("sizes_phasegen_pin_cap_inf.toml", "opl_phasegen.pin_cap_ff must be a finite number, "
+                                        "not inf"),
+    ("sizes_nokit.toml", "kit 'nokit' is not supported"),
+])
+def test_post_script_names_a_bad_sizes_entry_in_one_line(tmp_path, monkeypatch, capsys, case,
+                                                         message):
+    write_waves(tmp_path / phase.DATA_FILE, STARTS)
+    monkeypatch.setattr(circuit, "SIZES_FILE", CASES / case)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert phase.main([str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    err = captured.err.splitlines()
+    assert len(err) == 1 and err[0].startswith("error: ") and message in err[0], captured
+    assert captured.out == ""
+
+
 # ---- bench verdict --------------------------------------------------------
 
 def sim_text(tt, ss):
@@ -274,8 +295,8 @@ def entry():
 def test_committed_parameters_load():
     params, stages = phasegen.load_params(entry(), "sizes")
     assert [s.name for s in stages] == list(phasegen.STAGES)
-    assert params.loads_ff == tuple(n * params.pin_cap_ff + c
-                                    for n, c in zip(params.pins, params.net_cap_ff))
+    assert params.loads_ff == pytest.approx([n * params.pin_cap_ff + c
+                                             for n, c in zip(params.pins, params.net_cap_ff)])
 
 
 @pytest.mark.parametrize("key, value, message", [
@@ -294,6 +315,20 @@ def test_committed_parameters_load():
      "fall of CLK2 is 0"),
     ("delay_tt_ps", {"rise": [40.0] * 5 + [-1.0], "fall": [40.0] * 6}, "cannot be negative"),
     ("delay_tt_ps", {"rise": [40.0] * 5 + ["late"], "fall": [40.0] * 6}, "must be a number"),
+    ("separation_tt_ps", math.nan, "separation_tt_ps must be a finite number, not nan"),
+    ("separation_ss_ps", math.inf, "separation_ss_ps must be a finite number, not inf"),
+    ("pin_cap_ff", math.inf, "pin_cap_ff must be a finite number, not inf"),
+    pytest.param("pin_cap_ff", 10 ** 400, "pin_cap_ff must be a finite number, not 1000",
+                 id="pin_cap_ff-past-a-float"),
+    ("pins", [4, 4, 4, 4, 4, math.nan], "pins of CLK6 must be a finite number, not nan"),
+    ("net_cap_ff", [5.0, -math.inf, 5.0, 5.0, 5.0, 5.0],
+     "net_cap_ff of CLK2 must be a finite number, not -inf"),
+    ("net_cap_ff", [5.0, 5.0, 5.0, 5.0, 5.0, math.nan],
+     "net_cap_ff of CLK6 must be a finite number, not nan"),
+    ("delay_tt_ps", {"rise": [40.0, 40.0, math.nan, 40.0, 40.0, 40.0], "fall": [40.0] * 6},
+     "delay_tt_ps.rise of CLK3 must be a finite number, not nan"),
+    ("delay_tt_ps", {"rise": [40.0] * 6, "fall": [40.0] * 5 + [math.inf]},
+     "delay_tt_ps.fall of CLK6 must be a finite number, not inf"),
 ])
 def test_parameters_past_their_limits_fail(key, value, message):
     table = entry()
@@ -313,15 +348,27 @@ def test_zero_loads_are_allowed():
 @pytest.mark.parametrize("change, message", [
     ({"fingers": 3}, "positive even number"),
     ({"fingers": 0}, "positive even number"),
+    ({"fingers": 18}, "positive even number of at most 16, not 18"),
+    ({"fingers": 10 ** 9}, "positive even number of at most 16"),
     ({"wn": 0.0}, "wn must be a positive width in um, not 0"),
     ({"wp": -0.5}, "wp must be a positive width in um, not -0.5"),
     ({"wn": "wide"}, "must be a number"),
+    ({"wn": math.nan}, "stages.F3.wn must be a finite number, not nan"),
+    ({"wp": math.inf}, "stages.F3.wp must be a finite number, not inf"),
+    ({"wp": -math.inf}, "stages.F3.wp must be a finite number, not -inf"),
 ])
 def test_stages_past_their_limits_fail(change, message):
     table = entry()
     table["stages"]["F3"] = {**table["stages"]["F3"], **change}
     with pytest.raises(phasegen.PhaseError, match=message):
         phasegen.load_params(table, "sizes")
+
+
+def test_sixteen_fingers_are_allowed():
+    table = entry()
+    table["stages"]["F3"] = {**table["stages"]["F3"], "fingers": 16}
+    _, stages = phasegen.load_params(table, "sizes")
+    assert stages[-1].fingers == 16
 
 
 def test_missing_stage_fails():
@@ -424,6 +471,7 @@ def test_phasegen_command_refuses_a_garbled_sizes_file(capsys):
 def test_stage_pinned_at_its_narrowest_is_named(monkeypatch, tmp_path):
     """A lag that stays short with L3 at its narrowest ends the tuning with L3 named."""
     params, _ = phasegen.load_params(entry(), "sizes")
+    params.separation_ps["tt"] = 25.0       # the made-up rises below are set for 25 ps
     monkeypatch.setattr(phasesize, "smallest_separation", lambda *args: 20.0)
     monkeypatch.setattr(phasesize, "simulate",
                         lambda cell, *args: [50.0, 75.0, 90.0, 125.0, 150.0, 165.0])

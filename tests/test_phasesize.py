@@ -17,6 +17,7 @@ def params():
     data = circuit.load_sizes(circuit.SIZES_FILE)
     loaded, _ = phasegen.load_params(copy.deepcopy(data[phasegen.NAME]), "sizes",
                                      with_stages=False)
+    loaded.separation_ps = {"tt": TARGET, "ss": 1.6 * TARGET}
     return loaded
 
 
@@ -134,7 +135,31 @@ def test_balance_checks_the_targets_once(chains, monkeypatch, tmp_path):
     chains(offsets={"L3": 0.3})
     corners = []
     monkeypatch.setattr(phasesize, "smallest_separation",
-                        lambda params, folder, corner: corners.append(corner) or 20.0)
+                        lambda params, folder, corner, shift=None:
+                        corners.append(corner) or 20.0)
     stages, fast, slow = phasesize.balance(params(), tmp_path, log=lambda line: None)
     assert corners == list(phasesize.CORNERS)
     assert len(fast) == len(slow) == phasegen.PHASES - 1
+
+
+# ---- least separation -----------------------------------------------------
+
+def test_least_separation_takes_the_drawn_offsets(monkeypatch, tmp_path):
+    # chain 1's buffer delay is 160 - 70 = 90 ps; the drawing takes 4 + 2 - 3 = 3 ps off it
+    monkeypatch.setattr(phasesize, "simulate",
+                        lambda cell, corner, folder, netlist=None: [70.0, 95, 120, 160, 185, 210])
+    plain = phasesize.smallest_separation(params(), tmp_path, "tt")
+    drawn = phasesize.smallest_separation(params(), tmp_path, "tt", [-4.0, -2.0, 3.0, 9.0, 9.0])
+    assert plain == pytest.approx(30.0)
+    assert drawn == pytest.approx(29.0)
+
+
+def test_balance_checks_the_drawn_cell_against_its_least(chains, monkeypatch, tmp_path):
+    chains(offsets={"L3": 0.3})
+    seen = {}
+    monkeypatch.setattr(phasesize, "smallest_separation",
+                        lambda params, folder, corner, shift=None:
+                        seen.setdefault(corner, shift) and 20.0)
+    shift = {"tt": [0.1, -0.1, 0.0, 0.2, 0.0], "ss": [0.2, -0.1, 0.1, 0.0, 0.0]}
+    phasesize.balance(params(), tmp_path, shift, log=lambda line: None)
+    assert seen == shift

@@ -146,7 +146,7 @@ def test_one_variant_for_equal_requests():
     (["opl_inv_1", "wp=1", "wp=2"], r"wp is given twice"),
     (["opl_inv_1", "wp=1.0,0.2"], r"with wp=0\.2: opl_inv_1\.wp = 0\.2 um is narrower"),
     (["opl_phasegen", "L1.fingers=3"], r"opl_phasegen\.stages\.L1\.fingers must be a positive "
-                                       r"even number, not 3"),
+                                       r"even number of at most 16, not 3"),
     (["opl_phasegen", "L1.wn=0.2"], r"with L1\.wn=0\.2: opl_phasegen\.stages\.L1\.wn = 0\.2 um "
                                     r"is narrower"),
     (["opl_inv_1", "wp=1", "--workers", "0"], r"worker count must be a whole number of at "

@@ -22,6 +22,7 @@ wpre  = 0.9
 [opl_phasegen]
 separation_tt_ps = 25.0
 separation_ss_ps = 41.1
+load_source      = "doc/phase_loads.md"
 pins             = [4, 4, 4, 4, 4, 4]
 pin_cap_ff       = 3.75
 net_cap_ff       = [5.0, 5.0, 5.0, 5.0, 5.0, 5.0]

@@ -1,0 +1,55 @@
+# ---------------------------------------------------------------------------
+# root.py : commands held to the project root
+# ---------------------------------------------------------------------------
+
+import re
+import tomllib
+from pathlib import Path
+
+PROJECT  = "edge-predict-sizer"
+SIZES    = Path("cells") / "sizes.toml"
+MANIFEST = "pyproject.toml"
+
+
+class RootError(Exception):
+    pass
+
+
+def _normal(name):
+    # Package names compare as pip does, so edge_predict_sizer in pyproject.toml matches.
+    return re.sub(r"[-_.]+", "-", name).lower()
+
+
+def is_root(folder):
+    """True where folder holds the sizes file and the project's own pyproject.toml."""
+    folder = Path(folder)
+    if not (folder / SIZES).is_file():
+        return False
+    try:
+        data = tomllib.loads((folder / MANIFEST).read_text())
+    except (OSError, ValueError):
+        return False
+    project = data.get("project")
+    name = project.get("name") if isinstance(project, dict) else None
+    return isinstance(name, str) and _normal(name) == PROJECT
+
+
+def find(folder):
+    """The project root at or above folder, or None."""
+    folder = Path(folder).resolve()
+    for candidate in (folder, *folder.parents):
+        if is_root(candidate):
+            return candidate
+    return None
+
+
+def check(folder=None):
+    """The current folder (or folder), which must be the project root."""
+    here = Path.cwd() if folder is None else Path(folder)
+    if is_root(here):
+        return here
+    found = find(here)
+    if found:
+        raise RootError(f"run {PROJECT} from the project root {found}, not {here}")
+    raise RootError(f"run {PROJECT} from the project root, the folder that holds {SIZES} "
+                    f"and the project's {MANIFEST}, not {here}")

@@ -229,12 +229,10 @@ def main(argv=None):
     parser.add_argument("--models", default=str(MODEL_DIR),
                         help="folder of the opl cell models (default: build/verilog/)")
     args = parser.parse_args(argv)
-    if argv is None:
-        try:
-            root.check()
-        except root.RootError as err:
-            print(f"error: {err}", file=sys.stderr)
-            return 2
+    refusal = root.refusal(argv)
+    if refusal:
+        print(refusal, file=sys.stderr)
+        return 2
 
     try:
         passed, failed = run(args.netlist, args.probes, args.out, model_dir=args.models)

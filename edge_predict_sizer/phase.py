@@ -186,13 +186,10 @@ def report(data_path, corner, vdd, sizes_path=None):
 
 
 def main(argv=None):
-    # Only a command line is held to the project root, as in cli.main.
-    if argv is None:
-        try:
-            root.check()
-        except root.RootError as err:
-            print(f"error: {err}", file=sys.stderr)
-            return 1
+    refusal = root.refusal(argv)
+    if refusal:
+        print(refusal, file=sys.stderr)
+        return 1
     argv = sys.argv[1:] if argv is None else argv
     try:
         folder = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"])

@@ -449,12 +449,10 @@ def main(argv=None):
     parser.add_argument("--out", default=OUT_FILE, help="Markdown report to write")
     parser.add_argument("--driver", default=DRIVER, help="instance of opl_phasegen")
     args = parser.parse_args(argv)
-    if argv is None:
-        try:
-            root.check()
-        except root.RootError as err:
-            print(f"error: {err}", file=sys.stderr)
-            return 1
+    refusal = root.refusal(argv)
+    if refusal:
+        print(refusal, file=sys.stderr)
+        return 1
 
     try:
         sizes = Path(args.sizes)

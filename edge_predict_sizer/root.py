@@ -43,9 +43,17 @@ def find(folder):
     return None
 
 
+PACKAGE_ROOT = Path(__file__).resolve().parent.parent
+
+
 def check(folder=None):
     """The current folder (or folder), which must be the project root."""
     here = Path.cwd() if folder is None else Path(folder)
+    # The sizes file is read beside the package, so a command run from a copy
+    # of the project with another copy's package would mix the two.
+    if is_root(PACKAGE_ROOT) and is_root(here) and here.resolve() != PACKAGE_ROOT:
+        raise RootError(f"run {PROJECT} from the project root of its own package, "
+                        f"{PACKAGE_ROOT}, not {here}")
     if is_root(here):
         return here
     found = find(here)
@@ -53,3 +61,18 @@ def check(folder=None):
         raise RootError(f"run {PROJECT} from the project root {found}, not {here}")
     raise RootError(f"run {PROJECT} from the project root, the folder that holds {SIZES} "
                     f"and the project's {MANIFEST}, not {here}")
+
+
+def refusal(argv):
+    """Error line for a command run outside the root, or None.
+
+    Only a command line is held to the root (argv None); code that calls a
+    main with its own arguments has chosen its folder.
+    """
+    if argv is not None:
+        return None
+    try:
+        check()
+    except RootError as err:
+        return f"error: {err}"
+    return None

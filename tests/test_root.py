@@ -99,3 +99,17 @@ def test_block_steps_from_the_tests_folder_are_refused(arguments, status):
     assert ran.stderr.splitlines() == [f"error: run edge-predict-sizer from the project root "
                                        f"{ROOT}, not {TESTS}"]
     assert not (TESTS / "build").exists() and not (TESTS / "sim").exists()
+
+
+def test_copy_of_the_project_with_another_package_is_refused(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "pyproject.toml", copy)
+    shutil.copy(ROOT / "cells" / "sizes.toml", copy / "cells")
+    ran = run(["-c", "import sys; from edge_predict_sizer import cli; sys.exit(cli.main())",
+               "build", "--cells", "opl_inv_1", "--steps", "layout"], copy,
+              dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert ran.returncode == 1, ran.stdout + ran.stderr
+    assert ran.stderr.splitlines() == [f"error: run edge-predict-sizer from the project root "
+                                       f"of its own package, {ROOT}, not {copy}"]
+    assert not (copy / "build").exists()

@@ -41,7 +41,7 @@ A strip whose column nets no plan wires at any width, found once with unlimited 
 
 opl_phasegen gives six clocks spaced by one separation from three interleaved chains of inverters (Output Prediction Logic, section IV, figure 12). Chain k has four stages: L (CLK to ak), D (ak to CLKk), E (CLKk to ek) and F (ek to CLK(k+3)). L2 and L3 are narrower than L1, so that chain 2 lags chain 1 by one separation and chain 3 by two, and E sets each chain's buffer delay to three separations. D and F are sized for their own phase's load, 0.25 and 0.15 um of nMOS per fF, up to the widest stage of six fingers of 0.74 um, and L1 is as wide, so that L3 can lag by two separations. Every stage has an even number of fingers, at most 16, with a pMOS of about 1.5 times its nMOS.
 
-The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They are those of the routed chain block in doc/phase_loads.md (section 1.2), 16 CLK pins of 3.05 fF and 8.8 to 12.9 fF of wire a phase, 57.6 to 61.7 fF in all, and the phase bench and the sizing runs hang each phase's own load on it. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt until each of the five gap goals is met within 1% of the separation (0.29 ps at 28.5 ps), and writes them with `--write`. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance (0.7 ps for L3 in two fingers of 0.39 um), so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to the target. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. Today's stages came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
+The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins of 3.05 fF and 8.8 to 12.9 fF of wire a phase, 57.6 to 61.7 fF in all, and the block flow holds every later routing within 10% of them. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt until each of the five gap goals is met within 1% of the separation (0.29 ps at 28.5 ps), and writes them with `--write`. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance (0.7 ps for L3 in two fingers of 0.39 um), so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to the target. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. Today's stages came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
 
 The bottom row holds chain 1 and the first half of chain 3 (L3 and D3), running out to either side of a centre column where L1 and L3 take CLK from one pad. The top row holds chain 2 above chain 1 and E3 and F3 above L3 and D3. CLK reaches the top row on L1's first poly line, and CLK3 on a second poly line just past the right end of both rows. Each crosses the middle rail through a gap in the well-tie Activ, so no Metal2 is used. Each stage's output is joined on a Metal1 run row and continues on it to the next stage's input contact.
 
@@ -52,7 +52,7 @@ The phase bench (benches/phasegen.sp) hangs each phase's load on the extracted c
 | tt     | 1.011     | 0.967     | 1.065     | 1.021     | 0.955     |
 | ss     | 1.015     | 1.003     | 0.971     | 1.044     | 0.993     |
 
-Sized for four CLK pins and 5 fF a phase (17.2 fF), the cell before this one missed every row at these loads, with CLK4 2.98 separations after CLK3 at tt (74 ps over a 25 ps target).
+The cell before this one was sized for four CLK pins and 5 fF a phase (17.2 fF). A run of `signoff sim signoff/opl.toml phasegen` on it with the bench's loads set to those of doc/phase_loads.md missed the CLK3 to CLK4 and CLK5 to CLK6 rows at both corners, with CLK4 2.98 separations after CLK3 at tt (74 ps over a 25 ps target).
 
 Mismatch spreads the gaps far more than the sizing error does. Twenty samples of the extracted cell at tt (`signoff sim signoff/opl.toml phasegen --samples 20 --corner tt`) gave standard deviations of 0.055 to 0.137 of the separation (1.6 to 3.9 ps) and single gaps from 0.72 to 1.27 of the target. The stages are not yet sized against the Monte Carlo margin, which waits for the Monte Carlo bench (signoff/pending).
 
@@ -77,7 +77,7 @@ The ports of the block are listed below.
 
 `.venv/bin/edge-predict-sizer block` writes the structural Verilog (block/opl_chains.v is the committed copy) and a testbench include that names the chain nets. It takes other chain cells, chain lengths and side loads, and it refuses more levels than the phase generator has phases. The OpenROAD flow in block/flow.tcl reads the kit's tech and cell LEFs and the library's LEF views, floorplans a core of 126 sites by 16 rows (60.48 x 60.48 um) with `-site CoreSite -additional_sites OplDoubleSite`, and never flips rows. It sources the platform's make_tracks.tcl and pdn.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. opl_phasegen is fixed under the VDD strap at x = 69.64 um, so that the strap's via stack on its middle rail lies over the CLK poly crossing. The phase nets are dont_touch. The flow places, fills with sg13g2_fill_1 and sg13g2_fill_2, routes on Metal2 to Metal5 and extracts the nets with OpenRCX. It runs with as many threads as `nproc` gives, and a run with 2 threads gave the same DEF and SPEF as one with 8. block/merge_gds.py then puts the kit's and the library's cell GDS in place of the LEF abstracts.
 
-`make block-steps` prints one line for each step of the flow as it finishes (floorplan, placement, routing with its violation count, and extraction), through edge_predict_sizer.flowrun, which keeps OpenROAD's whole output in build/block/flow.log and fails when a step does not report. The table below gives the result of `make views block` on 8 cores. signoff's routed check found the five library cells as now drawn, no DRC violation and 1310 matching devices (`signoff run signoff/opl.toml`).
+`make block-steps` prints one line for each step of the flow as it finishes (floorplan, placement, routing with its violation count, and extraction), through edge_predict_sizer.flowrun, which keeps OpenROAD's whole output in build/block/flow.log and fails when a step does not report. The table below gives the result of `make views block` on 8 cores. signoff's routed check found the five library cells as now drawn, no DRC violation, 1310 matching devices and 639 instances, the sum of the two counts that the flow prints (`signoff run signoff/opl.toml`).
 
 | figure                                   | value             |
 |------------------------------------------|-------------------|

@@ -68,7 +68,12 @@ circuit layout lef verilog: venv
 block: views
 	$(STEP) block -- $(SUBMAKE) --no-print-directory block-steps
 
-block-steps: venv
+# A fresh clone has no views, so block-steps makes them once; otherwise it
+# routes the views already in build/, whichever cells they were built for.
+build/views.json:
+	$(SUBMAKE) --no-print-directory views
+
+block-steps: venv | build/views.json
 	$(PY) -m edge_predict_sizer.cli block --out $(BLOCK_DIR)
 	BLOCK_DIR=$(BLOCK_DIR) BLOCK_TOP=$(BLOCK_TOP) LEF_DIR=build/lef PLATFORM_DIR=$(PLATFORM_DIR) \
 	    $(PY) -m edge_predict_sizer.flowrun --log $(BLOCK_DIR)/flow.log -- \

@@ -158,8 +158,11 @@ def test_integer_past_the_conversion_limit_is_one_line(guarded, capsys):
 
 @pytest.fixture
 def project_copy(tmp_path):
-    """A project root of its own, so a build that ran past the check would write there."""
+    """A project root of its own, with its own package, so a build that ran past the check
+    would write there."""
     shutil.copy(ROOT / "pyproject.toml", tmp_path)
+    shutil.copytree(ROOT / "edge_predict_sizer", tmp_path / "edge_predict_sizer",
+                    ignore=shutil.ignore_patterns("__pycache__"))
     (tmp_path / "cells").mkdir()
     shutil.copy(COMMITTED, tmp_path / "cells")
     return tmp_path

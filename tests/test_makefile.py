@@ -108,10 +108,13 @@ def test_step_log_started_first():
 
 # ---- block steps ----------------------------------------------------------
 
-def test_block_steps_make_venv_first(tmp_path):
+def block_steps_in_copy(folder, built=False):
     for name in ("Makefile", "pyproject.toml"):
-        shutil.copy(ROOT / name, tmp_path / name)
-    result = subprocess.run([MAKE, "-n", "-f", "Makefile", "block-steps"], cwd=tmp_path,
+        shutil.copy(ROOT / name, folder / name)
+    if built:
+        (folder / "build").mkdir()
+        (folder / "build" / "views.json").write_text("{}\n")
+    result = subprocess.run([MAKE, "-n", "-f", "Makefile", "block-steps"], cwd=folder,
                             env=make_env(python312="/nonexistent/python3.12"),
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
@@ -119,7 +122,20 @@ def test_block_steps_make_venv_first(tmp_path):
     netlist = [index for index, line in enumerate(lines)
                if "-m edge_predict_sizer.cli block " in line]
     assert len(netlist) == 1, lines
-    assert lines.index(venv_line(lines)) < netlist[0]
+    return lines, netlist[0]
+
+
+def test_block_steps_make_venv_and_views_first_on_a_fresh_clone(tmp_path):
+    lines, netlist = block_steps_in_copy(tmp_path)
+    views = [index for index, line in enumerate(lines)
+             if re.search(r"make\S* --no-print-directory views$", line)]
+    assert lines.index(venv_line(lines)) < netlist
+    assert len(views) == 1 and views[0] < netlist, lines
+
+
+def test_block_steps_route_the_views_already_built(tmp_path):
+    lines, _ = block_steps_in_copy(tmp_path, built=True)
+    assert not any(re.search(r" views$", line) for line in lines), lines
     assert not any("-m edge_predict_sizer.cli build" in line for line in lines)
 
 

@@ -184,7 +184,7 @@ Each step can also be run on its own with the targets below. Every target except
 | `lef`     | writes the LEF views of the layouts in build/gds into build/lef               |
 | `verilog` | writes the Verilog models into build/verilog                                  |
 | `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads, holds them within 10% of the phase generator's sizing loads and runs its Icarus bench on the models in build/verilog, all in build/block |
-| `block-steps` | the steps of `block` alone, on the views already in build/ and untimed, making .venv first when it is missing |
+| `block-steps` | the steps of `block` alone and untimed, on the views already in build/, making .venv first when it is missing and the views when build/ has none (a fresh clone) |
 | `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, block/opl_chains.v and doc/phase_loads.md, where they are committed, and lists each file that changes |
 | `scan`    | runs the width scan of section 1.4, timed as a step                           |
 | `pytest`  | runs the tests                                                                |

@@ -41,7 +41,7 @@ A strip whose column nets no plan wires at any width, found once with unlimited 
 
 opl_phasegen gives six clocks spaced by one separation from three interleaved chains of inverters (Output Prediction Logic, section IV, figure 12). Chain k has four stages: L (CLK to ak), D (ak to CLKk), E (CLKk to ek) and F (ek to CLK(k+3)). L2 and L3 are narrower than L1, so that chain 2 lags chain 1 by one separation and chain 3 by two, and E sets each chain's buffer delay to three separations. D and F are sized for their own phase's load, 0.25 and 0.15 um of nMOS per fF, up to the widest stage of six fingers of 0.74 um, and L1 is as wide, so that L3 can lag by two separations. Every stage has an even number of fingers, at most 16, with a pMOS of about 1.5 times its nMOS.
 
-The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins of 3.05 fF and 8.8 to 12.9 fF of wire a phase, 57.6 to 61.7 fF in all, and the block flow holds every later routing within 10% of them. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt until each of the five gap goals is met within 1% of the separation (0.29 ps at 28.5 ps), and writes them with `--write`. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance (0.7 ps for L3 in two fingers of 0.39 um), so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to the target. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. Today's stages came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
+The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins of 3.05 fF and 8.8 to 12.9 fF of wire a phase, 57.6 to 61.7 fF in all, and the block flow holds every later routing within 10% of them. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt until each of the five gap goals is met within 1% of the separation (0.29 ps at 28.5 ps), and writes them with `--write`. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance, so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to the target. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. Today's stages came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
 
 The bottom row holds chain 1 and the first half of chain 3 (L3 and D3), running out to either side of a centre column where L1 and L3 take CLK from one pad. The top row holds chain 2 above chain 1 and E3 and F3 above L3 and D3. CLK reaches the top row on L1's first poly line, and CLK3 on a second poly line just past the right end of both rows. Each crosses the middle rail through a gap in the well-tie Activ, so no Metal2 is used. Each stage's output is joined on a Metal1 run row and continues on it to the next stage's input contact.
 

@@ -23,10 +23,12 @@ set core_y1  [expr {$core_y0 + 16 * $row_h}]
 set die_x1   [expr {$core_x1 + $core_x0}]
 set die_y1   [expr {$core_y1 + $core_y0}]
 
-# The phase generator sits under the VDD strap of pdn.tcl at x = 69.64 um,
-# with its CLK poly crossing of the middle rail (9.41 um into the cell) below
-# the strap's via stack, so the routed checks judge that crossing.
-set phasegen_origin [list [expr {$core_x0 + 87 * $site_w}] [expr {$core_y0 + 8 * $row_h}]]
+# The phase generator sits under the VDD strap that pdn.tcl puts at
+# x = 69.64 um, with its CLK pin centred on the strap.  The pin's pad lies on
+# the poly line that carries CLK across the middle rail, so the strap's via
+# stack covers that crossing and the routed checks judge it.
+set strap_x  69.64
+set phasegen_row 8
 
 set phases   {CLK1 CLK2 CLK3 CLK4 CLK5 CLK6}
 set fillers  {sg13g2_fill_2 sg13g2_fill_1}
@@ -56,6 +58,14 @@ foreach lef [lsort [glob $lefs/opl_*.lef]] {
 read_verilog $out/$top.v
 link_design $top
 
+set clk_pin  [[[ord::get_db] findMaster opl_phasegen] findMTerm CLK]
+set clk_box  [$clk_pin getBBox]
+set dbu      [[ord::get_db_tech] getDbUnitsPerMicron]
+set clk_x    [expr {([$clk_box xMin] + [$clk_box xMax]) / 2.0 / $dbu}]
+set phasegen_site [expr {round(($strap_x - $core_x0 - $clk_x) / $site_w)}]
+set phasegen_origin [list [expr {$core_x0 + $phasegen_site * $site_w}] \
+                         [expr {$core_y0 + $phasegen_row * $row_h}]]
+
 # ---- floorplan --------------------------------------------------------------
 
 # Rows are never flipped: -flip_sites would put the double-height cell's VDD
@@ -74,7 +84,6 @@ foreach net $phases {
 }
 
 set core    [[ord::get_db_block] getCoreArea]
-set dbu     [[ord::get_db_block] getDbUnitsPerMicron]
 set core_w  [format %.2f [expr {double([$core dx]) / $dbu}]]
 set core_h  [format %.2f [expr {double([$core dy]) / $dbu}]]
 report_step "floorplan done, core $core_w x $core_h um"

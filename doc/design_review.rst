@@ -200,10 +200,11 @@ fix column refer to edge-predict-sizer architecture.
      - Partly built (``plan:review:R13``). opl_phasegen carries CLK and CLK3
        across its middle rail on poly lines, each through a gap in the
        well-tie Activ, and uses no Metal2. In the routed chain block the cell
-       is placed under the VDD strap at x = 69.64 um, so the strap's via stack
-       on the middle rail lies over the CLK crossing, and the routed DRC and
-       LVS of ``signoff`` pass. The CLK3 crossing lies 4.6 um from the strap
-       and is not judged under one.
+       is placed under the VDD strap at x = 69.64 um, with its CLK pin
+       centred on the strap, so the strap's via stack on the middle rail lies
+       over the CLK crossing, and the routed DRC and LVS of ``signoff`` pass.
+       The CLK3 crossing lies 5.3 um beyond the strap's edge and is not
+       judged under one.
    * - R14
      - minor
      - A band of 9 to 11 for the clock-blocked slope rejects a correct curve,

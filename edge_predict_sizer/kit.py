@@ -12,6 +12,9 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 GATE_LENGTH = 0.13
 
+# fingers of one device, as in the widest inverter, sg13g2_inv_16
+MAX_FINGERS = 16
+
 # ---- layers (GDS layer, datatype) -----------------------------------------
 
 LAYERS = {

@@ -47,9 +47,6 @@ RAILS = {"n": "VSS", "p": "VDD"}
 # bar rows of a strip, from the rail side toward the middle of the cell
 SIDES = ("rail", "inner")
 
-# fingers of the kit's widest inverter, sg13g2_inv_16
-MAX_FINGERS = 16
-
 # gate pads, the pins of the inputs
 PAD_W = 0.31
 PAD_H = 0.30
@@ -880,9 +877,9 @@ def fold(cell, rules=None, n_room=None, p_room=None):
         for device in cell.devices:
             if device.kind != kind:
                 continue
-            if device.w > MAX_FINGERS * limit[kind] + 1e-9:
+            if device.w > kit.MAX_FINGERS * limit[kind] + 1e-9:
                 raise LayoutError(
-                    f"{cell.source}: {_size(cell, device)} needs more than {MAX_FINGERS} "
+                    f"{cell.source}: {_size(cell, device)} needs more than {kit.MAX_FINGERS} "
                     f"fingers of at most {limit[kind]:g} um, the most that a device is drawn in")
             device.fingers, each = split(device.w, limit[kind], r["grid"])
             device.w = snap(device.fingers * each)

@@ -10,11 +10,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from . import circuit, kit, phasegen
+from . import circuit, kit, phasegen, phaseload
 
 PROGRAM   = "edge_predict_sizer.loadcheck"
 ROOT      = Path(__file__).resolve().parent.parent
-HEADER    = ("phase", "CLK pins", "wire (fF)", "pins (fF)", "load (fF)")
+HEADER    = phaseload.HEADER
 LIMIT     = 0.10        # of the sizing load, either way
 ROUNDING  = 0.005       # fF, half the last place of a table figure
 TOLERANCE = 1e-9        # float noise only, see compare
@@ -171,10 +171,6 @@ def sizing(path):
         raise LoadCheckError(f"{path} is not a text file")
     except OSError as err:
         raise LoadCheckError(f"{path} cannot be read ({err.strerror})")
-    for phase, load in zip(phasegen.OUTPUTS, params.loads_ff):
-        if not math.isfinite(load) or load <= 0:
-            raise LoadCheckError(f"{path}: {phasegen.NAME} is sized for {load:g} fF on "
-                                 f"{phase}, which no load can be compared with")
     return params
 
 

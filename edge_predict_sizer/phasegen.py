@@ -21,7 +21,6 @@ PARAM_KEYS = ("separation_tt_ps", "separation_ss_ps", "load_source", "pins", "pi
 OPTIONAL   = ("delay_tt_ps", "provisional", "run")
 EDGES      = ("rise", "fall")
 STAGE_KEYS = ("fingers", "wn", "wp")
-MAX_FINGERS = 16        # a stage, as the kit's widest inverter, sg13g2_inv_16
 
 
 class PhaseError(CircuitError):
@@ -182,9 +181,9 @@ def load_stages(table, path):
                              f"{', '.join(STAGE_KEYS)}")
         fingers = entry["fingers"]
         if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1 \
-                or fingers % 2 or fingers > MAX_FINGERS:
+                or fingers % 2 or fingers > kit.MAX_FINGERS:
             raise PhaseError(f"{path}: {NAME}.stages.{name}.fingers must be a positive even "
-                             f"number of at most {MAX_FINGERS}, not {fingers!r}")
+                             f"number of at most {kit.MAX_FINGERS}, not {fingers!r}")
         inp, out = TOPOLOGY[name]
         stage = Stage(name, inp, out, fingers,
                       _number(entry["wn"], f"stages.{name}.wn", path),

@@ -16,6 +16,7 @@ from . import circuit, kit, phasegen, root
 GENERATOR   = "edge_predict_sizer.phaseload"
 DRIVER      = "phasegen"
 RUN         = "openroad -exit block/flow.tcl"
+HEADER      = ("phase", "CLK pins", "wire (fF)", "pins (fF)", "load (fF)")
 OUT_FILE    = "build/block/phase_loads.md"
 PORT        = "PORT"                # instance of a connection to a block port
 SPEF_UNITS  = {"FF": 1.0, "PF": 1e3, "NF": 1e6}
@@ -420,7 +421,6 @@ def _table(header, rows):
 
 def report_text(rows, spef_name, run):
     """Markdown page of the phase loads."""
-    header = ("phase", "CLK pins", "wire (fF)", "pins (fF)", "load (fF)")
     body = [(row.phase, str(row.pins), f"{row.wire_ff:.2f}", f"{row.pin_ff:.2f}",
              f"{row.load_ff:.2f}") for row in rows]
     lines = [
@@ -433,7 +433,7 @@ def report_text(rows, spef_name, run):
         "from the SPEF total, the capacitance of those pins, and the sum of the two, "
         "which is the load on opl_phasegen.",
         "",
-        *_table(header, body),
+        *_table(HEADER, body),
     ]
     return "\n".join(lines) + "\n"
 

@@ -253,8 +253,8 @@ def test_sizes_with_no_load(tmp_path, capsys):
     sizes.write_text(sizes.read_text().replace("[11.2, 11.2,", "[0.0, 11.2,"))
     code, out, err = run(capsys, SIZED, "--sizes", sizes)
     assert code == 2 and not out
-    assert err == [f"error: {sizes}: opl_phasegen is sized for 0 fF on CLK1, which no load "
-                   f"can be compared with"]
+    assert err == ["error: the sizing load of CLK1 is 0 fF, so no difference can be taken "
+                   "against it"]
 
 
 def test_default_table_is_load_source(tmp_path, monkeypatch, capsys):

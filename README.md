@@ -75,20 +75,20 @@ The ports of the block are listed below.
 | D_INV, D_NAND2, D_NOR3, D_A22OI | input | chain inputs             |
 | Q_INV, Q_NAND2, Q_NOR3, Q_A22OI | output | captured chain outputs  |
 
-`.venv/bin/edge-predict-sizer block` writes the structural Verilog (block/opl_chains.v is the committed copy) and a testbench include that names the chain nets. It takes other chain cells, chain lengths and side loads, and it refuses more levels than the phase generator has phases. The OpenROAD flow in block/flow.tcl reads the kit's tech and cell LEFs and the library's LEF views, floorplans a core of 126 sites by 16 rows (60.48 x 60.48 um) with `-site CoreSite -additional_sites OplDoubleSite`, and never flips rows. It sources the platform's make_tracks.tcl and pdn.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. opl_phasegen is fixed under the VDD strap at x = 69.64 um, so that the strap's via stack on its middle rail lies over the CLK poly crossing. The phase nets are dont_touch. The flow places, fills with sg13g2_fill_1 and sg13g2_fill_2, routes on Metal2 to Metal5 and extracts the nets with OpenRCX. It runs with as many threads as `nproc` gives, and a run with 2 threads gave the same DEF and SPEF as one with 8. block/merge_gds.py then puts the kit's and the library's cell GDS in place of the LEF abstracts.
+`.venv/bin/edge-predict-sizer block` writes the structural Verilog (block/opl_chains.v is the committed copy) and a testbench include that names the chain nets. It takes other chain cells, chain lengths and side loads, and it refuses more levels than the phase generator has phases. The OpenROAD flow in block/flow.tcl reads the kit's tech and cell LEFs and the library's LEF views, floorplans a core of 126 sites by 16 rows (60.48 x 60.48 um) with `-site CoreSite -additional_sites OplDoubleSite`, and never flips rows. It sources the platform's make_tracks.tcl and pdn.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. opl_phasegen is fixed under the VDD strap at x = 69.64 um, on the site that puts the centre of its CLK pin nearest the strap's centre, which flow.tcl reads from the cell's LEF. The pin's pad lies on the poly line that carries CLK across the middle rail, so the strap's via stack on that rail lies over the crossing at any width of the cell. The phase nets are dont_touch. The flow places, fills with sg13g2_fill_1 and sg13g2_fill_2, routes on Metal2 to Metal5 and extracts the nets with OpenRCX. It runs with as many threads as `nproc` gives, and a run with 2 threads gave the same DEF and SPEF as one with 8. block/merge_gds.py then puts the kit's and the library's cell GDS in place of the LEF abstracts.
 
-`make block-steps` prints one line for each step of the flow as it finishes (floorplan, placement, routing with its violation count, and extraction), through edge_predict_sizer.flowrun, which keeps OpenROAD's whole output in build/block/flow.log and fails when a step does not report. The table below gives the result of `make views block` on 8 cores. signoff's routed check found the five library cells as now drawn, no DRC violation, 1310 matching devices and 639 instances, the sum of the two counts that the flow prints (`signoff run signoff/opl.toml`).
+`make block-steps` prints one line for each step of the flow as it finishes (floorplan, placement, routing with its violation count, and extraction), through edge_predict_sizer.flowrun, which keeps OpenROAD's whole output in build/block/flow.log and fails when a step does not report. The table below gives the result of `make views block` on 8 cores. signoff's routed check found the five library cells as now drawn, no DRC violation, 1310 matching devices and 642 instances, the sum of the two counts that the flow prints (`signoff run signoff/opl.toml`).
 
 | figure                                   | value             |
 |------------------------------------------|-------------------|
-| instances, and fillers                   | 202, 437          |
+| instances, and fillers                   | 202, 440          |
 | detailed route violations                | 0                 |
 | routed DRC (KLayout) and LVS             | pass              |
-| CLK pins and wire on each phase          | 16, 11.5 to 15.6 fF |
+| CLK pins and wire on each phase          | 16, 10.5 to 15.6 fF |
 | Icarus bench of the routed netlist       | 408 passed, 0 failed |
-| flow, GDS, loads and bench (wall, CPU)   | 108 s, 334 s      |
+| flow, GDS, loads and bench (wall, CPU)   | 71 s, 191 s       |
 
-doc/phase_loads.md lists each phase's CLK pins and wire capacitance from the SPEF, written by edge_predict_sizer.phaseload. Each phase carries 60.3 to 64.4 fF. The phase generator was sized for the block as routed before the generator grew and the side copies gained their loads, at 57.6 to 61.7 fF a phase (section 1.1). `python -m edge_predict_sizer.loadcheck TABLE`, run by `make block-steps` on the table just written, compares each phase's load with the one the generator was sized for and fails when any differs by more than 10% either way. Today they lie 3.6 to 6.5% above.
+doc/phase_loads.md lists each phase's CLK pins and wire capacitance from the SPEF, written by edge_predict_sizer.phaseload. Each phase carries 59.3 to 64.4 fF. The phase generator was sized for the block as routed before the generator grew and the side copies gained their loads, at 57.6 to 61.7 fF a phase (section 1.1). `python -m edge_predict_sizer.loadcheck TABLE`, run by `make block-steps` on the table just written, compares each phase's load with the one the generator was sized for and fails when any differs by more than 10% either way. Today they lie from 0.5% below to 8.9% above.
 
 The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesim`) simulates the routed netlist with the cells' Verilog models just built in build/verilog (never the committed copies in verilog/) and compares it with a behavioural model of the chains (block/chains_model.v). It drives every combination of the four inputs, each after its complement, and checks every stage net at the end of each low and each high half-period and the captured outputs after each falling edge. It prints one line, `block bench: N passed, M failed`, and fails on any failed check. Icarus cannot compile the kit's whole sg13g2_stdcell.v, so the runner copies the modules that the netlist uses into its run folder. It compiles with `-gspecify`, so the phase generator's delays take effect, while the kit's and the logic cells' models have no delay. Icarus does not run the flip-flops' timing checks, so the bench checks function and not setup or hold.
 

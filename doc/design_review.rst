@@ -11,11 +11,12 @@ covers it.
 
 The parts that exist today are the row template, the circuit descriptions
 and layouts of the central cells and the phase generator, the LEF writer, the
-Verilog models, the phase bench, a routed test block of chains of the central
-cells with its Icarus bench, the width scan, the drawn and routed checks of
-``signoff`` and the CI job. Most findings concern the chain and Monte Carlo
-benches, the sizing loop and the adder block, so their covering test is not
-built yet, and it is held in signoff/pending under the key given in its row. R3 and R12 are covered
+Verilog models, the phase bench, the chain bench with its glitch rows, a
+routed test block of chains of the central cells with its Icarus bench, the
+width scan, the drawn and routed checks of ``signoff`` and the CI job. Most
+other findings concern the Monte Carlo bench, the sizing loop and the adder
+block, so their covering test is not built yet, and it is held in
+signoff/pending under the key given in its row. R3 and R12 are covered
 by the CI job and the fault entries that exist.
 
 
@@ -156,9 +157,11 @@ fix column refer to edge-predict-sizer architecture.
      - At each corner the chain bench runs at the separation that the
        generator gives at that corner, and the chosen point records both
        (section 3.2).
-     - Not built yet (``plan:review:R9``). The ss glitch floor rows and
-       the separations recorded with the chosen point at both corners will
-       cover it.
+     - Partly built (``plan:review:R9``). The ss glitch rows of
+       signoff/opl.limits.toml run the chain deck written for the ss
+       separation in cells/sizes.toml, 46.6 ps, and at 0.9 of it. The
+       separations recorded with the chosen point at both corners wait for
+       the sizing loop.
    * - R10
      - moderate
      - The footer and precharge sweep looked only at energy and delay, while
@@ -177,8 +180,13 @@ fix column refer to edge-predict-sizer architecture.
      - Each Wp fault entry names its corner and separation, and points at the
        yield row where the nominal row holds. A fault that is still not caught
        is a listed miss and never a reason to weaken the design (section 8.1).
-     - Not built yet (``plan:review:R11``). The Wp halved fault entries,
-       one for each central logic cell, will cover it.
+     - Partly built (``plan:review:R11``). Four [[fault]] entries of
+       signoff/opl.toml halve Wp of one central logic cell each, from
+       patches that tools/wp_faults.py writes from cells/sizes.toml, and
+       each names the cell's glitch row of least margin. On today's initial
+       sizes only opl_nor3_1's is caught, at 0.592 V on glitch_nor3_ss. The
+       other three lower their floors by 15 to 37 mV and stay listed misses
+       with their figures until the yield rows exist.
    * - R12
      - moderate
      - Nine fault entries that each rebuilt the layout of every cell came to
@@ -246,7 +254,9 @@ rule that the part adopts.
      - The sizing, nominal and Monte Carlo benches start every input
        precharged high, and every input that must fall falls at the same time,
        at the timing of the previous level.
-     - not built yet
+     - Built for the chain bench (edge_predict_sizer.chain), whose glitch
+       floor is the lowest over those patterns and whose glitch rows run in
+       ``signoff``. The Monte Carlo bench is not built yet.
      - ``plan:review:C1``
    * - C2
      - The precharge pMOS is sized for least energy, and nothing bounds the
@@ -254,7 +264,9 @@ rule that the part adopts.
      - Every output that starts low reaches 95% of VDD within the block's low
        half-cycle at ss, at its load in the block. The rule binds the width
        sweep and the choice of clock period, and a specification row holds it.
-     - not built yet
+     - Partly built. The chain bench prints the precharge time of every
+       run, 111 to 248 ps at the glitch rows' points. The rule in the sweep,
+       the clock period and the row are not built.
      - ``plan:review:C2``
    * - C3
      - The library separation is chosen without opl_nor8, opl_nand3_1,
@@ -318,10 +330,11 @@ The results of the two cases are given below.
 
 The fourth review ran the routed chain block and the sizing knobs on drawn
 cells (Design review of the plan, fourth review). Its findings on the widths
-that the generator can draw and on the light load of the block's side copies
-are listed below, and its measurement of the phase loads is recorded under R1
-in section 1. The findings on the pull-up knob and the chain delay concern the
-chain bench and the sizing loop, which are not built yet.
+that the generator can draw, on the light load of the block's side copies, on
+the chain delay and on the load of the chain bench's side copies are listed
+below, and its measurement of the phase loads is recorded under R1 in
+section 1. The finding on the pull-up knob concerns the sizing loop, which is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -368,3 +381,32 @@ chain bench and the sizing loop, which are not built yet.
        signoff's routed DRC and LVS with the sinks in place. The glitch depth
        of the loaded side copies is measured by the transistor-level bench
        of the routed block, which is not built yet.
+   * - Chain delay
+     - serious
+     - The chain delay was taken at stage 10's first 50% crossing. Where a
+       node that should stay high dips below half VDD and recovers, stage 10
+       has already fallen, so at small separations the delay came out far too
+       short. A schematic NOR3 chain with all inputs falling at tt and 0 ps
+       crosses at stage 10 at 44 ps, while its last dipped node is back above
+       half VDD at 364 ps.
+     - The delay runs from the input's 50% crossing to the last 50% crossing,
+       before precharge, of any of the ten stage outputs, and stage 10's first
+       crossing is reported beside it.
+     - test_chain.py holds made-up waveforms with a dip and without one, in
+       both orders, and runs opl_nor3_1 with all inputs falling at 0 ps at
+       tt, where the extracted chain gives 441 ps against a first crossing of
+       65 ps.
+   * - Side-copy load
+     - serious
+     - The chain bench loaded each side copy with four input pins, or left
+       its output open. Four pins is heavier than the lightest load that an
+       OPL output has in a block and hides the deepest glitch, while an open
+       output has no counterpart in a block at all.
+     - Each side copy drives one input capacitance of its driven pin,
+       measured in the same deck on the same netlist and corner, and the main
+       path keeps fanout four. In every pattern each stage output carries
+       four input pins, the k joined pins of the next stage and 4 - k side
+       copies.
+     - test_chain.py runs opl_inv_1 at ss with side copies at one pin and at
+       four, and counts four input pins on every stage output of every
+       pattern's written deck.

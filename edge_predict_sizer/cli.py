@@ -7,12 +7,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import (block, cells, circuit, kit, layout, lef, phase, phasegen, phasesize, root,
-               template, variants, verilog, views)
+from . import (block, cells, chain, circuit, kit, layout, lef, phase, phasegen, phasesize,
+               root, template, variants, verilog, views)
 
 ERRORS = (block.BlockError, circuit.CircuitError, kit.KitError, layout.LayoutError,
           lef.LefError, template.TemplateError, verilog.VerilogError, views.ViewError,
-          phase.PhaseMeasureError, variants.VariantError, root.RootError)
+          phase.PhaseMeasureError, variants.VariantError, root.RootError, chain.ChainError)
 
 
 def main(argv=None):
@@ -86,6 +86,20 @@ def main(argv=None):
     vary.add_argument("--workers", type=int,
                       help="extractions run at once, one variant each (default: the CPU count)")
     vary.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
+    bench = sub.add_parser(
+        "chain", help="run the ten-stage chain bench of one cell at one separation and corner",
+        description="Extract CELL as last built (or draw and extract it at the sizes given), "
+                    "write its ten-stage chain deck at the separation and the corner's phase "
+                    "edges from the sizes file, run it with ngspice in build/chain/CELL/ and "
+                    "print the delay, glitch floor, energy, precharge time and pin capacitance.")
+    bench.add_argument("cell", help="logic cell of the library")
+    bench.add_argument("assignments", nargs="*", metavar="KEY=VALUE",
+                       help=f"size in place of the file's, in um, for KEY one of "
+                            f"{', '.join(circuit.SIZE_KEYS)}")
+    bench.add_argument("--separation", type=float, required=True, metavar="PS",
+                       help="clock separation in ps, from one stage's clock to the next")
+    bench.add_argument("--corner", choices=list(chain.CORNERS), required=True)
+    bench.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     args = parser.parse_args(argv)
 
     # A command line must start in the project root, because build/ and the
@@ -103,6 +117,8 @@ def main(argv=None):
         elif args.command == "block":
             path = block.write(args.out, args.chains, args.levels, args.side_loads)
             print(f"wrote {path}")
+        elif args.command == "chain":
+            run_chain(project, args)
         elif args.command == "variant":
             requests = variants.expand(args.cell, args.assignments)
             for variant in variants.make(project, requests, args.workers, args.sizes):
@@ -125,6 +141,22 @@ def main(argv=None):
         print(f"error: {where}{err.strerror or err}", file=sys.stderr)
         return 1
     return 0
+
+
+def run_chain(project, args):
+    point = chain.point(args.cell, args.corner, args.separation, args.sizes)
+    if args.assignments:
+        requests = variants.expand(args.cell, args.assignments)
+        if len(requests) != 1:
+            raise chain.ChainError("the chain bench takes one value a key")
+        variant = variants.make(project, requests, 1, args.sizes)[0]
+        netlist, name = project / variant.netlist, variant.name
+    else:
+        netlist, name = chain.extract(project, args.cell, args.sizes), "sizes"
+    folder = project / "build" / "chain" / args.cell / f"{name}_{args.corner}_{point.separation_ps:g}ps"
+    figures = chain.run(point, netlist, folder, (args.sizes or "cells/sizes.toml").__str__())
+    for line in figures.lines():
+        print(line)
 
 
 def size_phasegen(project, args):

@@ -10,6 +10,7 @@ from pathlib import Path
 from . import circuit, kit, phasegen, root
 
 LEVEL = 0.5                         # share of VDD where an edge is timed
+EDGE_LOW, EDGE_HIGH = 0.1, 0.9      # shares of VDD between which an edge time runs
 LIMITS = (0.9, 1.1)                 # each gap over the corner's target
 WAVES = ("clk", *(f"clk{k}" for k in range(1, phasegen.PHASES + 1)))
 DATA_FILE = "phasegen.dat"
@@ -116,6 +117,30 @@ def delays(time, waves, vdd):
     return [moment - rise_start for moment in rises], falls
 
 
+def edge_times(time, waves, vdd):
+    """Mean 10 to 90% rise and fall time of the six phases, in s."""
+    rising, falling = [], []
+    for name in WAVES[1:]:
+        volts = waves[name]
+        low = crossing(time, volts, EDGE_LOW * vdd)
+        high = crossing(time, volts, EDGE_HIGH * vdd, after=low) if low is not None else None
+        top = crossing(time, volts, EDGE_HIGH * vdd, after=high, rising=False) \
+            if high is not None else None
+        bottom = crossing(time, volts, EDGE_LOW * vdd, after=top, rising=False) \
+            if top is not None else None
+        if bottom is None:
+            raise PhaseMeasureError(f"{name.upper()} does not rise and fall through "
+                                    f"{EDGE_LOW:.0%} and {EDGE_HIGH:.0%} of VDD")
+        rising.append(high - low)
+        falling.append(bottom - top)
+    return {"rise": sum(rising) / len(rising), "fall": sum(falling) / len(falling)}
+
+
+def edge_error(measured, stated):
+    """Largest share by which a stated edge time misses the measured one."""
+    return max(abs(stated[edge] - measured[edge]) / measured[edge] for edge in measured)
+
+
 def model_error(rise, fall, model):
     """Largest share by which a delay of the Verilog model misses the measured one."""
     pairs = [*zip(rise, model["rise"]), *zip(fall, model["fall"])]
@@ -154,6 +179,16 @@ def target(corner, sizes_path=None):
     return params.separation_ps[corner]
 
 
+def stated_edges(corner, sizes_path=None):
+    path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
+    params, _ = phasegen.load_params(circuit.load_sizes(path).get(phasegen.NAME), path,
+                                     with_stages=False)
+    if corner not in params.edge_ps:
+        raise PhaseMeasureError(f"{path} gives no {phasegen.NAME}.edge_ps at corner "
+                                f"'{corner}'")
+    return {edge: value * 1e-12 for edge, value in params.edge_ps[corner].items()}
+
+
 def model_delays(sizes_path=None):
     path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
     params, _ = phasegen.load_params(circuit.load_sizes(path).get(phasegen.NAME), path,
@@ -174,6 +209,10 @@ def report(data_path, corner, vdd, sizes_path=None):
     lines = [f"ratio{name} = {ratio:.4f}"
              for name, ratio in zip(gap_names(), ratios(gap_list, separation * 1e-12))]
     lines.append(f"gap_mean_ps = {sum(gap_list) / len(gap_list) * 1e12:.3f}")
+
+    measured = edge_times(time, waves, vdd)
+    lines += [f"edge_{edge}_ps = {value * 1e12:.2f}" for edge, value in measured.items()]
+    lines.append(f"edge_error = {edge_error(measured, stated_edges(corner, sizes_path)):.4f}")
 
     rise, fall = delays(time, waves, vdd)
     lines += [f"rise{k}_ps = {value * 1e12:.2f}" for k, value in enumerate(rise, 1)]

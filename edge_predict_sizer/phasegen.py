@@ -17,8 +17,8 @@ PORTS    = (*OUTPUTS, "CLK", "VDD", "VSS")
 ROLES      = ("L", "D", "E", "F")
 
 PARAM_KEYS = ("separation_tt_ps", "separation_ss_ps", "load_source", "pins", "pin_cap_ff",
-              "net_cap_ff", "delay_tt_ps", "provisional", "run", "reason", "stages")
-OPTIONAL   = ("delay_tt_ps", "provisional", "run")
+              "net_cap_ff", "delay_tt_ps", "edge_ps", "provisional", "run", "reason", "stages")
+OPTIONAL   = ("delay_tt_ps", "edge_ps", "provisional", "run")
 EDGES      = ("rise", "fall")
 STAGE_KEYS = ("fingers", "wn", "wp")
 
@@ -73,6 +73,7 @@ class Params:
     provisional: str = ""
     reason: str = ""
     delay_tt_ps: dict = field(default_factory=dict)     # edge: delay of each phase behind CLK
+    edge_ps: dict = field(default_factory=dict)         # corner: edge: mean 10 to 90% time
 
     @property
     def loads_ff(self):
@@ -137,7 +138,8 @@ def load_params(entry, path, with_stages=True):
     params = Params(separation, _six(entry["pins"], "pins", path, whole=True), pin_cap,
                     _six(entry["net_cap_ff"], "net_cap_ff", path), source,
                     str(entry.get("provisional", "")), str(entry["reason"]),
-                    load_delays(entry.get("delay_tt_ps"), path))
+                    load_delays(entry.get("delay_tt_ps"), path),
+                    load_edges(entry.get("edge_ps"), path))
     return params, load_stages(entry["stages"], path) if with_stages else None
 
 
@@ -158,6 +160,30 @@ def load_delays(table, path):
                              f"cannot follow CLK without delay")
         delays[edge] = values
     return delays
+
+
+def load_edges(table, path):
+    """Mean 10 to 90% rise and fall time of the phases at each corner, in ps, or {}."""
+    if table is None:
+        return {}
+    what = "edge_ps"
+    if not isinstance(table, dict) or sorted(table) != sorted(CORNERS):
+        raise PhaseError(f"{path}: {NAME}.{what} must be a table of the corners "
+                         f"{' and '.join(CORNERS)}, each with a rise and a fall time")
+    edges = {}
+    for corner in CORNERS:
+        entry = table[corner]
+        if not isinstance(entry, dict) or sorted(entry) != sorted(EDGES):
+            raise PhaseError(f"{path}: {NAME}.{what}.{corner} must give exactly "
+                             f"{' and '.join(EDGES)}")
+        edges[corner] = {}
+        for edge in EDGES:
+            value = _number(entry[edge], f"{what}.{corner}.{edge}", path)
+            if value <= 0:
+                raise PhaseError(f"{path}: {NAME}.{what}.{corner}.{edge} must be positive, "
+                                 f"not {value:g}")
+            edges[corner][edge] = value
+    return edges
 
 
 def load_stages(table, path):

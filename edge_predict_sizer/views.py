@@ -12,10 +12,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as library
-from . import area, block, circuit, layout, lef, phasegen, phaselayout, verilog
+from . import area, block, chain, circuit, layout, lef, phasegen, phaselayout, verilog
 
 STEPS     = ("circuit", "layout", "lef", "verilog")
-COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v", "doc": "cells.md"}
+COMMITTED = {"lef": "*.lef", "cdl": "*.cdl", "verilog": "*.v", "doc": "cells.md",
+             chain.BENCH_DIR: "*.sp"}
 BLOCK     = {f"block/{block.TOP}.v": f"block/{block.TOP}.v",       # build/ path: committed path
              "block/phase_loads.md": "doc/phase_loads.md"}
 MANIFEST  = "views.json"
@@ -97,6 +98,11 @@ def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes, sizes_
                 (stage / "bench" / "phasegen_loads.inc").write_text(
                     phasegen.loads_include(cell.params))
         circuit.write_cdl(every, stage / "cdl" / "opl.cdl", status)
+        try:
+            chain.write_decks([cell.name for cell in chosen if cell.name in chain.PATTERNS],
+                              stage / chain.BENCH_DIR, sizes, f"{sizes_name} ({status})")
+        except chain.ChainError as err:
+            raise ViewError(str(err)) from err
 
     if "layout" in steps:
         (stage / "gds").mkdir()

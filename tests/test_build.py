@@ -69,7 +69,8 @@ def test_update_copies_a_complete_build(project):
         "cdl/opl.cdl", "doc/cells.md", "lef/opl_sites.lef", "block/opl_chains.v",
         "doc/phase_loads.md",
         *(f"lef/{n}.lef" for n in cells.LIBRARY),
-        *(f"verilog/{n}.v" for n in cells.LIBRARY)}
+        *(f"verilog/{n}.v" for n in cells.LIBRARY),
+        *(f"benches/chain/{n}_{corner}.sp" for n in cells.LOGIC for corner in ("tt", "ss"))}
     changed, _ = views.update(project)
     assert "cdl/opl.cdl" in listed(project, changed)
     for built_path, committed_path in pairs:

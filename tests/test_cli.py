@@ -2,6 +2,7 @@
 # test_cli.py : verbs check the sizes file first and describe themselves
 # ---------------------------------------------------------------------------
 
+import json
 import re
 import shutil
 import subprocess
@@ -24,6 +25,8 @@ VERBS = {
     "extracted": ["phasegen", "--sizes", str(ZERO), "--extracted", "none.spice"],
     "block":     ["block"],
     "variant":   ["variant", "opl_inv_1", "wn=0.8", "--sizes", str(ZERO)],
+    "chain":     ["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt",
+                  "--sizes", str(ZERO)],
     "update":    ["update"],
 }
 
@@ -194,7 +197,7 @@ def description(verb, capsys):
     return " ".join(text.split())
 
 
-@pytest.mark.parametrize("verb", ["build", "phasegen", "block", "variant"])
+@pytest.mark.parametrize("verb", ["build", "phasegen", "block", "variant", "chain"])
 def test_help_says_in_two_sentences_what_each_verb_reads_and_writes(capsys, verb):
     text = description(verb, capsys)
     assert 1 <= len(re.findall(r"\.(?:\s|$)", text)) <= 2, text
@@ -202,6 +205,41 @@ def test_help_says_in_two_sentences_what_each_verb_reads_and_writes(capsys, verb
     assert "build/" in text or "--out" in text, text
 
 
-@pytest.mark.parametrize("verb", ["build", "phasegen", "block", "variant", "update"])
+@pytest.mark.parametrize("verb", ["build", "phasegen", "block", "variant", "chain", "update"])
 def test_every_verb_has_a_description(capsys, verb):
     assert description(verb, capsys)
+
+
+# ---- chain bench ----------------------------------------------------------
+
+@pytest.mark.parametrize("separation, shown", [("nan", "nan"), ("inf", "inf"),
+                                               ("-inf", "-inf"), ("-0.5", "-0.5")])
+def test_chain_refuses_a_separation_that_is_not_a_finite_positive_time(
+        guarded, monkeypatch, capsys, separation, shown):
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    assert cli.main(["chain", "opl_inv_1", f"--separation={separation}", "--corner", "tt"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        f"error: separation must be a finite number of ps, at least 0, not {shown}"]
+    assert not (guarded / "build").exists()
+
+
+def test_chain_refuses_a_cell_with_no_chain(guarded, monkeypatch, capsys):
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    assert cli.main(["chain", "opl_phasegen", "--separation", "28.5", "--corner", "ss"]) == 1
+    assert capsys.readouterr().err.splitlines() == ["error: no cell description for opl_phasegen"]
+
+
+def test_chain_needs_a_build_of_the_cell(guarded, monkeypatch, capsys):
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    assert cli.main(["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        "error: build/views.json is missing or unreadable; run `make views` first"]
+
+
+def test_chain_refuses_a_build_from_other_sizes(guarded, monkeypatch, capsys):
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    (guarded / "build").mkdir()
+    (guarded / "build" / "views.json").write_text(json.dumps({
+        "cells": ["opl_inv_1"], "steps": ["circuit", "layout"], "sizes": {"sha256": "0" * 64}}))
+    assert cli.main(["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt"]) == 1
+    assert "drawn from another sizes.toml than today's" in capsys.readouterr().err

@@ -162,7 +162,8 @@ def test_post_script_prints_ratios_to_the_corner_target(tmp_path):
     assert float(figures["gap_mean_ps"]) == pytest.approx(25.0, abs=1e-3)
     delays = [f"{edge}{k}_ps" for edge in ("fall", "rise") for k in range(1, 7)]
     assert sorted(figures) == sorted(["gap_mean_ps", "model_error", "ratio12", "ratio23",
-                                      "ratio34", "ratio45", "ratio56", *delays])
+                                      "ratio34", "ratio45", "ratio56", "edge_rise_ps",
+                                      "edge_fall_ps", "edge_error", *delays])
 
 
 def test_post_script_states_the_model_error_at_tt_only(tmp_path):
@@ -177,6 +178,47 @@ def test_post_script_states_the_model_error_at_tt_only(tmp_path):
     result = run_post(tmp_path, corner="ss")
     assert result.returncode == 0, result.stderr
     assert "model_error" not in result.stdout and "fall6_ps" in result.stdout
+
+
+# ---- phase edges ----------------------------------------------------------
+
+def test_edge_times_against_a_hand_calculation(tmp_path):
+    """A 30 ps straight ramp runs from 10% to 90% of VDD in 24 ps, both ways."""
+    time, waves = phase.read_waveforms(write_waves(tmp_path / "w.dat", STARTS))
+    measured = phase.edge_times(time, waves, VDD)
+    assert measured["rise"] == pytest.approx(24e-12, abs=1e-15)
+    assert measured["fall"] == pytest.approx(24e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_error_takes_the_worse_edge_in_either_order(order):
+    measured = dict(zip(("rise", "fall"), [80e-12, 60e-12][::order]))
+    stated = dict(zip(("rise", "fall"), [84e-12, 66e-12][::order]))
+    assert phase.edge_error(measured, stated) == pytest.approx(0.1)
+
+
+def test_edge_error_row_limit_is_met_and_missed_just_either_side():
+    assert phase.edge_error({"rise": 1e-10, "fall": 1e-10}, {"rise": 1.0999e-10,
+                                                               "fall": 1e-10}) < 0.1
+    assert phase.edge_error({"rise": 1e-10, "fall": 1e-10}, {"rise": 1e-10,
+                                                               "fall": 0.8999e-10}) > 0.1
+
+
+def test_post_script_states_the_edge_error_against_the_sizes_file(tmp_path):
+    write_waves(tmp_path / phase.DATA_FILE, STARTS)
+    for corner in ("tt", "ss"):
+        result = run_post(tmp_path, corner=corner)
+        figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M))
+        stated = phasegen.load_params(entry(), "sizes", with_stages=False)[0].edge_ps[corner]
+        worst = max(abs(stated[edge] - 24.0) / 24.0 for edge in stated)
+        assert float(figures["edge_error"]) == pytest.approx(worst, abs=1e-4)
+
+
+def test_edges_need_every_phase_to_fall(tmp_path):
+    lags = [*FALL_LAG[:5], 1e-9]
+    time, waves = phase.read_waveforms(write_waves(tmp_path / "w.dat", STARTS, lags=lags))
+    with pytest.raises(phase.PhaseMeasureError, match="CLK6 does not rise and fall"):
+        phase.edge_times(time, waves, VDD)
 
 
 # ---- phase delays ---------------------------------------------------------
@@ -329,6 +371,15 @@ def test_committed_parameters_load():
      "delay_tt_ps.rise of CLK3 must be a finite number, not nan"),
     ("delay_tt_ps", {"rise": [40.0] * 6, "fall": [40.0] * 5 + [math.inf]},
      "delay_tt_ps.fall of CLK6 must be a finite number, not inf"),
+    ("edge_ps", {"tt": {"rise": 80.0, "fall": 60.0}}, "must be a table of the corners tt and ss"),
+    ("edge_ps", {"tt": {"rise": 80.0}, "ss": {"rise": 80.0, "fall": 60.0}},
+     "edge_ps.tt must give exactly rise and fall"),
+    ("edge_ps", {"tt": {"rise": 80.0, "fall": 0.0}, "ss": {"rise": 80.0, "fall": 60.0}},
+     "edge_ps.tt.fall must be positive"),
+    ("edge_ps", {"tt": {"rise": math.nan, "fall": 60.0}, "ss": {"rise": 80.0, "fall": 60.0}},
+     "edge_ps.tt.rise must be a finite number, not nan"),
+    ("edge_ps", {"tt": {"rise": 80.0, "fall": 60.0}, "ss": {"rise": 80.0, "fall": math.inf}},
+     "edge_ps.ss.fall must be a finite number, not inf"),
 ])
 def test_parameters_past_their_limits_fail(key, value, message):
     table = entry()

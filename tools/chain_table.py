@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# chain_table.py : chain bench tables over clock separation
+# ---------------------------------------------------------------------------
+
+import argparse
+import hashlib
+import json
+import math
+import shlex
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+PROJECT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(PROJECT))
+
+from edge_predict_sizer import chain, circuit, kit, root  # noqa: E402
+
+CELLS    = ("opl_inv_1", "opl_nand2_1", "opl_nor3_1", "opl_a22oi_1")
+MULTIPLES  = (0, 0.25, 0.5, 0.75, 0.9, 1, 1.5, 2)
+FOLDER   = Path("build/chaintable")
+TABLE    = FOLDER / "chain_table.md"
+WORKERS  = 4
+COMMAND  = "python3 tools/chain_table.py"
+ERRORS   = (chain.ChainError, circuit.CircuitError, kit.KitError, OSError)
+
+
+class Parser(argparse.ArgumentParser):
+    """Argument errors in one line, without the usage."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+def workers(text):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value < 1 or value != int(value):
+        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text}")
+    return int(value)
+
+
+def parse(argv):
+    parser = Parser(
+        prog="chain_table.py",
+        description="Run the ten-stage chain bench of each logic cell at tt and ss, at "
+                    f"{', '.join(f'{f:g}' for f in MULTIPLES)} times the corner's separation "
+                    "in cells/sizes.toml, on netlists extracted afresh into build/chaintable/, "
+                    "and write one Markdown table for each cell and corner. It exits 1 when "
+                    "any point fails.")
+    parser.add_argument("--cells", nargs="+", default=list(CELLS), metavar="CELL",
+                        help=f"logic cells (default: {' '.join(CELLS)})")
+    parser.add_argument("--workers", type=workers, default=WORKERS, metavar="N",
+                        help=f"ngspice runs at once, one thread each (default: {WORKERS})")
+    parser.add_argument("--out", type=Path, default=TABLE,
+                        help=f"table file (default: {TABLE})")
+    args = parser.parse_args(argv)
+    for cell in args.cells:
+        if cell not in chain.PATTERNS:
+            parser.error(f"unknown cell {cell} (cells: {', '.join(chain.PATTERNS)})")
+    if len(set(args.cells)) != len(args.cells):
+        parser.error("a cell is named twice")
+    return args
+
+
+# ---- netlists -------------------------------------------------------------
+
+def check_build(project, cells):
+    """The drawn build must come from today's sizes file."""
+    manifest = project / "build" / "views.json"
+    sizes = project / "cells" / "sizes.toml"
+    try:
+        record = json.loads(manifest.read_text())
+        built, steps, drawn = record["sizes"]["sha256"], record["steps"], record["cells"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise chain.ChainError(f"{manifest} is missing or unreadable; run `make views` first")
+    missing = [cell for cell in cells if cell not in drawn]
+    if missing or "layout" not in steps:
+        raise chain.ChainError(f"the last build did not draw {', '.join(missing or cells)}; "
+                               f"run `make views` first")
+    if built != hashlib.sha256(sizes.read_bytes()).hexdigest():
+        raise chain.ChainError("build/ was drawn from another cells/sizes.toml than today's; "
+                               "run `make views` first")
+
+
+def extract(project, cells, folder):
+    """Extracted netlist of each cell, written into folder."""
+    signoff = shutil.which("signoff")
+    if not signoff:
+        raise chain.ChainError("signoff must be on PATH to extract the cells")
+    shutil.rmtree(folder, ignore_errors=True)
+
+    # signoff empties its log folder first, so keep it away from build/signoff
+    ran = subprocess.run([signoff, "extract", chain.CONFIG, *cells, "--to", str(folder),
+                          "--out", str(folder / "log")],
+                         cwd=project, capture_output=True, text=True)
+    netlists = {cell: folder / f"{cell}.spice" for cell in cells}
+    if ran.returncode or not all(path.is_file() for path in netlists.values()):
+        lines = [line for line in (ran.stdout + ran.stderr).splitlines() if line.strip()]
+        raise chain.ChainError(f"signoff extract failed: "
+                               f"{lines[-1] if lines else f'exit status {ran.returncode}'}")
+    return netlists
+
+
+# ---- runs -----------------------------------------------------------------
+
+def points(cells):
+    """(cell, corner, multiple, point) of every row, in table order."""
+    params, _ = chain.phase_params()
+    rows = []
+    for cell in cells:
+        for corner in chain.CORNERS:
+            target = params.separation_ps[corner]
+            for multiple in MULTIPLES:
+                rows.append((cell, corner, multiple, chain.point(cell, corner, multiple * target)))
+    return rows
+
+
+def run(rows, netlists, folder, count):
+    """Figures, or the error, of each row, with count ngspice runs at once."""
+    results = [None] * len(rows)
+
+    # longest runs first: more patterns, then longer decks
+    order = sorted(range(len(rows)), key=lambda k: (-len(chain.patterns(rows[k][0])),
+                                                     -rows[k][3].separation_ps))
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = {}
+        for k in order:
+            cell, corner, multiple, point = rows[k]
+            where = folder / "runs" / f"{cell}_{corner}_{multiple:g}x"
+            futures[pool.submit(chain.run, point, netlists[cell], where)] = k
+        for future in as_completed(futures):
+            k = futures[future]
+            label = rows[k][3].label()
+            try:
+                figures = future.result()
+            except ERRORS as err:
+                message = str(err)
+                results[k] = message if message.startswith(label) else f"{label}: {message}"
+                print(f"{label}: failed", flush=True)
+                continue
+            results[k] = figures
+            print(f"{label}: delay {figures.delay_ps:.1f} ps, floor {figures.floor_v:.3f} V",
+                  flush=True)
+    return results
+
+
+# ---- tables ---------------------------------------------------------------
+
+HEAD = ("| multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) "
+        "| floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |\n"
+        "|---------:|----------------:|-----------:|--------------------:|----------:"
+        "|--------------|----------------:|----------------:|---------------:|")
+
+
+def floor_source(figures):
+    """Pattern and node of the floor, the node without its pattern prefix."""
+    pattern = min(figures.floors_v, key=figures.floors_v.get)
+    node = figures.floor_node.split("_", 1)[-1]
+    return f"{pattern}, {node}"
+
+
+def row(multiple, point, result):
+    first = f"{multiple:g} | {point.separation_ps:g}"
+    if not isinstance(result, chain.Figures):
+        return f"| {first} | failed | failed | failed | failed | failed | failed | failed |"
+    stage_ten = result.delay_first_ps
+    stage_ten = "none" if math.isnan(stage_ten) else f"{stage_ten:.1f}"
+    return (f"| {first} | {result.delay_ps:.1f} | {stage_ten} | {result.floor_v:.3f} "
+            f"| {floor_source(result)} | {result.energy_vdd_fj:.1f} "
+            f"| {result.energy_clk_fj:.1f} | {result.precharge_ps:.1f} |")
+
+
+def tables(rows, results, command):
+    params, _ = chain.phase_params()
+    lines = [f"Generated by `{command}`; do not edit.", ""]
+    groups = {}
+    for (cell, corner, multiple, point), result in zip(rows, results):
+        groups.setdefault((cell, corner), []).append(row(multiple, point, result))
+    for (cell, corner), body in groups.items():
+        vdd, temp = chain.CORNERS[corner]
+        lines += [f"Chain of {cell} at {corner} ({vdd:.2f} V, {temp} C), target separation "
+                  f"{params.separation_ps[corner]:g} ps:", "", HEAD, *body, ""]
+    failed = failures(results)
+    if failed:
+        lines += ["Failed points:", "", *(f"- {message}" for message in failed), ""]
+    return "\n".join(lines)
+
+
+def failures(results):
+    return [str(result) for result in results if not isinstance(result, chain.Figures)]
+
+
+def report(rows, results, out, command):
+    """Write the tables; 1 when any point failed."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(tables(rows, results, command))
+    failed = failures(results)
+    for message in failed:
+        print(f"error: {message}", file=sys.stderr)
+    if failed:
+        print(f"error: {len(failed)} of {len(results)} points failed; {out} marks them "
+              f"as failed", file=sys.stderr)
+        return 1
+    print(f"wrote {out}")
+    return 0
+
+
+def main(argv=None):
+    refusal = root.refusal(argv)
+    if refusal:
+        print(refusal, file=sys.stderr)
+        return 1
+    argv = sys.argv[1:] if argv is None else argv
+    args = parse(argv)
+    command = " ".join([COMMAND, *(shlex.quote(arg) for arg in argv)])
+
+    start = time.monotonic()
+    try:
+        check_build(PROJECT, args.cells)
+        rows = points(args.cells)
+        netlists = extract(PROJECT, args.cells, PROJECT / FOLDER / "extracted")
+    except ERRORS as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    results = run(rows, netlists, PROJECT / FOLDER, args.workers)
+    code = report(rows, results, args.out, command)
+    print(f"{len(rows)} points in {time.monotonic() - start:.0f} s")
+    return code
+
+
+if __name__ == "__main__":
+    sys.exit(main())

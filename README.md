@@ -160,6 +160,43 @@ The table below gives the count of points drawn and the cell width in sites at e
 
 Of 6,648 points, 6,178 draw. The 470 that do not are opl_a22oi_1 with its inputs in fingers: wn from 0.97 to 2.96 um (200 points) and every key at 1.31 to 4 times the kit's widths (270 points). Cells grow where a device first splits into fingers and where the pMOS fold again beside a wider n strip, so a width is not always the fewest sites of the widths beside it (opl_inv_1 with wn = 0.93 um takes 6 sites, because its pull-up and precharge then take two fingers each, and with wn = 1.3 um 5 sites).
 
+### 1.5 Chain bench
+
+The chain bench (edge_predict_sizer.chain) measures a logic cell as the sizing loop will see it. Its deck holds a chain of ten stages of the cell, from the netlist that `signoff extract` writes, in which each stage drives the next stage and three side copies. Each side copy drives a capacitor of one input capacitance of its driven pin, the lightest load that an OPL output has in a block, and the deck measures that capacitance first on the same netlist and corner, as charge over swing with CLK high and the output open. Clock k rises at t0 + (k - 1) x separation, with the mean 10 to 90% rise and fall times that the phase bench measures at that corner (edge_ps in cells/sizes.toml, 82.3 and 65.8 ps at tt, 126.5 and 105.9 ps at ss). Row clock_edges holds them within 10% of the bench. The input falls at t0, so odd stages stay high and even stages fall.
+
+Each deck holds one chain for every input pattern of its cell, listed below. The first pattern times the chain, and the glitch floor is the lowest over all of them. In every pattern each stage output carries four input pins, the joined pins of the next stage and one side copy, driven on one pin, for each pin short of four.
+
+| cell        | delay pattern                 | patterns that must hold Y high (pins falling together) |
+|-------------|-------------------------------|---------------------------------------------------------|
+| opl_inv_1   | A                             | A                                                       |
+| opl_nand2_1 | A, with B high                | A; B                                                    |
+| opl_nor3_1  | A, with B and C low           | A; A, B and C                                           |
+| opl_a22oi_1 | A1, with A2 high, B1 and B2 low | A1; A1 and B1; A1 and B2; A2 and B1; A2 and B2, the other pin of each pair high |
+
+The figures of one run are given below.
+
+| figure | definition |
+|--------|------------|
+| delay | from the input's 50% crossing to the last 50% crossing of any of the ten stage outputs before CLK1 falls, so a stage that dipped below half VDD counts when it recovers; stage 10's first crossing is printed beside it |
+| glitch floor | lowest voltage of any node that should stay high, main path and side copies, from the start of the run, where every node is precharged, until CLK1 falls |
+| energy | charge drawn from VDD, and charge delivered by the clock sources, over one evaluation and precharge, each times VDD |
+| precharge time | from each clock's 50% fall until the slowest node of its stage that evaluated low is back at 95% of VDD |
+
+A run fails with the cell, corner and separation named when ngspice fails, a waveform or the pin capacitance is missing, or a stage output is not within 10% of its rail when CLK1 falls. `.venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss` extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures. With KEY=VALUE sizes it draws and extracts that variant first, as `variant` does. doc/chain_bench.md describes the bench further and tabulates the four cells at eight separations at each corner.
+
+The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.6 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms, and signoff/opl.limits.toml holds two rows for it, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
+
+The table below gives the floors of today's cells, with their initial sizes, from `signoff run signoff/opl.toml --only spec`. Every row holds except opl_nor3_1 at ss and 0.9 of the separation, which stands on signoff/pending with its figure. Run at the same sixteen points by chain.run, the runner of the `chain` verb, every chain had its lowest node at stage 9 of the main path, whose load includes a next stage that falls, and not at a side copy.
+
+| cell        | tt, 28.5 ps | tt, 25.65 ps | ss, 46.6 ps | ss, 41.94 ps |
+|-------------|-------------|--------------|-------------|--------------|
+| opl_inv_1   | 0.858 V     | 0.801 V      | 0.778 V     | 0.725 V      |
+| opl_nand2_1 | 0.759 V     | 0.727 V      | 0.679 V     | 0.651 V      |
+| opl_nor3_1  | 0.669 V     | 0.632 V      | 0.618 V     | 0.582 V      |
+| opl_a22oi_1 | 0.731 V     | 0.682 V      | 0.658 V     | 0.630 V      |
+
+Four fault entries of signoff/opl.toml each halve the pull-up (wp) of one of these cells in a copy of the project, build that cell alone and run its glitch row of least margin. `python3 tools/wp_faults.py` writes their patches in tests/faults/ from cells/sizes.toml, and `--check` (run by the tests) fails when a patch no longer matches the sizes file. On today's sizes only opl_nor3_1's is caught, at 0.592 V on glitch_nor3_ss. Those of opl_inv_1, opl_nand2_1 and opl_a22oi_1 lower the floors by 15 to 37 mV and hold every row, so they stand on signoff/pending as listed misses with their figures.
+
 ## 2 Set-up and use
 
 Two commands do all set-up on a fresh machine, from the repository root:
@@ -178,14 +215,14 @@ Each step can also be run on its own with the targets below. Every target except
 | target    | what it does                                                                  |
 |-----------|-------------------------------------------------------------------------------|
 | `venv`    | makes the Python environment in .venv (section 3)                             |
-| `views`   | writes the schematics, CDL, layouts, LEF and Verilog views and the area table into build/, timed as a step |
+| `views`   | writes the schematics, CDL, chain decks, layouts, LEF and Verilog views and the area table into build/, timed as a step |
 | `circuit` | writes the schematics and the CDL netlist into build/schematic and build/cdl  |
 | `layout`  | draws the layouts into build/gds                                              |
 | `lef`     | writes the LEF views of the layouts in build/gds into build/lef               |
 | `verilog` | writes the Verilog models into build/verilog                                  |
 | `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads, holds them within 10% of the phase generator's sizing loads and runs its Icarus bench on the models in build/verilog, all in build/block |
 | `block-steps` | the steps of `block` alone and untimed, on the views already in build/, making .venv first when it is missing and the views when build/ has none (a fresh clone) |
-| `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, block/opl_chains.v and doc/phase_loads.md, where they are committed, and lists each file that changes |
+| `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the chain decks, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, benches/chain/, block/opl_chains.v and doc/phase_loads.md, where they are committed, and lists each file that changes |
 | `scan`    | runs the width scan of section 1.4, timed as a step                           |
 | `pytest`  | runs the tests                                                                |
 | `signoff` | builds as `make` does, then runs `signoff run signoff/opl.toml`               |
@@ -229,7 +266,7 @@ The tools below must be on the machine, and `.ci/run` stops with an error naming
 |-------------------------------|-------------------------------------------------------------------------|
 | `signoff`                     | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, the routed block and faults |
 | KLayout, Magic, Netgen        | run by `signoff` on the kit's decks                                     |
-| ngspice 45                    | logic check and the review simulations                                  |
+| ngspice 45                    | logic check, the phase and chain benches, and the review simulations    |
 | Icarus Verilog                | the check of every Verilog model against its transistor network, and the block bench |
 | OpenROAD                      | the block flow, and the test that reads the LEF views with the kit's LEF |
 | OpenROAD-flow-scripts         | the ihp-sg13g2 platform's tracks, power grid and layer map, under `$FLOW_HOME` |
@@ -253,16 +290,19 @@ The repository is laid out as below.
 
 | path                 | contents                                                      |
 |----------------------|---------------------------------------------------------------|
-| edge_predict_sizer/  | circuit descriptions, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the block generator, its flow runner, its phase loads and their check against the sizing loads, and its Icarus runner |
+| edge_predict_sizer/  | circuit descriptions, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the chain bench, the block generator, its flow runner, its phase loads and their check against the sizing loads, and its Icarus runner |
 | block/               | OpenROAD flow, GDS merge, behavioural model and testbench of the chain block, and its committed netlist |
 | cells/sizes.toml     | device widths, with their status and reasons                  |
 | lef/, cdl/, verilog/ | committed views, each written by the generator named in its header |
 | doc/cells.md         | committed area table, written by edge_predict_sizer.area       |
-| signoff/             | opl.toml (sign-off configuration) and pending (open items)    |
+| signoff/             | opl.toml (sign-off configuration: paths, benches, faults), opl.limits.toml (specification: corners and rows) and pending (open items) |
 | updated.json         | sha256 of every file that the last update wrote, written by edge_predict_sizer.views |
 | benches/phasegen.sp  | phase separation bench of opl_phasegen, run by `signoff`      |
 | benches/clk_pin.sp   | CLK pin charge of opl_nor3_1, for the phase loads              |
+| benches/chain/       | chain decks of the logic cells at tt and ss, written by edge_predict_sizer.chain through the build and committed by `update` |
 | benches/review/      | schematic decks of the second design review                   |
-| doc/                 | design review table, review simulations, the area table and the block's phase loads |
+| doc/                 | design review table, review simulations, the area table, the block's phase loads and the chain bench with its tables (chain_bench.md) |
 | tests/               | pytest tests, tests/cases (own inputs), tests/faults (patches of deliberate test bugs) |
 | tools/steptime.py    | times each build step for the CI budget                       |
+| tools/chain_table.py | runs the chain bench at eight separations a corner for the tables of doc/chain_bench.md |
+| tools/wp_faults.py   | writes the halved pull-up fault patches from cells/sizes.toml |

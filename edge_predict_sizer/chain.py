@@ -647,21 +647,14 @@ def post(argv):
         return 2
     cell = argv[0]
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as err:
-        print(f"error: {err.args[0]} is not set; this script runs after the chain bench",
-              file=sys.stderr)
-        return 1
-    except ValueError:
-        print(f"error: SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a voltage",
-              file=sys.stderr)
+        folder, corner, vdd = root.bench_run("chain bench")
+    except root.RootError as err:
+        print(f"error: {err}", file=sys.stderr)
         return 1
     try:
         patterns(cell)
         figures = measure(folder / DATA_FILE, cell, vdd)
     except ChainError as err:
-        corner = os.environ.get("SIGNOFF_CORNER", "an unnamed corner")
         print(f"error: {cell} at {corner}: {err}", file=sys.stderr)
         return 1
     for line in figures.lines():

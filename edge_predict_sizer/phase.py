@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -231,16 +230,9 @@ def main(argv=None):
         return 1
     argv = sys.argv[1:] if argv is None else argv
     try:
-        folder = Path(argv[0]) if argv else Path(os.environ["SIGNOFF_DIR"])
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as err:
-        print(f"error: {err.args[0]} is not set; this script runs after the phase bench",
-              file=sys.stderr)
-        return 1
-    except ValueError:
-        print(f"error: SIGNOFF_VDD is '{os.environ['SIGNOFF_VDD']}', not a voltage",
-              file=sys.stderr)
+        folder, corner, vdd = root.bench_run("phase bench", argv[0] if argv else None)
+    except root.RootError as err:
+        print(f"error: {err}", file=sys.stderr)
         return 1
     try:
         for line in report(folder / DATA_FILE, corner, vdd):

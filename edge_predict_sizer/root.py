@@ -2,6 +2,8 @@
 # root.py : commands held to the project root
 # ---------------------------------------------------------------------------
 
+import math
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -76,3 +78,22 @@ def refusal(argv):
     except RootError as err:
         return f"error: {err}"
     return None
+
+
+# ---- signoff bench runs ---------------------------------------------------
+
+def bench_run(bench, folder=None):
+    """Run folder, corner and supply of a signoff bench run, from its environment."""
+    try:
+        folder = Path(folder) if folder else Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        text = os.environ["SIGNOFF_VDD"]
+    except KeyError as err:
+        raise RootError(f"{err.args[0]} is not set; this script runs after the {bench}")
+    try:
+        vdd = float(text)
+    except ValueError:
+        vdd = math.nan
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise RootError(f"SIGNOFF_VDD is '{text}', not a voltage")
+    return folder, corner, vdd

@@ -278,3 +278,18 @@ def test_post_fails_with_a_clear_message(tmp_path, args, environment, code, mess
     ran = post(tmp_path, *args, **environment)
     assert ran.returncode == code
     assert re.search(message, ran.stderr), ran.stderr
+
+
+@pytest.mark.parametrize("supply", ["nan", "inf", "-1.2", "0"])
+def test_post_refuses_a_supply_that_is_not_a_voltage(tmp_path, supply):
+    write(tmp_path / chain.DATA_FILE, "opl_inv_1", waves("opl_inv_1"))
+    ran = post(tmp_path, "opl_inv_1", SIGNOFF_VDD=supply)
+    assert ran.returncode == 1
+    assert f"SIGNOFF_VDD is '{supply}', not a voltage" in ran.stderr
+
+
+def test_post_needs_the_corner(tmp_path):
+    write(tmp_path / chain.DATA_FILE, "opl_inv_1", waves("opl_inv_1"))
+    ran = post(tmp_path, "opl_inv_1", SIGNOFF_CORNER=None)
+    assert ran.returncode == 1
+    assert "SIGNOFF_CORNER is not set; this script runs after the chain bench" in ran.stderr

@@ -182,7 +182,7 @@ The figures of one run are given below.
 | energy | charge drawn from VDD, and charge delivered by the clock sources, over one evaluation and precharge, each times VDD |
 | precharge time | from each clock's 50% fall until the slowest node of its stage that evaluated low is back at 95% of VDD |
 
-A run fails with the cell, corner and separation named when ngspice fails, a waveform or the pin capacitance is missing, or a stage output is not within 10% of its rail when CLK1 falls. `.venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss` extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures. With KEY=VALUE sizes it draws and extracts that variant first, as `variant` does. doc/chain_bench.md describes the bench further and tabulates the four cells at eight separations at each corner.
+A run fails with the cell, corner and separation named when ngspice fails, a waveform or the pin capacitance is missing, or a stage output is not within 10% of its rail when CLK1 falls. `.venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss` extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures. With KEY=VALUE sizes it draws and extracts that variant first, as `variant` does. doc/chain_bench.md describes the bench further and tabulates the four cells at eight separations at each corner (`python3 tools/chain_table.py --workers 4`). Its tables show the chains clock-limited at today's separations. Of the eight separations tabulated, each cell's least delay lies at zero or a quarter of the separation, well below the 28.5 ps that the phase generator reaches at the block's loads (section 1.1).
 
 The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.6 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms, and signoff/opl.limits.toml holds two rows for it, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
 

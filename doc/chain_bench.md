@@ -180,7 +180,7 @@ Chain of opl_a22oi_1 at ss (1.08 V, 125 C), target separation 46.6 ps:
 | 1.5 | 69.9 | 835.9 | 835.9 | 0.822 | a1, y9 | 347.1 | 139.0 | 246.6 |
 | 2 | 93.2 | 1021.5 | 1021.5 | 0.907 | a2_b2, y9 | 336.1 | 138.6 | 246.3 |
 
-At the separations of cells/sizes.toml every floor holds 0.6 V, and the lowest is that of opl_nor3_1 at ss, 0.618 V. Below them the floor falls under 0.6 V first for opl_nor3_1, with all three inputs falling: up to 0.75 of the tt separation (0.584 V at 21.375 ps) and up to 0.9 of the ss one (0.582 V at 41.94 ps). opl_a22oi_1 falls under it up to 0.5 at tt (0.564 V) and 0.75 at ss (0.568 V), with A2 and B2 falling. opl_inv_1 and opl_nand2_1 fall under it only at ss, up to 0.5 of the separation (0.589 and 0.582 V at 23.3 ps), and at tt they keep 0.614 and 0.620 V even at zero separation. Every floor lies at stage 9. Row glitch_nor3_ss_short runs opl_nor3_1 at 0.9 of the ss separation too, with its clocks high 41.9 ps longer than here, and was not run for this page.
+At the separations of cells/sizes.toml every floor holds 0.6 V, and the lowest is that of opl_nor3_1 at ss, 0.618 V. Below them the floor falls under 0.6 V first for opl_nor3_1, with all three inputs falling: up to 0.75 of the tt separation (0.584 V at 21.375 ps) and up to 0.9 of the ss one (0.582 V at 41.94 ps). opl_a22oi_1 falls under it up to 0.5 at tt (0.564 V) and 0.75 at ss (0.568 V), with A2 and B2 falling. opl_inv_1 and opl_nand2_1 fall under it only at ss, up to 0.5 of the separation (0.589 and 0.582 V at 23.3 ps), and at tt they keep 0.614 and 0.620 V even at zero separation. Every floor lies at stage 9. Row glitch_nor3_ss_short runs opl_nor3_1 at 0.9 of the ss separation too, with its clocks high 41.9 ps longer than here, and `signoff run signoff/opl.toml --only spec` gave it the same 0.582 V, so it stands on signoff/pending.
 
 The delay differs from stage 10's first crossing only for opl_nor3_1 at zero separation, 291.3 against 181.6 ps at tt and 501.2 against 318.8 ps at ss. There stage 9 of pattern a dips through half VDD while stage 8 still holds its precharge, and its recovery after stage 8 falls is the last edge of the chain. opl_nor3_1 is therefore slower at zero separation than at 0.25 of it (262.3 ps at tt, 449.1 ps at ss). From 0.25 of the separation upward every delay grows, by 6.9 to 8.5 ps for each ps between 1 and 2 times, near the 9 ps of a chain that waits for every clock from CLK1 to CLK10. The chains are therefore mostly clock-limited at today's separations, and slower than at zero separation (351.7 against 246.8 ps for opl_inv_1 at tt). The paper finds its least delay near a separation of one gate delay (Output Prediction Logic, section II), while here it lies at zero or 0.25 of the separation.
 

@@ -2,8 +2,6 @@
 # chain.py : ten-stage chain bench of an OPL logic cell
 # ---------------------------------------------------------------------------
 
-import hashlib
-import json
 import math
 import os
 import re
@@ -15,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as library
-from . import circuit, kit, phasegen, root
+from . import circuit, kit, phase, phasegen, phasesize, root
 
 STAGES     = 10
 FANOUT     = 4
@@ -31,7 +29,7 @@ CIN_STOP   = 0.48e-9
 CIN_STEP   = 10e-12
 STEP       = 5e-12          # largest step; 2 ps moved delay by 0.1 ps and floor by 1 mV
 SIM_LIMIT  = 600            # s, one ngspice run
-CORNERS    = {"tt": (1.20, 25), "ss": (1.08, 125)}
+CORNERS    = phasesize.CORNERS  # supply and temperature
 DATA_FILE  = "chain.dat"
 DECK_FILE  = "run.sp"
 BENCH_DIR  = "benches/chain"      # under build/ as written, and as committed
@@ -219,7 +217,7 @@ def _control(point, stop):
         low = pin.lower()
         lines += [f"meas tran qrise_{low} integ i(vcin_{pin.lower()}) "
                   f"from=0 to={_number(CIN_FALL)}",
-                  f"meas tran qfall_{low} integ i(vcin_{pin.lower()}) "
+                  f"meas tran qfall_{low} integ i(vcin_{low}) "
                   f"from={_number(CIN_FALL)} to={_number(CIN_STOP)}",
                   f"let cin_{low} = (qfall_{low} - qrise_{low}) / (2 * supply)",
                   f"let cin_{low}_ff = cin_{low} * 1e15",
@@ -274,32 +272,11 @@ def deck(point, netlist, source="the sizes given"):
 # ---- waveforms ------------------------------------------------------------
 
 def read_data(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
+    """Time and every column of the run's data file."""
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ChainError(f"{path} not found")
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) < 3:
-        raise ChainError(f"{path} holds fewer than two time points")
-    header_ = [name.lower() for name in rows[0]]
-    columns = [[] for _ in header_]
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(header_):
-            raise ChainError(f"{path} line {number} has {len(row)} values, not {len(header_)}")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise ChainError(f"{path} line {number} is not numeric")
-        if not all(math.isfinite(value) for value in values):
-            raise ChainError(f"{path} line {number} holds a value that is not finite")
-        for column, value in zip(columns, values):
-            column.append(value)
-    time = columns[0]
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise ChainError(f"{path}: time does not increase")
-    return time, dict(zip(header_[1:], columns[1:]))
+        return phase.read_columns(path)
+    except phase.PhaseMeasureError as err:
+        raise ChainError(str(err)) from None
 
 
 def crossings(time, volts, level, start=-math.inf, stop=math.inf):
@@ -550,34 +527,24 @@ def run_all(jobs, workers):
         return list(pool.map(lambda job: run(*job), jobs))
 
 
-def extract(project, cell, sizes_path=None):
-    """Netlist of the cell as last built, from signoff extract, in build/extracted."""
-    project = Path(project)
-    sizes_path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
-    manifest = project / "build" / "views.json"
-    try:
-        record = json.loads(manifest.read_text())
-        built = record["sizes"]["sha256"]
-        steps = record["steps"]
-        cells = record["cells"]
-    except (OSError, ValueError, KeyError, TypeError):
-        raise ChainError("build/views.json is missing or unreadable; run `make views` first")
-    if cell not in cells or "layout" not in steps:
-        raise ChainError(f"the last build in build/ did not draw {cell}; run `make views` first")
-    if built != hashlib.sha256(sizes_path.read_bytes()).hexdigest():
-        raise ChainError(f"build/ was drawn from another {sizes_path.name} than today's; run "
-                         f"`make views` first")
+def extract(project, cells, folder):
+    """Netlists of the cells as last built (views.check_drawn), written into folder."""
+    project, folder = Path(project), Path(folder)
     signoff = shutil.which("signoff")
     if not signoff:
-        raise ChainError("signoff must be on PATH to extract the cell")
-    ran = subprocess.run([signoff, "extract", CONFIG, cell], cwd=project, capture_output=True,
-                         text=True)
-    netlist = project / "build" / "extracted" / f"{cell}.spice"
-    if ran.returncode or not netlist.is_file():
+        raise ChainError("signoff must be on PATH to extract the cells")
+    shutil.rmtree(folder, ignore_errors=True)
+
+    # signoff empties its log folder first, so each extraction keeps its own
+    ran = subprocess.run([signoff, "extract", CONFIG, *cells, "--to", str(folder),
+                          "--out", str(folder / "log")],
+                         cwd=project, capture_output=True, text=True)
+    netlists = {cell: folder / f"{cell}.spice" for cell in cells}
+    if ran.returncode or not all(path.is_file() for path in netlists.values()):
         lines = [line for line in (ran.stdout + ran.stderr).splitlines() if line.strip()]
-        raise ChainError(f"signoff extract {CONFIG} {cell} failed: "
+        raise ChainError(f"signoff extract {CONFIG} {' '.join(cells)} failed: "
                          f"{lines[-1] if lines else f'exit status {ran.returncode}'}")
-    return netlist
+    return netlists
 
 
 def check_netlist(path, cell):
@@ -593,7 +560,9 @@ def check_netlist(path, cell):
 
 def phase_params(sizes_path=None):
     path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
-    return params_from(circuit.load_sizes(path), path), path
+    params, _ = phasegen.load_params(circuit.load_sizes(path).get(phasegen.NAME), path,
+                                     with_stages=False)
+    return params, path
 
 
 def point(cell, corner, separation_ps=None, sizes_path=None):
@@ -613,14 +582,8 @@ def point(cell, corner, separation_ps=None, sizes_path=None):
     return Point(cell, corner, value, dict(params.edge_ps[corner]))
 
 
-def params_from(data, path):
-    params, _ = phasegen.load_params(data.get(phasegen.NAME), path, with_stages=False)
-    return params
-
-
-def write_decks(cells, folder, data, source, path="the sizes file"):
+def write_decks(cells, folder, params, source):
     """Signoff's chain decks of each cell at each corner's separation and phase edges."""
-    params = params_from(data, path)
     written = []
     for cell in cells:
         for corner in CORNERS:

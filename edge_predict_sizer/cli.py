@@ -152,9 +152,12 @@ def run_chain(project, args):
         variant = variants.make(project, requests, 1, args.sizes)[0]
         netlist, name = project / variant.netlist, variant.name
     else:
-        netlist, name = chain.extract(project, args.cell, args.sizes), "sizes"
+        views.check_drawn(project, [args.cell], args.sizes)
+        netlist = chain.extract(project, [args.cell],
+                                project / "build" / "chain" / "extracted")[args.cell]
+        name = "sizes"
     folder = project / "build" / "chain" / args.cell / f"{name}_{args.corner}_{point.separation_ps:g}ps"
-    figures = chain.run(point, netlist, folder, (args.sizes or "cells/sizes.toml").__str__())
+    figures = chain.run(point, netlist, folder, str(args.sizes or "cells/sizes.toml"))
     for line in figures.lines():
         print(line)
 

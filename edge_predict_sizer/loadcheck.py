@@ -28,15 +28,6 @@ class LoadCheckError(Exception):
     pass
 
 
-class Row(NamedTuple):
-    phase: str
-    pins: int
-    wire_ff: float
-    pin_ff: float
-    load_ff: float
-    line: int
-
-
 class Result(NamedTuple):
     phase: str
     table_ff: float
@@ -89,7 +80,7 @@ def _row(cells, number, fail):
     if abs(wire + pin - load) > 3 * ROUNDING + TOLERANCE:
         raise fail(number, f"the load of {phase}, {load:.2f} fF, is not its wire and pins "
                            f"({wire:.2f} + {pin:.2f} fF)")
-    return Row(phase, int(pins), wire, pin, load, number)
+    return phaseload.Row(phase, int(pins), wire, pin, load, number)
 
 
 def read_table(path):

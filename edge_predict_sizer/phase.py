@@ -22,8 +22,9 @@ class PhaseMeasureError(Exception):
 
 # ---- waveforms ------------------------------------------------------------
 
-def read_waveforms(path, names=WAVES):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_columns(path):
+    """Time and every column, by lower-case name, of an ngspice wrdata file written with
+    wr_singlescale and wr_vecnames."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -34,17 +35,7 @@ def read_waveforms(path, names=WAVES):
         raise PhaseMeasureError(f"{path} is empty")
 
     header = [name.lower() for name in rows[0]]
-    columns = {}
-    for name in names:
-        for key in (f"v({name})", name):
-            if key in header:
-                columns[name] = header.index(key)
-                break
-        else:
-            raise PhaseMeasureError(f"{path} has no column v({name}); its header is "
-                                    f"'{' '.join(rows[0])}'")
-
-    time, waves = [], {name: [] for name in names}
+    time, columns = [], [[] for _ in header[1:]]
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(header):
             raise PhaseMeasureError(f"{path} line {number} has {len(row)} values, "
@@ -52,16 +43,38 @@ def read_waveforms(path, names=WAVES):
         try:
             values = [float(value) for value in row]
         except ValueError:
-            raise PhaseMeasureError(f"{path} line {number} is not numeric: '{' '.join(row)}'")
+            bad = next(value for value in row if not _is_number(value))
+            raise PhaseMeasureError(f"{path} line {number} is not numeric: '{bad}'")
         if not all(math.isfinite(value) for value in values):
             raise PhaseMeasureError(f"{path} line {number} holds a value that is not finite")
         if time and values[0] <= time[-1]:
             raise PhaseMeasureError(f"{path} line {number}: time does not increase")
         time.append(values[0])
-        for name, column in columns.items():
-            waves[name].append(values[column])
+        for column, value in zip(columns, values[1:]):
+            column.append(value)
     if len(time) < 2:
         raise PhaseMeasureError(f"{path} holds fewer than two time points")
+    return time, dict(zip(header[1:], columns))
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_waveforms(path, names=WAVES):
+    """Columns v(NAME) of a wrdata file, by NAME."""
+    time, columns = read_columns(path)
+    waves = {}
+    for name in names:
+        key = next((key for key in (f"v({name})", name) if key in columns), None)
+        if key is None:
+            raise PhaseMeasureError(f"{path} has no column v({name}); its columns are "
+                                    f"'{' '.join(columns)}'")
+        waves[name] = columns[key]
     return time, waves
 
 

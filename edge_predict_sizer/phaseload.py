@@ -59,6 +59,7 @@ class Row(NamedTuple):
     wire_ff: float
     pin_ff: float
     load_ff: float
+    line: int = 0       # of the table it was read from
 
 
 # ---- SPEF -----------------------------------------------------------------

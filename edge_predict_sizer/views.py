@@ -98,9 +98,10 @@ def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes, sizes_
                 (stage / "bench" / "phasegen_loads.inc").write_text(
                     phasegen.loads_include(cell.params))
         circuit.write_cdl(every, stage / "cdl" / "opl.cdl", status)
+        params = next(cell.params for cell in every if cell.name == phasegen.NAME)
         try:
             chain.write_decks([cell.name for cell in chosen if cell.name in chain.PATTERNS],
-                              stage / chain.BENCH_DIR, sizes, f"{sizes_name} ({status})")
+                              stage / chain.BENCH_DIR, params, f"{sizes_name} ({status})")
         except chain.ChainError as err:
             raise ViewError(str(err)) from err
 
@@ -164,6 +165,25 @@ def subckts(path):
     return re.findall(r"^\.SUBCKT\s+(\S+)", Path(path).read_text(), flags=re.M | re.I)
 
 
+def _check_sizes(root, record, sizes):
+    if record["sizes"]["path"] != _relative(sizes, root) or not sizes.is_file() \
+            or record["sizes"]["sha256"] != _digest(sizes):
+        raise ViewError(f"{root / 'build'} was built from {record['sizes']['path']} as it was "
+                        f"then, not from {_relative(sizes, root)} as it is now; run "
+                        f"`edge-predict-sizer build` first")
+
+
+def check_drawn(root, cells, sizes_path=None):
+    """The last build drew these cells from the sizes file as it is now."""
+    root = Path(root)
+    record = read_manifest(root / "build")
+    missing = [cell for cell in cells if cell not in record["cells"]]
+    if missing or "layout" not in record["steps"]:
+        raise ViewError(f"the last build in build/ did not draw {', '.join(missing or cells)}; "
+                        f"run `edge-predict-sizer build` first")
+    _check_sizes(root, record, Path(sizes_path) if sizes_path else circuit.SIZES_FILE)
+
+
 def check_update(root):
     """Pairs (built, committed) that update may copy, or a ViewError."""
     root = Path(root)
@@ -176,12 +196,7 @@ def check_update(root):
             f"{build_dir} holds a partial build (cells {', '.join(record['cells'])}; steps "
             f"{', '.join(record['steps'])}); update takes only a build of every cell and step, "
             f"so run `edge-predict-sizer build` first")
-    sizes = circuit.SIZES_FILE
-    if record["sizes"]["path"] != _relative(sizes, root) or not sizes.is_file() \
-            or record["sizes"]["sha256"] != _digest(sizes):
-        raise ViewError(f"{build_dir} was built from {record['sizes']['path']} as it was then, "
-                        f"not from {_relative(sizes, root)} as it is now; run "
-                        f"`edge-predict-sizer build` first")
+    _check_sizes(root, record, circuit.SIZES_FILE)
 
     # every view file from that build
     pairs = []

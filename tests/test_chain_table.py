@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import chain_table  # noqa: E402
-from edge_predict_sizer import chain  # noqa: E402
+from edge_predict_sizer import chain, views  # noqa: E402
 
 EDGES = {"rise": 82.3, "fall": 65.8}
 
@@ -89,9 +89,9 @@ def test_failed_run_is_never_a_gap(tmp_path, monkeypatch, capsys):
         return figures(400.0, 0.7)
 
     monkeypatch.setattr(chain, "run", fake_run)
-    monkeypatch.setattr(chain_table, "check_build", lambda project, cells: None)
+    monkeypatch.setattr(views, "check_drawn", lambda project, cells: None)
     monkeypatch.setattr(chain_table, "points", lambda cells: rows())
-    monkeypatch.setattr(chain_table, "extract",
+    monkeypatch.setattr(chain, "extract",
                         lambda project, cells, folder: {"opl_nor3_1": tmp_path / "n.spice"})
     out = tmp_path / "table.md"
     assert chain_table.main(["--cells", "opl_nor3_1", "--workers", "2", "--out", str(out)]) == 1

@@ -233,13 +233,25 @@ def test_chain_needs_a_build_of_the_cell(guarded, monkeypatch, capsys):
     monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
     assert cli.main(["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt"]) == 1
     assert capsys.readouterr().err.splitlines() == [
-        "error: build/views.json is missing or unreadable; run `make views` first"]
+        f"error: {guarded / 'build' / 'views.json'} not found; run `edge-predict-sizer build` "
+        f"first"]
 
 
 def test_chain_refuses_a_build_from_other_sizes(guarded, monkeypatch, capsys):
     monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
     (guarded / "build").mkdir()
     (guarded / "build" / "views.json").write_text(json.dumps({
-        "cells": ["opl_inv_1"], "steps": ["circuit", "layout"], "sizes": {"sha256": "0" * 64}}))
+        "cells": ["opl_inv_1"], "steps": ["circuit", "layout"], "complete": False, "files": {},
+        "sizes": {"path": "cells/sizes.toml", "sha256": "0" * 64}}))
     assert cli.main(["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt"]) == 1
-    assert "drawn from another sizes.toml than today's" in capsys.readouterr().err
+    assert "was built from cells/sizes.toml as it was then" in capsys.readouterr().err
+
+
+def test_chain_refuses_a_build_that_did_not_draw_the_cell(guarded, monkeypatch, capsys):
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    (guarded / "build").mkdir()
+    (guarded / "build" / "views.json").write_text(json.dumps({
+        "cells": ["opl_nand2_1"], "steps": ["circuit", "layout"], "complete": False,
+        "files": {}, "sizes": {"path": "cells/sizes.toml", "sha256": "0" * 64}}))
+    assert cli.main(["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt"]) == 1
+    assert "the last build in build/ did not draw opl_inv_1" in capsys.readouterr().err

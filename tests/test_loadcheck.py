@@ -198,7 +198,7 @@ def test_phaseload_report_reads_back(tmp_path):
     read = loadcheck.read_table(path)
     assert list(read) == list(phasegen.OUTPUTS)
     for row in rows:
-        assert read[row.phase][:5] == pytest.approx(tuple(row), abs=0.005)
+        assert read[row.phase][:5] == pytest.approx(row[:5], abs=0.005)
 
 
 def test_pin_cap_mismatch(tmp_path, capsys):

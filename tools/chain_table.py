@@ -4,12 +4,8 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import hashlib
-import json
 import math
 import shlex
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -18,7 +14,7 @@ from pathlib import Path
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT))
 
-from edge_predict_sizer import chain, circuit, kit, root  # noqa: E402
+from edge_predict_sizer import chain, circuit, kit, root, views  # noqa: E402
 
 CELLS    = ("opl_inv_1", "opl_nand2_1", "opl_nor3_1", "opl_a22oi_1")
 MULTIPLES  = (0, 0.25, 0.5, 0.75, 0.9, 1, 1.5, 2)
@@ -26,7 +22,8 @@ FOLDER   = Path("build/chaintable")
 TABLE    = FOLDER / "chain_table.md"
 WORKERS  = 4
 COMMAND  = "python3 tools/chain_table.py"
-ERRORS   = (chain.ChainError, circuit.CircuitError, kit.KitError, OSError)
+ERRORS   = (chain.ChainError, circuit.CircuitError, kit.KitError, views.ViewError,
+            OSError)
 
 
 class Parser(argparse.ArgumentParser):
@@ -67,45 +64,6 @@ def parse(argv):
     if len(set(args.cells)) != len(args.cells):
         parser.error("a cell is named twice")
     return args
-
-
-# ---- netlists -------------------------------------------------------------
-
-def check_build(project, cells):
-    """The drawn build must come from today's sizes file."""
-    manifest = project / "build" / "views.json"
-    sizes = project / "cells" / "sizes.toml"
-    try:
-        record = json.loads(manifest.read_text())
-        built, steps, drawn = record["sizes"]["sha256"], record["steps"], record["cells"]
-    except (OSError, ValueError, KeyError, TypeError):
-        raise chain.ChainError(f"{manifest} is missing or unreadable; run `make views` first")
-    missing = [cell for cell in cells if cell not in drawn]
-    if missing or "layout" not in steps:
-        raise chain.ChainError(f"the last build did not draw {', '.join(missing or cells)}; "
-                               f"run `make views` first")
-    if built != hashlib.sha256(sizes.read_bytes()).hexdigest():
-        raise chain.ChainError("build/ was drawn from another cells/sizes.toml than today's; "
-                               "run `make views` first")
-
-
-def extract(project, cells, folder):
-    """Extracted netlist of each cell, written into folder."""
-    signoff = shutil.which("signoff")
-    if not signoff:
-        raise chain.ChainError("signoff must be on PATH to extract the cells")
-    shutil.rmtree(folder, ignore_errors=True)
-
-    # signoff empties its log folder first, so keep it away from build/signoff
-    ran = subprocess.run([signoff, "extract", chain.CONFIG, *cells, "--to", str(folder),
-                          "--out", str(folder / "log")],
-                         cwd=project, capture_output=True, text=True)
-    netlists = {cell: folder / f"{cell}.spice" for cell in cells}
-    if ran.returncode or not all(path.is_file() for path in netlists.values()):
-        lines = [line for line in (ran.stdout + ran.stderr).splitlines() if line.strip()]
-        raise chain.ChainError(f"signoff extract failed: "
-                               f"{lines[-1] if lines else f'exit status {ran.returncode}'}")
-    return netlists
 
 
 # ---- runs -----------------------------------------------------------------
@@ -224,9 +182,9 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        check_build(PROJECT, args.cells)
+        views.check_drawn(PROJECT, args.cells)
         rows = points(args.cells)
-        netlists = extract(PROJECT, args.cells, PROJECT / FOLDER / "extracted")
+        netlists = chain.extract(PROJECT, args.cells, PROJECT / FOLDER / "extracted")
     except ERRORS as err:
         print(f"error: {err}", file=sys.stderr)
         return 1

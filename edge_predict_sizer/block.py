@@ -6,7 +6,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import cells, phasegen
+from . import bounds, cells, phasegen
 from .circuit import conducts
 
 TOP        = "opl_chains"
@@ -66,14 +66,15 @@ def check_request(chain_cells, levels, side_loads):
         raise BlockError("no chain cells given")
     if len(set(chain_cells)) != len(chain_cells):
         raise BlockError(f"a cell is named twice in {', '.join(chain_cells)}")
-    if not isinstance(levels, int) or levels < 1:
-        raise BlockError(f"levels must be a whole number of at least 1, not {levels}")
-    if levels > phasegen.PHASES:
+    if isinstance(levels, int) and not isinstance(levels, bool) and levels > phasegen.PHASES:
         raise BlockError(f"{levels} levels asked for, but {phasegen.NAME} gives only "
                          f"{phasegen.PHASES} phases (CLK1 to CLK{phasegen.PHASES}), "
                          f"one a level")
-    if not isinstance(side_loads, int) or side_loads < 0:
-        raise BlockError(f"side loads must be a whole number of at least 0, not {side_loads}")
+    try:
+        bounds.whole(levels, 1, phasegen.PHASES, "levels")
+        bounds.whole(side_loads, 0, bounds.SIDE_LOADS_MAX, "side loads")
+    except bounds.BoundsError as err:
+        raise BlockError(str(err)) from None
 
 
 # ---- netlist --------------------------------------------------------------

@@ -2,7 +2,7 @@
 # cells.py : transistor networks of the OPL cells
 # ---------------------------------------------------------------------------
 
-from . import layout, phasegen
+from . import layout, phasegen, phaselayout
 from .circuit import (SIZES_FILE, CellSpec, CircuitError, build, cell_sizes, load_sizes,
                       parallel, series)
 
@@ -48,9 +48,10 @@ LIBRARY = [*LOGIC, phasegen.NAME]
 def load(names=None, sizes_path=None, data=None):
     """Cells with their devices, sized from cells/sizes.toml and folded into fingers.
 
-    The fingers are those of the drawing, which may fold a cell again with a
-    narrower n strip, so a schematic written without drawing states the same
-    widths as one written after it.
+    Every cell is placed as its layout would be, so a width that cannot be
+    drawn stops here.  The fingers are those of the drawing, which may fold a
+    cell again with a narrower n strip, so a schematic written without drawing
+    states the same widths as one written after it.
 
     data, where given, stands for the sizes file's contents, and the file's
     path only names them in messages.
@@ -69,7 +70,9 @@ def load(names=None, sizes_path=None, data=None):
     for name in names or LIBRARY:
         if name == phasegen.NAME:
             params, stages = phasegen.load_params(data.get(name), path)
-            cells.append(phasegen.build(params, stages, source=path))
+            cell = phasegen.build(params, stages, source=path)
+            phaselayout.check(cell)
+            cells.append(cell)
         else:
             cell = build(SPECS[name], cell_sizes(data, name, path), source=path)
             layout.place(cell)

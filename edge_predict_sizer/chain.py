@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as library
-from . import circuit, kit, phase, phasegen, phasesize, root
+from . import bounds, circuit, kit, phase, phasegen, phasesize, root
 
 STAGES     = 10
 FANOUT     = 4
@@ -32,6 +32,7 @@ SIM_LIMIT  = 600            # s, one ngspice run
 CORNERS    = phasesize.CORNERS  # supply and temperature
 DATA_FILE  = "chain.dat"
 DECK_FILE  = "run.sp"
+SIGNOFF_DECK = "run.sp"     # the deck as signoff ran it, in $SIGNOFF_DIR
 BENCH_DIR  = "benches/chain"      # under build/ as written, and as committed
 CONFIG     = "signoff/opl.toml"
 
@@ -339,12 +340,22 @@ class Figures:
     def energy_fj(self):
         return self.energy_vdd_fj + self.energy_clk_fj
 
-    def lines(self):
+    def floor_set_by(self):
+        """Pattern and node of the floor, as the tables of doc/chain_bench.md name them:
+        yK is the output of stage K, sK_N side copy N of stage K."""
+        pattern = min(self.floors_v, key=self.floors_v.get)
+        return f"{pattern}, {self.floor_node.split('_', 1)[-1]}"
+
+    def lines(self, set_by=False):
+        """name = number lines; set_by adds the floor's node, which is not a number, so the
+        signoff post script leaves it out."""
         out = [f"delay_ps = {self.delay_ps:.3f}",
                f"delay_first_ps = {self.delay_first_ps:.3f}",
                f"floor_v = {self.floor_v:.4f}"]
         out += [f"floor_{name}_v = {value:.4f}" for name, value in self.floors_v.items()]
         out.append(f"floor_side_v = {self.floor_side_v:.4f}")
+        if set_by:
+            out.append(f"floor_set_by = {self.floor_set_by()}")
         for name in self.delays_ps:
             out += [f"delay_{name}_ps = {self.delays_ps[name]:.3f}",
                     f"delay_first_{name}_ps = {self.firsts_ps[name]:.3f}"]
@@ -465,9 +476,24 @@ def _float(text):
         return math.nan
 
 
+def check_columns(waves, cell, where):
+    """The data file must hold exactly the vectors of the cell's deck: another cell's file may
+    hold all of them and more (opl_nand2_1's holds every one of opl_inv_1's)."""
+    expected = vectors(cell)
+    missing = [name for name in expected if name not in waves]
+    if missing:
+        raise ChainError(f"{where} has no column {missing[0]}")
+    wanted = set(expected)
+    extra = [name for name in waves if name not in wanted]
+    if extra:
+        raise ChainError(f"{where} has a column {extra[0]}, which the chain deck of {cell} "
+                         f"does not write")
+
+
 def measure(data_path, cell, vdd, cin=None):
     """Figures of one run from its data file."""
     time, waves = read_data(data_path)
+    check_columns(waves, cell, data_path)
     results = [measure_pattern(time, waves, cell, index, pattern, vdd, data_path)
                for index, pattern in enumerate(patterns(cell))]
     timing = next(r for r, pattern in zip(results, patterns(cell)) if pattern.delay)
@@ -521,8 +547,10 @@ def run(point, netlist, folder, source="the sizes given"):
 
 def run_all(jobs, workers):
     """Run (point, netlist, folder) jobs, one ngspice thread a worker."""
-    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
-        raise ChainError(f"workers must be a whole number of at least 1, not {workers!r}")
+    try:
+        bounds.whole(workers, 1, bounds.WORKERS_MAX, "workers")
+    except bounds.BoundsError as err:
+        raise ChainError(str(err)) from None
     with ThreadPoolExecutor(max_workers=min(workers, max(len(jobs), 1))) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
 
@@ -576,9 +604,10 @@ def point(cell, corner, separation_ps=None, sizes_path=None):
     if separation_ps is None:
         separation_ps = params.separation_ps[corner]
     value = circuit.finite(separation_ps)
-    if value is None or value < 0:
-        raise ChainError(f"separation must be a finite number of ps, at least 0, "
-                         f"not {separation_ps}")
+    if value is None or not 0 <= value <= bounds.SEPARATION_MAX_PS:
+        shown = f"{separation_ps:g}" if isinstance(separation_ps, float) else separation_ps
+        raise ChainError(f"separation must be a number of ps "
+                         f"{bounds.span(0, bounds.SEPARATION_MAX_PS)}, not {shown}")
     return Point(cell, corner, value, dict(params.edge_ps[corner]))
 
 
@@ -604,6 +633,31 @@ def deck_name(cell, corner):
 
 # ---- post script of the signoff bench -------------------------------------
 
+def check_signoff_deck(path, cell):
+    """The deck that signoff ran must instantiate the cell and no other.  signoff drops the
+    deck's title and comments and puts its own title first ("* run at tt, 1.2 V, 25 C"), so
+    its instances are what name the cell."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ChainError(f"{path} not found")
+    except OSError as err:
+        raise ChainError(f"{path} can't be read: {err.strerror or err}")
+    used, control = [], False
+    for line in text.splitlines():
+        words = re.split(r"(?i)\s+(?:params:|\S+\s*=)", line.strip())[0].split()
+        first = words[0].lower() if words else ""
+        control = first == ".control" or control and first != ".endc"
+        if not control and first.startswith("x") and len(words) > 1:
+            used.append(words[-1])
+    if not used:
+        raise ChainError(f"{path} instantiates no cell, so it is not a chain deck")
+    other = next((name for name in used if name.lower() != cell.lower()), None)
+    if other:
+        raise ChainError(f"{path} instantiates {other}, so it is not the chain deck of {cell}")
+
+
 def post(argv):
     if len(argv) != 1:
         print("usage: python -m edge_predict_sizer.chain post CELL", file=sys.stderr)
@@ -616,6 +670,7 @@ def post(argv):
         return 1
     try:
         patterns(cell)
+        check_signoff_deck(folder / SIGNOFF_DECK, cell)
         figures = measure(folder / DATA_FILE, cell, vdd)
     except ChainError as err:
         print(f"error: {cell} at {corner}: {err}", file=sys.stderr)

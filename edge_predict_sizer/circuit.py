@@ -3,12 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import itertools
-import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from . import bounds, kit
 
 SIZES_FILE = Path(__file__).resolve().parent.parent / "cells" / "sizes.toml"
 SIZE_KEYS  = ("wn", "wp", "wfoot", "wpre")
@@ -229,19 +228,7 @@ def load_sizes(path=SIZES_FILE):
     return data
 
 
-def finite(value):
-    """A number of the sizes file as a float, or None where it is not finite.
-
-    An integer too large for a float counts as not finite, because math.isfinite
-    raises OverflowError on it.
-    """
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        return None
-    try:
-        number = float(value)
-    except OverflowError:
-        return None
-    return number if math.isfinite(number) else None
+finite = bounds.number
 
 
 def cell_sizes(data, name, path=SIZES_FILE):

@@ -4,19 +4,39 @@
 
 import argparse
 import sys
+import textwrap
 import time
 from pathlib import Path
 
-from . import (block, cells, chain, circuit, kit, layout, lef, phase, phasegen, phasesize,
-               root, template, variants, verilog, views)
+from . import (block, bounds, cells, chain, circuit, kit, layout, lef, phase, phasegen,
+               phasesize, root, template, variants, verilog, views)
 
 ERRORS = (block.BlockError, circuit.CircuitError, kit.KitError, layout.LayoutError,
           lef.LefError, template.TemplateError, verilog.VerilogError, views.ViewError,
           phase.PhaseMeasureError, variants.VariantError, root.RootError, chain.ChainError)
 
+PROG = "edge-predict-sizer"
+
+# Every command here is run by tests/test_cli.py, from a copy of the project.
+EXAMPLES = {
+    "variant": ["variant opl_nand2_1 wn=1.48 wp=2.24",
+                "variant opl_phasegen L3.wn=0.4"],
+    "chain":   ["chain opl_inv_1 --separation 28.5 --corner tt",
+                "chain opl_nor3_1 --separation 46.6 --corner ss wp=1.12"],
+}
+EXAMPLE_FOLDER = "build/variants/opl_nand2_1/wn1.48_wp2.24"
+
+
+def epilog(verb, text=""):
+    """Help text after the options: text filled to 79 columns, then the examples."""
+    parts = [textwrap.fill(text, 79)] if text else []
+    if verb in EXAMPLES:
+        parts.append("examples:\n" + "\n".join(f"  {PROG} {line}" for line in EXAMPLES[verb]))
+    return "\n\n".join(parts)
+
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="edge-predict-sizer")
+    parser = argparse.ArgumentParser(prog=PROG)
     sub = parser.add_subparsers(dest="command", required=True)
     make = sub.add_parser(
         "build", help="write schematics, layouts and views into build/",
@@ -38,12 +58,14 @@ def main(argv=None):
                     "whose committed copy differs from it is marked as edited since the last "
                     "update.")
     size = sub.add_parser(
-        "phasegen", help="size opl_phasegen to the target separation at tt and measure it at ss",
-        description="Tune the L2, L3 and E1 to E3 stages of opl_phasegen to the target "
-                    "separation in the [opl_phasegen] table of the sizes file, within 1% at tt, "
-                    "by ngspice runs of its schematic (and of the --extracted netlist) in "
-                    "build/phasesize/. It prints the stages and the gaps at tt and ss, and "
-                    "--write puts the stages and the ss separation into the sizes file.")
+        "phasegen", help="size opl_phasegen for the target separation, its gaps' spread "
+                         "shared between tt and ss",
+        description="Tune the L2, L3 and E1 to E3 stages of opl_phasegen by ngspice runs of "
+                    "its schematic (and of the --extracted netlist) in build/phasesize/ until "
+                    "each tt gap is within 1% of the separation of its goal, the target "
+                    "separation of the sizes file moved by half that gap's relative error at "
+                    "ss. It prints the stages and the gaps at tt and ss, and --write puts the "
+                    "stages and the ss separation into the sizes file.")
     size.add_argument("--extracted", type=Path,
                       help="extracted netlist of the cell as sized now; the gaps that it adds "
                            "to the schematic's are taken off the goals")
@@ -60,47 +82,64 @@ def main(argv=None):
     chains.add_argument("--out", type=Path, default=Path("build/block"),
                         help="output folder (default: build/block)")
     chains.add_argument("--levels", type=int, default=block.LEVELS,
-                        help=f"stages a chain, at most the {phasegen.PHASES} phases "
+                        help=f"stages a chain, 1 to the {phasegen.PHASES} phases "
                              f"(default: {block.LEVELS})")
     chains.add_argument("--side-loads", type=int, default=block.SIDE_LOADS,
-                        help=f"side copies on each stage's input (default: {block.SIDE_LOADS})")
+                        help=f"side copies on each stage's input, 0 to "
+                             f"{bounds.SIDE_LOADS_MAX} (default: {block.SIDE_LOADS})")
     chains.add_argument("--chains", nargs="+", default=list(block.CHAIN_CELLS),
                         help="logic cell of each chain (default: the central cells)")
     vary = sub.add_parser(
         "variant", help="draw and extract a cell at sizes of its own",
-        description="Describe and draw CELL from the sizes file with the sizes given in place "
-                    "of its own, and extract it with `signoff extract`. Each variant's "
-                    "schematic, GDS, LEF, signoff configuration and extracted netlist are "
-                    "written into build/variants/CELL/NAME/, and the netlist's path is printed.",
-        epilog="A comma list of values gives one variant each, and several lists their cross "
-               "product. NAME joins every KEY given to its VALUE, in the order wn, wp, wfoot, "
-               "wpre (opl_phasegen: stage by stage, fingers, wn, wp), with underscores between "
-               f"them (wn1.48_wp2.24), and a name over {variants.LONGEST} characters is cut and "
-               "ends in a digest. An existing folder of that name is replaced. build/gds, "
-               "build/lef and the committed views are never written.")
+        description=textwrap.fill(
+            "Describe and draw CELL from the sizes file with the sizes given in place of its "
+            "own, and extract it with `signoff extract`. Each variant's schematic, GDS, LEF, "
+            "signoff configuration, extraction log and extracted netlist are written into "
+            "build/variants/CELL/NAME/, and the netlist's path is printed.", 79),
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog=epilog("variant",
+                      "A comma list of values gives one variant each, and several lists their "
+                      "cross product. NAME joins every KEY given to its VALUE, in the order wn, "
+                      "wp, wfoot, wpre (opl_phasegen: stage by stage, fingers, wn, wp), with "
+                      "underscores between them, so the first example below writes "
+                      f"{EXAMPLE_FOLDER}, and a name over {variants.LONGEST} characters is cut "
+                      "and ends in a digest. An existing folder of that name is replaced. "
+                      "build/gds, build/lef and the committed views are never written."))
     vary.add_argument("cell", help="cell of the library")
     vary.add_argument("assignments", nargs="+", metavar="KEY=VALUE[,VALUE...]",
                       help=f"size in place of the file's: a width in um for KEY one of "
                            f"{', '.join(circuit.SIZE_KEYS)}, or for opl_phasegen STAGE.KEY "
-                           f"with KEY one of {', '.join(phasegen.STAGE_KEYS)} (L1.wn=0.8)")
+                           f"with KEY one of {', '.join(phasegen.STAGE_KEYS)}")
     vary.add_argument("--workers", type=int,
-                      help="extractions run at once, one variant each (default: the CPU count)")
+                      help=f"extractions run at once, one variant each, 1 to "
+                           f"{bounds.WORKERS_MAX} (default: the CPU count)")
     vary.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
     bench = sub.add_parser(
         "chain", help="run the ten-stage chain bench of one cell at one separation and corner",
-        description="Extract CELL as last built (or draw and extract it at the sizes given), "
-                    "write its ten-stage chain deck at the separation and the corner's phase "
-                    "edges from the sizes file, run it with ngspice in build/chain/CELL/ and "
-                    "print the delay, glitch floor, energy, precharge time and pin capacitance.")
+        description=textwrap.fill(
+            "Extract CELL as last built (or draw and extract it at the sizes given), write its "
+            "ten-stage chain deck at the separation and the corner's phase edges from the sizes "
+            "file, run it with ngspice in build/chain/CELL/ and print the delay, the glitch "
+            "floor and the node that set it, energy, precharge time and pin capacitance.", 79),
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        epilog=epilog("chain", "KEY=VALUE sizes may stand before or after the options."))
     bench.add_argument("cell", help="logic cell of the library")
     bench.add_argument("assignments", nargs="*", metavar="KEY=VALUE",
                        help=f"size in place of the file's, in um, for KEY one of "
                             f"{', '.join(circuit.SIZE_KEYS)}")
     bench.add_argument("--separation", type=float, required=True, metavar="PS",
-                       help="clock separation in ps, from one stage's clock to the next")
+                       help=f"clock separation in ps, from one stage's clock to the next, "
+                            f"0 to {bounds.SEPARATION_MAX_PS:g}")
     bench.add_argument("--corner", choices=list(chain.CORNERS), required=True)
     bench.add_argument("--sizes", type=Path, help="sizes file (default: cells/sizes.toml)")
-    args = parser.parse_args(argv)
+    # argparse gives a trailing list of positionals only the words before the
+    # first option, so the chain verb's sizes after its options come back unknown.
+    args, extra = parser.parse_known_args(argv)
+    if args.command == "chain":
+        args.assignments += [word for word in extra if "=" in word and not word.startswith("-")]
+        extra = [word for word in extra if word not in args.assignments]
+    if extra:
+        parser.error(f"unrecognized arguments: {' '.join(extra)}")
 
     # A command line must start in the project root, because build/ and the
     # committed views are written relative to the current folder.  Callers that
@@ -158,7 +197,7 @@ def run_chain(project, args):
         name = "sizes"
     folder = project / "build" / "chain" / args.cell / f"{name}_{args.corner}_{point.separation_ps:g}ps"
     figures = chain.run(point, netlist, folder, str(args.sizes or "cells/sizes.toml"))
-    for line in figures.lines():
+    for line in figures.lines(set_by=True):
         print(line)
 
 

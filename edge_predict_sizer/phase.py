@@ -35,6 +35,9 @@ def read_columns(path):
         raise PhaseMeasureError(f"{path} is empty")
 
     header = [name.lower() for name in rows[0]]
+    repeated = [name for k, name in enumerate(header) if name in header[:k]]
+    if repeated:
+        raise PhaseMeasureError(f"{path} names the column {repeated[0]} twice")
     time, columns = [], [[] for _ in header[1:]]
     for number, row in enumerate(rows[1:], 2):
         if len(row) != len(header):

@@ -2,9 +2,10 @@
 # phasegen.py : opl_phasegen parameters, stages and devices
 # ---------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
-from . import kit
+from . import bounds, kit
 from .circuit import CircuitError, Device, Drawn, finite
 
 NAME     = "opl_phasegen"
@@ -90,7 +91,16 @@ def _number(value, what, path):
     return number
 
 
-def _six(values, what, path, whole=False):
+def _bounded(value, what, path, high, unit, above=False):
+    """A number of the table held to its range, 0 (or above 0) to high."""
+    number = _number(value, what, path)
+    try:
+        return bounds.within(number, 0, high, f"{NAME}.{what}", unit, above)
+    except bounds.BoundsError as err:
+        raise PhaseError(f"{path}: {err}") from None
+
+
+def _six(values, what, path, high, unit, whole=False, above=False):
     if not isinstance(values, list):
         raise PhaseError(f"{path}: {NAME}.{what} must be a list of {PHASES} values, one a phase")
     if len(values) != PHASES:
@@ -98,13 +108,11 @@ def _six(values, what, path, whole=False):
                          f"of the {PHASES} phases")
     out = []
     for k, value in enumerate(values, 1):
-        number = _number(value, f"{what} of CLK{k}", path)
+        _number(value, f"{what} of CLK{k}", path)
         if whole and not isinstance(value, int):
             raise PhaseError(f"{path}: {NAME}.{what} of CLK{k} must be a whole number, "
                              f"not {value!r}")
-        if number < 0:
-            raise PhaseError(f"{path}: {NAME}.{what} of CLK{k} is {value}; a load cannot be "
-                             f"negative")
+        number = _bounded(value, f"{what} of CLK{k}", path, high, unit, above)
         out.append(int(number) if whole else number)
     return tuple(out)
 
@@ -121,22 +129,24 @@ def load_params(entry, path, with_stages=True):
     if missing:
         raise PhaseError(f"{path}: {NAME} lacks {', '.join(missing)}")
 
-    separation = {}
-    for corner in CORNERS:
-        value = _number(entry[f"separation_{corner}_ps"], f"separation_{corner}_ps", path)
-        if value <= 0:
-            raise PhaseError(f"{path}: {NAME}.separation_{corner}_ps must be positive, "
-                             f"not {value:g}")
-        separation[corner] = value
-    pin_cap = _number(entry["pin_cap_ff"], "pin_cap_ff", path)
-    if pin_cap <= 0:
-        raise PhaseError(f"{path}: {NAME}.pin_cap_ff must be positive, not {pin_cap:g}")
+    separation = {corner: _bounded(entry[f"separation_{corner}_ps"], f"separation_{corner}_ps",
+                                   path, bounds.SEPARATION_MAX_PS, "ps", above=True)
+                  for corner in CORNERS}
+    pin_cap = _bounded(entry["pin_cap_ff"], "pin_cap_ff", path, bounds.PIN_CAP_MAX_FF, "fF",
+                       above=True)
     source = entry["load_source"]
     if not isinstance(source, str) or not source.strip():
         raise PhaseError(f"{path}: {NAME}.load_source must name the phase load table that the "
                          f"pins and net capacitance were taken from, not {source!r}")
-    params = Params(separation, _six(entry["pins"], "pins", path, whole=True), pin_cap,
-                    _six(entry["net_cap_ff"], "net_cap_ff", path), source,
+    pins = _six(entry["pins"], "pins", path, math.floor(bounds.LOAD_MAX_FF / pin_cap), "",
+                whole=True)
+    nets = _six(entry["net_cap_ff"], "net_cap_ff", path, bounds.LOAD_MAX_FF, "fF")
+    for k, (count, net) in enumerate(zip(pins, nets), 1):
+        if count * pin_cap + net > bounds.LOAD_MAX_FF:
+            raise PhaseError(f"{path}: {NAME}.pins and net_cap_ff of CLK{k} load it with "
+                             f"{count} x {pin_cap:g} + {net:g} fF; a phase's load must lie "
+                             f"{bounds.span(0, bounds.LOAD_MAX_FF, 'fF')}")
+    params = Params(separation, pins, pin_cap, nets, source,
                     str(entry.get("provisional", "")), str(entry["reason"]),
                     load_delays(entry.get("delay_tt_ps"), path),
                     load_edges(entry.get("edge_ps"), path))
@@ -153,12 +163,8 @@ def load_delays(table, path):
                          f"each a list of {PHASES} delays")
     delays = {}
     for edge in EDGES:
-        values = _six(table[edge], f"{what}.{edge}", path)
-        zero = [k for k, value in enumerate(values, 1) if value == 0]
-        if zero:
-            raise PhaseError(f"{path}: {NAME}.{what}.{edge} of CLK{zero[0]} is 0; a phase "
-                             f"cannot follow CLK without delay")
-        delays[edge] = values
+        delays[edge] = _six(table[edge], f"{what}.{edge}", path, bounds.DELAY_MAX_PS, "ps",
+                            above=True)
     return delays
 
 
@@ -178,11 +184,8 @@ def load_edges(table, path):
                              f"{' and '.join(EDGES)}")
         edges[corner] = {}
         for edge in EDGES:
-            value = _number(entry[edge], f"{what}.{corner}.{edge}", path)
-            if value <= 0:
-                raise PhaseError(f"{path}: {NAME}.{what}.{corner}.{edge} must be positive, "
-                                 f"not {value:g}")
-            edges[corner][edge] = value
+            edges[corner][edge] = _bounded(entry[edge], f"{what}.{corner}.{edge}", path,
+                                           bounds.EDGE_MAX_PS, "ps", above=True)
     return edges
 
 

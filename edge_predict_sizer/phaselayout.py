@@ -161,6 +161,14 @@ def check_stages(cell, rows, r):
                                   f"{snap(p_top - r['NW_c'] - well):g} um fits")
 
 
+def check(cell, rules=None):
+    """The stages' widths held to the rows, as draw() holds them, without drawing."""
+    r = rules or kit.load_rules()
+    rows = place(cell)
+    check_stages(cell, rows, r)
+    return [plan_row(cell, row, r) for row in rows]
+
+
 def plan_row(cell, row, r):
     """Vertical plan of one half row, in the bottom row's own y."""
     n_wide = max(row.stages, key=lambda placed: placed.stage.wn)
@@ -208,8 +216,7 @@ def draw(cell, rules=None):
         raise LayoutError(f"{cell.name}: phaselayout draws the double-height phase generator only")
     r = rules or kit.load_rules()
     rows = place(cell)
-    check_stages(cell, rows, r)
-    plans = [plan_row(cell, row, r) for row in rows]
+    plans = check(cell, r)
 
     cont = r["Cnt_a"]
     gate_l = kit.GATE_LENGTH

@@ -21,8 +21,9 @@ LAG_LEAD    = 4.44      # um of nMOS in L1, the widest stage, so that L3 can lag
 FANOUT      = 0.15      # um of F-stage nMOS per fF of phase load
 LAG_FANOUT  = 0.25      # um of D-stage nMOS per fF, more than F so that L3 can lag
 ITERATIONS  = 16
-TOLERANCE   = 0.01      # of the separation, on every gap
+TOLERANCE   = 0.01      # of the separation, on every gap's distance from its goal
 SIM_LIMIT   = 120       # s, one ngspice run
+CLOCK_HIGH_PS = 1170    # as in benches/phasegen.sp
 STEP_PS     = 0.5
 GRID        = 0.005     # um, drawing grid of a finger
 TRIM_STEPS  = 8         # grid steps that trim may take wp off RATIO times wn
@@ -67,7 +68,7 @@ def deck(cell, corner, netlist=None):
              (netlist or circuit.spice_subckt(cell)).rstrip(),
              "Xdut " + " ".join(p.lower() for p in cell.ports[:-2]) + f" vdd 0 {cell.name}",
              f"VDD vdd 0 {vdd}",
-             f"VCLK clk 0 PULSE(0 {vdd} 200p 30p 30p 1170p 2400p)"]
+             f"VCLK clk 0 PULSE(0 {vdd} 200p 30p 30p {CLOCK_HIGH_PS:g}p 2400p)"]
     for k, load in enumerate(loads, 1):
         lines.append(f"CL{k} clk{k} 0 {load}f")
     lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames",
@@ -97,7 +98,13 @@ def simulate(cell, corner, folder, netlist=None):
     if result.returncode:
         raise PhaseError(f"ngspice failed in {folder}; see run.log")
     time, waves = phase.read_waveforms(folder / phase.DATA_FILE)
-    start, times = phase.edges(time, waves, CORNERS[corner][0])
+    try:
+        start, times = phase.edges(time, waves, CORNERS[corner][0])
+    except phase.PhaseMeasureError as err:
+        loads = cell.params.loads_ff
+        raise PhaseError(f"{err} within the {CLOCK_HIGH_PS:g} ps that CLK is high, at {corner} "
+                         f"with phase loads of {min(loads):g} to {max(loads):g} fF (pins, "
+                         f"pin_cap_ff and net_cap_ff of the sizes file); see {folder}") from None
     return [(t - start) * 1e12 for t in times]
 
 
@@ -297,8 +304,10 @@ def balance(params, folder, shift=None, log=print):
     """Size at tt, then move each tt gap goal by half its relative error at ss.
 
     Lags and buffer delays stretch by different factors at ss, so gaps that
-    are equal at tt spread there.  Splitting the spread between the corners
-    keeps both inside the same tolerance band.  shift holds, for each corner,
+    are equal at tt spread there.  Each goal is the target times one less
+    half the gap's relative error at ss, which shares the spread between the
+    corners: TOLERANCE holds each tt gap to its goal, not to the target, and
+    both corners keep a few percent of spread.  shift holds, for each corner,
     what the drawn cell adds to each schematic gap; the goals then aim the
     drawn cell, not the schematic, at the target.
     """

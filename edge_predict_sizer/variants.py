@@ -17,7 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as library
-from . import circuit, layout, lef, phasegen, template, views
+from . import bounds, circuit, layout, lef, phasegen, template, views
 
 FOLDER = Path("build") / "variants"
 CONFIG = "extract.toml"
@@ -134,10 +134,10 @@ def check(requests):
 
 
 def _workers(count):
-    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-        raise VariantError(f"the worker count must be a whole number of at least 1, "
-                           f"not {count!r}")
-    return count
+    try:
+        return bounds.whole(count, 1, bounds.WORKERS_MAX, "the worker count")
+    except bounds.BoundsError as err:
+        raise VariantError(str(err)) from None
 
 
 # ---- description and drawing ----------------------------------------------

@@ -11,7 +11,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, circuit, kit, layout, template
+from . import bounds, cells, circuit, kit, layout, template
 
 ROOT    = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
@@ -241,8 +241,8 @@ def main(argv=None):
                         help="pending list that holds the listed misses (default: the "
                              "project's signoff/pending)")
     args = parser.parse_args(argv)
-    if args.workers is not None and args.workers < 1:
-        parser.error("--workers must be at least 1")
+    if args.workers is not None and not 1 <= args.workers <= bounds.WORKERS_MAX:
+        parser.error(f"--workers must lie between 1 and {bounds.WORKERS_MAX}, not {args.workers}")
 
     try:
         misses = read_misses(args.pending)

@@ -6,12 +6,13 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from edge_predict_sizer import block, cells, cli, phasegen
+from edge_predict_sizer import block, bounds, cells, cli, phasegen
 from edge_predict_sizer.circuit import conducts
 
 REPO = Path(__file__).resolve().parent.parent
@@ -183,8 +184,11 @@ def test_netlist_is_the_committed_one(tmp_path):
 @pytest.mark.parametrize("kwargs, message", [
     ({"levels": phasegen.PHASES + 1},
      r"7 levels asked for, but opl_phasegen gives only 6 phases \(CLK1 to CLK6\)"),
-    ({"levels": 0}, "levels must be a whole number of at least 1, not 0"),
-    ({"side_loads": -1}, "side loads must be a whole number of at least 0, not -1"),
+    ({"levels": 0}, "levels is 0; it must lie between 1 and 6"),
+    ({"levels": 2.0}, r"levels must be a whole number between 1 and 6, not 2\.0"),
+    ({"side_loads": -1}, "side loads is -1; it must lie between 0 and 3"),
+    ({"side_loads": 4}, "side loads is 4; it must lie between 0 and 3"),
+    ({"side_loads": 1000000}, "side loads is 1000000; it must lie between 0 and 3"),
     ({"chain_cells": ["opl_inv_1", "opl_phasegen"]}, "opl_phasegen is not a logic cell"),
     ({"chain_cells": ["opl_inv_1", "opl_inv_1"]}, "named twice"),
     ({"chain_cells": []}, "no chain cells"),
@@ -202,6 +206,21 @@ def test_six_levels_are_allowed():
 def test_command_refuses_too_many_levels(tmp_path, capsys):
     assert cli.main(["block", "--out", str(tmp_path), "--levels", "7"]) == 1
     assert "gives only 6 phases" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_three_side_loads_are_allowed():
+    most, _ = block.netlist(side_loads=bounds.SIDE_LOADS_MAX)
+    fewer, _ = block.netlist(side_loads=bounds.SIDE_LOADS_MAX - 1)
+    assert most.count("_side") > fewer.count("_side")
+
+
+def test_command_refuses_a_million_side_loads_at_once(tmp_path, capsys):
+    start = time.monotonic()
+    assert cli.main(["block", "--out", str(tmp_path), "--side-loads", "1000000"]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        "error: side loads is 1000000; it must lie between 0 and 3"]
+    assert time.monotonic() - start < 10
     assert not list(tmp_path.iterdir())
 
 

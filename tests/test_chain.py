@@ -15,14 +15,15 @@ import pytest
 from edge_predict_sizer import chain
 from edge_predict_sizer.chain import ChainError
 
-PROJECT = Path(__file__).parents[1]
-CASES   = PROJECT / "tests" / "cases"
-VDD     = 1.2
-GRID    = range(0, 2001, 10)    # ps
-START   = 600                   # ps, the chain input crosses half VDD
-SEP     = 30                    # ps between clock rises
-WIDTH   = 600                   # ps, clock high time
-EDGES   = {"rise": 82.3, "fall": 65.8}
+PROJECT  = Path(__file__).parents[1]
+CASES    = PROJECT / "tests" / "cases"
+FIXTURES = PROJECT / "tests" / "fixtures"
+VDD      = 1.2
+GRID     = range(0, 2001, 10)    # ps
+START    = 600                   # ps, the chain input crosses half VDD
+SEP      = 30                    # ps between clock rises
+WIDTH    = 600                   # ps, clock high time
+EDGES    = {"rise": 82.3, "fall": 65.8}
 
 
 # ---- made-up waveforms ----------------------------------------------------
@@ -109,6 +110,16 @@ def test_floor_is_the_lowest_pattern(tmp_path, deep, shallow):
     assert result.floor_node == nodes[deep]
 
 
+@pytest.mark.parametrize("cell, node, named", [("opl_inv_1", "p0_y9", "a, y9"),
+                                               ("opl_nand2_1", "p1_s9_1", "b, s9_1"),
+                                               ("opl_nor3_1", "p1_y7", "a_b_c, y7")])
+def test_floor_set_by_names_pattern_and_node(tmp_path, cell, node, named):
+    result = figures(tmp_path, cell, dips={node: (0.7, 800)})
+    assert result.floor_set_by() == named
+    assert f"floor_set_by = {named}" in result.lines(set_by=True)
+    assert not any(line.startswith("floor_set_by") for line in result.lines())
+
+
 # ---- delay ----------------------------------------------------------------
 
 def test_delay_is_the_recovery_of_a_dipped_stage(tmp_path):
@@ -131,6 +142,20 @@ def test_missing_column(tmp_path):
     del columns["v(p0_y4)"]
     with pytest.raises(ChainError, match=r"has no column v\(p0_y4\)"):
         chain.measure(write(tmp_path / "chain.dat", "opl_inv_1", columns), "opl_inv_1", VDD)
+
+
+@pytest.mark.parametrize("written, read, words", [
+    ("opl_nor3_1", "opl_inv_1", r"has a column v\(p1_y0\), which the chain deck of opl_inv_1 "
+                                r"does not write"),
+    ("opl_nand2_1", "opl_inv_1", r"has a column v\(p1_y0\)"),
+    ("opl_inv_1", "opl_nand2_1", r"has no column v\(p1_y0\)"),
+    ("opl_a22oi_1", "opl_nand2_1", r"has no column v\(p1_s1_3\)"),
+])
+def test_columns_of_another_cell(tmp_path, written, read, words):
+    # opl_inv_1's columns are all among opl_nand2_1's and opl_nor3_1's
+    path = write(tmp_path / "chain.dat", written, waves(written))
+    with pytest.raises(ChainError, match=words):
+        chain.measure(path, read, VDD)
 
 
 @pytest.mark.parametrize("value, words", [("1.2x", "is not numeric"),
@@ -239,10 +264,11 @@ def test_nor3_at_no_separation_recovers_late(netlists, tmp_path):
 
 # ---- runner ---------------------------------------------------------------
 
-@pytest.mark.parametrize("workers", [0, -1, math.nan, math.inf, 1.5, True])
+@pytest.mark.parametrize("workers", [0, -1, 65, math.nan, math.inf, 1.5, True])
 def test_pool_refuses_a_worker_count_that_is_not_a_whole_number(workers):
     point = chain.Point("opl_inv_1", "tt", 28.5, {"rise": 82.3, "fall": 65.8})
-    with pytest.raises(chain.ChainError, match="workers must be a whole number"):
+    with pytest.raises(chain.ChainError, match="workers (must be a whole number between 1 and "
+                                               "64|is -?[0-9]+; it must lie between 1 and 64)"):
         chain.run_all([(point, "none.spice", "none")], workers)
 
 
@@ -258,7 +284,18 @@ def post(tmp_path, *args, **environment):
                           cwd=PROJECT, env=env, capture_output=True, text=True)
 
 
+def signoff_deck(folder, cell):
+    """The cell's tt deck as signoff runs it: its own title first, no title or comments of
+    the deck's, models and cells ahead and its parameters after."""
+    body = chain.deck_body(chain.Point(cell, "tt", SEP, EDGES)).splitlines()[1:]
+    lines = ["* run at tt, 1.2 V, 25 C", ".temp 25", ".param vdd=1.2", ".include cells.spice",
+             *(line for line in body if line and not line.startswith("*") and line != ".end"),
+             ".param vdd=1.2", ".end"]
+    (folder / chain.SIGNOFF_DECK).write_text("\n".join(lines) + "\n")
+
+
 def test_post_prints_the_figures_of_the_run(tmp_path):
+    signoff_deck(tmp_path, "opl_inv_1")
     write(tmp_path / chain.DATA_FILE, "opl_inv_1", waves("opl_inv_1"))
     ran = post(tmp_path, "opl_inv_1")
     assert ran.returncode == 0, ran.stderr
@@ -267,8 +304,81 @@ def test_post_prints_the_figures_of_the_run(tmp_path):
     assert float(printed["delay_ps"]) == pytest.approx(300, abs=0.01)
 
 
+def test_post_prints_only_numbers_under_names(tmp_path):
+    # signoff judges every value printed under a name, so the floor's node stays out
+    signoff_deck(tmp_path, "opl_nand2_1")
+    write(tmp_path / chain.DATA_FILE, "opl_nand2_1",
+          waves("opl_nand2_1", dips={"p1_s9_1": (0.7, 800)}))
+    ran = post(tmp_path, "opl_nand2_1")
+    assert ran.returncode == 0, ran.stderr
+    lines = ran.stdout.splitlines()
+    assert "floor_v = 0.7000" in lines
+    for line in lines:
+        assert re.fullmatch(r"\w+ = -?\d+\.\d+", line), line
+
+
+def test_post_refuses_waveforms_of_another_cell(tmp_path):
+    signoff_deck(tmp_path, "opl_inv_1")
+    write(tmp_path / chain.DATA_FILE, "opl_nor3_1", waves("opl_nor3_1"))
+    ran = post(tmp_path, "opl_inv_1")
+    assert ran.returncode == 1
+    assert ran.stdout == ""
+    assert ran.stderr.splitlines() == [
+        f"error: opl_inv_1 at tt: {tmp_path / chain.DATA_FILE} has a column v(p1_y0), which "
+        f"the chain deck of opl_inv_1 does not write"]
+
+
+def test_post_refuses_the_deck_of_another_cell(tmp_path):
+    # the waveforms fit opl_inv_1; the deck that signoff ran, copied from a run of chain_nor3_tt,
+    # is opl_nor3_1's
+    shutil.copy(FIXTURES / "chain_signoff_nor3_tt.sp", tmp_path / chain.SIGNOFF_DECK)
+    write(tmp_path / chain.DATA_FILE, "opl_inv_1", waves("opl_inv_1"))
+    ran = post(tmp_path, "opl_inv_1")
+    assert ran.returncode == 1
+    assert ran.stdout == ""
+    assert ran.stderr.splitlines() == [
+        f"error: opl_inv_1 at tt: {tmp_path / chain.SIGNOFF_DECK} instantiates opl_nor3_1, so it "
+        f"is not the chain deck of opl_inv_1"]
+
+
+@pytest.mark.parametrize("cell, code", [("opl_nor3_1", 0), ("opl_inv_1", 1)])
+def test_post_on_a_run_of_chain_nor3(tmp_path, cell, code):
+    shutil.copy(FIXTURES / "chain_signoff_nor3_tt.sp", tmp_path / chain.SIGNOFF_DECK)
+    write(tmp_path / chain.DATA_FILE, "opl_nor3_1",
+          waves("opl_nor3_1", dips={"p1_y9": (0.669, 800), "p0_y9": (0.783, 800)}))
+    ran = post(tmp_path, cell)
+    assert ran.returncode == code, ran.stderr
+    assert ("floor_v = 0.6690" in ran.stdout.splitlines()) == (code == 0)
+
+
+@pytest.mark.parametrize("deck, message", [
+    (None, r"run\.sp not found"),
+    ("directory", r"run\.sp can't be read: Is a directory"),
+    ("", r"run\.sp instantiates no cell, so it is not a chain deck"),
+    ("* run at tt, 1.2 V, 25 C\nXp0_1 p0_y1 p0_y0 p0_clk1 p0_vdd 0 opl_inv_1\n"
+     "Xp0_2 p0_y2 p0_y1 p0_clk2 p0_vdd 0 opl_nor3_1\n",
+     r"run\.sp instantiates opl_nor3_1, so it is not the chain deck of opl_inv_1"),
+])
+def test_post_needs_the_deck_of_the_cell(tmp_path, deck, message):
+    if deck == "directory":
+        (tmp_path / chain.SIGNOFF_DECK).mkdir()
+    elif deck is not None:
+        (tmp_path / chain.SIGNOFF_DECK).write_text(deck)
+    write(tmp_path / chain.DATA_FILE, "opl_inv_1", waves("opl_inv_1"))
+    ran = post(tmp_path, "opl_inv_1")
+    assert ran.returncode == 1
+    assert re.fullmatch(f"error: opl_inv_1 at tt: .*{message}\n", ran.stderr), ran.stderr
+
+
+def test_post_needs_the_data_file(tmp_path):
+    signoff_deck(tmp_path, "opl_inv_1")
+    ran = post(tmp_path, "opl_inv_1")
+    assert ran.returncode == 1
+    assert re.search("opl_inv_1 at tt: .*chain.dat not found", ran.stderr), ran.stderr
+
+
 @pytest.mark.parametrize("args, environment, code, message", [
-    (["opl_inv_1"], {}, 1, "opl_inv_1 at tt: .*chain.dat not found"),
+    (["opl_inv_1"], {}, 1, "opl_inv_1 at tt: .*run.sp not found"),
     (["opl_inv_1"], {"SIGNOFF_DIR": None}, 1, "SIGNOFF_DIR is not set"),
     (["opl_inv_1"], {"SIGNOFF_VDD": "high"}, 1, "SIGNOFF_VDD is 'high', not a voltage"),
     (["opl_phasegen"], {}, 1, "no chain patterns for opl_phasegen"),

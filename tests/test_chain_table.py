@@ -37,7 +37,7 @@ def refusal(capsys, argv):
 
 # ---- arguments ------------------------------------------------------------
 
-@pytest.mark.parametrize("value", ["nan", "inf", "0", "-1"])
+@pytest.mark.parametrize("value", ["nan", "inf", "0", "-1", "65"])
 def test_workers_refused(capsys, value):
     line = refusal(capsys, ["--workers", value])
     assert "--workers" in line and value in line

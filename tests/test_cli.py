@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from edge_predict_sizer import block, circuit, cli, phasesize, variants, views
+from edge_predict_sizer import block, chain, circuit, cli, phasesize, variants, views
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = Path(__file__).parent / "cases"
@@ -171,17 +171,76 @@ def project_copy(tmp_path):
     return tmp_path
 
 
-@pytest.mark.parametrize("case", UNBOUNDED)
-def test_command_line_stops_on_a_number_not_finite_within_seconds(project_copy, case):
+# ---- numbers outside their ranges -----------------------------------------
+
+OUTSIDE = {
+    "sizes_phasegen_separation_huge.toml": "opl_phasegen.separation_tt_ps is 1e+12 ps; it must "
+                                           "lie above 0 and at most 643.6 ps",
+    "sizes_phasegen_pin_cap_huge.toml":    "opl_phasegen.pin_cap_ff is 1e+30 fF; it must lie "
+                                           "above 0 and at most 43.5 fF",
+    "sizes_phasegen_net_cap_huge.toml":    "opl_phasegen.net_cap_ff of CLK4 is 1e+30 fF; it must "
+                                           "lie between 0 and 4800 fF",
+    "sizes_phasegen_pins_huge.toml":       "opl_phasegen.pins of CLK2 is 1e+09; it must lie "
+                                           "between 0 and 1573",
+    "sizes_phasegen_delay_huge.toml":      "opl_phasegen.delay_tt_ps.rise of CLK1 is 1e+30 ps; it "
+                                           "must lie above 0 and at most 1170 ps",
+    "sizes_phasegen_edge_huge.toml":       "opl_phasegen.edge_ps.ss.fall is 1e+09 ps; it must lie "
+                                           "above 0 and at most 480 ps",
+    "sizes_phasegen_stage_wn_huge.toml":   "opl_phasegen.stages.D2: wn + wp = 1e+06 um does not "
+                                           "fit a half row, which holds at most 1.86 um of nMOS "
+                                           "and pMOS beside its pad and run rows",
+}
+
+
+@pytest.mark.parametrize("case", OUTSIDE)
+@pytest.mark.parametrize("verb", VERBS)
+def test_number_outside_its_range_stops_every_verb(guarded, monkeypatch, capsys, verb, case):
+    monkeypatch.setattr(circuit, "SIZES_FILE", CASES / case)
+    command = [str(CASES / case) if word == str(ZERO) else word for word in VERBS[verb]]
+    assert cli.main(command) == 1
+    assert capsys.readouterr().err.splitlines() == [f"error: {CASES / case}: {OUTSIDE[case]}"]
+    assert not (guarded / "build").exists()
+
+
+REFUSED = {**UNBOUNDED, **OUTSIDE}
+
+
+@pytest.mark.parametrize("case", REFUSED)
+def test_command_line_stops_on_a_refused_number_within_seconds(project_copy, case):
     start = time.monotonic()
     ran = subprocess.run([sys.executable, "-m", "edge_predict_sizer.cli", "build",
                           "--sizes", str(CASES / case)],
                          cwd=project_copy, capture_output=True, text=True, timeout=60)
     took = time.monotonic() - start
     assert ran.returncode == 1, ran.stdout + ran.stderr
-    assert ran.stderr.splitlines() == [f"error: {CASES / case}: {UNBOUNDED[case]}"]
+    assert ran.stderr.splitlines() == [f"error: {CASES / case}: {REFUSED[case]}"]
     assert took < 20
     assert not (project_copy / "build").exists()
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--side-loads", "1000000"], "side loads is 1000000; it must lie between 0 and 3"),
+    (["--side-loads", "4"], "side loads is 4; it must lie between 0 and 3"),
+    (["--side-loads", "-1"], "side loads is -1; it must lie between 0 and 3"),
+    (["--levels", "0"], "levels is 0; it must lie between 1 and 6"),
+])
+def test_block_options_outside_their_ranges_are_refused(tmp_path, monkeypatch, capsys, words,
+                                                        message):
+    monkeypatch.chdir(tmp_path)
+    start = time.monotonic()
+    assert cli.main(["block", "--out", str(tmp_path / "out"), *words]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"error: {message}"]
+    assert time.monotonic() - start < 10
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("count", ["0", "65"])
+def test_variant_worker_count_outside_its_range_is_refused(tmp_path, monkeypatch, capsys, count):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["variant", "opl_inv_1", "wp=1", "--workers", count]) == 1
+    assert capsys.readouterr().err.splitlines() == [
+        f"error: the worker count is {count}; it must lie between 1 and 64"]
+    assert not (tmp_path / "build").exists()
 
 
 # ---- help -----------------------------------------------------------------
@@ -213,14 +272,54 @@ def test_every_verb_has_a_description(capsys, verb):
 # ---- chain bench ----------------------------------------------------------
 
 @pytest.mark.parametrize("separation, shown", [("nan", "nan"), ("inf", "inf"),
-                                               ("-inf", "-inf"), ("-0.5", "-0.5")])
-def test_chain_refuses_a_separation_that_is_not_a_finite_positive_time(
+                                               ("-inf", "-inf"), ("-0.5", "-0.5"),
+                                               ("643.7", "643.7"), ("1e9", "1e+09")])
+def test_chain_refuses_a_separation_outside_its_range(
         guarded, monkeypatch, capsys, separation, shown):
     monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    start = time.monotonic()
     assert cli.main(["chain", "opl_inv_1", f"--separation={separation}", "--corner", "tt"]) == 1
     assert capsys.readouterr().err.splitlines() == [
-        f"error: separation must be a finite number of ps, at least 0, not {shown}"]
+        f"error: separation must be a number of ps between 0 and 643.6, not {shown}"]
+    assert time.monotonic() - start < 10
     assert not (guarded / "build").exists()
+
+
+@pytest.mark.parametrize("separation", ["0", "643.6"])
+def test_chain_takes_a_separation_at_the_ends_of_its_range(guarded, monkeypatch, capsys,
+                                                           separation):
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    assert cli.main(["chain", "opl_inv_1", "--separation", separation, "--corner", "tt"]) == 1
+    assert "views.json not found" in capsys.readouterr().err
+
+
+# The sizes of the chain verb stand before or after its options.
+CHAIN_ORDERS = [
+    ["chain", "opl_nor3_1", "wp=1.12", "wn=0.8", "--separation", "46.6", "--corner", "ss"],
+    ["chain", "opl_nor3_1", "--separation", "46.6", "--corner", "ss", "wp=1.12", "wn=0.8"],
+    ["chain", "opl_nor3_1", "--separation", "46.6", "wp=1.12", "--corner", "ss", "wn=0.8"],
+    ["chain", "--corner", "ss", "opl_nor3_1", "wp=1.12", "--separation", "46.6", "wn=0.8"],
+]
+
+
+@pytest.mark.parametrize("order", range(len(CHAIN_ORDERS)))
+def test_chain_takes_its_sizes_before_or_after_the_options(guarded, monkeypatch, order):
+    taken = []
+    monkeypatch.setattr(cli, "run_chain", lambda project, args: taken.append(args))
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    assert cli.main(CHAIN_ORDERS[order]) == 0
+    (args,) = taken
+    assert (args.cell, sorted(args.assignments), args.separation, args.corner) == \
+        ("opl_nor3_1", ["wn=0.8", "wp=1.12"], 46.6, "ss")
+
+
+@pytest.mark.parametrize("stray", ["bogus", "--bogus", "-x=1"])
+def test_chain_refuses_a_stray_word_after_its_options(guarded, monkeypatch, capsys, stray):
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt", "wp=1", stray])
+    assert stop.value.code == 2
+    assert f"unrecognized arguments: {stray}" in capsys.readouterr().err
 
 
 def test_chain_refuses_a_cell_with_no_chain(guarded, monkeypatch, capsys):
@@ -255,3 +354,77 @@ def test_chain_refuses_a_build_that_did_not_draw_the_cell(guarded, monkeypatch, 
         "files": {}, "sizes": {"path": "cells/sizes.toml", "sha256": "0" * 64}}))
     assert cli.main(["chain", "opl_inv_1", "--separation", "28.5", "--corner", "tt"]) == 1
     assert "the last build in build/ did not draw opl_inv_1" in capsys.readouterr().err
+
+
+def test_chain_prints_the_node_that_set_the_floor(guarded, monkeypatch, capsys):
+    made = chain.Figures(delay_ps=384.5, delay_first_ps=384.5, floor_v=0.669,
+                         floors_v={"a": 0.783, "a_b_c": 0.669}, floor_node="p1_y9",
+                         floor_side_v=0.905, delays_ps={"a": 384.5}, firsts_ps={"a": 384.5},
+                         energy_vdd_fj=437.6, energy_clk_fj=185.3, precharge_ps=160.8)
+    monkeypatch.setattr(circuit, "SIZES_FILE", COMMITTED)
+    monkeypatch.setattr(views, "check_drawn", lambda *args: None)
+    monkeypatch.setattr(chain, "extract", lambda project, cells, folder:
+                        {cell: folder / f"{cell}.spice" for cell in cells})
+    monkeypatch.setattr(chain, "run", lambda *args: made)
+    assert cli.main(["chain", "opl_nor3_1", "--separation", "28.5", "--corner", "tt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "floor_v = 0.6690" in lines
+    assert "floor_set_by = a_b_c, y9" in lines
+
+
+# ---- help examples ----------------------------------------------------------
+
+def help_text(verb, capsys):
+    with pytest.raises(SystemExit):
+        cli.main([verb, "--help"])
+    return capsys.readouterr().out
+
+
+@pytest.mark.parametrize("verb", ["build", "update", "phasegen", "block", "variant", "chain"])
+def test_every_example_in_a_help_text_is_listed(capsys, verb):
+    text = help_text(verb, capsys)
+    shown = [line.strip().removeprefix(f"{cli.PROG} ") for line in text.splitlines()
+             if line.startswith(f"  {cli.PROG} ")]
+    assert shown == cli.EXAMPLES.get(verb, [])
+    prose = "\n".join(line for line in text.splitlines() if not line.startswith(f"  {cli.PROG} "))
+    assert not re.findall(r"\b[\w.]+=[\d.]", prose), prose
+
+
+@pytest.fixture(scope="module")
+def example_project(tmp_path_factory):
+    """A copy of the project's committed files, built as `make views` builds it."""
+    root = tmp_path_factory.mktemp("examples")
+    listed = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                            check=True).stdout.splitlines()
+    for name in listed:
+        if name.startswith("tests/") or not (ROOT / name).is_file():
+            continue
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, root / name)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(root)
+        assert cli.main(["build"]) == 0
+    return root
+
+
+EXAMPLES = [(verb, line) for verb, lines in cli.EXAMPLES.items() for line in lines]
+
+
+@pytest.mark.parametrize("verb, line", EXAMPLES, ids=[line for _, line in EXAMPLES])
+def test_every_example_in_a_help_text_runs(example_project, monkeypatch, capsys, verb, line):
+    monkeypatch.chdir(example_project)
+    status = cli.main(line.split())
+    out, err = capsys.readouterr()
+    assert (status, err) == (0, ""), err
+    if verb == "variant":
+        for path in out.splitlines():
+            assert (example_project / path).is_file(), path
+    else:
+        assert re.search(r"^floor_v = 0\.\d+$", out, re.M), out
+
+
+def test_variant_help_names_the_folder_of_its_first_example():
+    cell, *sizes = cli.EXAMPLES["variant"][0].split()[1:]
+    ((_, request),) = variants.expand(cell, sizes)
+    (variant,) = variants.check([(cell, request)])
+    assert variant.folder.as_posix() == cli.EXAMPLE_FOLDER

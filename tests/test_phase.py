@@ -127,6 +127,10 @@ def test_missing_waveform_file_fails(tmp_path):
      "0 0 0 0 0 0 0 0\n", "time does not increase"),
     ("time v(clk) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6)\n0 0 0 0 0 0 0 nan\n"
      "1e-12 0 0 0 0 0 0 0\n", "not finite"),
+    ("time v(clk) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) v(clk3)\n0 0 0 0 0 0 0 0 1\n"
+     "1e-12 0 0 0 0 0 0 0 1\n", r"names the column v\(clk3\) twice"),
+    ("time v(clk) v(clk1) v(clk2) v(clk3) v(clk4) v(clk5) v(clk6) TIME\n0 0 0 0 0 0 0 0 0\n"
+     "1e-12 0 0 0 0 0 0 0 1e-12\n", "names the column time twice"),
 ])
 def test_garbled_waveform_file_fails(tmp_path, text, message):
     path = tmp_path / "bad.dat"
@@ -344,18 +348,21 @@ def test_committed_parameters_load():
 @pytest.mark.parametrize("key, value, message", [
     ("net_cap_ff", [5.0] * 5, "holds 5 values, not one for each of the 6 phases"),
     ("pins", [4] * 7, "holds 7 values"),
-    ("net_cap_ff", [5.0, 5.0, -0.1, 5.0, 5.0, 5.0], "cannot be negative"),
-    ("pins", [4, 4, 4, 4, 4, -1], "cannot be negative"),
+    ("net_cap_ff", [5.0, 5.0, -0.1, 5.0, 5.0, 5.0],
+     "net_cap_ff of CLK3 is -0.1 fF; it must lie between 0 and 4800 fF"),
+    ("pins", [4, 4, 4, 4, 4, -1], "pins of CLK6 is -1; it must lie between 0 and 1573"),
     ("pins", [4, 4, 4, 4, 4, 4.5], "whole number"),
-    ("pin_cap_ff", 0, "must be positive"),
-    ("separation_tt_ps", -25.0, "must be positive"),
+    ("pin_cap_ff", 0, "pin_cap_ff is 0 fF; it must lie above 0 and at most 43.5 fF"),
+    ("separation_tt_ps", -25.0,
+     "separation_tt_ps is -25 ps; it must lie above 0 and at most 643.6 ps"),
     ("separation_ss_ps", "slow", "must be a number"),
     ("colour", "red", "unknown key 'colour'"),
     ("delay_tt_ps", {"rise": [40.0] * 6}, "must be a table of rise and fall"),
     ("delay_tt_ps", {"rise": [40.0] * 6, "fall": [40.0] * 5}, "holds 5 values"),
     ("delay_tt_ps", {"rise": [40.0] * 6, "fall": [40.0, 0.0, 40.0, 40.0, 40.0, 40.0]},
-     "fall of CLK2 is 0"),
-    ("delay_tt_ps", {"rise": [40.0] * 5 + [-1.0], "fall": [40.0] * 6}, "cannot be negative"),
+     "fall of CLK2 is 0 ps; it must lie above 0 and at most 1170 ps"),
+    ("delay_tt_ps", {"rise": [40.0] * 5 + [-1.0], "fall": [40.0] * 6},
+     "rise of CLK6 is -1 ps; it must lie above 0"),
     ("delay_tt_ps", {"rise": [40.0] * 5 + ["late"], "fall": [40.0] * 6}, "must be a number"),
     ("separation_tt_ps", math.nan, "separation_tt_ps must be a finite number, not nan"),
     ("separation_ss_ps", math.inf, "separation_ss_ps must be a finite number, not inf"),
@@ -375,7 +382,7 @@ def test_committed_parameters_load():
     ("edge_ps", {"tt": {"rise": 80.0}, "ss": {"rise": 80.0, "fall": 60.0}},
      "edge_ps.tt must give exactly rise and fall"),
     ("edge_ps", {"tt": {"rise": 80.0, "fall": 0.0}, "ss": {"rise": 80.0, "fall": 60.0}},
-     "edge_ps.tt.fall must be positive"),
+     "edge_ps.tt.fall is 0 ps; it must lie above 0 and at most 480 ps"),
     ("edge_ps", {"tt": {"rise": math.nan, "fall": 60.0}, "ss": {"rise": 80.0, "fall": 60.0}},
      "edge_ps.tt.rise must be a finite number, not nan"),
     ("edge_ps", {"tt": {"rise": 80.0, "fall": 60.0}, "ss": {"rise": 80.0, "fall": math.inf}},
@@ -384,7 +391,78 @@ def test_committed_parameters_load():
 def test_parameters_past_their_limits_fail(key, value, message):
     table = entry()
     table[key] = value
-    with pytest.raises(phasegen.PhaseError, match=message):
+    with pytest.raises(phasegen.PhaseError, match=re.escape(message)):
+        phasegen.load_params(table, "sizes")
+
+
+# ---- ranges ---------------------------------------------------------------
+
+EDGES_AT = {"tt": {"rise": 80.0, "fall": 60.0}, "ss": {"rise": 120.0, "fall": 100.0}}
+
+
+def edges(corner, edge, value):
+    table = copy.deepcopy(EDGES_AT)
+    table[corner][edge] = value
+    return table
+
+
+def delays(edge, value):
+    table = {"rise": [40.0] * 6, "fall": [40.0] * 6}
+    table[edge] = [40.0] * 5 + [value]
+    return table
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("separation_tt_ps", 643.7, "separation_tt_ps is 643.7 ps; it must lie above 0 and at "
+                                "most 643.6 ps"),
+    ("separation_ss_ps", 1e12, "separation_ss_ps is 1e+12 ps; it must lie above 0 and at "
+                               "most 643.6 ps"),
+    ("pin_cap_ff", 43.51, "pin_cap_ff is 43.51 fF; it must lie above 0 and at most 43.5 fF"),
+    ("pin_cap_ff", 1e30, "pin_cap_ff is 1e+30 fF"),
+    ("net_cap_ff", [5.0] * 5 + [4800.01], "net_cap_ff of CLK6 is 4800.01 fF; it must lie "
+                                          "between 0 and 4800 fF"),
+    ("net_cap_ff", [1e30] + [5.0] * 5, "net_cap_ff of CLK1 is 1e+30 fF"),
+    ("pins", [16] * 5 + [1574], "pins of CLK6 is 1574; it must lie between 0 and 1573"),
+    ("pins", [10 ** 9] + [16] * 5, "pins of CLK1 is 1e+09; it must lie between 0 and 1573"),
+    ("delay_tt_ps", delays("rise", 1170.01), "delay_tt_ps.rise of CLK6 is 1170.01 ps; it must "
+                                             "lie above 0 and at most 1170 ps"),
+    ("delay_tt_ps", delays("fall", 1e30), "delay_tt_ps.fall of CLK6 is 1e+30 ps"),
+    ("edge_ps", edges("tt", "rise", 480.01), "edge_ps.tt.rise is 480.01 ps; it must lie "
+                                             "above 0 and at most 480 ps"),
+    ("edge_ps", edges("ss", "fall", 1e9), "edge_ps.ss.fall is 1e+09 ps"),
+])
+def test_parameters_just_past_their_ranges_fail(key, value, message):
+    table = entry()
+    table[key] = value
+    with pytest.raises(phasegen.PhaseError, match=f"^sizes: opl_phasegen.{re.escape(message)}"):
+        phasegen.load_params(table, "sizes")
+
+
+@pytest.mark.parametrize("key, value", [
+    ("separation_tt_ps", 643.6),
+    ("separation_ss_ps", 643.6),
+    ("pin_cap_ff", 43.5),
+    ("delay_tt_ps", delays("rise", 1170.0)),
+    ("edge_ps", edges("ss", "fall", 480.0)),
+])
+def test_parameters_at_their_ranges_load(key, value):
+    table = entry()
+    table[key] = value
+    params, _ = phasegen.load_params(table, "sizes")
+    assert getattr(params, {"separation_tt_ps": "separation_ps",
+                            "separation_ss_ps": "separation_ps"}.get(key, key))
+
+
+def test_load_of_a_phase_is_held_to_its_range():
+    table = entry()
+    table["pin_cap_ff"] = 3.0
+    table["pins"] = [1600] * 6
+    table["net_cap_ff"] = [0.0] * 5 + [0.01]
+    params, _ = phasegen.load_params({**table, "net_cap_ff": [0.0] * 6}, "sizes")
+    assert params.loads_ff == (4800.0,) * 6
+    with pytest.raises(phasegen.PhaseError, match=re.escape(
+            "sizes: opl_phasegen.pins and net_cap_ff of CLK6 load it with 1600 x 3 + 0.01 fF; "
+            "a phase's load must lie between 0 and 4800 fF")):
         phasegen.load_params(table, "sizes")
 
 

@@ -6,7 +6,7 @@ import copy
 
 import pytest
 
-from edge_predict_sizer import circuit, phasegen, phasesize
+from edge_predict_sizer import bounds, circuit, phasegen, phasesize
 
 TARGET = 25.0
 GOALS  = [TARGET] * (phasegen.PHASES - 1)
@@ -163,3 +163,58 @@ def test_balance_checks_the_drawn_cell_against_its_least(chains, monkeypatch, tm
     shift = {"tt": [0.1, -0.1, 0.0, 0.2, 0.0], "ss": [0.2, -0.1, 0.1, 0.0, 0.0]}
     phasesize.balance(params(), tmp_path, shift, log=lambda line: None)
     assert seen == shift
+
+
+def rises(gaps, first=70.0):
+    times = [first]
+    for gap in gaps:
+        times.append(times[-1] + gap)
+    return times
+
+
+@pytest.mark.parametrize("slow, goals", [
+    ([40.0, 45.0, 50.0, 55.0, 60.0], [26.5, 27.25, 24.5, 23.75, 23.0]),
+    ([60.0, 55.0, 50.0, 45.0, 40.0], [21.5, 24.75, 24.5, 26.25, 28.0])])
+def test_balance_moves_each_tt_goal_by_half_its_ss_error(monkeypatch, tmp_path, slow, goals):
+    """The drawn cell's ss gaps have a mean of 50 ps, so one of 60 ps is 0.2 over it and its
+    tt goal is 25 x (1 - 0.2 / 2) = 22.5 ps for the drawn cell, less the tt shift of 0.5 ps
+    that the drawing adds, 23 ps for the schematic."""
+    shift = {"tt": [1.0, -1.0, 0.5, 0.0, -0.5], "ss": [2.0, -2.0, 0.0, 1.0, 0.0]}
+    stages = phasesize.from_widths({name: 1.0 for name in phasegen.STAGES})
+    calls = []
+
+    def size(params, folder, goals=None, log=print, check=True, shift=None):
+        calls.append((goals, check))
+        return stages, rises([TARGET] * (phasegen.PHASES - 1))
+
+    def simulate(cell, corner, folder, netlist=None):
+        assert corner == "ss"
+        return rises([gap - extra for gap, extra in zip(slow, shift["ss"])])
+
+    monkeypatch.setattr(phasesize, "size", size)
+    monkeypatch.setattr(phasesize, "simulate", simulate)
+    _, fast, drawn = phasesize.balance(params(), tmp_path, shift, log=lambda line: None)
+    assert calls[0] == ([24.0, 26.0, 24.5, 25.0, 25.5], True)
+    assert calls[1][0] == pytest.approx(goals) and calls[1][1] is False
+    assert fast == pytest.approx([TARGET + extra for extra in shift["tt"]])
+    assert drawn == pytest.approx(slow)
+
+
+# ---- loads inside their range that the bench cannot time -------------------
+
+def test_phase_beyond_the_clock_window_names_the_loads(tmp_path):
+    data = circuit.load_sizes(circuit.SIZES_FILE)
+    entry = copy.deepcopy(data[phasegen.NAME])
+    entry["pins"] = [1000] + entry["pins"][1:]
+    loaded, stages = phasegen.load_params(entry, "sizes")
+    cell = phasegen.build(loaded, stages)
+    with pytest.raises(phasegen.PhaseError) as refused:
+        phasesize.simulate(cell, "tt", tmp_path / "heavy")
+    message = str(refused.value)
+    assert message.startswith("CLK1 never rises through 0.600 V after CLK does within the "
+                              "1170 ps that CLK is high, at tt with phase loads of ")
+    assert f"to {max(loaded.loads_ff):g} fF" in message
+
+
+def test_sizing_clock_is_the_phase_bench_clock():
+    assert phasesize.CLOCK_HIGH_PS == bounds.DELAY_MAX_PS

@@ -82,6 +82,20 @@ def test_report_needs_a_budget(tmp_path):
     assert stop.value.code == 2
 
 
+@pytest.mark.parametrize("budget", ["nan", "inf", "-inf", "0", "-5", "960.1"])
+def test_budget_past_its_range_refused(tmp_path, capsys, budget):
+    log = write_log(tmp_path / "steps.tsv", [("views", 10, 20)])
+    with pytest.raises(SystemExit) as stop:
+        steptime.main(["--report", str(log), f"--budget-minutes={budget}"])
+    assert stop.value.code == 2
+    assert "--budget-minutes must lie above 0 and at most 960" in capsys.readouterr().err
+
+
+def test_budget_at_its_range_is_read(tmp_path):
+    log = write_log(tmp_path / "steps.tsv", [("views", 10, 20)])
+    assert steptime.main(["--report", str(log), "--budget-minutes", "960"]) == 0
+
+
 # ---- budget ---------------------------------------------------------------
 
 @pytest.mark.parametrize("cpu, within", [(6600.0, True), (6600.1, False)])

@@ -149,8 +149,10 @@ def test_one_variant_for_equal_requests():
                                        r"even number of at most 16, not 3"),
     (["opl_phasegen", "L1.wn=0.2"], r"with L1\.wn=0\.2: opl_phasegen\.stages\.L1\.wn = 0\.2 um "
                                     r"is narrower"),
-    (["opl_inv_1", "wp=1", "--workers", "0"], r"worker count must be a whole number of at "
-                                              r"least 1, not 0"),
+    (["opl_inv_1", "wp=1", "--workers", "0"], r"the worker count is 0; it must lie between 1 "
+                                              r"and 64"),
+    (["opl_inv_1", "wp=1", "--workers", "65"], r"the worker count is 65; it must lie between "
+                                               r"1 and 64"),
 ])
 def test_bad_request_fails_and_writes_nothing(tmp_path, arguments, message):
     status, out, err = run(tmp_path, *arguments)
@@ -171,9 +173,9 @@ def test_failed_request_keeps_earlier_variants(tmp_path):
     assert (tree(tmp_path), (kept / "opl_inv_1.spice").read_text()) == before
 
 
-@pytest.mark.parametrize("count", [0, -1, 1.5, True])
-def test_worker_count_below_one_refused(tmp_path, count):
-    with pytest.raises(variants.VariantError, match="worker count must be a whole number"):
+@pytest.mark.parametrize("count", [0, -1, 65, 1.5, True])
+def test_worker_count_past_its_range_refused(tmp_path, count):
+    with pytest.raises(variants.VariantError, match="worker count (must be a whole number|is)"):
         variants.make(tmp_path, [("opl_inv_1", {"wp": 1.0})], workers=count)
     assert not (tmp_path / "build").exists()
 
@@ -268,6 +270,25 @@ def test_variant_folder_holds_its_views(fingered):
     config = (folder / "extract.toml").read_text()
     assert 'layout    = "build/variants/opl_nand2_1/wn1.48_wp2.24/{cell}.gds"' in config
     assert "variant wn1.48_wp2.24" in (folder / "opl_nand2_1.spice").read_text()
+
+
+def readme_folder_table():
+    """Top-level names of a variant folder that the README's table of section 1.3 lists."""
+    text = (REPO / "README.md").read_text()
+    part = text[text.index("### 1.3 Variants"):text.index("### 1.4 ")]
+    table = part[part.index("\n| file "):].split("\n\n")[0]
+    names = set()
+    for cell in re.findall(r"^\| ([^|]+?) +\| ", table, re.M)[1:]:
+        for name in cell.split(", "):
+            names.add(name.split("/")[0] + ("/" if "/" in name else ""))
+    return names
+
+
+def test_readme_lists_what_a_variant_folder_holds(fingered):
+    folder = fingered["opl_nand2_1"].parent.parent
+    held = {path.name.replace("opl_nand2_1", "CELL") + ("/" if path.is_dir() else "")
+            for path in folder.iterdir()}
+    assert held == readme_folder_table()
 
 
 def test_cli_prints_the_extracted_netlist(project):

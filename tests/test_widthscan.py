@@ -404,10 +404,11 @@ def test_one_worker(scanned, empty):
     assert scanned["args"][2] == 1
 
 
-def test_no_workers_refused(scanned, empty, capsys):
+@pytest.mark.parametrize("count", ["0", "65"])
+def test_worker_counts_past_the_range_refused(scanned, empty, capsys, count):
     with pytest.raises(SystemExit):
-        widthscan.main(["--pending", str(empty), "--workers", "0"])
-    assert "--workers must be at least 1" in capsys.readouterr().err
+        widthscan.main(["--pending", str(empty), "--workers", count])
+    assert f"--workers must lie between 1 and 64, not {count}" in capsys.readouterr().err
     assert "args" not in scanned
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 PROJECT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(PROJECT))
 
-from edge_predict_sizer import chain, circuit, kit, root, views  # noqa: E402
+from edge_predict_sizer import bounds, chain, circuit, kit, root, views  # noqa: E402
 
 CELLS    = ("opl_inv_1", "opl_nand2_1", "opl_nor3_1", "opl_a22oi_1")
 MULTIPLES  = (0, 0.25, 0.5, 0.75, 0.9, 1, 1.5, 2)
@@ -38,8 +38,9 @@ def workers(text):
         value = float(text)
     except ValueError:
         value = math.nan
-    if not math.isfinite(value) or value < 1 or value != int(value):
-        raise argparse.ArgumentTypeError(f"must be a whole number of at least 1, not {text}")
+    if not math.isfinite(value) or value != int(value) or not 1 <= value <= bounds.WORKERS_MAX:
+        raise argparse.ArgumentTypeError(f"must be a whole number between 1 and "
+                                         f"{bounds.WORKERS_MAX}, not {text}")
     return int(value)
 
 
@@ -117,13 +118,6 @@ HEAD = ("| multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor
         "|--------------|----------------:|----------------:|---------------:|")
 
 
-def floor_source(figures):
-    """Pattern and node of the floor, the node without its pattern prefix."""
-    pattern = min(figures.floors_v, key=figures.floors_v.get)
-    node = figures.floor_node.split("_", 1)[-1]
-    return f"{pattern}, {node}"
-
-
 def row(multiple, point, result):
     first = f"{multiple:g} | {point.separation_ps:g}"
     if not isinstance(result, chain.Figures):
@@ -131,7 +125,7 @@ def row(multiple, point, result):
     stage_ten = result.delay_first_ps
     stage_ten = "none" if math.isnan(stage_ten) else f"{stage_ten:.1f}"
     return (f"| {first} | {result.delay_ps:.1f} | {stage_ten} | {result.floor_v:.3f} "
-            f"| {floor_source(result)} | {result.energy_vdd_fj:.1f} "
+            f"| {result.floor_set_by()} | {result.energy_vdd_fj:.1f} "
             f"| {result.energy_clk_fj:.1f} | {result.precharge_ps:.1f} |")
 
 

@@ -12,6 +12,9 @@ from pathlib import Path
 
 LOG = Path("build/steptimes.tsv")
 
+# CPU minutes of eight cores over CI's limit of 120 minutes a run
+BUDGET_MAX_MINUTES = 960
+
 
 class StepLogError(Exception):
     pass
@@ -96,6 +99,9 @@ def main(argv=None):
 
     if args.budget_minutes is None:
         parser.error("--report needs --budget-minutes")
+    if not 0 < args.budget_minutes <= BUDGET_MAX_MINUTES:
+        parser.error(f"--budget-minutes must lie above 0 and at most {BUDGET_MAX_MINUTES}, "
+                     f"not {args.budget_minutes:g}")
     try:
         text, within = report(read_log(args.report), args.budget_minutes)
     except StepLogError as err:

@@ -41,7 +41,7 @@ A strip whose column nets no plan wires at any width, found once with unlimited 
 
 opl_phasegen gives six clocks spaced by one separation from three interleaved chains of inverters (Output Prediction Logic, section IV, figure 12). Chain k has four stages: L (CLK to ak), D (ak to CLKk), E (CLKk to ek) and F (ek to CLK(k+3)). L2 and L3 are narrower than L1, so that chain 2 lags chain 1 by one separation and chain 3 by two, and E sets each chain's buffer delay to three separations. D and F are sized for their own phase's load, 0.25 and 0.15 um of nMOS per fF, up to the widest stage of six fingers of 0.74 um, and L1 is as wide, so that L3 can lag by two separations. Every stage has an even number of fingers, at most 16, with a pMOS of about 1.5 times its nMOS.
 
-The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins of 3.05 fF and 8.8 to 12.9 fF of wire a phase, 57.6 to 61.7 fF in all, and the block flow holds every later routing within 10% of them. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt until each of the five gap goals is met within 1% of the separation (0.29 ps at 28.5 ps), and writes them with `--write`. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance, so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to the target. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. Today's stages came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
+The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins of 3.05 fF and 8.8 to 12.9 fF of wire a phase, 57.6 to 61.7 fF in all, and the block flow holds every later routing within 10% of them. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt, and writes them with `--write`. Lags and buffer delays slow by different factors at ss, so gaps that are equal at tt spread there. The tuner therefore sizes the stages once with every tt gap goal at the target, simulates them at ss, and moves each tt goal off the target by half that gap's relative error at ss, its difference from the mean of the five ss gaps over that mean: a gap 10% over the mean at ss gets a tt goal 5% under the target. It then sizes again until each gap is within 1% of the separation of its goal (0.29 ps at 28.5 ps). The 1% holds each gap to its goal, not to the target, so the spread at ss is shared between the corners and both keep a few percent of it. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance, so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) or lies outside its range (section 1.6) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to its goals. On today's drawn cell, `.venv/bin/edge-predict-sizer phasegen --extracted build/extracted/opl_phasegen.spice` aimed the drawn cell's tt gaps at 27.8 to 29.8 ps and printed expected tt gaps of 27.9 to 29.8 ps, from 0.6 ps (2.1%) under to 1.3 ps (4.6%) over the 28.5 ps target. Its ss gaps were 44.4 to 47.9 ps, from 5.1% under to 2.4% over their mean of 46.8 ps, and from 4.7% under to 2.8% over the 46.6 ps ss target. CLK3 to CLK4 is the widest gap at tt and the narrowest at ss. The stages that it printed differ from today's by one to three grid steps of L2 and E1 to E3. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. Today's stages came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
 
 The bottom row holds chain 1 and the first half of chain 3 (L3 and D3), running out to either side of a centre column where L1 and L3 take CLK from one pad. The top row holds chain 2 above chain 1 and E3 and F3 above L3 and D3. CLK reaches the top row on L1's first poly line, and CLK3 on a second poly line just past the right end of both rows. Each crosses the middle rail through a gap in the well-tie Activ, so no Metal2 is used. Each stage's output is joined on a Metal1 run row and continues on it to the next stage's input contact.
 
@@ -94,7 +94,7 @@ The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesi
 
 ### 1.3 Variants
 
-`.venv/bin/edge-predict-sizer variant CELL KEY=VALUE ...` describes and draws a cell at sizes of its own, in place of those of cells/sizes.toml, and extracts it. The keys are wn, wp, wfoot and wpre of a logic cell, in um, or STAGE.fingers, STAGE.wn and STAGE.wp of an opl_phasegen stage (L1.wn=0.8). A comma list gives one variant for each value, and several lists give their cross product. Each variant is written to build/variants/CELL/NAME/, where NAME joins each key given to its value in its shortest decimal form, with underscores between them (`wn=1.48 wp=2.0` gives wn1.48_wp2), cut to 96 characters and a digest where longer. The folder holds the files below, and the command prints the path of each extracted netlist.
+`.venv/bin/edge-predict-sizer variant CELL KEY=VALUE ...` describes and draws a cell at sizes of its own, in place of those of cells/sizes.toml, and extracts it. The keys are wn, wp, wfoot and wpre of a logic cell, in um, or STAGE.fingers, STAGE.wn and STAGE.wp of an opl_phasegen stage (L3.wn=0.4). A comma list gives one variant for each value, and several lists give their cross product. Each variant is written to build/variants/CELL/NAME/, where NAME joins each key given to its value in its shortest decimal form, with underscores between them (`wn=1.48 wp=2.0` gives wn1.48_wp2), cut to 96 characters and a digest where longer. The folder holds the files below, and the command prints the path of each extracted netlist.
 
 | file                 | contents                                                        |
 |----------------------|-----------------------------------------------------------------|
@@ -103,8 +103,9 @@ The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesi
 | extract.toml         | signoff configuration of the variant, with paths from the root  |
 | extract.log          | the `signoff extract` command and its output                    |
 | extracted/CELL.spice | netlist from `signoff extract`, which matched it to the schematic |
+| signoff/             | run folder of `signoff extract`: Magic's extraction and Netgen's comparison with the schematic, with their scripts and logs (cells/CELL/), and the netlist as extracted (netlists/) |
 
-Every variant is described and drawn in one process, before anything is written, which saves the start-up of a process for each variant (a layout build of one cell takes about 1 s, section 2). Extractions then run in parallel, one variant a worker, with `--workers N` of them (default: the CPU count). An unknown cell, an unknown key, a value that is not a number or a size that cannot be drawn stops the command with one error line and leaves build/variants as it was. A variant never writes build/gds, build/lef or a committed view. In Python, `variants.make` takes the requests as a list, for the sizing loop, which is not built yet.
+Every variant is described and drawn in one process, before anything is written, which saves the start-up of a process for each variant (a layout build of one cell takes about 1 s, section 2). Extractions then run in parallel, one variant a worker, with `--workers N` of them (1 to 64, default: the CPU count). An unknown cell, an unknown key, a value that is not a number or a size that cannot be drawn stops the command with one error line and leaves build/variants as it was. The help of `variant` and of `chain` ends with examples, and the tests run each of them on a copy of the project. A variant never writes build/gds, build/lef or a committed view. In Python, `variants.make` takes the requests as a list, for the sizing loop, which is not built yet.
 
 The variants below passed `signoff run build/variants/CELL/NAME/variantK.toml --only drc,lvs,lef,abutment,original` (KLayout DRC, LVS, LEF, abutment and originality), all of them in one run, four at a time, on the generator that draws the former gaps of section 1. The one with a partial Y bar, opl_a22oi_1 with wp = wpre = 2.24 um, passed again after a Y column beyond its bar lost a stray strap toward the bar's row. Each variantK.toml is a copy of the variant's extract.toml with K counting the variants, because signoff keeps one run folder for each configuration name. Four times the kit's _1 widths is wn = wfoot = 2.96 um (3.08 um for opl_nor3_1) and wp = wpre = 4.48 um. opl_a22oi_1 at four times every device and with wn = 1.48 um does not draw (section 1).
 
@@ -182,9 +183,9 @@ The figures of one run are given below.
 | energy | charge drawn from VDD, and charge delivered by the clock sources, over one evaluation and precharge, each times VDD |
 | precharge time | from each clock's 50% fall until the slowest node of its stage that evaluated low is back at 95% of VDD |
 
-A run fails with the cell, corner and separation named when ngspice fails, a waveform or the pin capacitance is missing, or a stage output is not within 10% of its rail when CLK1 falls. `.venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss` extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures. With KEY=VALUE sizes it draws and extracts that variant first, as `variant` does. doc/chain_bench.md describes the bench further and tabulates the four cells at eight separations at each corner (`python3 tools/chain_table.py --workers 4`). Its tables show the chains clock-limited at today's separations. Of the eight separations tabulated, each cell's least delay lies at zero or a quarter of the separation, well below the 28.5 ps that the phase generator reaches at the block's loads (section 1.1).
+A run fails with the cell, corner and separation named when ngspice fails, a waveform or the pin capacitance is missing, the data file holds a column that the cell's deck does not write, or a stage output is not within 10% of its rail when CLK1 falls. `.venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss` extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures, the pin capacitance of each driven pin (cin_PIN_ff) and the node that set the floor as the tables of doc/chain_bench.md name it, such as floor_set_by = a_b_c, y9: the pattern, then yK for the output of stage K on the main path or sK_N for side copy N of stage K. With KEY=VALUE sizes, given before or after the options, it draws and extracts that variant first, as `variant` does. The separation may lie from 0 to 643.6 ps (section 1.6). doc/chain_bench.md describes the bench further and tabulates the four cells at eight separations at each corner (`python3 tools/chain_table.py --workers 4`). Its tables show the chains clock-limited at today's separations. Of the eight separations tabulated, each cell's least delay lies at zero or a quarter of the separation, well below the 28.5 ps that the phase generator reaches at the block's loads (section 1.1).
 
-The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.6 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms, and signoff/opl.limits.toml holds two rows for it, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
+The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.6 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms. It prints only name = number lines, as signoff judges every value printed under a name, so the floor's node is left out. It refuses a run in which the deck that signoff ran (run.sp in the run folder) instantiates another cell, or the data file's columns are not exactly those of the cell's deck, since another cell's file can hold all of them (opl_nand2_1's holds every column of opl_inv_1's). As signoff drops the deck's title and comments from run.sp, its instances are what name the cell. Two rows of signoff/opl.limits.toml hold each deck, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
 
 The table below gives the floors of today's cells, with their initial sizes, from `signoff run signoff/opl.toml --only spec`. Every row holds except opl_nor3_1 at ss and 0.9 of the separation, which stands on signoff/pending with its figure. Run at the same sixteen points by chain.run, the runner of the `chain` verb, every chain had its lowest node at stage 9 of the main path, whose load includes a next stage that falls, and not at a side copy.
 
@@ -196,6 +197,33 @@ The table below gives the floors of today's cells, with their initial sizes, fro
 | opl_a22oi_1 | 0.731 V     | 0.682 V      | 0.658 V     | 0.630 V      |
 
 Four fault entries of signoff/opl.toml each halve the pull-up (wp) of one of these cells in a copy of the project, build that cell alone and run its glitch row of least margin. `python3 tools/wp_faults.py` writes their patches in tests/faults/ from cells/sizes.toml, and `--check` (run by the tests) fails when a patch no longer matches the sizes file. On today's sizes only opl_nor3_1's is caught, at 0.592 V on glitch_nor3_ss. Those of opl_inv_1, opl_nand2_1 and opl_a22oi_1 lower the floors by 15 to 37 mV and hold every row, so they stand on signoff/pending as listed misses with their figures.
+
+### 1.6 Ranges
+
+Every command checks each number of cells/sizes.toml, and each numeric option that it takes, against the range below before it simulates, draws or writes anything. A value outside its range stops the command with one error line that names the entry and the range, within about a second. The widths are held to what the layout generator draws, by placing every cell as a build would. The other ranges are set from the kit's Liberty and from the benches.
+
+| entry                                    | range                                          | set by                                                        |
+|------------------------------------------|------------------------------------------------|---------------------------------------------------------------|
+| wn and wfoot of a logic cell             | 0.3 um to 16 fingers of at most 0.96 um        | one diffusion contact (Cnt.a, Cnt.c), the nMOS finger limit of section 1 and the 16 fingers of sg13g2_inv_16 |
+| wp and wpre of a logic cell              | 0.3 um to 16 fingers of at most 1.24 um        | as above, with the pMOS finger limit                          |
+| stages.STAGE.fingers                     | even, 2 to 16                                  | rail columns at both ends of a stage, and sg13g2_inv_16       |
+| stages.STAGE.wn, stages.STAGE.wp (a finger) | from 0.3 um, wn at most 0.96 um, wp at most 1.24 um, and the widest wn and wp of a half row at most 1.86 um together | the contact, NW.d and NW.c at the NWell edge, and the pad and run rows of a half row |
+| separation_tt_ps, separation_ss_ps       | above 0, at most 643.6 ps                      | twice the slowest FO4 delay of the nearest kit cells (below)  |
+| `chain --separation`                     | 0 to 643.6 ps                                  | as above                                                      |
+| pin_cap_ff                               | above 0, at most 43.5 fF                       | the largest input pin of sg13g2_stdcell (A of sg13g2_inv_16, 43.54 fF at typ) |
+| net_cap_ff of each phase                 | 0 to 4800 fF                                   | the largest load that the kit characterises, the max_capacitance of sg13g2_inv_16 (4.8 pF), whose 16 fingers are the most that a stage takes |
+| pins of each phase                       | whole, 0 to 4800 fF over pin_cap_ff (1573 at 3.05 fF) | as above                                               |
+| load of each phase (pins x pin_cap_ff + net_cap_ff) | 0 to 4800 fF                        | as above                                                      |
+| delay_tt_ps, each phase and edge         | above 0, at most 1170 ps                       | the phase bench times a phase only while its CLK is high, for 1170 ps (benches/phasegen.sp) |
+| edge_ps, each corner and edge            | above 0, at most 480 ps                        | both full ramps of a clock (edge over 0.8) fit the chain bench's clock high time of 1.2 ns at zero separation |
+| `block --levels`                         | 1 to 6                                         | one phase of opl_phasegen a level                             |
+| `block --side-loads`                     | 0 to 3                                         | a stage drives at most the four pins of the chain bench's fanout |
+| `variant --workers`, `widthscan --workers`, `chain_table.py --workers` | 1 to 64      | processes or threads started at once, each in a run folder of its own |
+| `steptime.py --budget-minutes`           | above 0, at most 960                           | eight cores over CI's limit of 120 minutes a run              |
+
+The FO4 delay is read from sg13g2_stdcell_slow_1p08V_125C.lib. Each timing arc of sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_a22oi_1 is looked up at a load of four times its input pin's capacitance, with the input transition that the arc gives at that load. The slowest is sg13g2_nor3_1 rising from A, 321.8 ps (209.6 ps at typ_1p20V_25C), and sg13g2_inv_1 rises in 99.2 ps. The sizing sweep, not built yet (plan:step:sizing), is to run each cell from zero separation to twice its static FO4 delay, so twice the slowest, 643.6 ps, covers every cell. tests/test_bounds.py reads the same tables again and holds the separation, pin, load, delay, edge and side-load ranges to the kit's Liberty and the benches. At the top of the range a chain run takes about 15 ns of simulated time. `.venv/bin/edge-predict-sizer chain opl_a22oi_1 --separation 643.6 --corner ss`, the cell with the most patterns at the slow corner, took 238 s of one core (the limit of one run is 600 s) and printed a delay of 5989 ps, nine separations and one stage delay.
+
+A value inside a range can still fail later, and the error then names the run and the entries that set it. A phase load of 1000 CLK pins, for example, passes the check but leaves the phases outside the phase bench's window, and `phasegen` stops with "CLK1 never rises through 0.600 V after CLK does within the 1170 ps that CLK is high, at tt with phase loads of ...".
 
 ## 2 Set-up and use
 
@@ -290,7 +318,7 @@ The repository is laid out as below.
 
 | path                 | contents                                                      |
 |----------------------|---------------------------------------------------------------|
-| edge_predict_sizer/  | circuit descriptions, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the chain bench, the block generator, its flow runner, its phase loads and their check against the sizing loads, and its Icarus runner |
+| edge_predict_sizer/  | circuit descriptions, ranges of the sizes file and options, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the chain bench, the block generator, its flow runner, its phase loads and their check against the sizing loads, and its Icarus runner |
 | block/               | OpenROAD flow, GDS merge, behavioural model and testbench of the chain block, and its committed netlist |
 | cells/sizes.toml     | device widths, with their status and reasons                  |
 | lef/, cdl/, verilog/ | committed views, each written by the generator named in its header |
@@ -302,7 +330,7 @@ The repository is laid out as below.
 | benches/chain/       | chain decks of the logic cells at tt and ss, written by edge_predict_sizer.chain through the build and committed by `update` |
 | benches/review/      | schematic decks of the second design review                   |
 | doc/                 | design review table, review simulations, the area table, the block's phase loads and the chain bench with its tables (chain_bench.md) |
-| tests/               | pytest tests, tests/cases (own inputs), tests/faults (patches of deliberate test bugs) |
+| tests/               | pytest tests, tests/cases (own inputs), tests/fixtures (files written by other tools), tests/faults (patches of deliberate test bugs) |
 | tools/steptime.py    | times each build step for the CI budget                       |
 | tools/chain_table.py | runs the chain bench at eight separations a corner for the tables of doc/chain_bench.md |
 | tools/wp_faults.py   | writes the halved pull-up fault patches from cells/sizes.toml |

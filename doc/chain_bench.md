@@ -46,27 +46,27 @@ The figures of one run are defined below. Times are read at half VDD.
 | energy CLK          | charge delivered by the eleven clock sources times VDD, in the delay pattern                        |
 | precharge           | from each clock's fall to the return to RECOVERED of the slowest node of its stage that evaluated low, largest over every pattern |
 
-A stage that dips through half VDD and recovers crosses twice, so its recovery sets the delay. Stage 10's first crossing is given beside the delay, and the two differ only where such a recovery is the last edge of the chain. A run fails, with the cell, corner and separation named, when ngspice fails, a waveform or the pin capacitance is missing, a stage misses SETTLED when CLK1 falls, or a node that evaluated low is not back at RECOVERED by the end of the run.
+A stage that dips through half VDD and recovers crosses twice, so its recovery sets the delay. Stage 10's first crossing is given beside the delay, and the two differ only where such a recovery is the last edge of the chain. A run fails, with the cell, corner and separation named, when ngspice fails, a waveform or the pin capacitance is missing, the data file holds a column that the cell's deck does not write, a stage misses SETTLED when CLK1 falls, or a node that evaluated low is not back at RECOVERED by the end of the run.
 
 The signoff limit of 0.6 V on the floor is half the tt supply. The paper prohibits glitches deeper than half VDD (Output Prediction Logic, section V).
 
 ## 2 Running the bench
 
-One point is run by the command below, from the project root. It extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures, together with the pin capacitance of every driven pin (cin_PIN_ff).
+One point is run by the command below, from the project root. It extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures, together with the pin capacitance of every driven pin (cin_PIN_ff) and the node that set the floor in the terms of the tables' floor set by column (floor_set_by = a_b_c, y9).
 
 ```
 .venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss
 ```
 
-The build writes one deck of each logic cell at each corner into build/benches/chain/ (CELL_CORNER.sp), at the corner's separation from cells/sizes.toml, 28.5 ps at tt and 46.6 ps at ss. `edge-predict-sizer update` copies them to benches/chain/, the committed copies that signoff's rebuilt check holds to the build's. Each deck is a bench of signoff/opl.toml named chain_SHORT_CORNER (chain_inv_tt to chain_a22oi_ss), whose post script `python -m edge_predict_sizer.chain post CELL` reads the waveforms. signoff/opl.limits.toml bounds each bench's floor at 0.6 V at the deck's separation (glitch_SHORT_CORNER) and at 0.9 of it (glitch_SHORT_CORNER_short, frac = 0.9).
+The build writes one deck of each logic cell at each corner into build/benches/chain/ (CELL_CORNER.sp), at the corner's separation from cells/sizes.toml, 28.5 ps at tt and 46.6 ps at ss. `edge-predict-sizer update` copies them to benches/chain/, the committed copies that signoff's rebuilt check holds to the build's. Each deck is a bench of signoff/opl.toml named chain_SHORT_CORNER (chain_inv_tt to chain_a22oi_ss), whose post script `python -m edge_predict_sizer.chain post CELL` reads the waveforms and prints the figures as name = number lines, without the floor's node. It refuses the run when the deck that signoff ran, run.sp in the run folder, instantiates another cell (signoff drops the deck's title and comments there), or when the data file's columns are not exactly the vectors of the cell's deck. signoff/opl.limits.toml bounds each bench's floor at 0.6 V at the deck's separation (glitch_SHORT_CORNER) and at 0.9 of it (glitch_SHORT_CORNER_short, frac = 0.9).
 
 The tables of section 3 are written by tools/chain_table.py. It checks that build/ was drawn from today's cells/sizes.toml, extracts the cells into build/chaintable/extracted/, and runs every point in its own folder build/chaintable/runs/CELL_CORNER_Mx/, with M the multiple of the corner's separation. Its options are listed below.
 
-| option          | default                          | meaning                                       |
-|-----------------|----------------------------------|-----------------------------------------------|
-| --cells CELL... | the four logic cells             | cells to tabulate                             |
-| --workers N     | 4                                | ngspice runs at once, one thread each         |
-| --out FILE      | build/chaintable/chain_table.md  | table file                                    |
+| option          | default                          | meaning                                         |
+|-----------------|----------------------------------|-------------------------------------------------|
+| --cells CELL... | the four logic cells             | cells to tabulate                               |
+| --workers N     | 4                                | ngspice runs at once, one thread each, 1 to 64  |
+| --out FILE      | build/chaintable/chain_table.md  | table file                                      |
 
 A failed point is printed as an error, its row reads "failed" and the file lists its message, and the command exits 1.
 

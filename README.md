@@ -205,7 +205,7 @@ Every command checks each number of cells/sizes.toml, and each numeric option th
 | entry                                    | range                                          | set by                                                        |
 |------------------------------------------|------------------------------------------------|---------------------------------------------------------------|
 | wn and wfoot of a logic cell             | 0.3 um to 16 fingers of at most 0.96 um        | one diffusion contact (Cnt.a, Cnt.c), the nMOS finger limit of section 1 and the 16 fingers of sg13g2_inv_16 |
-| wp and wpre of a logic cell              | 0.3 um to 16 fingers of at most 1.24 um        | as above, with the pMOS finger limit                          |
+| wp and wpre of a logic cell              | 0.3 um to 16 fingers of at most 1.24 um, and at most 1.86 um less the n strip | as above, with the pMOS finger limits |
 | stages.STAGE.fingers                     | even, 2 to 16                                  | rail columns at both ends of a stage, and sg13g2_inv_16       |
 | stages.STAGE.wn, stages.STAGE.wp (a finger) | from 0.3 um, wn at most 0.96 um, wp at most 1.24 um, and the widest wn and wp of a half row at most 1.86 um together | the contact, NW.d and NW.c at the NWell edge, and the pad and run rows of a half row |
 | separation_tt_ps, separation_ss_ps       | above 0, at most 643.6 ps                      | twice the slowest FO4 delay of the nearest kit cells (below)  |

@@ -91,7 +91,6 @@ def test_phase_tuner_holds_the_goals_within_1_percent_and_gives_the_spread_it_le
         (100 * (ss - slow) / ss, 100 * (shigh - ss) / ss), abs=0.051)
 
 
-
 def test_range_table_gives_the_ranges_that_are_checked():
     text = section("### 1.6 Ranges")
     for phrase in (f"at most {bounds.SEPARATION_MAX_PS:g} ps",

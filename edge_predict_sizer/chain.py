@@ -586,19 +586,12 @@ def check_netlist(path, cell):
 
 # ---- points from the sizes file -------------------------------------------
 
-def phase_params(sizes_path=None):
-    path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
-    params, _ = phasegen.load_params(circuit.load_sizes(path).get(phasegen.NAME), path,
-                                     with_stages=False)
-    return params, path
-
-
 def point(cell, corner, separation_ps=None, sizes_path=None):
     """A chain point at the corner's phase edges; the separation defaults to the sizes file's."""
     spec(cell)
     if corner not in CORNERS:
         raise ChainError(f"no corner '{corner}' (corners: {', '.join(CORNERS)})")
-    params, path = phase_params(sizes_path)
+    params, path = phasegen.read_params(sizes_path)
     if corner not in params.edge_ps:
         raise ChainError(f"{path} gives no {phasegen.NAME}.edge_ps at {corner}")
     if separation_ps is None:

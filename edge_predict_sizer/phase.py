@@ -185,9 +185,7 @@ def gap_names():
 # ---- post script of the phase bench ---------------------------------------
 
 def target(corner, sizes_path=None):
-    path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
-    data = circuit.load_sizes(path)
-    params, _ = phasegen.load_params(data.get(phasegen.NAME), path)
+    params, path = phasegen.read_params(sizes_path, with_stages=True)
     if corner not in params.separation_ps:
         raise PhaseMeasureError(f"{path} gives no target separation at corner '{corner}' "
                                 f"(corners: {', '.join(params.separation_ps)})")
@@ -195,9 +193,7 @@ def target(corner, sizes_path=None):
 
 
 def stated_edges(corner, sizes_path=None):
-    path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
-    params, _ = phasegen.load_params(circuit.load_sizes(path).get(phasegen.NAME), path,
-                                     with_stages=False)
+    params, path = phasegen.read_params(sizes_path)
     if corner not in params.edge_ps:
         raise PhaseMeasureError(f"{path} gives no {phasegen.NAME}.edge_ps at corner "
                                 f"'{corner}'")
@@ -205,9 +201,7 @@ def stated_edges(corner, sizes_path=None):
 
 
 def model_delays(sizes_path=None):
-    path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
-    params, _ = phasegen.load_params(circuit.load_sizes(path).get(phasegen.NAME), path,
-                                     with_stages=False)
+    params, path = phasegen.read_params(sizes_path)
     if not params.delay_tt_ps:
         raise PhaseMeasureError(f"{path} gives no delay_tt_ps for the Verilog model of "
                                 f"{phasegen.NAME}")

@@ -4,8 +4,9 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
-from . import bounds, kit
+from . import bounds, circuit, kit
 from .circuit import CircuitError, Device, Drawn, finite
 
 NAME     = "opl_phasegen"
@@ -91,13 +92,16 @@ def _number(value, what, path):
     return number
 
 
-def _bounded(value, what, path, high, unit, above=False):
+def _within(number, what, path, high, unit, above=False):
     """A number of the table held to its range, 0 (or above 0) to high."""
-    number = _number(value, what, path)
     try:
         return bounds.within(number, 0, high, f"{NAME}.{what}", unit, above)
     except bounds.BoundsError as err:
         raise PhaseError(f"{path}: {err}") from None
+
+
+def _bounded(value, what, path, high, unit, above=False):
+    return _within(_number(value, what, path), what, path, high, unit, above)
 
 
 def _six(values, what, path, high, unit, whole=False, above=False):
@@ -108,11 +112,11 @@ def _six(values, what, path, high, unit, whole=False, above=False):
                          f"of the {PHASES} phases")
     out = []
     for k, value in enumerate(values, 1):
-        _number(value, f"{what} of CLK{k}", path)
+        number = _number(value, f"{what} of CLK{k}", path)
         if whole and not isinstance(value, int):
             raise PhaseError(f"{path}: {NAME}.{what} of CLK{k} must be a whole number, "
                              f"not {value!r}")
-        number = _bounded(value, f"{what} of CLK{k}", path, high, unit, above)
+        number = _within(number, f"{what} of CLK{k}", path, high, unit, above)
         out.append(int(number) if whole else number)
     return tuple(out)
 
@@ -151,6 +155,16 @@ def load_params(entry, path, with_stages=True):
                     load_delays(entry.get("delay_tt_ps"), path),
                     load_edges(entry.get("edge_ps"), path))
     return params, load_stages(entry["stages"], path) if with_stages else None
+
+
+def read_params(sizes_path=None, with_stages=False):
+    """Generator parameters of a sizes file (default: cells/sizes.toml) and its path.
+
+    with_stages checks the stages too, which are then dropped.
+    """
+    path = Path(sizes_path) if sizes_path else circuit.SIZES_FILE
+    params, _ = load_params(circuit.load_sizes(path).get(NAME), path, with_stages)
+    return params, path
 
 
 def load_delays(table, path):

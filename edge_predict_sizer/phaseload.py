@@ -456,9 +456,7 @@ def main(argv=None):
         return 1
 
     try:
-        sizes = Path(args.sizes)
-        params, _ = phasegen.load_params(circuit.load_sizes(sizes).get(phasegen.NAME), sizes,
-                                         with_stages=False)
+        params, _ = phasegen.read_params(args.sizes)
         rows = phase_loads(read_spef(args.spef), phasegen.OUTPUTS, args.driver,
                            params.pin_cap_ff)
         text = report_text(rows, args.spef, RUN)

@@ -10,7 +10,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import circuit, kit, phase, phasegen
+from . import bounds, circuit, kit, phase, phasegen
 from .phasegen import PhaseError, Stage
 
 CORNERS = {"tt": (1.20, 25), "ss": (1.08, 125)}
@@ -23,7 +23,6 @@ LAG_FANOUT  = 0.25      # um of D-stage nMOS per fF, more than F so that L3 can 
 ITERATIONS  = 16
 TOLERANCE   = 0.01      # of the separation, on every gap's distance from its goal
 SIM_LIMIT   = 120       # s, one ngspice run
-CLOCK_HIGH_PS = 1170    # as in benches/phasegen.sp
 STEP_PS     = 0.5
 GRID        = 0.005     # um, drawing grid of a finger
 TRIM_STEPS  = 8         # grid steps that trim may take wp off RATIO times wn
@@ -68,7 +67,7 @@ def deck(cell, corner, netlist=None):
              (netlist or circuit.spice_subckt(cell)).rstrip(),
              "Xdut " + " ".join(p.lower() for p in cell.ports[:-2]) + f" vdd 0 {cell.name}",
              f"VDD vdd 0 {vdd}",
-             f"VCLK clk 0 PULSE(0 {vdd} 200p 30p 30p {CLOCK_HIGH_PS:g}p 2400p)"]
+             f"VCLK clk 0 PULSE(0 {vdd} 200p 30p 30p {bounds.DELAY_MAX_PS:g}p 2400p)"]
     for k, load in enumerate(loads, 1):
         lines.append(f"CL{k} clk{k} 0 {load}f")
     lines += [".control", "set num_threads = 1", "set wr_singlescale", "set wr_vecnames",
@@ -102,7 +101,7 @@ def simulate(cell, corner, folder, netlist=None):
         start, times = phase.edges(time, waves, CORNERS[corner][0])
     except phase.PhaseMeasureError as err:
         loads = cell.params.loads_ff
-        raise PhaseError(f"{err} within the {CLOCK_HIGH_PS:g} ps that CLK is high, at {corner} "
+        raise PhaseError(f"{err} within the {bounds.DELAY_MAX_PS:g} ps that CLK is high, at {corner} "
                          f"with phase loads of {min(loads):g} to {max(loads):g} fF (pins, "
                          f"pin_cap_ff and net_cap_ff of the sizes file); see {folder}") from None
     return [(t - start) * 1e12 for t in times]

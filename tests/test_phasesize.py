@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import copy
+import re
 
 import pytest
 
@@ -217,4 +218,6 @@ def test_phase_beyond_the_clock_window_names_the_loads(tmp_path):
 
 
 def test_sizing_clock_is_the_phase_bench_clock():
-    assert phasesize.CLOCK_HIGH_PS == bounds.DELAY_MAX_PS
+    text = phasesize.deck(phasegen.build(params(), []), "tt")
+    pulse = re.search(r"^VCLK clk 0 PULSE\(([^)]*)\)", text, re.M).group(1).split()
+    assert pulse[5] == f"{bounds.DELAY_MAX_PS:g}p" == "1170p"

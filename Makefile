@@ -27,7 +27,7 @@ BLOCK_DIR    := build/block
 BLOCK_TOP    := opl_chains
 NUM_CORES    := $(shell nproc)
 
-.PHONY: all venv views update circuit layout lef verilog block block-steps scan test pytest signoff clean
+.PHONY: all venv views update circuit layout lef verilog block block-steps block-route scan test pytest signoff clean
 
 all: views block
 
@@ -73,7 +73,16 @@ block: views
 build/views.json:
 	$(SUBMAKE) --no-print-directory views
 
-block-steps: venv | build/views.json
+block-steps: venv block-route
+	$(PY) -m edge_predict_sizer.loadcheck $(BLOCK_DIR)/phase_loads.md
+	$(PY) -m edge_predict_sizer.gatesim $(BLOCK_DIR)/$(BLOCK_TOP)_routed.v \
+	    $(BLOCK_DIR)/$(BLOCK_TOP)_probes.vh --models build/verilog --out $(BLOCK_DIR)/sim
+
+# Netlist, place and route, merged GDS, phase loads and the transistor-level
+# deck, with no check that could stop a planted fault before signoff's bench.
+# It takes .venv as it is, because a fault's copy of the project must not
+# rebuild it.
+block-route: | build/views.json
 	$(PY) -m edge_predict_sizer.cli block --out $(BLOCK_DIR)
 	BLOCK_DIR=$(BLOCK_DIR) BLOCK_TOP=$(BLOCK_TOP) LEF_DIR=build/lef PLATFORM_DIR=$(PLATFORM_DIR) \
 	    $(PY) -m edge_predict_sizer.flowrun --log $(BLOCK_DIR)/flow.log -- \
@@ -82,9 +91,8 @@ block-steps: venv | build/views.json
 	    $(BLOCK_DIR)/$(BLOCK_TOP).gds $(PLATFORM_DIR)/lef/sg13g2_tech.lef \
 	    $(PLATFORM_DIR)/lef/sg13g2_stdcell.lef build/lef/opl_*.lef -- $(KIT_GDS) build/gds/opl_*.gds
 	$(PY) -m edge_predict_sizer.phaseload $(BLOCK_DIR)/$(BLOCK_TOP).spef --out $(BLOCK_DIR)/phase_loads.md
-	$(PY) -m edge_predict_sizer.loadcheck $(BLOCK_DIR)/phase_loads.md
-	$(PY) -m edge_predict_sizer.gatesim $(BLOCK_DIR)/$(BLOCK_TOP)_routed.v \
-	    $(BLOCK_DIR)/$(BLOCK_TOP)_probes.vh --models build/verilog --out $(BLOCK_DIR)/sim
+	$(PY) -m edge_predict_sizer.blockdeck $(BLOCK_DIR)/$(BLOCK_TOP)_routed.v $(BLOCK_DIR)/$(BLOCK_TOP).spef \
+	    $(BLOCK_DIR)/phase_loads.md --out $(BLOCK_DIR)/bench
 
 # ---- width scan -------------------------------------------------------------
 

@@ -12,8 +12,8 @@ covers it.
 The parts that exist today are the row template, the circuit descriptions
 and layouts of the central cells and the phase generator, the LEF writer, the
 Verilog models, the phase bench, the chain bench with its glitch rows, a
-routed test block of chains of the central cells with its Icarus bench, the
-width scan, the drawn and routed checks of ``signoff`` and the CI job. Most
+routed test block of chains of the central cells with its Icarus bench and
+its transistor-level bench, the width scan, the drawn and routed checks of ``signoff`` and the CI job. Most
 other findings concern the Monte Carlo bench, the sizing loop and the adder
 block, so their covering test is not built yet, and it is held in
 signoff/pending under the key given in its row. R3 and R12 are covered
@@ -60,8 +60,14 @@ fix column refer to edge-predict-sizer architecture.
        when any phase lies more than 10% from the sizing loads
        (tests/test_loadcheck.py, with loads just inside and just past 10% in
        both directions, a missing phase and garbled tables). The separation
-       on the routed block's own extracted phase nets is not measured yet
-       (``plan:review:R1``).
+       on the routed block's own extracted phase nets is measured by the
+       transistor-level bench of the routed block (the ``block`` bench of
+       signoff/opl.toml, section 1.2 of the README). There CLK3 to CLK4 is
+       0.57 of the separation at tt and 0.49 at ss, and every phase rises
+       earlier than on the same generator with the load table's lumped loads
+       (CLK4 17.1 ps earlier at tt), so the rows block_gap34, block_gap45 and
+       block_phase_delays fail and stand on signoff/pending with these
+       figures.
    * - R2
      - serious
      - Monte Carlo with 1,600 samples of 3 to 7 s takes 17 to 23 minutes on
@@ -287,11 +293,18 @@ rule that the part adopts.
        is still high, because every phase lags CLK. The kit's flip-flops are
        rising-edge, so both banks are clocked from an inverted CLK, and the
        capture hold time must be shorter than the lag of the last phase.
-     - Partly built (``plan:review:C4``). The routed chain block clocks both
-       banks from sg13g2_inv_2 on CLK, and its Icarus bench passes with the
-       phase delays of the opl_phasegen model at tt. The bench checks function
-       only. The launch against CLK1's fall and the capture against the last
-       phase's fall are not timed at tt or ss.
+     - The routed chain block clocks both banks from sg13g2_inv_2 on CLK,
+       and its Icarus bench passes with the phase delays of the opl_phasegen
+       model at tt. The transistor-level bench of the routed block times
+       both banks at tt and ss (rows block_captures, block_setup, block_hold
+       and block_launch). All 52 captures of each corner equal the
+       behavioural model. The last stage leaves its level in precharge
+       192.9 ps after the capture edge at tt and 308.1 ps at ss, against
+       hold times of -52.6 and -88.0 ps from the kit's Liberty, and a newly
+       launched value reaches a first stage 207.6 ps after CLK1 has fallen
+       there at tt (335.0 ps at ss). The ``capture_on_rising_clk`` fault,
+       which clocks the capture bank from CLK, fails the captures row with
+       24 wrong values at each corner.
 
 
 3 Simulations of the second review
@@ -378,9 +391,15 @@ not built yet.
        opl_inv_1, whose own output stays open.
      - test_block.py (``test_no_opl_output_is_open``) fails on any logic
        cell whose Y drives no input pin, and the routed block passes
-       signoff's routed DRC and LVS with the sinks in place. The glitch depth
-       of the loaded side copies is measured by the transistor-level bench
-       of the routed block, which is not built yet.
+       signoff's routed DRC and LVS with the sinks in place. The
+       transistor-level bench of the routed block measures the loaded side
+       copies. At tt the lowest side copy of the INV, NAND2 and NOR3 chains
+       keeps 0.533, 0.604 and 0.556 V, against 0.501, 0.566 and 0.505 V for
+       their chain stages, so a side copy with its one input pin no longer
+       dips far below the stages as the open outputs did. The A22OI chain's
+       side copies fall to 0.043 V at tt, and every chain stays below 0.6 V
+       somewhere, because the routed phase gaps are uneven (block_floor on
+       signoff/pending).
    * - Chain delay
      - serious
      - The chain delay was taken at stage 10's first 50% crossing. Where a

@@ -20,10 +20,11 @@ HEADER      = ("phase", "CLK pins", "wire (fF)", "pins (fF)", "load (fF)")
 OUT_FILE    = "build/block/phase_loads.md"
 PORT        = "PORT"                # instance of a connection to a block port
 SPEF_UNITS  = {"FF": 1.0, "PF": 1e3, "NF": 1e6}
+R_UNITS     = {"OHM": 1.0, "KOHM": 1e3}
 DIRECTIONS  = ("I", "O", "B")
 MAP_INDEX   = re.compile(r"\*(\d+)")
 SPEF_HEADER = {"*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW",
-               "*DIVIDER", "*BUS_DELIMITER", "*T_UNIT", "*R_UNIT", "*L_UNIT", "*NAME_MAP",
+               "*DIVIDER", "*BUS_DELIMITER", "*T_UNIT", "*L_UNIT", "*NAME_MAP",
                "*POWER_NETS", "*GROUND_NETS", "*PORTS", "*PHYSICAL_PORTS", "*DEFINE",
                "*PDEFINE"}
 
@@ -51,6 +52,9 @@ class Connection(NamedTuple):
 class Net:
     total_cap_ff: float
     connections: tuple
+    grounded: tuple = ()        # (node, fF)
+    coupled: tuple = ()         # (node, other net's node, fF)
+    resistors: tuple = ()       # (node, node, ohm)
 
 
 class Row(NamedTuple):
@@ -95,6 +99,7 @@ def read_spef(path):
     names = {}
     nets = {}
     unit_ff = None
+    unit_ohm = 1.0
     delimiter = ":"
     section = None                  # header keyword whose lines follow
     current = None                  # open D_NET: name, line, cap, connections, part
@@ -107,10 +112,32 @@ def read_spef(path):
             raise fail(number, f"{word} is not defined in the *NAME_MAP")
         return names[int(match[1])]
 
+    def node(word, number):
+        if _number(word) is not None:
+            raise fail(number, f"cannot read '{' '.join(words)}'; {word} is not a node")
+        first, found, rest = word.partition(delimiter)
+        return f"{resolve(first, number)}{delimiter}{rest}" if found else resolve(first, number)
+
+    def element(net, words, number):
+        values = [_number(word) for word in words[1:]]
+        if net["part"] == "*CAP" and len(words) == 3 and values[1] is not None and values[1] >= 0:
+            net["grounded"].append((node(words[1], number), values[1] * unit_ff))
+        elif net["part"] == "*CAP" and len(words) == 4 and values[2] is not None and values[2] >= 0:
+            net["coupled"].append((node(words[1], number), node(words[2], number),
+                                   values[2] * unit_ff))
+        elif net["part"] == "*RES" and len(words) == 4 and values[2] is not None and values[2] >= 0:
+            net["resistors"].append((node(words[1], number), node(words[2], number),
+                                     values[2] * unit_ohm))
+        else:
+            raise fail(number, f"cannot read '{' '.join(words)}' in the {net['part']} of "
+                               f"{net['name']}")
+
     def close(net):
         if net["part"] is None:
             raise fail(net["line"], f"*D_NET {net['name']} has no *CONN")
-        nets[net["name"]] = Net(net["cap"] * unit_ff, tuple(net["connections"]))
+        nets[net["name"]] = Net(net["cap"] * unit_ff, tuple(net["connections"]),
+                                tuple(net["grounded"]), tuple(net["coupled"]),
+                                tuple(net["resistors"]))
 
     for number, raw in enumerate(lines, 1):
         line = raw.split("//", 1)[0].strip()
@@ -137,9 +164,10 @@ def read_spef(path):
             elif current["part"] == "*CONN":
                 current["connections"].append(_connection(words, delimiter, resolve, number,
                                                           name, fail))
-            elif current["part"] is not None and key[0].isdigit():
-                # element lines; the total is on the *D_NET line
-                pass
+            elif current["part"] in ("*CAP", "*RES") and key[0].isdigit():
+                element(current, words, number)
+            elif current["part"] == "*INDUC" and key[0].isdigit():
+                raise fail(number, f"inductance of {name} is not read")
             else:
                 raise fail(number, f"unexpected '{line}' in *D_NET {name}")
             continue
@@ -155,7 +183,7 @@ def read_spef(path):
             if name in nets:
                 raise fail(number, f"a second *D_NET for {name}")
             current = {"name": name, "line": number, "cap": cap, "connections": [],
-                       "part": None}
+                       "part": None, "grounded": [], "coupled": [], "resistors": []}
         elif key in ("*R_NET", "*D_PNET", "*R_PNET"):
             raise fail(number, f"{key} nets are not read; write the SPEF with *D_NET only")
         elif key == "*C_UNIT":
@@ -165,6 +193,14 @@ def read_spef(path):
                 raise fail(number, f"cannot read '{line}'; the unit must be "
                                    f"{', '.join(SPEF_UNITS)}")
             unit_ff = scale * SPEF_UNITS[unit]
+        elif key == "*R_UNIT":
+            scale = _number(words[1]) if len(words) == 3 else None
+            unit = words[2].upper() if len(words) == 3 else ""
+            if scale is None or scale <= 0 or unit not in R_UNITS:
+                raise fail(number, f"cannot read '{line}'; the unit must be "
+                                   f"{', '.join(R_UNITS)}")
+            unit_ohm = scale * R_UNITS[unit]
+            section = key
         elif key == "*DELIMITER":
             if len(words) != 2 or len(words[1]) != 1:
                 raise fail(number, f"cannot read '{line}' as *DELIMITER character")

@@ -92,6 +92,27 @@ doc/phase_loads.md lists each phase's CLK pins and wire capacitance from the SPE
 
 The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesim`) simulates the routed netlist with the cells' Verilog models just built in build/verilog (never the committed copies in verilog/) and compares it with a behavioural model of the chains (block/chains_model.v). It drives every combination of the four inputs, each after its complement, and checks every stage net at the end of each low and each high half-period and the captured outputs after each falling edge. It prints one line, `block bench: N passed, M failed`, and fails on any failed check. Icarus cannot compile the kit's whole sg13g2_stdcell.v, so the runner copies the modules that the netlist uses into its run folder. It compiles with `-gspecify`, so the phase generator's delays take effect, while the kit's and the logic cells' models have no delay. Icarus does not run the flip-flops' timing checks, so the bench checks function and not setup or hold.
 
+The transistor-level bench of the routed block (the `block` bench of signoff/opl.toml) runs the same netlist in ngspice with real devices, the routed wires and the phases that opl_phasegen gives. `make block-route` writes its deck, build/block/bench/opl_chains.sp, with edge_predict_sizer.blockdeck from the routed netlist, the SPEF and the phase load table. Every routed net is its RC network from the SPEF (786 resistors, 793 grounded and 443 coupling capacitors), each coupling capacitor placed once although the SPEF lists it under both nets, and each instance pin is its own node of that network. The 440 filler cells are left out. The deck holds no cell netlist, because signoff supplies every cell, the kit's flip-flops, inverters and tie cells included, as its own extraction with capacitance; the kit's cell SPICE is therefore not read. The supplies are ideal, with no grid resistance. A second opl_phasegen in the same deck carries the loads of doc/phase_loads.md as lumped capacitors, the phase bench's setting, so that the routed phase delays are compared with it in the same run.
+
+CLK has the Icarus bench's 10 ns period and 30 ps edges. RESET_B is held low over the first two falling edges, and then each chain input takes ten values, two of each level and one cycle apart from chain to chain, so that each input is 0 and 1 for two cycles and toggles both ways. The run covers 13 evaluations and 52 captures. The post script, edge_predict_sizer.blockbench, reads ngspice's measures and the plan that the deck writer leaves beside the deck (which output should stay high in each evaluation, and each Q of the behavioural model), fails on a failed, missing or unreadable measure, and prints the figures below. The setup and hold times are those of sg13g2_dfrbp_1 in the kit's Liberty at the corner, interpolated at the slews of the run (edge_predict_sizer.kitlib). The table gives the figures of `signoff sim signoff/opl.toml block` on the block of this commit.
+
+| figure (row)                                                    | limit      | tt                   | ss                   |
+|-----------------------------------------------------------------|------------|----------------------|----------------------|
+| Q values that differ from the model (block_captures)            | 0          | 0                    | 0                    |
+| lowest output that should stay high (block_floor)               | 0.6 V      | 0.043 V              | 0.033 V              |
+| lowest INV, NAND2, NOR3 chain stage                             |            | 0.501, 0.566, 0.505 V | 0.438, 0.503, 0.437 V |
+| lowest INV, NAND2, NOR3 side copy                               |            | 0.533, 0.604, 0.556 V | 0.460, 0.539, 0.484 V |
+| CLK1 to CLK6 gaps over the target (block_gap12 to block_gap56)  | 0.9 to 1.1 | 1.091, 1.037, 0.573, 1.173, 1.050 | 1.067, 1.067, 0.493, 1.209, 1.082 |
+| routed phase delays against the lumped loads (block_phase_delays) | 5 ps     | 18.8 ps              | 31.1 ps (no row)     |
+| capture edge less settle, and setup time (block_setup)          | slack 0    | 4727.4, 130.4 ps     | 4555.9, 221.4 ps     |
+| precharge less capture edge, and hold time (block_hold)         | slack 0    | 192.9, -52.6 ps      | 308.1, -88.0 ps      |
+| CLK1's fall to a new launched value (block_launch)              | 0          | 207.6 ps             | 335.0 ps             |
+| ngspice analysis time on the wall clock (block_time)            | 900 s      | 357 s                | 375 s                |
+
+Each gap is the one farthest from the target over the 13 evaluations, because the pins draw a different charge in each data state. Every phase rises earlier in the block than on the generator with lumped loads, CLK1 to CLK3 by 6.6 to 8.0 ps and CLK4 to CLK6 by 14.9 to 17.1 ps at tt. The floor, gap and phase-delay rows fail and stand on signoff/pending. The lowest outputs belong to the A22OI chain, where the short CLK3 to CLK4 gap lets stage 4 evaluate before stage 3 has fallen. The capture_on_rising_clk fault clocks the capture flip-flops from CLK and makes 24 of the 52 captures wrong at each corner.
+
+The deck takes a time point every 25 ps while the block switches, for 1.2 ns after each rising CLK edge and 0.8 ns after each falling one, through the corners of a source that drives nothing, and ngspice cuts its step to a tenth of that spacing after each corner. Elsewhere the step grows to 200 ps, and trtol is 1. The same deck with a 5 ps step throughout (`tran 5p`, trtol 1, 1062 s at tt) gave every floor within 7.8 mV and every measured time within 0.2 ps of it, and the lowest floor of each chain within 2 mV. With no corners and trtol 1, a largest step of 50 ps was 19.5 mV and 0.7 ps off, and one of 20 ps 13.9 mV and 0.7 ps. The times in the table were taken with four runs on the machine at once, and one run alone took 321 s at tt.
+
 ### 1.3 Variants
 
 `.venv/bin/edge-predict-sizer variant CELL KEY=VALUE ...` describes and draws a cell at sizes of its own, in place of those of cells/sizes.toml, and extracts it. The keys are wn, wp, wfoot and wpre of a logic cell, in um, or STAGE.fingers, STAGE.wn and STAGE.wp of an opl_phasegen stage (L3.wn=0.4). A comma list gives one variant for each value, and several lists give their cross product. Each variant is written to build/variants/CELL/NAME/, where NAME joins each key given to its value in its shortest decimal form, with underscores between them (`wn=1.48 wp=2.0` gives wn1.48_wp2), cut to 96 characters and a digest where longer. The folder holds the files below, and the command prints the path of each extracted netlist.
@@ -248,8 +269,9 @@ Each step can also be run on its own with the targets below. Every target except
 | `layout`  | draws the layouts into build/gds                                              |
 | `lef`     | writes the LEF views of the layouts in build/gds into build/lef               |
 | `verilog` | writes the Verilog models into build/verilog                                  |
-| `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads, holds them within 10% of the phase generator's sizing loads and runs its Icarus bench on the models in build/verilog, all in build/block |
+| `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads and its transistor-level deck, holds them within 10% of the phase generator's sizing loads and runs its Icarus bench on the models in build/verilog, all in build/block |
 | `block-steps` | the steps of `block` alone and untimed, on the views already in build/, making .venv first when it is missing and the views when build/ has none (a fresh clone) |
+| `block-route` | the steps of `block-steps` up to the phase loads and the transistor-level deck, without the load check and the Icarus bench, on the .venv that exists (the build of the capture_on_rising_clk fault) |
 | `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the chain decks, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, benches/chain/, block/opl_chains.v and doc/phase_loads.md, where they are committed, and lists each file that changes |
 | `scan`    | runs the width scan of section 1.4, timed as a step                           |
 | `pytest`  | runs the tests                                                                |
@@ -294,7 +316,7 @@ The tools below must be on the machine, and `.ci/run` stops with an error naming
 |-------------------------------|-------------------------------------------------------------------------|
 | `signoff`                     | the project's sign-off: DRC, abutment, LVS, extraction, LEF, logic, the routed block and faults |
 | KLayout, Magic, Netgen        | run by `signoff` on the kit's decks                                     |
-| ngspice 45                    | logic check, the phase and chain benches, and the review simulations    |
+| ngspice 45                    | logic check, the phase, chain and routed block benches, and the review simulations |
 | Icarus Verilog                | the check of every Verilog model against its transistor network, and the block bench |
 | OpenROAD                      | the block flow, and the test that reads the LEF views with the kit's LEF |
 | OpenROAD-flow-scripts         | the ihp-sg13g2 platform's tracks, power grid and layer map, under `$FLOW_HOME` |
@@ -318,7 +340,7 @@ The repository is laid out as below.
 
 | path                 | contents                                                      |
 |----------------------|---------------------------------------------------------------|
-| edge_predict_sizer/  | circuit descriptions, ranges of the sizes file and options, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the chain bench, the block generator, its flow runner, its phase loads and their check against the sizing loads, and its Icarus runner |
+| edge_predict_sizer/  | circuit descriptions, ranges of the sizes file and options, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the chain bench, the block generator, its flow runner, its phase loads and their check against the sizing loads, its Icarus runner, the writer and reader of its transistor-level deck, and the reader of the kit flip-flop's setup and hold times |
 | block/               | OpenROAD flow, GDS merge, behavioural model and testbench of the chain block, and its committed netlist |
 | cells/sizes.toml     | device widths, with their status and reasons                  |
 | lef/, cdl/, verilog/ | committed views, each written by the generator named in its header |

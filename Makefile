@@ -63,8 +63,8 @@ circuit layout lef verilog: venv
 # ---- chain block -----------------------------------------------------------
 
 # Netlist, place and route, merged GDS, phase loads held to those the phase
-# generator was sized for, and the Icarus run of the routed netlist, timed as
-# one step.
+# generator was sized for, chain stage wire held to that of the chain decks,
+# and the Icarus run of the routed netlist, timed as one step.
 block: views
 	$(STEP) block -- $(SUBMAKE) --no-print-directory block-steps
 
@@ -75,6 +75,7 @@ build/views.json:
 
 block-steps: venv block-route
 	$(PY) -m edge_predict_sizer.loadcheck $(BLOCK_DIR)/phase_loads.md
+	$(PY) -m edge_predict_sizer.wirecheck $(BLOCK_DIR)/$(BLOCK_TOP).spef
 	$(PY) -m edge_predict_sizer.gatesim $(BLOCK_DIR)/$(BLOCK_TOP)_routed.v \
 	    $(BLOCK_DIR)/$(BLOCK_TOP)_probes.vh --models build/verilog --out $(BLOCK_DIR)/sim
 

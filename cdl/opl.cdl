@@ -71,14 +71,14 @@ MN_D1_5 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D1_5 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_D1_6 CLK1 a1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D1_6 CLK1 a1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
-MN_E1_1 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
-MP_E1_1 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
-MN_E1_2 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
-MP_E1_2 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
-MN_E1_3 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
-MP_E1_3 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
-MN_E1_4 e1 CLK1 VSS VSS sg13_lv_nmos W=0.72u L=0.13u m=1
-MP_E1_4 e1 CLK1 VDD VDD sg13_lv_pmos W=1.08u L=0.13u m=1
+MN_E1_1 e1 CLK1 VSS VSS sg13_lv_nmos W=0.62u L=0.13u m=1
+MP_E1_1 e1 CLK1 VDD VDD sg13_lv_pmos W=0.93u L=0.13u m=1
+MN_E1_2 e1 CLK1 VSS VSS sg13_lv_nmos W=0.62u L=0.13u m=1
+MP_E1_2 e1 CLK1 VDD VDD sg13_lv_pmos W=0.93u L=0.13u m=1
+MN_E1_3 e1 CLK1 VSS VSS sg13_lv_nmos W=0.62u L=0.13u m=1
+MP_E1_3 e1 CLK1 VDD VDD sg13_lv_pmos W=0.93u L=0.13u m=1
+MN_E1_4 e1 CLK1 VSS VSS sg13_lv_nmos W=0.62u L=0.13u m=1
+MP_E1_4 e1 CLK1 VDD VDD sg13_lv_pmos W=0.93u L=0.13u m=1
 MN_F1_1 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_F1_1 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_F1_2 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
@@ -91,10 +91,10 @@ MN_F1_5 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_F1_5 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_F1_6 CLK4 e1 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_F1_6 CLK4 e1 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
-MN_L2_1 a2 CLK VSS VSS sg13_lv_nmos W=0.54u L=0.13u m=1
-MP_L2_1 a2 CLK VDD VDD sg13_lv_pmos W=0.81u L=0.13u m=1
-MN_L2_2 a2 CLK VSS VSS sg13_lv_nmos W=0.54u L=0.13u m=1
-MP_L2_2 a2 CLK VDD VDD sg13_lv_pmos W=0.81u L=0.13u m=1
+MN_L2_1 a2 CLK VSS VSS sg13_lv_nmos W=0.555u L=0.13u m=1
+MP_L2_1 a2 CLK VDD VDD sg13_lv_pmos W=0.83u L=0.13u m=1
+MN_L2_2 a2 CLK VSS VSS sg13_lv_nmos W=0.555u L=0.13u m=1
+MP_L2_2 a2 CLK VDD VDD sg13_lv_pmos W=0.83u L=0.13u m=1
 MN_D2_1 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D2_1 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_D2_2 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
@@ -107,18 +107,14 @@ MN_D2_5 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D2_5 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_D2_6 CLK2 a2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D2_6 CLK2 a2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
-MN_E2_1 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
-MP_E2_1 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
-MN_E2_2 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
-MP_E2_2 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
-MN_E2_3 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
-MP_E2_3 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
-MN_E2_4 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
-MP_E2_4 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
-MN_E2_5 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
-MP_E2_5 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
-MN_E2_6 e2 CLK2 VSS VSS sg13_lv_nmos W=0.53u L=0.13u m=1
-MP_E2_6 e2 CLK2 VDD VDD sg13_lv_pmos W=0.795u L=0.13u m=1
+MN_E2_1 e2 CLK2 VSS VSS sg13_lv_nmos W=0.69u L=0.13u m=1
+MP_E2_1 e2 CLK2 VDD VDD sg13_lv_pmos W=1.035u L=0.13u m=1
+MN_E2_2 e2 CLK2 VSS VSS sg13_lv_nmos W=0.69u L=0.13u m=1
+MP_E2_2 e2 CLK2 VDD VDD sg13_lv_pmos W=1.035u L=0.13u m=1
+MN_E2_3 e2 CLK2 VSS VSS sg13_lv_nmos W=0.69u L=0.13u m=1
+MP_E2_3 e2 CLK2 VDD VDD sg13_lv_pmos W=1.035u L=0.13u m=1
+MN_E2_4 e2 CLK2 VSS VSS sg13_lv_nmos W=0.69u L=0.13u m=1
+MP_E2_4 e2 CLK2 VDD VDD sg13_lv_pmos W=1.035u L=0.13u m=1
 MN_F2_1 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_F2_1 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_F2_2 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
@@ -131,10 +127,10 @@ MN_F2_5 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_F2_5 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_F2_6 CLK5 e2 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_F2_6 CLK5 e2 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
-MN_L3_1 a3 CLK VSS VSS sg13_lv_nmos W=0.325u L=0.13u m=1
-MP_L3_1 a3 CLK VDD VDD sg13_lv_pmos W=0.49u L=0.13u m=1
-MN_L3_2 a3 CLK VSS VSS sg13_lv_nmos W=0.325u L=0.13u m=1
-MP_L3_2 a3 CLK VDD VDD sg13_lv_pmos W=0.49u L=0.13u m=1
+MN_L3_1 a3 CLK VSS VSS sg13_lv_nmos W=0.335u L=0.13u m=1
+MP_L3_1 a3 CLK VDD VDD sg13_lv_pmos W=0.505u L=0.13u m=1
+MN_L3_2 a3 CLK VSS VSS sg13_lv_nmos W=0.335u L=0.13u m=1
+MP_L3_2 a3 CLK VDD VDD sg13_lv_pmos W=0.505u L=0.13u m=1
 MN_D3_1 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D3_1 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_D3_2 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
@@ -147,18 +143,18 @@ MN_D3_5 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D3_5 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_D3_6 CLK3 a3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_D3_6 CLK3 a3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
-MN_E3_1 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
-MP_E3_1 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
-MN_E3_2 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
-MP_E3_2 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
-MN_E3_3 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
-MP_E3_3 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
-MN_E3_4 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
-MP_E3_4 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
-MN_E3_5 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
-MP_E3_5 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
-MN_E3_6 e3 CLK3 VSS VSS sg13_lv_nmos W=0.67u L=0.13u m=1
-MP_E3_6 e3 CLK3 VDD VDD sg13_lv_pmos W=1.005u L=0.13u m=1
+MN_E3_1 e3 CLK3 VSS VSS sg13_lv_nmos W=0.58u L=0.13u m=1
+MP_E3_1 e3 CLK3 VDD VDD sg13_lv_pmos W=0.87u L=0.13u m=1
+MN_E3_2 e3 CLK3 VSS VSS sg13_lv_nmos W=0.58u L=0.13u m=1
+MP_E3_2 e3 CLK3 VDD VDD sg13_lv_pmos W=0.87u L=0.13u m=1
+MN_E3_3 e3 CLK3 VSS VSS sg13_lv_nmos W=0.58u L=0.13u m=1
+MP_E3_3 e3 CLK3 VDD VDD sg13_lv_pmos W=0.87u L=0.13u m=1
+MN_E3_4 e3 CLK3 VSS VSS sg13_lv_nmos W=0.58u L=0.13u m=1
+MP_E3_4 e3 CLK3 VDD VDD sg13_lv_pmos W=0.87u L=0.13u m=1
+MN_E3_5 e3 CLK3 VSS VSS sg13_lv_nmos W=0.58u L=0.13u m=1
+MP_E3_5 e3 CLK3 VDD VDD sg13_lv_pmos W=0.87u L=0.13u m=1
+MN_E3_6 e3 CLK3 VSS VSS sg13_lv_nmos W=0.58u L=0.13u m=1
+MP_E3_6 e3 CLK3 VDD VDD sg13_lv_pmos W=0.87u L=0.13u m=1
 MN_F3_1 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1
 MP_F3_1 CLK6 e3 VDD VDD sg13_lv_pmos W=1.11u L=0.13u m=1
 MN_F3_2 CLK6 e3 VSS VSS sg13_lv_nmos W=0.74u L=0.13u m=1

@@ -62,12 +62,13 @@ fix column refer to edge-predict-sizer architecture.
        both directions, a missing phase and garbled tables). The separation
        on the routed block's own extracted phase nets is measured by the
        transistor-level bench of the routed block (the ``block`` bench of
-       signoff/opl.toml, section 1.2 of the README). There CLK3 to CLK4 is
-       0.57 of the separation at tt and 0.49 at ss, and every phase rises
+       signoff/opl.toml, section 1.2 of the README). With the generator sized
+       for the mean pin charge (section 5 below) CLK3 to CLK4 is 0.750 of
+       the separation at tt and 0.668 at ss there, and every phase rises
        earlier than on the same generator with the load table's lumped loads
-       (CLK4 17.1 ps earlier at tt), so the rows block_gap34, block_gap45 and
-       block_phase_delays fail and stand on signoff/pending with these
-       figures.
+       (CLK4 9.5 ps earlier at tt), so the rows block_gap34, block_gap45,
+       block_gap56 and block_phase_delays fail and stand on signoff/pending
+       with these figures.
    * - R2
      - serious
      - Monte Carlo with 1,600 samples of 3 to 7 s takes 17 to 23 minutes on
@@ -189,10 +190,12 @@ fix column refer to edge-predict-sizer architecture.
      - Partly built (``plan:review:R11``). Four [[fault]] entries of
        signoff/opl.toml halve Wp of one central logic cell each, from
        patches that tools/wp_faults.py writes from cells/sizes.toml, and
-       each names the cell's glitch row of least margin. On today's initial
-       sizes only opl_nor3_1's is caught, at 0.592 V on glitch_nor3_ss. The
-       other three lower their floors by 15 to 37 mV and stay listed misses
-       with their figures until the yield rows exist.
+       each names the cell's glitch row of least margin. Since the chain
+       decks carry the routed stage wire, none is caught on today's initial
+       sizes: opl_nor3_1's keeps 0.615 V on glitch_nor3_ss, and the rows
+       named by the other three fail without the fault. All four stay listed
+       misses with their figures until the sizing loop and the yield rows
+       exist.
    * - R12
      - moderate
      - Nine fault entries that each rebuilt the layout of every cell came to
@@ -299,10 +302,10 @@ rule that the part adopts.
        both banks at tt and ss (rows block_captures, block_setup, block_hold
        and block_launch). All 52 captures of each corner equal the
        behavioural model. The last stage leaves its level in precharge
-       192.9 ps after the capture edge at tt and 308.1 ps at ss, against
-       hold times of -52.6 and -88.0 ps from the kit's Liberty, and a newly
-       launched value reaches a first stage 207.6 ps after CLK1 has fallen
-       there at tt (335.0 ps at ss). The ``capture_on_rising_clk`` fault,
+       192.7 ps after the capture edge at tt and 307.4 ps at ss, against
+       hold times of -52.4 and -87.8 ps from the kit's Liberty, and a newly
+       launched value reaches a first stage 207.4 ps after CLK1 has fallen
+       there at tt (334.4 ps at ss). The ``capture_on_rising_clk`` fault,
        which clocks the capture bank from CLK, fails the captures row with
        24 wrong values at each corner.
 
@@ -394,12 +397,12 @@ not built yet.
        signoff's routed DRC and LVS with the sinks in place. The
        transistor-level bench of the routed block measures the loaded side
        copies. At tt the lowest side copy of the INV, NAND2 and NOR3 chains
-       keeps 0.533, 0.604 and 0.556 V, against 0.501, 0.566 and 0.505 V for
+       keeps 0.599, 0.525 and 0.673 V, against 0.440, 0.412 and 0.646 V for
        their chain stages, so a side copy with its one input pin no longer
-       dips far below the stages as the open outputs did. The A22OI chain's
-       side copies fall to 0.043 V at tt, and every chain stays below 0.6 V
-       somewhere, because the routed phase gaps are uneven (block_floor on
-       signoff/pending).
+       dips far below the stages as the open outputs did. The A22OI chain
+       falls to 0.218 V at tt, and the INV, NAND2 and A22OI chains stay
+       below 0.6 V somewhere, because the routed phase gaps are uneven
+       (block_floor on signoff/pending).
    * - Chain delay
      - serious
      - The chain delay was taken at stage 10's first 50% crossing. Where a
@@ -429,3 +432,77 @@ not built yet.
      - test_chain.py runs opl_inv_1 at ss with side copies at one pin and at
        four, and counts four input pins on every stage output of every
        pattern's written deck.
+
+
+5 Findings of the fifth review, second part
+===========================================
+
+The second part of the fifth review ran the routed chain block at transistor
+level with the generator as then sized (Design review of the plan, fifth
+review, second part). Its findings are listed below with the runs that now
+measure them. The figures of today's block come from the transistor-level
+bench of the routed block (``signoff sim signoff/opl.toml block``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Covering test or run
+   * - Pin loads
+     - serious
+     - The generator was sized for 16 CLK pins a phase at 3.05 fF each, the
+       pin of opl_nor3_1 with its output falling, while the block's pins
+       draw less. In the routed block CLK3 to CLK4 came to 0.573 of the
+       separation at tt and every phase rose 6.6 to 17.1 ps early.
+     - Each pin counts at its own cell's charge. benches/clk_pin.sp measures
+       every logic cell with its output falling and staying high at tt and
+       ss, cells/clk_pins.toml holds the values, and the phase load table
+       gives each phase at the mean and over the data states. The generator
+       is sized for the mean, 2.6748 fF a pin at tt.
+     - Row clk_pins holds a fresh run within 2% of the table, and
+       test_clkpin.py compares the charge of opl_inv_1 with gate, overlap
+       and Miller charge by hand. After the new sizing CLK3 to CLK4 is 0.750
+       of the separation at tt and 0.668 at ss in the routed block, and the
+       phases still rise 3.6 to 9.5 ps early at tt. That remainder is not
+       explained yet, and the rows block_gap34, block_gap45 and block_gap56
+       stand on signoff/pending.
+   * - Load check
+     - serious
+     - The block's loads were held within 10% of the sizing loads, while 10%
+       of 60 fF moves CLK3 to CLK4 by about 15% of the separation and the
+       gap rows allow 10%.
+     - cells/phasegen_sensitivity.toml holds each phase's rise per fF on
+       each phase, from phase bench runs at the sizing loads and 5 fF over
+       on each phase, and the check predicts each gap at the block's loads
+       and fails past 0.9 to 1.1.
+     - test_loadcheck.py holds predicted gaps just inside and just past both
+       limits from either direction, and a hand check on the committed
+       table. test_phasesens.py compares the CLK4 coefficient, 0.477 ps/fF,
+       with the kit inverter's drive scaled to the output stage's pMOS
+       width, 0.466 ps/fF. Over the data states the predicted gaps reach
+       0.567 to 1.418, so no gap may follow its load, and a generator with
+       a chain for every phase is not built yet
+       (``plan:phasegen:data_states``).
+   * - Wire
+     - serious
+     - The chain bench loaded each stage with four pins and no wire, while
+       the routed chain stage nets carry 1 to 7 fF more.
+     - Each stage output of the chain decks carries the mean wire of the
+       routed block's stage nets, 3.67 fF, and the block flow holds every
+       fresh SPEF within 10% of it (edge_predict_sizer.wirecheck).
+     - test_wirecheck.py and test_chain.py. Ten of the sixteen glitch rows
+       fail with the wire and stand on signoff/pending with their figures.
+   * - Cascade
+     - serious
+     - One short gap let stage 4 of the A22OI chain evaluate before stage 3
+       fell, and the glitch deepened from 0.62 V to 0.10 V in two stages,
+       while every chain bench row at a uniform separation passed.
+     - The routed block's own bench judges the floors at tt and ss. The
+       sizing pilot that offsets each clock edge by a drawn gap waits for
+       the sizing loop.
+     - Row block_floor: 0.218 V at tt and 0.204 V at ss today, set by the
+       A22OI chain, on signoff/pending.

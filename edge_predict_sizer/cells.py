@@ -3,8 +3,8 @@
 # ---------------------------------------------------------------------------
 
 from . import layout, phasegen, phaselayout
-from .circuit import (SIZES_FILE, CellSpec, CircuitError, build, cell_sizes, load_sizes,
-                      parallel, series)
+from .circuit import (OWN_TABLES, SIZES_FILE, CellSpec, CircuitError, build, cell_sizes,
+                      load_sizes, parallel, series)
 
 SPECS = {
     "opl_inv_1": CellSpec(
@@ -62,7 +62,8 @@ def load(names=None, sizes_path=None, data=None):
             raise CircuitError(f"no cell description for {name}")
     if data is None:
         data = load_sizes(path)
-    strays = [key for key, value in data.items() if isinstance(value, dict) and key not in LIBRARY]
+    strays = [key for key, value in data.items()
+              if isinstance(value, dict) and key not in LIBRARY and key not in OWN_TABLES]
     if strays:
         raise CircuitError(f"{path}: [{strays[0]}] sizes a cell that has no description "
                            f"(cells: {', '.join(LIBRARY)})")

@@ -117,6 +117,8 @@ class Point:
     separation_ps: float
     edge_ps: dict           # rise and fall, 10 to 90%, of the phases at this corner
     side_load: int = 1      # input pins that each side copy's capacitor stands for
+    wire_ff: float = 0.0    # routed wire on each stage output
+    wire_run: str = ""      # run that measured wire_ff
 
     def timing(self):
         """Clock high time and stop time, in s, for this separation."""
@@ -165,9 +167,11 @@ def deck_body(point, source="the sizes given"):
              f"{point.edge_ps['rise']:g} ps rising and {point.edge_ps['fall']:g} ps falling "
              f"(10 to 90%)" + (f", side copies loaded with {point.side_load} pins."
                                 if point.side_load != 1 else "."),
+             *_wire_comment(point),
              f".param sep={_number(point.separation_ps * 1e-12)} frac=1",
              f".param tr={_number(rise)} tf={_number(fall)} t0={_number(T0)} "
-             f"width={_number(width)}"]
+             f"width={_number(width)}",
+             f".param cwire={_number(point.wire_ff * 1e-15)}"]
 
     # pin capacitance runs, output open
     lines.append("* ---- pin capacitance, CLK high and output open")
@@ -198,6 +202,8 @@ def deck_body(point, source="the sizes given"):
             main = _ties(spec_, pattern.falling, pattern.high, driver, f"{p}_hi")
             lines.append(_instance(f"{p}_{level}", spec_, main, f"{p}_y{level}", clock,
                                    f"{p}_vdd"))
+            if level <= STAGES:
+                lines.append(f"CW_{p}_{level} {p}_y{level} 0 {{cwire}}")
             side = _ties(spec_, (pattern.side_pin,), side_high, driver, f"{p}_hi")
             for copy in range(1, sides + 1):
                 lines.append(_instance(f"{p}_{level}_{copy}", spec_, side,
@@ -208,6 +214,16 @@ def deck_body(point, source="the sizes given"):
     lines += _control(point, stop)
     lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def _wire_comment(point):
+    if not point.wire_ff:
+        return ["* Stage outputs carry their pins and no wire (cwire = 0)."]
+    lines = [f"* Each stage output carries cwire = {point.wire_ff:g} fF, the mean wire of the "
+             f"routed block's chain stage nets" + (", from" if point.wire_run else ".")]
+    if point.wire_run:
+        lines.append(f"* {point.wire_run}.")
+    return lines
 
 
 def _control(point, stop):
@@ -601,11 +617,22 @@ def point(cell, corner, separation_ps=None, sizes_path=None):
         shown = f"{separation_ps:g}" if isinstance(separation_ps, float) else separation_ps
         raise ChainError(f"separation must be a number of ps "
                          f"{bounds.span(0, bounds.SEPARATION_MAX_PS)}, not {shown}")
-    return Point(cell, corner, value, dict(params.edge_ps[corner]))
+    wire_ff, wire_run = wire(path)
+    return Point(cell, corner, value, dict(params.edge_ps[corner]), wire_ff=wire_ff,
+                 wire_run=wire_run)
 
 
-def write_decks(cells, folder, params, source):
-    """Signoff's chain decks of each cell at each corner's separation and phase edges."""
+def wire(sizes_path):
+    """Stage output wire in fF of the sizes file's chain table, and its run."""
+    try:
+        return circuit.chain_wire(circuit.load_sizes(sizes_path), sizes_path)
+    except circuit.CircuitError as err:
+        raise ChainError(str(err)) from None
+
+
+def write_decks(cells, folder, params, source, wire_ff, wire_run):
+    """Signoff's chain decks of each cell at each corner's separation and phase edges, with
+    wire_ff on each stage output."""
     written = []
     for cell in cells:
         for corner in CORNERS:
@@ -615,7 +642,8 @@ def write_decks(cells, folder, params, source):
             folder.mkdir(parents=True, exist_ok=True)
             target = folder / deck_name(cell, corner)
             target.write_text(deck_body(Point(cell, corner, params.separation_ps[corner],
-                                              dict(params.edge_ps[corner])), source))
+                                              dict(params.edge_ps[corner]), wire_ff=wire_ff,
+                                              wire_run=wire_run), source))
             written.append(target)
     return written
 

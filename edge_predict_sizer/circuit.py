@@ -14,7 +14,9 @@ SIZE_KEYS  = ("wn", "wp", "wfoot", "wpre")
 CELL_KEYS  = (*SIZE_KEYS, "reason")
 FILE_KEYS  = ("kit", "status", "run")
 TEXT_KEYS  = ("status", "run")      # file keys written into views and tables
-OWN_TABLES = ("opl_phasegen",)      # tables that their own module reads
+CHAIN_NAME = "chain"
+CHAIN_KEYS = ("wire_cap_ff", "run", "reason")
+OWN_TABLES = ("opl_phasegen", CHAIN_NAME)  # tables that their own module reads
 
 
 class CircuitError(Exception):
@@ -225,7 +227,31 @@ def load_sizes(path=SIZES_FILE):
     for key in TEXT_KEYS:
         if key in data and not isinstance(data[key], str):
             raise CircuitError(f"{path}: {key} must be text, not {data[key]!r}")
+    if CHAIN_NAME in data:
+        chain_wire(data, path)
     return data
+
+
+def chain_wire(data, path=SIZES_FILE):
+    """Wire in fF on each chain deck stage output, and the run that measured it."""
+    entry = data.get(CHAIN_NAME)
+    if not isinstance(entry, dict):
+        raise CircuitError(f"{path} has no [{CHAIN_NAME}] table with the wire_cap_ff of "
+                           f"the chain decks")
+    unknown = [key for key in entry if key not in CHAIN_KEYS]
+    if unknown:
+        raise CircuitError(f"{path}: {CHAIN_NAME} has unknown key '{unknown[0]}' "
+                           f"(known: {', '.join(CHAIN_KEYS)})")
+    try:
+        wire = bounds.within(entry.get("wire_cap_ff"), 0, bounds.LOAD_MAX_FF,
+                             f"{CHAIN_NAME}.wire_cap_ff", "fF", above=True)
+    except bounds.BoundsError as err:
+        raise CircuitError(f"{path}: {err}") from None
+    run = entry.get("run")
+    if not isinstance(run, str) or not run.strip():
+        raise CircuitError(f"{path}: {CHAIN_NAME}.run must name the run that measured "
+                           f"wire_cap_ff, not {run!r}")
+    return wire, run
 
 
 finite = bounds.number

@@ -118,9 +118,10 @@ def main(argv=None):
         "chain", help="run the ten-stage chain bench of one cell at one separation and corner",
         description=textwrap.fill(
             "Extract CELL as last built (or draw and extract it at the sizes given), write its "
-            "ten-stage chain deck at the separation and the corner's phase edges from the sizes "
-            "file, run it with ngspice in build/chain/CELL/ and print the delay, the glitch "
-            "floor and the node that set it, energy, precharge time and pin capacitance.", 79),
+            "ten-stage chain deck at the separation, the corner's phase edges and the stage "
+            "wire from the sizes file, run it with ngspice in build/chain/CELL/ and print the "
+            "delay, the glitch floor and the node that set it, energy, precharge time and pin "
+            "capacitance.", 79),
         formatter_class=argparse.RawDescriptionHelpFormatter,
         epilog=epilog("chain", "KEY=VALUE sizes may stand before or after the options."))
     bench.add_argument("cell", help="logic cell of the library")

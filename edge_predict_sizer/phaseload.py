@@ -11,13 +11,16 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from . import circuit, kit, phasegen, root
+from . import circuit, clkpin, kit, phasegen, root
 
 GENERATOR   = "edge_predict_sizer.phaseload"
 DRIVER      = "phasegen"
 RUN         = "openroad -exit block/flow.tcl"
 HEADER      = ("phase", "CLK pins", "wire (fF)", "pins (fF)", "load (fF)")
+SPREAD      = ("pins, least (fF)", "pins, greatest (fF)")
+PIN_CORNER  = "tt"              # the generator is sized at tt
 OUT_FILE    = "build/block/phase_loads.md"
+PIN_TABLE   = Path("cells") / "clk_pins.toml"
 PORT        = "PORT"                # instance of a connection to a block port
 SPEF_UNITS  = {"FF": 1.0, "PF": 1e3, "NF": 1e6}
 R_UNITS     = {"OHM": 1.0, "KOHM": 1e3}
@@ -46,6 +49,7 @@ class Connection(NamedTuple):
     instance: str
     pin: str
     direction: str
+    cell: str = ""          # from *D, where the SPEF gives it
 
 
 @dataclass(frozen=True)
@@ -63,7 +67,9 @@ class Row(NamedTuple):
     wire_ff: float
     pin_ff: float
     load_ff: float
-    line: int = 0       # of the table it was read from
+    line: int = 0                   # of the table it was read from
+    least_ff: float | None = None   # pins, each at the lower of its two states
+    greatest_ff: float | None = None
 
 
 # ---- SPEF -----------------------------------------------------------------
@@ -242,13 +248,22 @@ def _connection(words, delimiter, resolve, number, net, fail):
     instance = resolve(instance, number)
     if instance == PORT:
         raise fail(number, f"an instance named {PORT} cannot be told from a port")
-    return Connection(instance, pin, words[2])
+    cell = ""
+    if "*D" in words[3:]:
+        at = words.index("*D", 3)
+        if at + 1 >= len(words):
+            raise fail(number, f"*D without a cell in the *CONN of {net}")
+        cell = words[at + 1]
+    return Connection(instance, pin, words[2], cell)
 
 
 # ---- phase loads ----------------------------------------------------------
 
 def phase_loads(nets, phases, driver, pin_cap_ff):
-    """One Row a phase: load pins, wire, pin and total capacitance in fF."""
+    """One Row a phase: load pins, wire, pin and total capacitance in fF.  pin_cap_ff is one
+    capacitance for every pin, or each cell's two values, {cell: (output falls, output stays
+    high)}, when the pins count at the mean of their cell's and the row gives the least and
+    greatest over the data states."""
     rows = []
     for phase in phases:
         if phase not in nets:
@@ -258,9 +273,20 @@ def phase_loads(nets, phases, driver, pin_cap_ff):
             drivers = [f"{c.instance}:{c.pin}" for c in connections if c.direction == "O"]
             raise PhaseLoadError(f"{driver} does not drive {phase} (its drivers: "
                                  f"{', '.join(drivers) or 'none'})")
-        pins = sum(1 for c in connections if c.instance != PORT and c.direction == "I")
+        loads = [c for c in connections if c.instance != PORT and c.direction == "I"]
         wire = nets[phase].total_cap_ff
-        rows.append(Row(phase, pins, wire, pins * pin_cap_ff, wire + pins * pin_cap_ff))
+        if not isinstance(pin_cap_ff, dict):
+            pins = len(loads) * pin_cap_ff
+            rows.append(Row(phase, len(loads), wire, pins, wire + pins))
+            continue
+        unknown = sorted({c.cell or f"{c.instance} (no *D cell)" for c in loads
+                          if c.cell not in pin_cap_ff})
+        if unknown:
+            raise PhaseLoadError(f"no CLK pin capacitance for {', '.join(unknown)} on {phase}")
+        states = [pin_cap_ff[c.cell] for c in loads]
+        pins = sum(sum(pair) / 2 for pair in states)
+        rows.append(Row(phase, len(loads), wire, pins, wire + pins, 0,
+                        sum(min(pair) for pair in states), sum(max(pair) for pair in states)))
     return rows
 
 
@@ -456,21 +482,36 @@ def _table(header, rows):
     return [line(header), rule, *(line(texts) for texts in rows)]
 
 
-def report_text(rows, spef_name, run):
+def report_text(rows, spef_name, run, pins_name=None):
     """Markdown page of the phase loads."""
+    spread = rows and rows[0].least_ff is not None
     body = [(row.phase, str(row.pins), f"{row.wire_ff:.2f}", f"{row.pin_ff:.2f}",
-             f"{row.load_ff:.2f}") for row in rows]
+             f"{row.load_ff:.2f}",
+             *((f"{row.least_ff:.2f}", f"{row.greatest_ff:.2f}") if spread else ()))
+            for row in rows]
+    if spread:
+        about = [
+            "Each phase net is listed below with the CLK pins it drives, its wire capacitance "
+            "from the SPEF total, the capacitance of those pins, and the sum of the two, "
+            "which is the load on opl_phasegen. A CLK pin draws less charge where its "
+            "cell's output stays high than where it falls, so each pin counts at the mean "
+            f"of its cell's two values at {PIN_CORNER} from {pins_name}, and the last two "
+            "columns give the pins with each at the lower and at the higher of its values, "
+            "the bounds of the loads over the block's data states."]
+    else:
+        about = [
+            "Each phase net is listed below with the CLK pins it drives, its wire capacitance "
+            "from the SPEF total, the capacitance of those pins, and the sum of the two, "
+            "which is the load on opl_phasegen."]
     lines = [
         "# Phase loads of the routed block",
         "",
         f"This page is generated by {GENERATOR} from {spef_name}, the parasitics that "
         f"`{run}` extracted from the routed block.",
         "",
-        "Each phase net is listed below with the CLK pins it drives, its wire capacitance "
-        "from the SPEF total, the capacitance of those pins, and the sum of the two, "
-        "which is the load on opl_phasegen.",
+        *about,
         "",
-        *_table(HEADER, body),
+        *_table((*HEADER, *SPREAD) if spread else HEADER, body),
     ]
     return "\n".join(lines) + "\n"
 
@@ -485,6 +526,10 @@ def main(argv=None):
                         help="sizes file with the [opl_phasegen] parameters")
     parser.add_argument("--out", default=OUT_FILE, help="Markdown report to write")
     parser.add_argument("--driver", default=DRIVER, help="instance of opl_phasegen")
+    parser.add_argument("--pins", default=str(PIN_TABLE),
+                        help="CLK pin capacitance of each cell in both output states "
+                             "(default: %(default)s); 'none' counts every pin at the sizes "
+                             "file's pin_cap_ff")
     args = parser.parse_args(argv)
     refusal = root.refusal(argv)
     if refusal:
@@ -493,13 +538,19 @@ def main(argv=None):
 
     try:
         params, _ = phasegen.read_params(args.sizes)
-        rows = phase_loads(read_spef(args.spef), phasegen.OUTPUTS, args.driver,
-                           params.pin_cap_ff)
-        text = report_text(rows, args.spef, RUN)
+        if args.pins == "none":
+            pin_caps, pins_name = params.pin_cap_ff, None
+        else:
+            table = clkpin.read_table(args.pins)[PIN_CORNER]
+            pin_caps = {cell: (values["fall"], values["high"]) for cell, values in table.items()}
+            pins_name = args.pins
+        rows = phase_loads(read_spef(args.spef), phasegen.OUTPUTS, args.driver, pin_caps)
+        text = report_text(rows, args.spef, RUN, pins_name)
         out = Path(args.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(text)
-    except (PhaseLoadError, circuit.CircuitError, kit.KitError, OSError) as err:
+    except (PhaseLoadError, clkpin.ClkPinError, circuit.CircuitError, kit.KitError,
+            OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     print(text, end="")

@@ -101,8 +101,9 @@ def _write_views(stage, build_dir, every, chosen, drawings, steps, sizes, sizes_
         params = next(cell.params for cell in every if cell.name == phasegen.NAME)
         try:
             chain.write_decks([cell.name for cell in chosen if cell.name in chain.PATTERNS],
-                              stage / chain.BENCH_DIR, params, f"{sizes_name} ({status})")
-        except chain.ChainError as err:
+                              stage / chain.BENCH_DIR, params, f"{sizes_name} ({status})",
+                              *circuit.chain_wire(sizes, sizes_name))
+        except (chain.ChainError, circuit.CircuitError) as err:
             raise ViewError(str(err)) from err
 
     if "layout" in steps:

@@ -6,13 +6,16 @@ from pathlib import Path
 
 import pytest
 
-from edge_predict_sizer import circuit, loadcheck, phasegen, phaseload
+from edge_predict_sizer import circuit, loadcheck, phasegen, phaseload, phasesens
 from edge_predict_sizer.loadcheck import LoadCheckError
 
-CASES = Path(__file__).parent / "cases"
-SIZES = CASES / "loadcheck_sizes.toml"
-SIZED = CASES / "loadcheck_sized.md"
+REPO        = Path(__file__).resolve().parent.parent
+CASES       = Path(__file__).parent / "cases"
+SIZES       = CASES / "loadcheck_sizes.toml"
+SIZED       = CASES / "loadcheck_sized.md"
+SENSITIVITY = CASES / "loadcheck_sensitivity.toml"
 LOADS = {"CLK1": 60.0, "CLK2": 60.0, "CLK3": 60.0, "CLK4": 60.0, "CLK5": 60.0, "CLK6": 62.0}
+PINS  = 48.80           # 16 pins of 3.05 fF
 
 
 def variant(tmp_path, old, new, source=SIZED):
@@ -23,17 +26,42 @@ def variant(tmp_path, old, new, source=SIZED):
     return path
 
 
-def check(table, sizes=SIZES):
+def check(table, sizes=SIZES, sensitivity=SENSITIVITY):
     """Verdict of a case table against a sizes file, as main reaches it."""
     params = loadcheck.sizing(sizes)
     rows = loadcheck.read_table(table)
     loadcheck.check_pin_cap(rows, params.pin_cap_ff, table)
-    return loadcheck.compare({phase: row.load_ff for phase, row in rows.items()},
-                             dict(zip(phasegen.OUTPUTS, params.loads_ff)))
+    measured = loadcheck.sensitivity(sensitivity, params.loads_ff)
+    return loadcheck.predict({phase: row.load_ff for phase, row in rows.items()},
+                             dict(zip(phasegen.OUTPUTS, params.loads_ff)), measured,
+                             loadcheck.load_bounds(rows))
 
 
-def run(capsys, *argv):
-    code = loadcheck.main([str(arg) for arg in argv])
+def moved(**loads):
+    """Verdict of the case sensitivity with some phase loads given, the rest at sizing."""
+    measured = loadcheck.sensitivity(SENSITIVITY, tuple(LOADS.values()))
+    return loadcheck.predict({**LOADS, **loads}, LOADS, measured)
+
+
+def gaps(verdict):
+    return {gap.name: gap for gap in verdict.gaps}
+
+
+def write_loads(tmp_path, loads, spread=None, name="phase_loads.md"):
+    """Phase load table written by phaseload, pins at PINS and spread {phase: (least,
+    greatest)} of the pins."""
+    rows = []
+    for phase, load in loads.items():
+        least, greatest = spread.get(phase, (PINS, PINS)) if spread is not None else (None, None)
+        rows.append(phaseload.Row(phase, 16, load - PINS, PINS, load, 0, least, greatest))
+    path = tmp_path / name
+    path.write_text(phaseload.report_text(rows, "block.spef", phaseload.RUN, "clk_pins.toml"))
+    return path
+
+
+def run(capsys, *argv, sensitivity=SENSITIVITY):
+    extra = ["--sensitivity", sensitivity] if sensitivity else []
+    code = loadcheck.main([str(arg) for arg in (*argv, *extra)])
     out, err = capsys.readouterr()
     return code, out.splitlines(), err.splitlines()
 
@@ -47,64 +75,146 @@ def test_case_sizes():
 def test_sized_table_passes():
     verdict = check(SIZED)
     assert verdict.passed
-    assert [result.difference for result in verdict.results] == [0.0] * 6
+    assert [load.difference_ff for load in verdict.loads] == [0.0] * 6
+    assert [gap.ratio for gap in verdict.gaps] == [1.0] * 5
 
 
 def test_just_inside_passes():
-    # CLK2 65.99 and CLK5 54.01 against 60.0, 0.01 fF inside either way
+    # gap12: (28.5 - 0.5 x (65.69 - 60)) / 28.5 = 25.655 / 28.5 = 0.90018
+    # gap56: (28.5 + 0.5 x (67.69 - 62)) / 28.5 = 31.345 / 28.5 = 1.09982
     verdict = check(CASES / "loadcheck_inside.md")
     assert verdict.passed
-    differences = {result.phase: result.difference for result in verdict.results}
-    assert differences["CLK2"] == pytest.approx(5.99 / 60)
-    assert differences["CLK5"] == pytest.approx(-5.99 / 60)
+    assert gaps(verdict)["gap12"].ratio == pytest.approx(25.655 / 28.5)
+    assert gaps(verdict)["gap56"].ratio == pytest.approx(31.345 / 28.5)
 
 
-def test_exactly_ten_percent_passes():
-    # CLK6 is 68.2 against 62.0, where float division gives 0.10000000000000005
-    assert (68.2 - 62.0) / 62.0 > 0.10
+def test_exactly_on_the_limits_passes():
+    # 65.70 - 60.0 is 5.700000000000003, so gap12 comes out at 0.8999999999999999
+    assert (28.5 - 0.5 * (65.70 - 60.0)) / 28.5 < 0.9
     verdict = check(CASES / "loadcheck_boundary.md")
     assert verdict.passed
-    assert verdict.worst.phase == "CLK6"
-    assert loadcheck.compare({"CLK6": 55.8}, {"CLK6": 62.0}).passed
+    assert [gaps(verdict)[name].ratio for name in ("gap12", "gap56")] == \
+        pytest.approx([0.9, 1.1])
+
+
+@pytest.mark.parametrize("phase, load, gap, pair, coefficient, ratio, passes", [
+    # CLK1 moves gap12 by -0.5 ps/fF: 28.5 -/+ 2.845 or 2.855 ps
+    ("CLK1", 65.69, "gap12", "CLK1 to CLK2", -0.5, 25.655 / 28.5, True),   # raised, inside 0.9
+    ("CLK1", 65.71, "gap12", "CLK1 to CLK2", -0.5, 25.645 / 28.5, False),  # raised, past 0.9
+    ("CLK1", 54.31, "gap12", "CLK1 to CLK2", -0.5, 31.345 / 28.5, True),   # lowered, inside 1.1
+    ("CLK1", 54.29, "gap12", "CLK1 to CLK2", -0.5, 31.355 / 28.5, False),  # lowered, past 1.1
+    # CLK6 moves gap56 by +0.5 ps/fF from its 62 fF
+    ("CLK6", 67.69, "gap56", "CLK5 to CLK6", 0.5, 31.345 / 28.5, True),
+    ("CLK6", 67.71, "gap56", "CLK5 to CLK6", 0.5, 31.355 / 28.5, False),
+    ("CLK6", 56.31, "gap56", "CLK5 to CLK6", 0.5, 25.655 / 28.5, True),
+    ("CLK6", 56.29, "gap56", "CLK5 to CLK6", 0.5, 25.645 / 28.5, False),
+])
+def test_each_limit_from_both_sides(tmp_path, capsys, phase, load, gap, pair, coefficient,
+                                    ratio, passes):
+    table = write_loads(tmp_path, {**LOADS, phase: load})
+    verdict = check(table)
+    assert gaps(verdict)[gap].ratio == pytest.approx(ratio)
+    assert verdict.passed == passes
+    assert [failing.name for failing in verdict.failing] == ([] if passes else [gap])
+
+    code, out, err = run(capsys, table, "--sizes", SIZES)
+    assert (code, err) == (0 if passes else 1, [])
+    difference = load - LOADS[phase]
+    if not passes:
+        assert out[-1] == (
+            f"fail: {gap} ({pair}) is predicted at {ratio:.4f} of the 28.5 ps separation "
+            f"from the loads of {table}, outside 0.9 to 1.1 (1.0000 at the sizing loads); "
+            f"moved most by {phase} ({difference:+.2f} fF, {coefficient * difference:+.2f} ps)")
 
 
 def test_hand_check():
-    # CLK1 of doc/phase_loads.md: 16 * 3.05 + 11.12 = 48.80 + 11.12 = 59.92 fF sized,
-    #   59.92 fF in the table, (59.92 - 59.92) / 59.92 = 0.0%
-    # CLK2: 66.0 against 60.0, (66.0 - 60.0) / 60.0 = +10.0%, on the limit, so it passes
-    # CLK3: 51.0 against 60.0, (51.0 - 60.0) / 60.0 = -15.0%, so it fails lower
-    sizing = round(16 * 3.05 + 11.12, 4)
-    verdict = loadcheck.compare({"CLK1": 59.92, "CLK2": 66.0, "CLK3": 51.0},
-                                {"CLK1": sizing, "CLK2": 60.0, "CLK3": 60.0})
-    assert [round(result.difference, 6) for result in verdict.results] == [0.0, 0.10, -0.15]
-    assert [result.phase for result in verdict.failing] == ["CLK3"]
+    # CLK1 +4 fF: gap12 -0.5 x 4 = -2.0 ps, gap34 +0.25 x 4 = +1.0 ps, gap45 -1.0 ps
+    # CLK3 -2 fF: gap23 +0.5 x -2 = -1.0 ps, gap34 -0.5 x -2 = +1.0 ps, gap56 -0.5 ps
+    # gap12 26.5, gap23 27.5, gap34 30.5, gap45 27.5, gap56 28.0 ps, over 28.5 ps
+    verdict = moved(CLK1=64.0, CLK3=58.0)
+    assert [gap.predicted_ps for gap in verdict.gaps] == \
+        pytest.approx([26.5, 27.5, 30.5, 27.5, 28.0])
+    assert verdict.passed
+    assert verdict.worst.name == "gap12"            # 0.9298, 0.0298 from 0.9
+    assert [(phase, ps) for phase, _, ps in gaps(verdict)["gap34"].moves[:2]] == \
+        [("CLK1", 1.0), ("CLK3", 1.0)]
+
+
+def test_load_on_a_chain_moves_its_later_phase():
+    # CLK1's chain drives CLK4 one buffer later, so the matrix is not symmetric and a
+    # transposed one would leave gap34 in place
+    verdict = moved(CLK1=62.0)
+    assert gaps(verdict)["gap34"].predicted_ps == pytest.approx(28.5 + 0.25 * 2)
+    assert gaps(verdict)["gap45"].predicted_ps == pytest.approx(28.5 - 0.25 * 2)
+
+
+def test_committed_sensitivity_hand_check():
+    # cells/phasegen_sensitivity.toml: CLK4's rise 0.4771 ps/fF on CLK4, CLK3's 0.0000, so
+    # gap34 (CLK4 - CLK3) moves 2 x (0.4771 - 0.0) = 0.9542 ps for 2 fF more on CLK4,
+    # from 147.76 - 118.98 = 28.78 ps to 29.7342 ps
+    params, _ = phasegen.read_params(circuit.SIZES_FILE)
+    measured = loadcheck.sensitivity(REPO / phasesens.TABLE, params.loads_ff)
+    assert measured.rise_ps_per_ff[3][3] == 0.4771 and measured.rise_ps_per_ff[2][3] == 0.0
+    assert measured.rise_ps[2:4] == (118.98, 147.76)
+    sizing = dict(zip(phasegen.OUTPUTS, params.loads_ff))
+    verdict = loadcheck.predict({**sizing, "CLK4": sizing["CLK4"] + 2.0}, sizing, measured)
+    gap34 = gaps(verdict)["gap34"]
+    assert gap34.predicted_ps - gap34.base_ps == pytest.approx(2 * 0.4771)
+    assert gap34.predicted_ps == pytest.approx(29.7342)
+    assert gap34.ratio == pytest.approx(29.7342 / 28.5)
 
 
 # ---- failing tables -------------------------------------------------------
 
-def test_just_past_fails_naming_phase_and_sense(capsys):
-    # CLK2 66.01 and CLK5 53.99 against 60.0, 0.01 fF past either way
+def test_just_past_fails_naming_gap_ratio_and_phases(capsys):
+    # gap12 at 25.645 / 28.5 = 0.8998 and gap56 at 31.355 / 28.5 = 1.1002
     verdict = check(CASES / "loadcheck_past.md")
-    assert [result.phase for result in verdict.failing] == ["CLK2", "CLK5"]
+    assert [gap.name for gap in verdict.failing] == ["gap12", "gap56"]
 
     code, out, err = run(capsys, CASES / "loadcheck_past.md", "--sizes", SIZES)
     assert code == 1 and not err
-    assert out[-1].startswith("fail: ")
-    assert "CLK2 (10.02% higher) and CLK5 (10.02% lower)" in out[-1]
+    assert out[-2].startswith("fail: gap12 (CLK1 to CLK2) is predicted at 0.8998 of the "
+                              "28.5 ps separation")
+    assert out[-2].endswith("moved most by CLK1 (+5.71 fF, -2.85 ps)")
+    assert out[-1].startswith("fail: gap56 (CLK5 to CLK6) is predicted at 1.1002")
+    assert out[-1].endswith("moved most by CLK6 (+5.71 fF, +2.85 ps)")
 
 
 @pytest.mark.parametrize("loads, worst", [
-    ({"CLK1": 67.2, "CLK4": 51.0}, "CLK4"),         # +12% then -15%
-    ({"CLK4": 51.0, "CLK1": 67.2}, "CLK4"),
-    ({"CLK1": 51.0, "CLK4": 67.2}, "CLK1"),         # -15% then +12%
-    ({"CLK4": 67.2, "CLK1": 51.0}, "CLK1"),
-    ({"CLK1": 61.2, "CLK4": 64.8}, "CLK4"),         # +2% then +8%, both pass
-    ({"CLK4": 64.8, "CLK1": 61.2}, "CLK4"),
+    # CLK1 +8: gap12 -4 ps (0.8596); CLK6 +4: gap56 +2 ps (1.0702)
+    ({"CLK1": 68.0, "CLK6": 66.0}, "gap12"),
+    ({"CLK6": 66.0, "CLK1": 68.0}, "gap12"),
+    # CLK1 +4: gap12 -2 ps (0.9298); CLK6 +8: gap56 +4 ps (1.1404)
+    ({"CLK1": 64.0, "CLK6": 70.0}, "gap56"),
+    ({"CLK6": 70.0, "CLK1": 64.0}, "gap56"),
 ])
-def test_worst_of_two(loads, worst):
-    verdict = loadcheck.compare(loads, {phase: 60.0 for phase in loads})
-    assert verdict.worst.phase == worst
-    assert verdict.passed == all(abs(load - 60.0) <= 6.0 for load in loads.values())
+def test_worst_gap_of_two(loads, worst):
+    measured = loadcheck.sensitivity(SENSITIVITY, tuple(LOADS.values()))
+    ordered = {**loads, **{phase: load for phase, load in LOADS.items() if phase not in loads}}
+    verdict = loadcheck.predict(ordered, dict(reversed(LOADS.items())), measured)
+    assert verdict.worst.name == worst
+    assert [gap.name for gap in verdict.failing] == [worst]
+
+
+@pytest.mark.parametrize("loads, first, second", [
+    # gap45: CLK2 +0.25 ps/fF, CLK4 -0.5 ps/fF
+    ({"CLK2": 68.0, "CLK4": 58.0}, ("CLK2", 2.0), ("CLK4", 1.0)),
+    ({"CLK4": 58.0, "CLK2": 68.0}, ("CLK2", 2.0), ("CLK4", 1.0)),
+    ({"CLK2": 62.0, "CLK4": 54.0}, ("CLK4", 3.0), ("CLK2", 0.5)),
+    ({"CLK4": 54.0, "CLK2": 62.0}, ("CLK4", 3.0), ("CLK2", 0.5)),
+])
+def test_phases_that_moved_a_gap_most(tmp_path, capsys, loads, first, second):
+    # gap45 at 28.5 + 3.0 = 31.5 ps (1.1053) or 28.5 + 3.5 = 32.0 ps (1.1228)
+    verdict = moved(**loads)
+    gap45 = gaps(verdict)["gap45"]
+    assert gap45.outside
+    assert [(phase, ps) for phase, _, ps in gap45.moves[:2]] == [first, second]
+
+    code, out, _ = run(capsys, write_loads(tmp_path, {**LOADS, **loads}), "--sizes", SIZES)
+    line, = [line for line in out if line.startswith("fail: gap45")]
+    names = [f"{phase} ({loads[phase] - LOADS[phase]:+.2f} fF, {ps:+.2f} ps)"
+             for phase, ps in (first, second)]
+    assert code == 1 and line.endswith(f"moved most by {names[0]} and {names[1]}")
 
 
 @pytest.mark.parametrize("table, sizing, message", [
@@ -112,15 +222,19 @@ def test_worst_of_two(loads, worst):
     (60.0, float("inf"), "sizing load of CLK1 is inf"),
     (60.0, 0.0,          "sizing load of CLK1 is 0"),
     (float("nan"), 60.0, "table load of CLK1 is nan"),
+    (-1.0, 60.0,         "table load of CLK1 is -1"),
 ])
 def test_loads_that_cannot_be_compared(table, sizing, message):
+    measured = loadcheck.sensitivity(SENSITIVITY, tuple(LOADS.values()))
     with pytest.raises(LoadCheckError, match=message):
-        loadcheck.compare({"CLK1": table}, {"CLK1": sizing})
+        loadcheck.predict({**LOADS, "CLK1": table}, {**LOADS, "CLK1": sizing}, measured)
 
 
 def test_sizing_phase_missing_from_table():
+    measured = loadcheck.sensitivity(SENSITIVITY, tuple(LOADS.values()))
+    loads = {phase: load for phase, load in LOADS.items() if phase != "CLK2"}
     with pytest.raises(LoadCheckError, match="no table load for CLK2"):
-        loadcheck.compare({"CLK1": 60.0}, {"CLK1": 60.0, "CLK2": 60.0})
+        loadcheck.predict(loads, LOADS, measured)
 
 
 # ---- table errors ---------------------------------------------------------
@@ -199,6 +313,50 @@ def test_phaseload_report_reads_back(tmp_path):
     assert list(read) == list(phasegen.OUTPUTS)
     for row in rows:
         assert read[row.phase][:5] == pytest.approx(row[:5], abs=0.005)
+        assert read[row.phase].least_ff is None and read[row.phase].greatest_ff is None
+
+
+def test_phaseload_spread_report_reads_back(tmp_path):
+    rows = [phaseload.Row(phase, 16, 9.87 + k, 48.8, 58.67 + k, 0, 46.123 - k, 51.456 + k)
+            for k, phase in enumerate(phasegen.OUTPUTS)]
+    path = tmp_path / "phase_loads.md"
+    path.write_text(phaseload.report_text(rows, "block.spef", phaseload.RUN, "clk_pins.toml"))
+    assert "| pins, least (fF) | pins, greatest (fF) |" in path.read_text()
+    read = loadcheck.read_table(path)
+    assert list(read) == list(phasegen.OUTPUTS)
+    for row in rows:
+        assert read[row.phase][:5] == pytest.approx(row[:5], abs=0.005)
+        assert (read[row.phase].least_ff, read[row.phase].greatest_ff) == \
+            pytest.approx((row.least_ff, row.greatest_ff), abs=0.005)
+
+
+SPREAD_ROW = "| CLK3  |       16 |     11.20 |     48.80 |     60.00 |            46.00 |"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("46.00", " open", "line 11: pins, least \\(fF\\) of CLK3 is 'open'"),
+    ("46.00", "48.81", "line 11: the pins of CLK3, 48.80 fF, do not lie between their least "
+                       "and greatest \\(48.81 to 51.60 fF\\)"),
+    ("51.60 |", "48.79 |", "line 11: the pins of CLK3, 48.80 fF, do not lie between"),
+    ("51.60 |", "      |", "line 11: pins, greatest \\(fF\\) of CLK3 is ''"),
+])
+def test_garbled_spread(tmp_path, old, new, message):
+    path = write_loads(tmp_path, LOADS, {"CLK3": (46.0, 51.6)})
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| CLK3"))
+    assert line.startswith(SPREAD_ROW) and old in line
+    path.write_text(text.replace(line, line.replace(old, new)))
+    with pytest.raises(LoadCheckError, match=f"phase_loads.md {message}"):
+        loadcheck.read_table(path)
+
+
+def test_spread_row_of_five_cells(tmp_path):
+    path = write_loads(tmp_path, LOADS, {})
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| CLK3"))
+    path.write_text(text.replace(line, line.rsplit("|", 3)[0] + "|"))
+    with pytest.raises(LoadCheckError, match="line 11: the row holds 5 cells, not the 7"):
+        loadcheck.read_table(path)
 
 
 def test_pin_cap_mismatch(tmp_path, capsys):
@@ -206,8 +364,71 @@ def test_pin_cap_mismatch(tmp_path, capsys):
     code, out, err = run(capsys, SIZED, "--sizes", sizes)
     assert code == 2 and not out
     assert err == [f"error: {SIZED} line 7: CLK1 has 48.80 fF on 16 CLK pins, not 49.60 fF "
-                   f"at the 3.1 fF of the sizes file, so the table was made at another pin "
-                   f"capacitance"]
+                   f"at the 3.1 fF of the sizes file; the generator is sized for pins x "
+                   f"pin_cap_ff, so pin_cap_ff must be the mean pin capacitance of the table"]
+
+
+def test_pin_cap_of_a_spread_table(tmp_path, capsys):
+    # the pins' mean over their states, 48.96 fF, is 3.06 fF a pin, not the 3.05 of the sizes
+    path = write_loads(tmp_path, LOADS, {})
+    text = path.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("| CLK2"))
+    path.write_text(text.replace(line, "| CLK2  |       16 |     11.04 |     48.96 |     60.00 |"
+                                       "            47.00 |               51.00 |"))
+    code, out, err = run(capsys, path, "--sizes", SIZES)
+    assert code == 2 and not out
+    assert err == [f"error: {path} line 10: CLK2 has 48.96 fF on 16 CLK pins, not 48.80 fF at "
+                   f"the 3.05 fF of the sizes file; the generator is sized for pins x "
+                   f"pin_cap_ff, so pin_cap_ff must be the mean pin capacitance of the table"]
+
+
+# ---- spread over the data states ------------------------------------------
+
+def test_spread_leaving_the_rows_is_reported_not_failed(tmp_path, capsys):
+    # CLK1 pins 42.80 to 54.80 fF, +-6 fF: gap12 28.5 -/+ 3.0 ps, 0.8947 to 1.1053;
+    # gap34 and gap45 28.5 -/+ 1.5 ps, 0.9474 to 1.0526
+    path = write_loads(tmp_path, LOADS, {"CLK1": (42.80, 54.80)})
+    verdict = check(path)
+    assert verdict.passed
+    assert gaps(verdict)["gap12"].span == pytest.approx((25.5 / 28.5, 31.5 / 28.5))
+    assert gaps(verdict)["gap34"].span == pytest.approx((27.0 / 28.5, 30.0 / 28.5))
+    assert [gap.name for gap in verdict.spread_outside] == ["gap12"]
+
+    code, out, err = run(capsys, path, "--sizes", SIZES)
+    assert code == 0 and not err
+    assert out[8].split()[-3:] == ["0.8947", "to", "1.1053"]
+    assert out[-2] == ("note: the data-state spread alone moves gap12 (CLK1 to CLK2) past the "
+                       "gap rows, to 0.8947 to 1.1053 of the 28.5 ps separation when each "
+                       "phase's pins take either bound; this is not failed")
+    assert out[-1].startswith("pass: ")
+
+
+def test_spread_takes_each_phase_on_its_own():
+    # CLK3 and CLK4 +-2 fF move gap34 by -0.5 and +0.5 ps/fF, so the bounds are
+    # 28.5 -/+ (1.0 + 1.0) ps; both phases at their least together would leave it at 28.5
+    measured = loadcheck.sensitivity(SENSITIVITY, tuple(LOADS.values()))
+    bounds = {phase: (load, load) for phase, load in LOADS.items()}
+    bounds.update(CLK3=(58.0, 62.0), CLK4=(58.0, 62.0))
+    verdict = loadcheck.predict(LOADS, LOADS, measured, bounds)
+    assert gaps(verdict)["gap34"].span == pytest.approx((26.5 / 28.5, 30.5 / 28.5))
+    assert not verdict.spread_outside
+
+
+def test_spread_within_the_rows_adds_no_note(tmp_path, capsys):
+    path = write_loads(tmp_path, LOADS, {"CLK1": (46.80, 50.80)})
+    code, out, _ = run(capsys, path, "--sizes", SIZES)
+    assert code == 0
+    assert not [line for line in out if line.startswith("note: ")]
+    assert out[7].split()[-4:] == ["ratio", "over", "data", "states"]
+
+
+def test_spread_of_a_failing_gap(tmp_path, capsys):
+    # CLK1 at 65.71 fF fails gap12 as in loadcheck_past.md, and its spread is noted too
+    path = write_loads(tmp_path, {**LOADS, "CLK1": 65.71}, {"CLK1": (47.80, 49.80)})
+    code, out, _ = run(capsys, path, "--sizes", SIZES)
+    assert code == 1
+    assert out[-2].startswith("note: the data-state spread moves gap12 (CLK1 to CLK2) past")
+    assert out[-1].startswith("fail: gap12 (CLK1 to CLK2) is predicted at 0.8998")
 
 
 # ---- command line ---------------------------------------------------------
@@ -222,16 +443,22 @@ def test_exit_codes(capsys, name, code):
     if code == 2:
         assert not out and len(err) == 1 and err[0].startswith(f"error: {CASES / name}")
     else:
-        assert not err and len(out) == 8
+        # phases and gaps, each under a header, then one pass line or a fail line a gap
+        assert not err and len(out) == 13 + (1 if code == 0 else 2)
 
 
 def test_report_lines(capsys):
     code, out, _ = run(capsys, CASES / "loadcheck_inside.md", "--sizes", SIZES)
     assert code == 0
-    assert out[0].split() == ["phase", "table", "(fF)", "sized", "(fF)", "difference"]
-    assert out[2].split() == ["CLK2", "65.99", "60.00", "+9.98%"]
-    assert out[5].split() == ["CLK5", "54.01", "60.00", "-9.98%"]
-    assert out[-1].startswith("pass: ")
+    assert out[0].split() == ["phase", "table", "(fF)", "sized", "(fF)", "difference", "(fF)"]
+    assert out[1].split() == ["CLK1", "65.69", "60.00", "+5.69"]
+    assert out[6].split() == ["CLK6", "67.69", "62.00", "+5.69"]
+    assert out[7].split() == ["gap", "base", "(ps)", "predicted", "(ps)", "ratio"]
+    assert out[8].split() == ["gap12", "28.50", "25.66", "0.9002"]
+    assert out[12].split() == ["gap56", "28.50", "31.34", "1.0998"]
+    assert out[-1] == (f"pass: every gap predicted from the loads of "
+                       f"{CASES / 'loadcheck_inside.md'} lies within 0.9 to 1.1 of the 28.5 ps "
+                       f"separation (nearest a limit: gap12 at 0.9002)")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -249,12 +476,14 @@ def test_sizes_errors(tmp_path, capsys, old, new, message):
 
 
 def test_sizes_with_no_load(tmp_path, capsys):
+    # the sensitivity was measured at 60 fF, so the sizes file is refused before any gap
     sizes = variant(tmp_path, "[16, 16,", "[0, 16,", SIZES)
     sizes.write_text(sizes.read_text().replace("[11.2, 11.2,", "[0.0, 11.2,"))
     code, out, err = run(capsys, SIZED, "--sizes", sizes)
     assert code == 2 and not out
-    assert err == ["error: the sizing load of CLK1 is 0 fF, so no difference can be taken "
-                   "against it"]
+    assert err == [f"error: {SENSITIVITY} was measured at other loads than the sizes file's: "
+                   f"CLK1 (60 against 0 fF); run `python -m edge_predict_sizer.phasesens "
+                   f"--write`"]
 
 
 def test_default_table_is_load_source(tmp_path, monkeypatch, capsys):
@@ -265,7 +494,80 @@ def test_default_table_is_load_source(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     code, out, _ = run(capsys, "--sizes", SIZES)
     assert code == 1
-    assert "in doc/phase_loads.md differs" in out[-1]
+    assert "from the loads of doc/phase_loads.md," in out[-1]
+
+
+def test_default_sensitivity_is_beside_the_sizes(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / phasesens.TABLE).write_text(SENSITIVITY.read_text())
+    monkeypatch.setattr(loadcheck, "ROOT", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    code, _, err = run(capsys, CASES / "loadcheck_past.md", "--sizes", SIZES, sensitivity=None)
+    assert (code, err) == (1, [])
+    (tmp_path / phasesens.TABLE).unlink()
+    code, out, err = run(capsys, CASES / "loadcheck_past.md", "--sizes", SIZES,
+                         sensitivity=None)
+    assert (code, out) == (2, [])
+    assert err == [f"error: {phasesens.TABLE} not found; run `python -m "
+                   f"edge_predict_sizer.phasesens --write`"]
+
+
+# ---- sensitivity table ----------------------------------------------------
+
+def other_loads(tmp_path):
+    """The case sensitivity as phasesens writes it, measured with CLK6 at 60 fF."""
+    measured = phasesens.read_sensitivity(SENSITIVITY)
+    loads = [60.0] * 6
+    path = tmp_path / "sensitivity.toml"
+    path.write_text(phasesens.table_text(measured.rise_ps_per_ff, measured.rise_ps, loads,
+                                         measured.separation_ps, "case.spice"))
+    return path
+
+
+def test_sensitivity_at_other_loads(tmp_path, capsys):
+    path = other_loads(tmp_path)
+    code, out, err = run(capsys, SIZED, "--sizes", SIZES, sensitivity=path)
+    assert (code, out) == (2, [])
+    assert err == [f"error: {path} was measured at other loads than the sizes file's: CLK6 "
+                   f"(60 against 62 fF); run `python -m edge_predict_sizer.phasesens --write`"]
+
+
+LAST_ROW   = "0.2500,  0.0000,  0.0000,  0.5000]"
+MATRIX_ROW = "[ 0.0000,  0.0000,  0.2500,  0.0000,  0.0000,  0.5000],\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (LAST_ROW, LAST_ROW.replace("0.2500", '"x"'), "every figure must be a finite number"),
+    (LAST_ROW, LAST_ROW.replace("0.2500", "nan"), "every figure must be a finite number"),
+    (LAST_ROW, LAST_ROW.replace(",  0.5000", ""), "rise_ps_per_ff 6 rows of 6"),
+    (MATRIX_ROW, "", "rise_ps_per_ff 6 rows of 6"),
+    ("[60, 60, 60, 60, 60, 62]", "[60, 60, 60, 60, 62]", "loads_ff must hold 6 loads"),
+    ("164.00, 192.50]", "164.00]", "rise_ps must hold 6 finite numbers"),
+    ("164.00, 192.50]", '164.00, "192.50"]', "rise_ps must hold 6 finite numbers"),
+    ("164.00, 192.50]", "164.00, inf]", "rise_ps must hold 6 finite numbers"),
+    ("rise_ps       =", "rise_ps_base  =", "rise_ps must hold 6 finite numbers"),
+    ("separation_ps = 28.5\n", "", "lacks separation_ps"),
+    ("separation_ps = 28.5", "separation_ps = 28.5 ps", "cannot be read"),
+    ("tolerance     = 0.0157", "tolerance     = 0.0200", "tolerance 0.02 is not the 0.0157"),
+])
+def test_garbled_sensitivity(tmp_path, capsys, old, new, message):
+    path = variant(tmp_path, old, new, SENSITIVITY)
+    code, out, err = run(capsys, SIZED, "--sizes", SIZES, sensitivity=path)
+    assert (code, out) == (2, [])
+    assert len(err) == 1 and err[0].startswith(f"error: {path}") and message in err[0]
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda folder: folder / "none.toml", "none.toml not found; run `python -m "
+                                          "edge_predict_sizer.phasesens --write`"),
+    (lambda folder: folder, "cannot be read"),
+    (lambda folder: folder / "binary.toml", "cannot be read"),
+])
+def test_unreadable_sensitivity(tmp_path, capsys, make, message):
+    (tmp_path / "binary.toml").write_bytes(b"\xff\xfe\x00")
+    code, out, err = run(capsys, SIZED, "--sizes", SIZES, sensitivity=make(tmp_path))
+    assert (code, out) == (2, [])
+    assert len(err) == 1 and err[0].startswith("error: ") and message in err[0]
 
 
 def test_bad_option():
@@ -277,7 +579,7 @@ def test_bad_option():
 # ---- committed files ------------------------------------------------------
 
 def test_committed_table_against_committed_sizes(capsys):
-    # cells/sizes.toml is sized for doc/phase_loads.md, so the two agree
-    code, out, err = run(capsys, "--sizes", circuit.SIZES_FILE)
+    # doc/phase_loads.md keeps every predicted gap within the rows of cells/sizes.toml
+    code, out, err = run(capsys, "--sizes", circuit.SIZES_FILE, sensitivity=None)
     assert not err
     assert code == 0, "\n".join(out)

@@ -146,6 +146,14 @@ def test_block_bench_runs_built_models():
     assert re.search(r" --models build/verilog(\s|$)", lines[0]), lines[0]
 
 
+def test_block_steps_hold_the_chain_wire_after_the_phase_loads():
+    lines = commands(dry_run("block-steps"))
+    steps = [index for module in ("loadcheck", "wirecheck", "gatesim")
+             for index, line in enumerate(lines) if f"-m edge_predict_sizer.{module} " in line]
+    assert len(steps) == 3 and steps == sorted(steps), lines
+    assert lines[steps[1]].endswith(" -m edge_predict_sizer.wirecheck build/block/opl_chains.spef")
+
+
 def test_block_flow_runs_through_flowrun():
     lines = [line for line in commands(dry_run("block-steps")) if "openroad " in line]
     assert len(lines) == 1

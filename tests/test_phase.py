@@ -350,7 +350,7 @@ def test_committed_parameters_load():
     ("pins", [4] * 7, "holds 7 values"),
     ("net_cap_ff", [5.0, 5.0, -0.1, 5.0, 5.0, 5.0],
      "net_cap_ff of CLK3 is -0.1 fF; it must lie between 0 and 4800 fF"),
-    ("pins", [4, 4, 4, 4, 4, -1], "pins of CLK6 is -1; it must lie between 0 and 1573"),
+    ("pins", [4, 4, 4, 4, 4, -1], "pins of CLK6 is -1; it must lie between 0 and 1794"),
     ("pins", [4, 4, 4, 4, 4, 4.5], "whole number"),
     ("pin_cap_ff", 0, "pin_cap_ff is 0 fF; it must lie above 0 and at most 43.5 fF"),
     ("separation_tt_ps", -25.0,
@@ -422,8 +422,8 @@ def delays(edge, value):
     ("net_cap_ff", [5.0] * 5 + [4800.01], "net_cap_ff of CLK6 is 4800.01 fF; it must lie "
                                           "between 0 and 4800 fF"),
     ("net_cap_ff", [1e30] + [5.0] * 5, "net_cap_ff of CLK1 is 1e+30 fF"),
-    ("pins", [16] * 5 + [1574], "pins of CLK6 is 1574; it must lie between 0 and 1573"),
-    ("pins", [10 ** 9] + [16] * 5, "pins of CLK1 is 1e+09; it must lie between 0 and 1573"),
+    ("pins", [16] * 5 + [1795], "pins of CLK6 is 1795; it must lie between 0 and 1794"),
+    ("pins", [10 ** 9] + [16] * 5, "pins of CLK1 is 1e+09; it must lie between 0 and 1794"),
     ("delay_tt_ps", delays("rise", 1170.01), "delay_tt_ps.rise of CLK6 is 1170.01 ps; it must "
                                              "lie above 0 and at most 1170 ps"),
     ("delay_tt_ps", delays("fall", 1e30), "delay_tt_ps.fall of CLK6 is 1e+30 ps"),

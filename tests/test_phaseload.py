@@ -34,10 +34,10 @@ def variant(tmp_path, old, new, source=TWO):
 def test_spef_names_are_mapped():
     nets = phaseload.read_spef(TWO)
     assert sorted(nets) == ["CLK1", "CLK2", "a1"]
-    assert nets["CLK1"].connections == (Connection("phasegen", "CLK1", "O"),
-                                        Connection("u1", "CLK", "I"),
-                                        Connection("u2", "CLK", "I"),
-                                        Connection("u3", "CLK", "I"))
+    assert nets["CLK1"].connections == (Connection("phasegen", "CLK1", "O", "opl_phasegen"),
+                                        Connection("u1", "CLK", "I", "opl_inv_1"),
+                                        Connection("u2", "CLK", "I", "opl_nand2_1"),
+                                        Connection("u3", "CLK", "I", "opl_nor3_1"))
     assert Connection(phaseload.PORT, "CLK2", "O") in nets["CLK2"].connections
 
 
@@ -318,7 +318,7 @@ def six_phases(path, caps):
 def test_main_writes_the_report(tmp_path, capsys):
     spef = six_phases(tmp_path / "block.spef", [10, 11, 12, 13, 14, 15])
     out = tmp_path / "report" / "phase_loads.md"
-    assert phaseload.main([str(spef), "--sizes", str(circuit.SIZES_FILE),
+    assert phaseload.main([str(spef), "--sizes", str(circuit.SIZES_FILE), "--pins", "none",
                            "--out", str(out)]) == 0
     params, _ = phasegen.load_params(circuit.load_sizes().get(phasegen.NAME),
                                      circuit.SIZES_FILE, with_stages=False)

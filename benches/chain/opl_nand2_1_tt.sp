@@ -1,8 +1,11 @@
 opl_nand2_1 chain bench at tt
 * Written by edge_predict_sizer.chain from cells/sizes.toml (initial); do not edit.
-* 10 stages at 28.5 ps, clock edges 82.3 ps rising and 65.8 ps falling (10 to 90%).
+* 10 stages at 28.5 ps, clock edges 77.2 ps rising and 62.4 ps falling (10 to 90%).
+* Each stage output carries cwire = 3.67 fF, the mean wire of the routed block's chain stage nets, from
+* python -m edge_predict_sizer.wirecheck build/block/opl_chains.spef, on the block routed by `make views block`.
 .param sep=2.85e-11 frac=1
-.param tr=1.02875e-10 tf=8.225e-11 t0=6e-10 width=1.4565e-09
+.param tr=9.65e-11 tf=7.8e-11 t0=6e-10 width=1.4565e-09
+.param cwire=3.67e-15
 * ---- pin capacitance, CLK high and output open
 VCINDD cin_vdd 0 {vdd}
 VCIN_A cin_a 0 PWL(0 0 2e-11 0 {2e-11+tr} {vdd} 2.4e-10 {vdd} {2.4e-10+tf} 0)
@@ -15,6 +18,7 @@ VHI_p0 p0_hi 0 {vdd}
 VIN_p0 p0_y0 0 PWL(0 {vdd} {t0-tf/2} {vdd} {t0+tf/2} 0)
 VCLK1_p0 p0_clk1 0 PULSE(0 {vdd} {t0+0*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_1 p0_y1 p0_y0 p0_hi p0_clk1 p0_vdd 0 opl_nand2_1
+CW_p0_1 p0_y1 0 {cwire}
 Xp0_1_1 p0_s1_1 p0_y0 p0_hi p0_clk1 p0_vdd 0 opl_nand2_1
 CS_p0_1_1 p0_s1_1 0 1f
 Xp0_1_2 p0_s1_2 p0_y0 p0_hi p0_clk1 p0_vdd 0 opl_nand2_1
@@ -23,6 +27,7 @@ Xp0_1_3 p0_s1_3 p0_y0 p0_hi p0_clk1 p0_vdd 0 opl_nand2_1
 CS_p0_1_3 p0_s1_3 0 1f
 VCLK2_p0 p0_clk2 0 PULSE(0 {vdd} {t0+1*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_2 p0_y2 p0_y1 p0_hi p0_clk2 p0_vdd 0 opl_nand2_1
+CW_p0_2 p0_y2 0 {cwire}
 Xp0_2_1 p0_s2_1 p0_y1 p0_hi p0_clk2 p0_vdd 0 opl_nand2_1
 CS_p0_2_1 p0_s2_1 0 1f
 Xp0_2_2 p0_s2_2 p0_y1 p0_hi p0_clk2 p0_vdd 0 opl_nand2_1
@@ -31,6 +36,7 @@ Xp0_2_3 p0_s2_3 p0_y1 p0_hi p0_clk2 p0_vdd 0 opl_nand2_1
 CS_p0_2_3 p0_s2_3 0 1f
 VCLK3_p0 p0_clk3 0 PULSE(0 {vdd} {t0+2*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_3 p0_y3 p0_y2 p0_hi p0_clk3 p0_vdd 0 opl_nand2_1
+CW_p0_3 p0_y3 0 {cwire}
 Xp0_3_1 p0_s3_1 p0_y2 p0_hi p0_clk3 p0_vdd 0 opl_nand2_1
 CS_p0_3_1 p0_s3_1 0 1f
 Xp0_3_2 p0_s3_2 p0_y2 p0_hi p0_clk3 p0_vdd 0 opl_nand2_1
@@ -39,6 +45,7 @@ Xp0_3_3 p0_s3_3 p0_y2 p0_hi p0_clk3 p0_vdd 0 opl_nand2_1
 CS_p0_3_3 p0_s3_3 0 1f
 VCLK4_p0 p0_clk4 0 PULSE(0 {vdd} {t0+3*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_4 p0_y4 p0_y3 p0_hi p0_clk4 p0_vdd 0 opl_nand2_1
+CW_p0_4 p0_y4 0 {cwire}
 Xp0_4_1 p0_s4_1 p0_y3 p0_hi p0_clk4 p0_vdd 0 opl_nand2_1
 CS_p0_4_1 p0_s4_1 0 1f
 Xp0_4_2 p0_s4_2 p0_y3 p0_hi p0_clk4 p0_vdd 0 opl_nand2_1
@@ -47,6 +54,7 @@ Xp0_4_3 p0_s4_3 p0_y3 p0_hi p0_clk4 p0_vdd 0 opl_nand2_1
 CS_p0_4_3 p0_s4_3 0 1f
 VCLK5_p0 p0_clk5 0 PULSE(0 {vdd} {t0+4*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_5 p0_y5 p0_y4 p0_hi p0_clk5 p0_vdd 0 opl_nand2_1
+CW_p0_5 p0_y5 0 {cwire}
 Xp0_5_1 p0_s5_1 p0_y4 p0_hi p0_clk5 p0_vdd 0 opl_nand2_1
 CS_p0_5_1 p0_s5_1 0 1f
 Xp0_5_2 p0_s5_2 p0_y4 p0_hi p0_clk5 p0_vdd 0 opl_nand2_1
@@ -55,6 +63,7 @@ Xp0_5_3 p0_s5_3 p0_y4 p0_hi p0_clk5 p0_vdd 0 opl_nand2_1
 CS_p0_5_3 p0_s5_3 0 1f
 VCLK6_p0 p0_clk6 0 PULSE(0 {vdd} {t0+5*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_6 p0_y6 p0_y5 p0_hi p0_clk6 p0_vdd 0 opl_nand2_1
+CW_p0_6 p0_y6 0 {cwire}
 Xp0_6_1 p0_s6_1 p0_y5 p0_hi p0_clk6 p0_vdd 0 opl_nand2_1
 CS_p0_6_1 p0_s6_1 0 1f
 Xp0_6_2 p0_s6_2 p0_y5 p0_hi p0_clk6 p0_vdd 0 opl_nand2_1
@@ -63,6 +72,7 @@ Xp0_6_3 p0_s6_3 p0_y5 p0_hi p0_clk6 p0_vdd 0 opl_nand2_1
 CS_p0_6_3 p0_s6_3 0 1f
 VCLK7_p0 p0_clk7 0 PULSE(0 {vdd} {t0+6*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_7 p0_y7 p0_y6 p0_hi p0_clk7 p0_vdd 0 opl_nand2_1
+CW_p0_7 p0_y7 0 {cwire}
 Xp0_7_1 p0_s7_1 p0_y6 p0_hi p0_clk7 p0_vdd 0 opl_nand2_1
 CS_p0_7_1 p0_s7_1 0 1f
 Xp0_7_2 p0_s7_2 p0_y6 p0_hi p0_clk7 p0_vdd 0 opl_nand2_1
@@ -71,6 +81,7 @@ Xp0_7_3 p0_s7_3 p0_y6 p0_hi p0_clk7 p0_vdd 0 opl_nand2_1
 CS_p0_7_3 p0_s7_3 0 1f
 VCLK8_p0 p0_clk8 0 PULSE(0 {vdd} {t0+7*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_8 p0_y8 p0_y7 p0_hi p0_clk8 p0_vdd 0 opl_nand2_1
+CW_p0_8 p0_y8 0 {cwire}
 Xp0_8_1 p0_s8_1 p0_y7 p0_hi p0_clk8 p0_vdd 0 opl_nand2_1
 CS_p0_8_1 p0_s8_1 0 1f
 Xp0_8_2 p0_s8_2 p0_y7 p0_hi p0_clk8 p0_vdd 0 opl_nand2_1
@@ -79,6 +90,7 @@ Xp0_8_3 p0_s8_3 p0_y7 p0_hi p0_clk8 p0_vdd 0 opl_nand2_1
 CS_p0_8_3 p0_s8_3 0 1f
 VCLK9_p0 p0_clk9 0 PULSE(0 {vdd} {t0+8*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_9 p0_y9 p0_y8 p0_hi p0_clk9 p0_vdd 0 opl_nand2_1
+CW_p0_9 p0_y9 0 {cwire}
 Xp0_9_1 p0_s9_1 p0_y8 p0_hi p0_clk9 p0_vdd 0 opl_nand2_1
 CS_p0_9_1 p0_s9_1 0 1f
 Xp0_9_2 p0_s9_2 p0_y8 p0_hi p0_clk9 p0_vdd 0 opl_nand2_1
@@ -87,6 +99,7 @@ Xp0_9_3 p0_s9_3 p0_y8 p0_hi p0_clk9 p0_vdd 0 opl_nand2_1
 CS_p0_9_3 p0_s9_3 0 1f
 VCLK10_p0 p0_clk10 0 PULSE(0 {vdd} {t0+9*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp0_10 p0_y10 p0_y9 p0_hi p0_clk10 p0_vdd 0 opl_nand2_1
+CW_p0_10 p0_y10 0 {cwire}
 Xp0_10_1 p0_s10_1 p0_y9 p0_hi p0_clk10 p0_vdd 0 opl_nand2_1
 CS_p0_10_1 p0_s10_1 0 1f
 Xp0_10_2 p0_s10_2 p0_y9 p0_hi p0_clk10 p0_vdd 0 opl_nand2_1
@@ -108,6 +121,7 @@ VHI_p1 p1_hi 0 {vdd}
 VIN_p1 p1_y0 0 PWL(0 {vdd} {t0-tf/2} {vdd} {t0+tf/2} 0)
 VCLK1_p1 p1_clk1 0 PULSE(0 {vdd} {t0+0*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_1 p1_y1 p1_hi p1_y0 p1_clk1 p1_vdd 0 opl_nand2_1
+CW_p1_1 p1_y1 0 {cwire}
 Xp1_1_1 p1_s1_1 p1_hi p1_y0 p1_clk1 p1_vdd 0 opl_nand2_1
 CS_p1_1_1 p1_s1_1 0 1f
 Xp1_1_2 p1_s1_2 p1_hi p1_y0 p1_clk1 p1_vdd 0 opl_nand2_1
@@ -116,6 +130,7 @@ Xp1_1_3 p1_s1_3 p1_hi p1_y0 p1_clk1 p1_vdd 0 opl_nand2_1
 CS_p1_1_3 p1_s1_3 0 1f
 VCLK2_p1 p1_clk2 0 PULSE(0 {vdd} {t0+1*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_2 p1_y2 p1_hi p1_y1 p1_clk2 p1_vdd 0 opl_nand2_1
+CW_p1_2 p1_y2 0 {cwire}
 Xp1_2_1 p1_s2_1 p1_hi p1_y1 p1_clk2 p1_vdd 0 opl_nand2_1
 CS_p1_2_1 p1_s2_1 0 1f
 Xp1_2_2 p1_s2_2 p1_hi p1_y1 p1_clk2 p1_vdd 0 opl_nand2_1
@@ -124,6 +139,7 @@ Xp1_2_3 p1_s2_3 p1_hi p1_y1 p1_clk2 p1_vdd 0 opl_nand2_1
 CS_p1_2_3 p1_s2_3 0 1f
 VCLK3_p1 p1_clk3 0 PULSE(0 {vdd} {t0+2*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_3 p1_y3 p1_hi p1_y2 p1_clk3 p1_vdd 0 opl_nand2_1
+CW_p1_3 p1_y3 0 {cwire}
 Xp1_3_1 p1_s3_1 p1_hi p1_y2 p1_clk3 p1_vdd 0 opl_nand2_1
 CS_p1_3_1 p1_s3_1 0 1f
 Xp1_3_2 p1_s3_2 p1_hi p1_y2 p1_clk3 p1_vdd 0 opl_nand2_1
@@ -132,6 +148,7 @@ Xp1_3_3 p1_s3_3 p1_hi p1_y2 p1_clk3 p1_vdd 0 opl_nand2_1
 CS_p1_3_3 p1_s3_3 0 1f
 VCLK4_p1 p1_clk4 0 PULSE(0 {vdd} {t0+3*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_4 p1_y4 p1_hi p1_y3 p1_clk4 p1_vdd 0 opl_nand2_1
+CW_p1_4 p1_y4 0 {cwire}
 Xp1_4_1 p1_s4_1 p1_hi p1_y3 p1_clk4 p1_vdd 0 opl_nand2_1
 CS_p1_4_1 p1_s4_1 0 1f
 Xp1_4_2 p1_s4_2 p1_hi p1_y3 p1_clk4 p1_vdd 0 opl_nand2_1
@@ -140,6 +157,7 @@ Xp1_4_3 p1_s4_3 p1_hi p1_y3 p1_clk4 p1_vdd 0 opl_nand2_1
 CS_p1_4_3 p1_s4_3 0 1f
 VCLK5_p1 p1_clk5 0 PULSE(0 {vdd} {t0+4*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_5 p1_y5 p1_hi p1_y4 p1_clk5 p1_vdd 0 opl_nand2_1
+CW_p1_5 p1_y5 0 {cwire}
 Xp1_5_1 p1_s5_1 p1_hi p1_y4 p1_clk5 p1_vdd 0 opl_nand2_1
 CS_p1_5_1 p1_s5_1 0 1f
 Xp1_5_2 p1_s5_2 p1_hi p1_y4 p1_clk5 p1_vdd 0 opl_nand2_1
@@ -148,6 +166,7 @@ Xp1_5_3 p1_s5_3 p1_hi p1_y4 p1_clk5 p1_vdd 0 opl_nand2_1
 CS_p1_5_3 p1_s5_3 0 1f
 VCLK6_p1 p1_clk6 0 PULSE(0 {vdd} {t0+5*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_6 p1_y6 p1_hi p1_y5 p1_clk6 p1_vdd 0 opl_nand2_1
+CW_p1_6 p1_y6 0 {cwire}
 Xp1_6_1 p1_s6_1 p1_hi p1_y5 p1_clk6 p1_vdd 0 opl_nand2_1
 CS_p1_6_1 p1_s6_1 0 1f
 Xp1_6_2 p1_s6_2 p1_hi p1_y5 p1_clk6 p1_vdd 0 opl_nand2_1
@@ -156,6 +175,7 @@ Xp1_6_3 p1_s6_3 p1_hi p1_y5 p1_clk6 p1_vdd 0 opl_nand2_1
 CS_p1_6_3 p1_s6_3 0 1f
 VCLK7_p1 p1_clk7 0 PULSE(0 {vdd} {t0+6*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_7 p1_y7 p1_hi p1_y6 p1_clk7 p1_vdd 0 opl_nand2_1
+CW_p1_7 p1_y7 0 {cwire}
 Xp1_7_1 p1_s7_1 p1_hi p1_y6 p1_clk7 p1_vdd 0 opl_nand2_1
 CS_p1_7_1 p1_s7_1 0 1f
 Xp1_7_2 p1_s7_2 p1_hi p1_y6 p1_clk7 p1_vdd 0 opl_nand2_1
@@ -164,6 +184,7 @@ Xp1_7_3 p1_s7_3 p1_hi p1_y6 p1_clk7 p1_vdd 0 opl_nand2_1
 CS_p1_7_3 p1_s7_3 0 1f
 VCLK8_p1 p1_clk8 0 PULSE(0 {vdd} {t0+7*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_8 p1_y8 p1_hi p1_y7 p1_clk8 p1_vdd 0 opl_nand2_1
+CW_p1_8 p1_y8 0 {cwire}
 Xp1_8_1 p1_s8_1 p1_hi p1_y7 p1_clk8 p1_vdd 0 opl_nand2_1
 CS_p1_8_1 p1_s8_1 0 1f
 Xp1_8_2 p1_s8_2 p1_hi p1_y7 p1_clk8 p1_vdd 0 opl_nand2_1
@@ -172,6 +193,7 @@ Xp1_8_3 p1_s8_3 p1_hi p1_y7 p1_clk8 p1_vdd 0 opl_nand2_1
 CS_p1_8_3 p1_s8_3 0 1f
 VCLK9_p1 p1_clk9 0 PULSE(0 {vdd} {t0+8*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_9 p1_y9 p1_hi p1_y8 p1_clk9 p1_vdd 0 opl_nand2_1
+CW_p1_9 p1_y9 0 {cwire}
 Xp1_9_1 p1_s9_1 p1_hi p1_y8 p1_clk9 p1_vdd 0 opl_nand2_1
 CS_p1_9_1 p1_s9_1 0 1f
 Xp1_9_2 p1_s9_2 p1_hi p1_y8 p1_clk9 p1_vdd 0 opl_nand2_1
@@ -180,6 +202,7 @@ Xp1_9_3 p1_s9_3 p1_hi p1_y8 p1_clk9 p1_vdd 0 opl_nand2_1
 CS_p1_9_3 p1_s9_3 0 1f
 VCLK10_p1 p1_clk10 0 PULSE(0 {vdd} {t0+9*sep*frac-tr/2} {tr} {tf} {width-tr/2-tf/2} 1)
 Xp1_10 p1_y10 p1_hi p1_y9 p1_clk10 p1_vdd 0 opl_nand2_1
+CW_p1_10 p1_y10 0 {cwire}
 Xp1_10_1 p1_s10_1 p1_hi p1_y9 p1_clk10 p1_vdd 0 opl_nand2_1
 CS_p1_10_1 p1_s10_1 0 1f
 Xp1_10_2 p1_s10_2 p1_hi p1_y9 p1_clk10 p1_vdd 0 opl_nand2_1

@@ -1,0 +1,7 @@
+# no [ss] table
+
+[tt]
+opl_inv_1   = { fall = 2.9601, high = 2.3166 }
+opl_nand2_1 = { fall = 2.9500, high = 2.3644 }
+opl_nor3_1  = { fall = 3.0467, high = 2.4028 }
+opl_a22oi_1 = { fall = 2.9737, high = 2.3841 }

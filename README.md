@@ -41,16 +41,16 @@ A strip whose column nets no plan wires at any width, found once with unlimited 
 
 opl_phasegen gives six clocks spaced by one separation from three interleaved chains of inverters (Output Prediction Logic, section IV, figure 12). Chain k has four stages: L (CLK to ak), D (ak to CLKk), E (CLKk to ek) and F (ek to CLK(k+3)). L2 and L3 are narrower than L1, so that chain 2 lags chain 1 by one separation and chain 3 by two, and E sets each chain's buffer delay to three separations. D and F are sized for their own phase's load, 0.25 and 0.15 um of nMOS per fF, up to the widest stage of six fingers of 0.74 um, and L1 is as wide, so that L3 can lag by two separations. Every stage has an even number of fingers, at most 16, with a pMOS of about 1.5 times its nMOS.
 
-The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins of 3.05 fF and 8.8 to 12.9 fF of wire a phase, 57.6 to 61.7 fF in all, and the block flow holds every later routing within 10% of them. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt, and writes them with `--write`. Lags and buffer delays slow by different factors at ss, so gaps that are equal at tt spread there. The tuner therefore sizes the stages once with every tt gap goal at the target, simulates them at ss, and moves each tt goal off the target by half that gap's relative error at ss, its difference from the mean of the five ss gaps over that mean: a gap 10% over the mean at ss gets a tt goal 5% under the target. It then sizes again until each gap is within 1% of the separation of its goal (0.29 ps at 28.5 ps). The 1% holds each gap to its goal, not to the target, so the spread at ss is shared between the corners and both keep a few percent of it. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance, so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) or lies outside its range (section 1.6) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to its goals. On today's drawn cell, `.venv/bin/edge-predict-sizer phasegen --extracted build/extracted/opl_phasegen.spice` aimed the drawn cell's tt gaps at 27.8 to 29.8 ps and printed expected tt gaps of 27.9 to 29.8 ps, from 0.6 ps (2.1%) under to 1.3 ps (4.6%) over the 28.5 ps target. Its ss gaps were 44.4 to 47.9 ps, from 5.1% under to 2.4% over their mean of 46.8 ps, and from 4.7% under to 2.8% over the 46.6 ps ss target. CLK3 to CLK4 is the widest gap at tt and the narrowest at ss. The stages that it printed differ from today's by one to three grid steps of L2 and E1 to E3. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. Today's stages came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
+The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins and 10.5 to 15.6 fF of wire a phase, 53.3 to 58.4 fF in all. Each pin counts at 2.6748 fF, the mean of the four logic cells' two values at tt given below, because every phase of the block carries four pins of each cell and half of them see their output fall in a given evaluation on average. The CLK pin bench (benches/clk_pin.sp) measures the charge into CLK over one rising and one falling CLK edge of every logic cell, once with its inputs set so that the pull-down conducts and the output falls, and once with the output staying high. Each output is loaded with the first input of a copy of its own cell. cells/clk_pins.toml holds the rising-edge charges over VDD, in fF at tt and ss, written by `.venv/bin/python -m edge_predict_sizer.clkpin --write` from `signoff sim signoff/opl.toml clkpin`. At tt they run from 2.32 fF (opl_inv_1, output high) to 3.05 fF (opl_nor3_1, output falling), 2.67 fF on average, and row clk_pins fails when a fresh run misses the table by more than 2%. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.7 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt, and writes them with `--write`. Lags and buffer delays slow by different factors at ss, so gaps that are equal at tt spread there. The tuner therefore sizes the stages once with every tt gap goal at the target, simulates them at ss, and moves each tt goal off the target by half that gap's relative error at ss, its difference from the mean of the five ss gaps over that mean: a gap 10% over the mean at ss gets a tt goal 5% under the target. It then sizes again until each gap is within 1% of the separation of its goal (0.29 ps at 28.5 ps). The 1% holds each gap to its goal, not to the target, so the spread at ss is shared between the corners and both keep a few percent of it. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance, so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) or lies outside its range (section 1.6) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to its goals. On today's drawn cell and at the loads above, `.venv/bin/edge-predict-sizer phasegen --extracted build/extracted/opl_phasegen.spice` aimed the drawn cell's tt gaps at 28.0 to 29.6 ps and printed expected tt gaps of 28.1 to 29.8 ps, from 0.4 ps (1.4%) under to 1.3 ps (4.6%) over the 28.5 ps target. Its ss gaps were 44.7 to 48.7 ps, from 4.3% under to 4.3% over their mean of 46.7 ps, and from 4.3% under to 4.3% over the 46.7 ps ss target. CLK3 to CLK4 is the widest gap at tt and the narrowest at ss. Today's stages are the ones it printed, written with `--write`. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. The stages before today's came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps, at loads of 16 pins of 3.05 fF (opl_nor3_1 with its output falling) and 57.6 to 61.7 fF a phase. Today's came from one more round at the loads above, which narrowed E1 and E3 and took E2 from six fingers to four. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
 
 The bottom row holds chain 1 and the first half of chain 3 (L3 and D3), running out to either side of a centre column where L1 and L3 take CLK from one pad. The top row holds chain 2 above chain 1 and E3 and F3 above L3 and D3. CLK reaches the top row on L1's first poly line, and CLK3 on a second poly line just past the right end of both rows. Each crosses the middle rail through a gap in the well-tie Activ, so no Metal2 is used. Each stage's output is joined on a Metal1 run row and continues on it to the next stage's input contact.
 
-The phase bench (benches/phasegen.sp) hangs each phase's load on the extracted cell, and its post script, `python -m edge_predict_sizer.phase`, times the rise of every phase at half VDD and prints each of the five gaps over the corner's target. Each must lie within 0.9 to 1.1 at tt and ss (rows gap12 to gap56 of signoff/opl.toml). The table below gives the gaps of today's cell over targets of 28.5 ps at tt and 46.6 ps at ss, from `signoff sim signoff/opl.toml phasegen` on the extracted cell at the block's loads.
+The phase bench (benches/phasegen.sp) hangs each phase's load on the extracted cell, and its post script, `python -m edge_predict_sizer.phase`, times the rise of every phase at half VDD and prints each of the five gaps over the corner's target. Each must lie within 0.9 to 1.1 at tt and ss (rows gap12 to gap56 of signoff/opl.toml). The table below gives the gaps of today's cell over targets of 28.5 ps at tt and 46.7 ps at ss, from `signoff sim signoff/opl.toml phasegen` on the extracted cell at the block's loads.
 
 | corner | CLK1-CLK2 | CLK2-CLK3 | CLK3-CLK4 | CLK4-CLK5 | CLK5-CLK6 |
 |--------|-----------|-----------|-----------|-----------|-----------|
-| tt     | 1.011     | 0.967     | 1.065     | 1.021     | 0.955     |
-| ss     | 1.015     | 1.003     | 0.971     | 1.044     | 0.993     |
+| tt     | 0.993     | 1.007     | 1.010     | 0.994     | 1.002     |
+| ss     | 0.993     | 1.036     | 0.924     | 0.996     | 1.052     |
 
 The cell before this one was sized for four CLK pins and 5 fF a phase (17.2 fF). A run of `signoff sim signoff/opl.toml phasegen` on it with the bench's loads set to those of doc/phase_loads.md missed the CLK3 to CLK4 and CLK5 to CLK6 rows at both corners, with CLK4 2.98 separations after CLK3 at tt (74 ps over a 25 ps target).
 
@@ -58,7 +58,7 @@ Mismatch spreads the gaps far more than the sizing error does. Twenty samples of
 
 The cell is 38 sites wide (137.89 um2), against 30 sites (108.86 um2) when it was sized for four pins and 5 fF a phase, because E1 to E3 and F1 to F3 now take four to six fingers each.
 
-The Verilog model gives each phase its delay behind CLK at tt, rising and falling, in a specify block. The delays come from delay_tt_ps in the sizes file, 65 to 209 ps rising and 63 to 216 ps falling at the block's loads, and the phase bench prints them afresh at every run. Row model_delays fails at tt when any of the twelve lies more than 10% from the bench. A gate-level simulation needs the delays, because a block's output flip-flops capture after CLK falls and before the last phase does (section 1.2).
+The Verilog model gives each phase its delay behind CLK at tt, rising and falling, in a specify block. The delays come from delay_tt_ps in the sizes file, 62 to 205 ps rising and 61 to 212 ps falling at the block's loads, and the phase bench prints them afresh at every run. Row model_delays fails at tt when any of the twelve lies more than 10% from the bench. A gate-level simulation needs the delays, because a block's output flip-flops capture after CLK falls and before the last phase does (section 1.2).
 
 ### 1.2 Chain block
 
@@ -88,7 +88,7 @@ The ports of the block are listed below.
 | Icarus bench of the routed netlist       | 408 passed, 0 failed |
 | flow, GDS, loads and bench (wall, CPU)   | 71 s, 191 s       |
 
-doc/phase_loads.md lists each phase's CLK pins and wire capacitance from the SPEF, written by edge_predict_sizer.phaseload. Each phase carries 59.3 to 64.4 fF. The phase generator was sized for the block as routed before the generator grew and the side copies gained their loads, at 57.6 to 61.7 fF a phase (section 1.1). `python -m edge_predict_sizer.loadcheck TABLE`, run by `make block-steps` on the table just written, compares each phase's load with the one the generator was sized for and fails when any differs by more than 10% either way. Today they lie from 0.5% below to 8.9% above.
+doc/phase_loads.md lists each phase's CLK pins and wire capacitance from the SPEF, written by edge_predict_sizer.phaseload. Each pin counts at the mean of its cell's two values at tt in cells/clk_pins.toml, and two more columns give the pins with every one at the lower and at the higher of its values. Each phase carries 54.2 to 59.1 fF, 42.80 fF of it in pins, which lie between 37.87 and 47.72 fF over the data states. The phase generator was sized for the block as routed before this sizing, at 53.3 to 58.4 fF a phase (section 1.1). `python -m edge_predict_sizer.loadcheck TABLE`, run by `make block-steps` on the table just written, predicts the generator's five gaps at these loads and fails when any lies outside 0.9 to 1.1 of the separation, the limits of the gap rows. Each gap is predicted as its value at the sizing loads plus, for every phase, the gap's change per fF of that phase's load times the load's difference from its sizing load. Both come from cells/phasegen_sensitivity.toml, which `python -m edge_predict_sizer.phasesens --write` measures on the extracted generator at tt, and a table measured at other loads than those of cells/sizes.toml is refused. Where the load table also gives each phase's least and greatest pin capacitance over the data states, the check prints the range of each gap with every phase at either bound and notes a range past the rows without failing. On today's block (`.venv/bin/python -m edge_predict_sizer.loadcheck build/block/phase_loads.md`) the predicted gaps lie from 0.9920 to 1.0155 of the 28.5 ps separation, and CLK3 to CLK4 is the nearest a limit. Over the data states they reach 0.567 to 1.418, past the rows on every gap, because a phase's 16 pins draw 9.9 fF more with every output falling than with every output high, and a load on CLKk moves CLK(k+3) by 0.73 to 0.76 ps/fF as well as CLKk by 0.47 to 0.50 ps/fF. The bounds take each phase on its own, so they are wider than the block's data states, which load the odd and the even phases of a chain in opposite states. A generator whose gaps do not follow the loads, with a chain for every phase, is not built yet (signoff/pending).
 
 The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesim`) simulates the routed netlist with the cells' Verilog models just built in build/verilog (never the committed copies in verilog/) and compares it with a behavioural model of the chains (block/chains_model.v). It drives every combination of the four inputs, each after its complement, and checks every stage net at the end of each low and each high half-period and the captured outputs after each falling edge. It prints one line, `block bench: N passed, M failed`, and fails on any failed check. Icarus cannot compile the kit's whole sg13g2_stdcell.v, so the runner copies the modules that the netlist uses into its run folder. It compiles with `-gspecify`, so the phase generator's delays take effect, while the kit's and the logic cells' models have no delay. Icarus does not run the flip-flops' timing checks, so the bench checks function and not setup or hold.
 
@@ -99,19 +99,19 @@ CLK has the Icarus bench's 10 ns period and 30 ps edges. RESET_B is held low ove
 | figure (row)                                                    | limit      | tt                   | ss                   |
 |-----------------------------------------------------------------|------------|----------------------|----------------------|
 | Q values that differ from the model (block_captures)            | 0          | 0                    | 0                    |
-| lowest output that should stay high (block_floor)               | 0.6 V      | 0.043 V              | 0.033 V              |
-| lowest INV, NAND2, NOR3 chain stage                             |            | 0.501, 0.566, 0.505 V | 0.438, 0.503, 0.437 V |
-| lowest INV, NAND2, NOR3 side copy                               |            | 0.533, 0.604, 0.556 V | 0.460, 0.539, 0.484 V |
-| CLK1 to CLK6 gaps over the target (block_gap12 to block_gap56)  | 0.9 to 1.1 | 1.091, 1.037, 0.573, 1.173, 1.050 | 1.067, 1.067, 0.493, 1.209, 1.082 |
-| routed phase delays against the lumped loads (block_phase_delays) | 5 ps     | 18.8 ps              | 31.1 ps (no row)     |
-| capture edge less settle, and setup time (block_setup)          | slack 0    | 4727.4, 130.4 ps     | 4555.9, 221.4 ps     |
-| precharge less capture edge, and hold time (block_hold)         | slack 0    | 192.9, -52.6 ps      | 308.1, -88.0 ps      |
-| CLK1's fall to a new launched value (block_launch)              | 0          | 207.6 ps             | 335.0 ps             |
-| ngspice analysis time on the wall clock (block_time)            | 900 s      | 357 s                | 375 s                |
+| lowest output that should stay high (block_floor)               | 0.6 V      | 0.218 V              | 0.204 V              |
+| lowest INV, NAND2, NOR3 chain stage                             |            | 0.440, 0.412, 0.646 V | 0.381, 0.367, 0.587 V |
+| lowest INV, NAND2, NOR3 side copy                               |            | 0.599, 0.525, 0.673 V | 0.521, 0.463, 0.607 V |
+| CLK1 to CLK6 gaps over the target (block_gap12 to block_gap56)  | 0.9 to 1.1 | 1.053, 1.004, 0.750, 1.095, 1.088 | 1.029, 1.029, 0.668, 1.105, 1.118 |
+| routed phase delays against the lumped loads (block_phase_delays) | 5 ps     | 11.4 ps              | 19.6 ps (no row)     |
+| capture edge less settle, and setup time (block_setup)          | slack 0    | 4722.0, 147.0 ps     | 4541.4, 257.9 ps     |
+| precharge less capture edge, and hold time (block_hold)         | slack 0    | 192.7, -52.4 ps      | 307.4, -87.8 ps      |
+| CLK1's fall to a new launched value (block_launch)              | 0          | 207.4 ps             | 334.4 ps             |
+| ngspice analysis time on the wall clock (block_time)            | 900 s      | 308 s                | 308 s                |
 
-Each gap is the one farthest from the target over the 13 evaluations, because the pins draw a different charge in each data state. Every phase rises earlier in the block than on the generator with lumped loads, CLK1 to CLK3 by 6.6 to 8.0 ps and CLK4 to CLK6 by 14.9 to 17.1 ps at tt. The floor, gap and phase-delay rows fail and stand on signoff/pending. The lowest outputs belong to the A22OI chain, where the short CLK3 to CLK4 gap lets stage 4 evaluate before stage 3 has fallen. The capture_on_rising_clk fault clocks the capture flip-flops from CLK and makes 24 of the 52 captures wrong at each corner.
+Each gap is the one farthest from the target over the 13 evaluations, because the pins draw a different charge in each data state. Every phase rises earlier in the block than on the generator with lumped loads, CLK1 to CLK3 by 3.6 to 5.0 ps and CLK4 to CLK6 by 5.7 to 9.5 ps at tt. Before the generator was sized for the mean pin charge, with every pin at 3.05 fF, they rose 6.6 to 8.0 ps and 14.9 to 17.1 ps early and CLK3 to CLK4 came to 0.573 of the separation at tt, so the mean pin accounts for about half of the shift and the rest is not explained yet. The floor, gap and phase-delay rows fail and stand on signoff/pending. The lowest outputs belong to the A22OI chain, where the short CLK3 to CLK4 gap lets stage 4 evaluate before stage 3 has fallen. The capture_on_rising_clk fault clocks the capture flip-flops from CLK and makes 24 of the 52 captures wrong at each corner.
 
-The deck takes a time point every 25 ps while the block switches, for 1.2 ns after each rising CLK edge and 0.8 ns after each falling one, through the corners of a source that drives nothing, and ngspice cuts its step to a tenth of that spacing after each corner. Elsewhere the step grows to 200 ps, and trtol is 1. The same deck with a 5 ps step throughout (`tran 5p`, trtol 1, 1062 s at tt) gave every floor within 7.8 mV and every measured time within 0.2 ps of it, and the lowest floor of each chain within 2 mV. With no corners and trtol 1, a largest step of 50 ps was 19.5 mV and 0.7 ps off, and one of 20 ps 13.9 mV and 0.7 ps. The times in the table were taken with four runs on the machine at once, and one run alone took 321 s at tt.
+The deck takes a time point every 25 ps while the block switches, for 1.2 ns after each rising CLK edge and 0.8 ns after each falling one, through the corners of a source that drives nothing, and ngspice cuts its step to a tenth of that spacing after each corner. Elsewhere the step grows to 200 ps, and trtol is 1. The same deck with a 5 ps step throughout (`tran 5p`, trtol 1, 1062 s at tt) gave every floor within 7.8 mV and every measured time within 0.2 ps of it, and the lowest floor of each chain within 2 mV. With no corners and trtol 1, a largest step of 50 ps was 19.5 mV and 0.7 ps off, and one of 20 ps 13.9 mV and 0.7 ps. The times in the table were taken with other runs on the machine, and one run alone took 321 s at tt.
 
 ### 1.3 Variants
 
@@ -184,9 +184,9 @@ Of 6,648 points, 6,178 draw. The 470 that do not are opl_a22oi_1 with its inputs
 
 ### 1.5 Chain bench
 
-The chain bench (edge_predict_sizer.chain) measures a logic cell as the sizing loop will see it. Its deck holds a chain of ten stages of the cell, from the netlist that `signoff extract` writes, in which each stage drives the next stage and three side copies. Each side copy drives a capacitor of one input capacitance of its driven pin, the lightest load that an OPL output has in a block, and the deck measures that capacitance first on the same netlist and corner, as charge over swing with CLK high and the output open. Clock k rises at t0 + (k - 1) x separation, with the mean 10 to 90% rise and fall times that the phase bench measures at that corner (edge_ps in cells/sizes.toml, 82.3 and 65.8 ps at tt, 126.5 and 105.9 ps at ss). Row clock_edges holds them within 10% of the bench. The input falls at t0, so odd stages stay high and even stages fall.
+The chain bench (edge_predict_sizer.chain) measures a logic cell as the sizing loop will see it. Its deck holds a chain of ten stages of the cell, from the netlist that `signoff extract` writes, in which each stage drives the next stage and three side copies. Each side copy drives a capacitor of one input capacitance of its driven pin, the lightest load that an OPL output has in a block, and the deck measures that capacitance first on the same netlist and corner, as charge over swing with CLK high and the output open. Each of the ten stage outputs also carries a capacitor of the mean wire capacitance of the routed chain block's stage nets, the nets between two stages of a chain (TAG_n1 to TAG_n5 of each, 1.42 to 6.78 fF in the routing that gave the mean). The mean is 3.67 fF, from `python -m edge_predict_sizer.wirecheck build/block/opl_chains.spef` on the block routed by `make views block`, and it is committed as wire_cap_ff of the [chain] table in cells/sizes.toml, because the decks are written before the block is routed. The deck names it in a comment and carries it as `.param cwire`. The side copies and the stage-11 load keep their pin and no wire, so they stay the lightest loads. Clock k rises at t0 + (k - 1) x separation, with the mean 10 to 90% rise and fall times that the phase bench measures at that corner (edge_ps in cells/sizes.toml, 77.2 and 62.4 ps at tt, 118.7 and 100.4 ps at ss). Row clock_edges holds them within 10% of the bench. The input falls at t0, so odd stages stay high and even stages fall.
 
-Each deck holds one chain for every input pattern of its cell, listed below. The first pattern times the chain, and the glitch floor is the lowest over all of them. In every pattern each stage output carries four input pins, the joined pins of the next stage and one side copy, driven on one pin, for each pin short of four.
+Each deck holds one chain for every input pattern of its cell, listed below. The first pattern times the chain, and the glitch floor is the lowest over all of them. In every pattern each stage output carries four input pins and the wire, the pins being the joined pins of the next stage and one side copy, driven on one pin, for each pin short of four.
 
 | cell        | delay pattern                 | patterns that must hold Y high (pins falling together) |
 |-------------|-------------------------------|---------------------------------------------------------|
@@ -206,18 +206,18 @@ The figures of one run are given below.
 
 A run fails with the cell, corner and separation named when ngspice fails, a waveform or the pin capacitance is missing, the data file holds a column that the cell's deck does not write, or a stage output is not within 10% of its rail when CLK1 falls. `.venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss` extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures, the pin capacitance of each driven pin (cin_PIN_ff) and the node that set the floor as the tables of doc/chain_bench.md name it, such as floor_set_by = a_b_c, y9: the pattern, then yK for the output of stage K on the main path or sK_N for side copy N of stage K. With KEY=VALUE sizes, given before or after the options, it draws and extracts that variant first, as `variant` does. The separation may lie from 0 to 643.6 ps (section 1.6). doc/chain_bench.md describes the bench further and tabulates the four cells at eight separations at each corner (`python3 tools/chain_table.py --workers 4`). Its tables show the chains clock-limited at today's separations. Of the eight separations tabulated, each cell's least delay lies at zero or a quarter of the separation, well below the 28.5 ps that the phase generator reaches at the block's loads (section 1.1).
 
-The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.6 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms. It prints only name = number lines, as signoff judges every value printed under a name, so the floor's node is left out. It refuses a run in which the deck that signoff ran (run.sp in the run folder) instantiates another cell, or the data file's columns are not exactly those of the cell's deck, since another cell's file can hold all of them (opl_nand2_1's holds every column of opl_inv_1's). As signoff drops the deck's title and comments from run.sp, its instances are what name the cell. Two rows of signoff/opl.limits.toml hold each deck, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
+The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.7 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. `make block-steps` runs `python -m edge_predict_sizer.wirecheck` on every fresh SPEF after the phase load check. It lists each stage net's wire and the mean, exits 1 when the mean lies more than 10% either way from wire_cap_ff, and exits 2 when the SPEF or the sizes file cannot be read or a stage net is missing. The 10% is about the standard error of the mean (0.35 fF, 9.5% of it), so a smaller drift is within what the mean of so wide a spread can tell. Run with the wire 10% lower and 10% higher at the separation of each of the eight decks, chain.run moved the floors by 18 to 27 mV and the delays by 4 to 12 ps. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms. It prints only name = number lines, as signoff judges every value printed under a name, so the floor's node is left out. It refuses a run in which the deck that signoff ran (run.sp in the run folder) instantiates another cell, or the data file's columns are not exactly those of the cell's deck, since another cell's file can hold all of them (opl_nand2_1's holds every column of opl_inv_1's). As signoff drops the deck's title and comments from run.sp, its instances are what name the cell. Two rows of signoff/opl.limits.toml hold each deck, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
 
-The table below gives the floors of today's cells, with their initial sizes, from `signoff run signoff/opl.toml --only spec`. Every row holds except opl_nor3_1 at ss and 0.9 of the separation, which stands on signoff/pending with its figure. Run at the same sixteen points by chain.run, the runner of the `chain` verb, every chain had its lowest node at stage 9 of the main path, whose load includes a next stage that falls, and not at a side copy.
+The table below gives the floors of today's cells, with their initial sizes and the stage wire, from `signoff sim signoff/opl.toml chain_SHORT_CORNER` for each of the eight benches. Ten of the sixteen rows fail and stand on signoff/pending with their figures. Only opl_inv_1 at tt, opl_nor3_1 at tt and at the ss separation, and opl_a22oi_1 at the tt separation hold 0.6 V. chain.measure on the waveforms of these runs finds the lowest node of every chain at a side copy of stage 9, which carries one pin and no wire while the stage 8 output that drives it falls later under its wire. Stage 9 of the main path lies 27 to 158 mV higher. Run without the wire (cwire = 0) by chain.run on the same netlists and at the same points, every row held except opl_nor3_1 at ss and 0.9 of the separation (0.586 V).
 
-| cell        | tt, 28.5 ps | tt, 25.65 ps | ss, 46.6 ps | ss, 41.94 ps |
+| cell        | tt, 28.5 ps | tt, 25.65 ps | ss, 46.7 ps | ss, 42.03 ps |
 |-------------|-------------|--------------|-------------|--------------|
-| opl_inv_1   | 0.858 V     | 0.801 V      | 0.778 V     | 0.725 V      |
-| opl_nand2_1 | 0.759 V     | 0.727 V      | 0.679 V     | 0.651 V      |
-| opl_nor3_1  | 0.669 V     | 0.632 V      | 0.618 V     | 0.582 V      |
-| opl_a22oi_1 | 0.731 V     | 0.682 V      | 0.658 V     | 0.630 V      |
+| opl_inv_1   | 0.671 V     | 0.616 V      | 0.597 V     | 0.546 V      |
+| opl_nand2_1 | 0.572 V     | 0.535 V      | 0.498 V     | 0.465 V      |
+| opl_nor3_1  | 0.711 V     | 0.660 V      | 0.641 V     | 0.594 V      |
+| opl_a22oi_1 | 0.617 V     | 0.590 V      | 0.547 V     | 0.522 V      |
 
-Four fault entries of signoff/opl.toml each halve the pull-up (wp) of one of these cells in a copy of the project, build that cell alone and run its glitch row of least margin. `python3 tools/wp_faults.py` writes their patches in tests/faults/ from cells/sizes.toml, and `--check` (run by the tests) fails when a patch no longer matches the sizes file. On today's sizes only opl_nor3_1's is caught, at 0.592 V on glitch_nor3_ss. Those of opl_inv_1, opl_nand2_1 and opl_a22oi_1 lower the floors by 15 to 37 mV and hold every row, so they stand on signoff/pending as listed misses with their figures.
+Four fault entries of signoff/opl.toml each halve the pull-up (wp) of one of these cells in a copy of the project, build that cell alone and run its glitch row of least margin. `python3 tools/wp_faults.py` writes their patches in tests/faults/ from cells/sizes.toml, and `--check` (run by the tests) fails when a patch no longer matches the sizes file. With the stage wire in the decks none is caught (`signoff run signoff/opl.toml`). opl_nor3_1's keeps 0.615 V on glitch_nor3_ss against 0.641 V without it, and the rows named by the other three fail without the fault, so all four stand on signoff/pending with their figures.
 
 ### 1.6 Ranges
 
@@ -233,8 +233,9 @@ Every command checks each number of cells/sizes.toml, and each numeric option th
 | `chain --separation`                     | 0 to 643.6 ps                                  | as above                                                      |
 | pin_cap_ff                               | above 0, at most 43.5 fF                       | the largest input pin of sg13g2_stdcell (A of sg13g2_inv_16, 43.54 fF at typ) |
 | net_cap_ff of each phase                 | 0 to 4800 fF                                   | the largest load that the kit characterises, the max_capacitance of sg13g2_inv_16 (4.8 pF), whose 16 fingers are the most that a stage takes |
-| pins of each phase                       | whole, 0 to 4800 fF over pin_cap_ff (1573 at 3.05 fF) | as above                                               |
+| pins of each phase                       | whole, 0 to 4800 fF over pin_cap_ff (1794 at 2.6748 fF) | as above                                               |
 | load of each phase (pins x pin_cap_ff + net_cap_ff) | 0 to 4800 fF                        | as above                                                      |
+| wire_cap_ff of [chain]                   | above 0, at most 4800 fF                       | as above                                                      |
 | delay_tt_ps, each phase and edge         | above 0, at most 1170 ps                       | the phase bench times a phase only while its CLK is high, for 1170 ps (benches/phasegen.sp) |
 | edge_ps, each corner and edge            | above 0, at most 480 ps                        | both full ramps of a clock (edge over 0.8) fit the chain bench's clock high time of 1.2 ns at zero separation |
 | `block --levels`                         | 1 to 6                                         | one phase of opl_phasegen a level                             |
@@ -269,7 +270,7 @@ Each step can also be run on its own with the targets below. Every target except
 | `layout`  | draws the layouts into build/gds                                              |
 | `lef`     | writes the LEF views of the layouts in build/gds into build/lef               |
 | `verilog` | writes the Verilog models into build/verilog                                  |
-| `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads and its transistor-level deck, holds them within 10% of the phase generator's sizing loads and runs its Icarus bench on the models in build/verilog, all in build/block |
+| `block`   | writes the chain block's netlist, places, routes and extracts it, merges its GDS, writes its phase loads and its transistor-level deck, holds the phase gaps that its loads predict within the gap rows and its chain stage wire within 10% of the chain decks', and runs its Icarus bench on the models in build/verilog, all in build/block |
 | `block-steps` | the steps of `block` alone and untimed, on the views already in build/, making .venv first when it is missing and the views when build/ has none (a fresh clone) |
 | `block-route` | the steps of `block-steps` up to the phase loads and the transistor-level deck, without the load check and the Icarus bench, on the .venv that exists (the build of the capture_on_rising_clk fault) |
 | `update`  | builds the whole library and the block, then copies the LEF, CDL and Verilog views, the area table, the chain decks, the block netlist and its phase loads from build/ into lef/, cdl/, verilog/, doc/cells.md, benches/chain/, block/opl_chains.v and doc/phase_loads.md, where they are committed, and lists each file that changes |
@@ -340,15 +341,16 @@ The repository is laid out as below.
 
 | path                 | contents                                                      |
 |----------------------|---------------------------------------------------------------|
-| edge_predict_sizer/  | circuit descriptions, ranges of the sizes file and options, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the chain bench, the block generator, its flow runner, its phase loads and their check against the sizing loads, its Icarus runner, the writer and reader of its transistor-level deck, and the reader of the kit flip-flop's setup and hold times |
+| edge_predict_sizer/  | circuit descriptions, ranges of the sizes file and options, row template, layout generators, LEF and Verilog writers, build and update of the views, size variants, the width scan, phase generator sizing and its bench scripts, the chain bench, the block generator, its flow runner, its phase loads and their check against the sizing loads, the check of its chain stage wire against the chain decks', its Icarus runner, the writer and reader of its transistor-level deck, and the reader of the kit flip-flop's setup and hold times |
 | block/               | OpenROAD flow, GDS merge, behavioural model and testbench of the chain block, and its committed netlist |
-| cells/sizes.toml     | device widths, with their status and reasons                  |
+| cells/sizes.toml     | device widths, with their status and reasons, and the chain decks' stage wire |
+| cells/clk_pins.toml  | CLK pin charge of each logic cell at tt and ss, written by edge_predict_sizer.clkpin |
 | lef/, cdl/, verilog/ | committed views, each written by the generator named in its header |
 | doc/cells.md         | committed area table, written by edge_predict_sizer.area       |
 | signoff/             | opl.toml (sign-off configuration: paths, benches, faults), opl.limits.toml (specification: corners and rows) and pending (open items) |
 | updated.json         | sha256 of every file that the last update wrote, written by edge_predict_sizer.views |
 | benches/phasegen.sp  | phase separation bench of opl_phasegen, run by `signoff`      |
-| benches/clk_pin.sp   | CLK pin charge of opl_nor3_1, for the phase loads              |
+| benches/clk_pin.sp   | CLK pin charge of every logic cell over both CLK edges, output falling and staying high, run by `signoff` |
 | benches/chain/       | chain decks of the logic cells at tt and ss, written by edge_predict_sizer.chain through the build and committed by `update` |
 | benches/review/      | schematic decks of the second design review                   |
 | doc/                 | design review table, review simulations, the area table, the block's phase loads and the chain bench with its tables (chain_bench.md) |

@@ -2,7 +2,7 @@
 
 ## 1 Bench
 
-The chain bench (edge_predict_sizer.chain) runs ten stages of one OPL logic cell, from the netlist that `signoff extract` writes, at one clock separation and corner. It follows the paper's chains of ten gates at a fanout of four (Output Prediction Logic, section V). Each stage output drives four input pins: the pins of the next stage that the pattern joins to it and, for each pin short of four, a side copy of the cell driven on one pin. Each side copy drives a capacitor of one input capacitance of its driven pin. Stage 10 drives an eleventh stage with its own side copies, and the eleventh stage's output carries one input capacitance.
+The chain bench (edge_predict_sizer.chain) runs ten stages of one OPL logic cell, from the netlist that `signoff extract` writes, at one clock separation and corner. It follows the paper's chains of ten gates at a fanout of four (Output Prediction Logic, section V). Each stage output drives four input pins: the pins of the next stage that the pattern joins to it and, for each pin short of four, a side copy of the cell driven on one pin. Each side copy drives a capacitor of one input capacitance of its driven pin. Stage 10 drives an eleventh stage with its own side copies, and the eleventh stage's output carries one input capacitance. Each of the ten stage outputs also carries one capacitor of routed wire, cwire (section 1.4).
 
 The input capacitance is measured first in the same deck, on the same netlist and corner. One copy of the cell for each driven pin is held with CLK high and its output open, its pin is ramped up and down with the clock edges below, and the capacitance is the charge over twice the swing. The `alter` lines of the deck then set every load capacitor to it before the chain transient.
 
@@ -18,8 +18,8 @@ Clock k rises through half VDD at T0 + (k - 1) x separation and falls one clock 
 | STEP      | 5 ps                           | largest transient step                                               |
 | SETTLED   | 0.1 x VDD                      | every stage must be this close to its rail when CLK1 falls           |
 | RECOVERED | 0.95 x VDD                     | level at which a node that evaluated low counts as precharged        |
-| edges, tt | 82.3 ps rise, 65.8 ps fall     | 10 to 90%, 1.20 V, 25 C, mos_tt                                      |
-| edges, ss | 126.5 ps rise, 105.9 ps fall   | 10 to 90%, 1.08 V, 125 C, mos_ss                                     |
+| edges, tt | 77.2 ps rise, 62.4 ps fall     | 10 to 90%, 1.20 V, 25 C, mos_tt                                      |
+| edges, ss | 118.7 ps rise, 100.4 ps fall   | 10 to 90%, 1.08 V, 125 C, mos_ss                                     |
 
 ### 1.2 Patterns
 
@@ -50,6 +50,25 @@ A stage that dips through half VDD and recovers crosses twice, so its recovery s
 
 The signoff limit of 0.6 V on the floor is half the tt supply. The paper prohibits glitches deeper than half VDD (Output Prediction Logic, section V).
 
+### 1.4 Stage wire
+
+In the routed chain block (README section 1.2) each net between two stages of a chain carries wire beside its four input pins, 1.42 to 6.78 fF in the routing that gave the value below. Every stage output of the deck therefore carries one capacitor of the mean wire of those twenty nets (TAG_n1 to TAG_n5 of the INV, NAND2, NOR3 and A22OI chains), which is 3.67 fF. TAG_n0, driven by the launch flip-flop, and TAG_n6, which drives one D pin of the capture flip-flop, are left out, because neither joins two stages. The side copies and the eleventh stage keep their one input capacitance and no wire. They stand for the lightest load that an OPL output has, whose glitch is deepest, and their own nets in the block (TAG_sK_sideJ_y) carry 0.06 to 2.45 fF.
+
+The value is wire_cap_ff of the [chain] table in cells/sizes.toml. It is the mean of 3.667 fF that `python -m edge_predict_sizer.wirecheck build/block/opl_chains.spef` printed for the block routed by `make views block`. The decks are written before the block is routed, so the value is committed, and every deck names it in a comment and carries it as `.param cwire`. `make block-steps` runs the same command on every fresh SPEF after the phase load check. It fails when the mean lies more than 10% from wire_cap_ff either way, and when the SPEF or the sizes file cannot be read or a stage net is missing. The twenty nets spread so widely that the standard error of their mean is 0.35 fF (9.5%), so a smaller drift is within what the mean can tell.
+
+The table below gives the floor and delay of each deck with the wire 10% lower and 10% higher, from chain.run at the deck's separation on the netlists that the signoff runs of section 3 extracted. A 10% change moves the floors by 18 to 27 mV and the delays by 4 to 12 ps.
+
+| cell        | corner | floor (V), 3.303 / 3.67 / 4.037 fF | delay (ps), 3.303 / 3.67 / 4.037 fF |
+|-------------|--------|------------------------------------|-------------------------------------|
+| opl_inv_1   | tt     | 0.697 / 0.671 / 0.645              | 390.2 / 394.8 / 399.5               |
+| opl_inv_1   | ss     | 0.621 / 0.597 / 0.573              | 647.7 / 656.0 / 664.4               |
+| opl_nand2_1 | tt     | 0.597 / 0.572 / 0.547              | 461.3 / 467.8 / 474.3               |
+| opl_nand2_1 | ss     | 0.521 / 0.498 / 0.476              | 773.6 / 785.0 / 796.4               |
+| opl_nor3_1  | tt     | 0.731 / 0.711 / 0.690              | 421.4 / 425.9 / 430.3               |
+| opl_nor3_1  | ss     | 0.659 / 0.641 / 0.622              | 700.2 / 708.0 / 715.9               |
+| opl_a22oi_1 | tt     | 0.638 / 0.617 / 0.597              | 471.3 / 477.5 / 483.6               |
+| opl_a22oi_1 | ss     | 0.566 / 0.547 / 0.528              | 792.8 / 803.7 / 814.5               |
+
 ## 2 Running the bench
 
 One point is run by the command below, from the project root. It extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures, together with the pin capacitance of every driven pin (cin_PIN_ff) and the node that set the floor in the terms of the tables' floor set by column (floor_set_by = a_b_c, y9).
@@ -58,7 +77,7 @@ One point is run by the command below, from the project root. It extracts the ce
 .venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss
 ```
 
-The build writes one deck of each logic cell at each corner into build/benches/chain/ (CELL_CORNER.sp), at the corner's separation from cells/sizes.toml, 28.5 ps at tt and 46.6 ps at ss. `edge-predict-sizer update` copies them to benches/chain/, the committed copies that signoff's rebuilt check holds to the build's. Each deck is a bench of signoff/opl.toml named chain_SHORT_CORNER (chain_inv_tt to chain_a22oi_ss), whose post script `python -m edge_predict_sizer.chain post CELL` reads the waveforms and prints the figures as name = number lines, without the floor's node. It refuses the run when the deck that signoff ran, run.sp in the run folder, instantiates another cell (signoff drops the deck's title and comments there), or when the data file's columns are not exactly the vectors of the cell's deck. signoff/opl.limits.toml bounds each bench's floor at 0.6 V at the deck's separation (glitch_SHORT_CORNER) and at 0.9 of it (glitch_SHORT_CORNER_short, frac = 0.9).
+The build writes one deck of each logic cell at each corner into build/benches/chain/ (CELL_CORNER.sp), at the corner's separation from cells/sizes.toml, 28.5 ps at tt and 46.7 ps at ss, and with the stage wire of section 1.4. `edge-predict-sizer update` copies them to benches/chain/, the committed copies that signoff's rebuilt check holds to the build's. Each deck is a bench of signoff/opl.toml named chain_SHORT_CORNER (chain_inv_tt to chain_a22oi_ss), whose post script `python -m edge_predict_sizer.chain post CELL` reads the waveforms and prints the figures as name = number lines, without the floor's node. It refuses the run when the deck that signoff ran, run.sp in the run folder, instantiates another cell (signoff drops the deck's title and comments there), or when the data file's columns are not exactly the vectors of the cell's deck. signoff/opl.limits.toml bounds each bench's floor at 0.6 V at the deck's separation (glitch_SHORT_CORNER) and at 0.9 of it (glitch_SHORT_CORNER_short, frac = 0.9).
 
 The tables of section 3 are written by tools/chain_table.py. It checks that build/ was drawn from today's cells/sizes.toml, extracts the cells into build/chaintable/extracted/, and runs every point in its own folder build/chaintable/runs/CELL_CORNER_Mx/, with M the multiple of the corner's separation. Its options are listed below.
 
@@ -72,7 +91,7 @@ A failed point is printed as an error, its row reads "failed" and the file lists
 
 ## 3 Results
 
-The tables below were made by `python3 tools/chain_table.py --workers 4` on the extracted cells of today's build. The 64 points took 486 s of wall time with four ngspice processes, and none failed. Each table is pasted unchanged from build/chaintable/chain_table.md.
+The tables below were made by `python3 tools/chain_table.py --workers 4` on the extracted cells of today's build, with the stage wire of section 1.4. The 64 points took 427 s of wall time and 1688 s of CPU with four ngspice processes, and one failed. Each table is pasted unchanged from build/chaintable/chain_table.md, with its list of failed points.
 
 Generated by `python3 tools/chain_table.py --workers 4`; do not edit.
 
@@ -80,108 +99,125 @@ Chain of opl_inv_1 at tt (1.20 V, 25 C), target separation 28.5 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 246.8 | 246.8 | 0.614 | a, y9 | 376.4 | 184.6 | 110.8 |
-| 0.25 | 7.125 | 255.1 | 255.1 | 0.624 | a, y9 | 353.9 | 182.1 | 111.2 |
-| 0.5 | 14.25 | 276.1 | 276.1 | 0.655 | a, y9 | 333.0 | 181.7 | 111.1 |
-| 0.75 | 21.375 | 309.8 | 309.8 | 0.730 | a, y9 | 313.6 | 181.1 | 110.9 |
-| 0.9 | 25.65 | 333.9 | 333.9 | 0.801 | a, y9 | 302.8 | 180.7 | 110.9 |
-| 1 | 28.5 | 351.7 | 351.7 | 0.858 | a, y9 | 296.1 | 180.3 | 110.9 |
-| 1.5 | 42.75 | 463.9 | 463.9 | 1.041 | a, y9 | 276.5 | 179.7 | 110.7 |
-| 2 | 57 | 592.4 | 592.4 | 1.072 | a, y9 | 273.1 | 180.0 | 111.1 |
+| 0 | 0 | 308.9 | 308.9 | 0.443 | a, s9_1 | 444.0 | 185.8 | 137.4 |
+| 0.25 | 7.125 | 315.4 | 315.4 | 0.451 | a, s9_1 | 420.7 | 183.4 | 137.8 |
+| 0.5 | 14.25 | 330.9 | 330.9 | 0.481 | a, s9_1 | 398.7 | 183.0 | 138.1 |
+| 0.75 | 21.375 | 358.9 | 358.9 | 0.550 | a, s9_1 | 377.9 | 182.5 | 138.1 |
+| 0.9 | 25.65 | 379.7 | 379.7 | 0.616 | a, s9_1 | 365.9 | 182.1 | 138.0 |
+| 1 | 28.5 | 394.8 | 394.8 | 0.671 | a, s9_1 | 358.0 | 181.7 | 137.8 |
+| 1.5 | 42.75 | 488.0 | 488.0 | 0.976 | a, y9 | 323.1 | 179.9 | 137.7 |
+| 2 | 57 | 608.9 | 608.9 | 1.061 | a, y9 | 307.4 | 179.6 | 137.4 |
 
-Chain of opl_inv_1 at ss (1.08 V, 125 C), target separation 46.6 ps:
+Chain of opl_inv_1 at ss (1.08 V, 125 C), target separation 46.7 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 419.8 | 419.8 | 0.552 | a, y9 | 295.7 | 142.0 | 170.8 |
-| 0.25 | 11.65 | 432.8 | 432.8 | 0.561 | a, y9 | 279.9 | 141.2 | 171.3 |
-| 0.5 | 23.3 | 465.1 | 465.1 | 0.589 | a, y9 | 264.9 | 140.9 | 171.3 |
-| 0.75 | 34.95 | 515.0 | 515.0 | 0.657 | a, y9 | 250.2 | 140.4 | 171.1 |
-| 0.9 | 41.94 | 550.9 | 550.9 | 0.725 | a, y9 | 241.5 | 140.0 | 171.1 |
-| 1 | 46.6 | 577.9 | 577.9 | 0.778 | a, y9 | 235.8 | 139.7 | 171.1 |
-| 1.5 | 69.9 | 758.4 | 758.4 | 0.951 | a, y9 | 220.1 | 139.2 | 171.0 |
-| 2 | 93.2 | 968.4 | 968.4 | 0.978 | a, y9 | 217.9 | 139.4 | 172.5 |
+| 0 | 0 | 528.2 | 528.2 | 0.391 | a, s9_1 | 348.1 | 143.0 | 211.5 |
+| 0.25 | 11.675 | 538.0 | 538.0 | 0.398 | a, s9_1 | 331.9 | 142.2 | 212.0 |
+| 0.5 | 23.35 | 561.6 | 561.6 | 0.424 | a, s9_1 | 316.2 | 141.9 | 212.4 |
+| 0.75 | 35.025 | 603.1 | 603.1 | 0.486 | a, s9_1 | 301.0 | 141.5 | 212.4 |
+| 0.9 | 42.03 | 633.7 | 633.7 | 0.546 | a, s9_1 | 291.8 | 141.2 | 212.1 |
+| 1 | 46.7 | 656.0 | 656.0 | 0.597 | a, s9_1 | 285.6 | 140.9 | 211.9 |
+| 1.5 | 70.05 | 800.2 | 800.2 | 0.887 | a, y9 | 257.1 | 139.4 | 211.9 |
+| 2 | 93.4 | 997.3 | 997.3 | 0.967 | a, y9 | 244.9 | 139.2 | 211.6 |
 
 Chain of opl_nand2_1 at tt (1.20 V, 25 C), target separation 28.5 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 310.9 | 310.9 | 0.620 | b, y9 | 467.2 | 181.1 | 124.4 |
-| 0.25 | 7.125 | 320.6 | 320.6 | 0.629 | a, y9 | 446.3 | 178.9 | 124.8 |
-| 0.5 | 14.25 | 338.9 | 338.9 | 0.649 | a, y9 | 426.8 | 178.5 | 125.1 |
-| 0.75 | 21.375 | 368.5 | 368.5 | 0.690 | a, y9 | 408.9 | 178.1 | 125.2 |
-| 0.9 | 25.65 | 390.3 | 390.3 | 0.727 | a, y9 | 398.9 | 177.7 | 125.2 |
-| 1 | 28.5 | 406.0 | 406.0 | 0.759 | a, y9 | 392.6 | 177.5 | 125.4 |
-| 1.5 | 42.75 | 499.9 | 499.9 | 0.953 | b, y9 | 365.0 | 176.1 | 125.8 |
-| 2 | 57 | 619.9 | 619.9 | 1.031 | b, y9 | 352.6 | 175.5 | 126.3 |
+| 0 | 0 | 386.9 | 386.9 | 0.421 | b, s9_1 | 536.7 | 182.2 | 151.5 |
+| 0.25 | 7.125 | 395.8 | 395.8 | 0.427 | b, s9_1 | 515.5 | 180.1 | 151.9 |
+| 0.5 | 14.25 | 410.6 | 410.6 | 0.448 | b, s9_1 | 495.4 | 179.8 | 152.2 |
+| 0.75 | 21.375 | 435.2 | 435.2 | 0.492 | b, s9_1 | 476.6 | 179.4 | 152.3 |
+| 0.9 | 25.65 | 453.9 | 453.9 | 0.535 | b, s9_1 | 465.9 | 179.1 | 152.4 |
+| 1 | 28.5 | 467.8 | 467.8 | 0.572 | b, s9_1 | 459.1 | 178.9 | 152.4 |
+| 1.5 | 42.75 | 548.7 | 548.7 | 0.816 | a, s9_1 | 427.0 | 177.6 | 152.7 |
+| 2 | 57 | 650.1 | 650.1 | 1.001 | a, y9 | 400.7 | 176.2 | 152.7 |
 
-Chain of opl_nand2_1 at ss (1.08 V, 125 C), target separation 46.6 ps:
+Chain of opl_nand2_1 at ss (1.08 V, 125 C), target separation 46.7 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 527.9 | 527.9 | 0.546 | b, s9_1 | 367.4 | 139.2 | 192.0 |
-| 0.25 | 11.65 | 543.2 | 543.2 | 0.556 | b, s9_1 | 352.6 | 138.5 | 192.5 |
-| 0.5 | 23.3 | 572.4 | 572.4 | 0.582 | a, y9 | 338.6 | 138.2 | 192.9 |
-| 0.75 | 34.95 | 618.1 | 618.1 | 0.618 | a, y9 | 325.3 | 137.9 | 192.9 |
-| 0.9 | 41.94 | 651.0 | 651.0 | 0.651 | a, y9 | 317.8 | 137.6 | 193.1 |
-| 1 | 46.6 | 674.8 | 674.8 | 0.679 | a, y9 | 312.8 | 137.4 | 193.3 |
-| 1.5 | 69.9 | 819.5 | 819.5 | 0.865 | b, y9 | 290.2 | 136.2 | 194.1 |
-| 2 | 93.2 | 1013.5 | 1013.5 | 0.939 | b, y9 | 280.2 | 135.7 | 195.5 |
+| 0 | 0 | 659.1 | 659.1 | 0.363 | b, s9_1 | 421.4 | 140.1 | 233.3 |
+| 0.25 | 11.675 | 672.9 | 672.9 | 0.369 | b, s9_1 | 406.8 | 139.4 | 233.7 |
+| 0.5 | 23.35 | 696.9 | 696.9 | 0.387 | b, s9_1 | 392.6 | 139.2 | 234.0 |
+| 0.75 | 35.025 | 735.1 | 735.1 | 0.426 | b, s9_1 | 379.0 | 138.9 | 234.3 |
+| 0.9 | 42.03 | 763.9 | 763.9 | 0.465 | b, s9_1 | 371.1 | 138.7 | 234.4 |
+| 1 | 46.7 | 785.0 | 785.0 | 0.498 | b, s9_1 | 365.9 | 138.5 | 234.4 |
+| 1.5 | 70.05 | 907.4 | 907.4 | 0.726 | a, s9_1 | 340.7 | 137.5 | 234.8 |
+| 2 | 93.4 | 1066.9 | 1066.9 | 0.903 | a, y9 | 319.1 | 136.3 | 235.3 |
 
 Chain of opl_nor3_1 at tt (1.20 V, 25 C), target separation 28.5 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 291.3 | 181.6 | 0.478 | a_b_c, y9 | 542.0 | 188.5 | 160.9 |
-| 0.25 | 7.125 | 262.3 | 262.3 | 0.489 | a_b_c, y9 | 514.6 | 186.8 | 161.0 |
-| 0.5 | 14.25 | 312.2 | 312.2 | 0.523 | a_b_c, y9 | 487.6 | 186.4 | 161.1 |
-| 0.75 | 21.375 | 347.7 | 347.7 | 0.584 | a_b_c, y9 | 461.6 | 186.0 | 160.9 |
-| 0.9 | 25.65 | 369.1 | 369.1 | 0.632 | a_b_c, y9 | 446.8 | 185.6 | 160.8 |
-| 1 | 28.5 | 384.5 | 384.5 | 0.669 | a_b_c, y9 | 437.6 | 185.3 | 160.8 |
-| 1.5 | 42.75 | 483.8 | 483.8 | 0.848 | a_b_c, y9 | 405.9 | 184.5 | 160.8 |
-| 2 | 57 | 606.1 | 606.1 | 0.904 | a_b_c, y9 | 395.9 | 184.2 | 160.5 |
+| 0 | 0 | 321.9 | 225.9 | 0.431 | a, s9_1 | 607.8 | 189.4 | 193.6 |
+| 0.25 | 7.125 | 306.2 | 306.2 | 0.451 | a, s9_1 | 580.7 | 187.8 | 193.7 |
+| 0.5 | 14.25 | 356.3 | 356.3 | 0.501 | a, s9_1 | 553.6 | 187.4 | 193.8 |
+| 0.75 | 21.375 | 392.0 | 392.0 | 0.590 | a, s9_1 | 527.0 | 186.9 | 193.8 |
+| 0.9 | 25.65 | 412.0 | 412.0 | 0.660 | a, s9_1 | 511.3 | 186.5 | 193.8 |
+| 1 | 28.5 | 425.9 | 425.9 | 0.711 | a, s9_1 | 501.2 | 186.2 | 193.8 |
+| 1.5 | 42.75 | 510.2 | 510.2 | 0.890 | a_b_c, y9 | 456.7 | 185.0 | 193.6 |
+| 2 | 57 | 623.6 | 623.6 | 0.944 | a_b_c, y9 | 433.5 | 184.4 | 193.5 |
 
-Chain of opl_nor3_1 at ss (1.08 V, 125 C), target separation 46.6 ps:
+Chain of opl_nor3_1 at ss (1.08 V, 125 C), target separation 46.7 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 501.2 | 318.8 | 0.433 | a_b_c, y9 | 424.6 | 145.2 | 247.5 |
-| 0.25 | 11.65 | 449.1 | 449.1 | 0.442 | a_b_c, y9 | 405.5 | 144.7 | 247.7 |
-| 0.5 | 23.3 | 525.8 | 525.8 | 0.477 | a_b_c, y9 | 385.9 | 144.4 | 247.7 |
-| 0.75 | 34.95 | 579.0 | 579.0 | 0.537 | a_b_c, y9 | 366.4 | 143.9 | 247.6 |
-| 0.9 | 41.94 | 611.0 | 611.0 | 0.582 | a_b_c, y9 | 355.1 | 143.7 | 247.6 |
-| 1 | 46.6 | 634.4 | 634.4 | 0.618 | a_b_c, y9 | 347.9 | 143.4 | 247.7 |
-| 1.5 | 69.9 | 791.3 | 791.3 | 0.786 | a_b_c, y9 | 322.8 | 142.7 | 247.9 |
-| 2 | 93.2 | 990.5 | 990.5 | 0.835 | a_b_c, y9 | 315.6 | 142.6 | 247.7 |
+| 0 | 0 | failed | failed | failed | failed | failed | failed | failed |
+| 0.25 | 11.675 | 529.2 | 529.2 | 0.398 | a, s9_1 | 456.9 | 145.4 | 297.6 |
+| 0.5 | 23.35 | 605.8 | 605.8 | 0.445 | a, s9_1 | 437.8 | 145.1 | 297.7 |
+| 0.75 | 35.025 | 658.1 | 658.1 | 0.528 | a, s9_1 | 418.2 | 144.7 | 297.8 |
+| 0.9 | 42.03 | 687.6 | 687.6 | 0.594 | a, s9_1 | 406.4 | 144.4 | 297.8 |
+| 1 | 46.7 | 708.0 | 708.0 | 0.641 | a, s9_1 | 398.6 | 144.2 | 297.8 |
+| 1.5 | 70.05 | 838.0 | 838.0 | 0.818 | a, y9 | 363.6 | 143.1 | 297.8 |
+| 2 | 93.4 | 1021.4 | 1021.4 | 0.868 | a_b_c, y9 | 345.6 | 142.7 | 297.8 |
 
 Chain of opl_a22oi_1 at tt (1.20 V, 25 C), target separation 28.5 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 259.4 | 259.4 | 0.536 | a2_b2, y9 | 538.2 | 183.6 | 160.3 |
-| 0.25 | 7.125 | 306.9 | 306.9 | 0.543 | a2_b2, y9 | 518.0 | 182.1 | 160.4 |
-| 0.5 | 14.25 | 343.8 | 343.8 | 0.564 | a2_b2, y9 | 498.7 | 181.8 | 160.3 |
-| 0.75 | 21.375 | 379.9 | 379.9 | 0.620 | a2_b2, y9 | 480.3 | 181.5 | 160.1 |
-| 0.9 | 25.65 | 402.5 | 402.5 | 0.682 | a2_b2, y9 | 469.8 | 181.2 | 159.9 |
-| 1 | 28.5 | 418.2 | 418.2 | 0.731 | a1, y9 | 463.0 | 181.0 | 159.9 |
-| 1.5 | 42.75 | 508.4 | 508.4 | 0.910 | a1, y9 | 433.9 | 180.0 | 159.9 |
-| 2 | 57 | 624.2 | 624.2 | 0.991 | a2_b2, y9 | 420.3 | 179.5 | 159.6 |
+| 0 | 0 | 332.6 | 332.6 | 0.483 | a1, s9_1 | 607.5 | 184.6 | 193.3 |
+| 0.25 | 7.125 | 369.5 | 369.5 | 0.493 | a1, s9_1 | 587.0 | 183.1 | 193.4 |
+| 0.5 | 14.25 | 405.3 | 405.3 | 0.516 | a1, s9_1 | 567.2 | 182.8 | 193.4 |
+| 0.75 | 21.375 | 440.9 | 440.9 | 0.555 | a1, s9_1 | 548.2 | 182.5 | 193.4 |
+| 0.9 | 25.65 | 462.5 | 462.5 | 0.590 | a1, s9_1 | 537.1 | 182.3 | 193.3 |
+| 1 | 28.5 | 477.5 | 477.5 | 0.617 | a1, s9_1 | 529.9 | 182.1 | 193.2 |
+| 1.5 | 42.75 | 558.3 | 558.3 | 0.805 | a1, s9_1 | 495.8 | 181.1 | 192.9 |
+| 2 | 57 | 656.1 | 656.1 | 0.961 | a1, y9 | 468.0 | 180.1 | 192.8 |
 
-Chain of opl_a22oi_1 at ss (1.08 V, 125 C), target separation 46.6 ps:
+Chain of opl_a22oi_1 at ss (1.08 V, 125 C), target separation 46.7 ps:
 
 | multiple | separation (ps) | delay (ps) | stage 10 first (ps) | floor (V) | floor set by | energy VDD (fJ) | energy CLK (fJ) | precharge (ps) |
 |---------:|----------------:|-----------:|--------------------:|----------:|--------------|----------------:|----------------:|---------------:|
-| 0 | 0 | 443.2 | 443.2 | 0.485 | a2_b2, y9 | 425.2 | 141.2 | 247.0 |
-| 0.25 | 11.65 | 525.0 | 525.0 | 0.491 | a2_b2, y9 | 411.1 | 140.8 | 247.0 |
-| 0.5 | 23.3 | 584.1 | 584.1 | 0.511 | a2_b2, y9 | 397.2 | 140.5 | 246.9 |
-| 0.75 | 34.95 | 640.0 | 640.0 | 0.568 | a2_b2, y9 | 383.7 | 140.2 | 246.6 |
-| 0.9 | 41.94 | 674.3 | 674.3 | 0.630 | a2_b2, y9 | 375.8 | 140.0 | 246.5 |
-| 1 | 46.6 | 698.1 | 698.1 | 0.657 | a1, y9 | 370.7 | 139.9 | 246.6 |
-| 1.5 | 69.9 | 835.9 | 835.9 | 0.822 | a1, y9 | 347.1 | 139.0 | 246.6 |
-| 2 | 93.2 | 1021.5 | 1021.5 | 0.907 | a2_b2, y9 | 336.1 | 138.6 | 246.3 |
+| 0 | 0 | 574.7 | 574.7 | 0.427 | a1, s9_1 | 478.0 | 141.9 | 297.3 |
+| 0.25 | 11.675 | 637.1 | 637.1 | 0.437 | a1, s9_1 | 465.2 | 141.5 | 297.4 |
+| 0.5 | 23.35 | 692.9 | 692.9 | 0.457 | a1, s9_1 | 451.2 | 141.3 | 297.5 |
+| 0.75 | 35.025 | 747.8 | 747.8 | 0.492 | a1, s9_1 | 437.5 | 141.0 | 297.5 |
+| 0.9 | 42.03 | 781.0 | 781.0 | 0.522 | a1, s9_1 | 429.4 | 140.8 | 297.4 |
+| 1 | 46.7 | 803.7 | 803.7 | 0.547 | a1, s9_1 | 424.0 | 140.7 | 297.3 |
+| 1.5 | 70.05 | 925.8 | 925.8 | 0.718 | a1, s9_1 | 397.5 | 139.9 | 297.1 |
+| 2 | 93.4 | 1078.5 | 1078.5 | 0.870 | a1, y9 | 374.9 | 139.1 | 297.0 |
 
-At the separations of cells/sizes.toml every floor holds 0.6 V, and the lowest is that of opl_nor3_1 at ss, 0.618 V. Below them the floor falls under 0.6 V first for opl_nor3_1, with all three inputs falling: up to 0.75 of the tt separation (0.584 V at 21.375 ps) and up to 0.9 of the ss one (0.582 V at 41.94 ps). opl_a22oi_1 falls under it up to 0.5 at tt (0.564 V) and 0.75 at ss (0.568 V), with A2 and B2 falling. opl_inv_1 and opl_nand2_1 fall under it only at ss, up to 0.5 of the separation (0.589 and 0.582 V at 23.3 ps), and at tt they keep 0.614 and 0.620 V even at zero separation. Every floor lies at stage 9. Row glitch_nor3_ss_short runs opl_nor3_1 at 0.9 of the ss separation too, with its clocks high 41.9 ps longer than here, and `signoff run signoff/opl.toml --only spec` gave it the same 0.582 V, so it stands on signoff/pending.
+Failed points:
 
-The delay differs from stage 10's first crossing only for opl_nor3_1 at zero separation, 291.3 against 181.6 ps at tt and 501.2 against 318.8 ps at ss. There stage 9 of pattern a dips through half VDD while stage 8 still holds its precharge, and its recovery after stage 8 falls is the last edge of the chain. opl_nor3_1 is therefore slower at zero separation than at 0.25 of it (262.3 ps at tt, 449.1 ps at ss). From 0.25 of the separation upward every delay grows, by 6.9 to 8.5 ps for each ps between 1 and 2 times, near the 9 ps of a chain that waits for every clock from CLK1 to CLK10. The chains are therefore mostly clock-limited at today's separations, and slower than at zero separation (351.7 against 246.8 ps for opl_inv_1 at tt). The paper finds its least delay near a separation of one gate delay (Output Prediction Logic, section II), while here it lies at zero or 0.25 of the separation.
+- opl_nor3_1 at ss and 0 ps: opl_nor3_1 pattern a_b_c at 0 ps: stage 9 is at 0.953 V when CLK1 falls, not within 0.108 V of 1.08 V
 
-At the separations of cells/sizes.toml the cells take the same order at both corners. By delay, from fastest, they are opl_inv_1, opl_nor3_1, opl_nand2_1 and opl_a22oi_1 (351.7 to 418.2 ps at tt). By floor, from lowest, they are opl_nor3_1, opl_a22oi_1, opl_nand2_1 and opl_inv_1 (0.669 to 0.858 V at tt). By energy from VDD, from least, they are opl_inv_1, opl_nand2_1, opl_nor3_1 and opl_a22oi_1 (296.1 to 463.0 fJ at tt), and it falls as the separation grows. The clock energy is 175.5 to 188.5 fJ at tt and 135.7 to 145.2 fJ at ss for every cell and separation. The precharge time hardly moves with separation: about 111 ps for opl_inv_1, 125 ps for opl_nand2_1 and 160 ps for opl_nor3_1 and opl_a22oi_1 at tt, and 171, 193 and 247 ps at ss.
+With the wire, four of the eight decks miss 0.6 V at their own separation: opl_nand2_1 at both corners (0.572 V at tt, 0.498 V at ss), opl_a22oi_1 at ss (0.547 V) and opl_inv_1 at ss (0.597 V). opl_inv_1 at tt holds 0.6 V down to 0.9 of its separation (0.616 V) and falls under it at 0.75 (0.550 V). opl_nor3_1 holds it down to 0.9 at tt (0.660 V) and at its ss separation (0.641 V), but not at 0.9 of the ss one (0.594 V). opl_a22oi_1 holds 0.617 V at the tt separation and falls under 0.6 V at 0.9 of it (0.590 V). Up to each deck's separation every floor lies at a side copy of stage 9 (s9_1), which carries one pin and no wire while the stage 8 output that drives it falls later under its wire. At twice the separation every floor lies at stage 9 of the main path (y9).
+
+The table below compares the figures at each deck's own separation without and with the wire. Those without it are from chain.run with cwire = 0 on the same netlists, and those with it from `signoff sim signoff/opl.toml chain_SHORT_CORNER`, which agrees with the tables above. The wire lowers the floors of opl_inv_1 and opl_nand2_1 by 182 to 188 mV and those of opl_a22oi_1 by 112 and 114 mV. It raises those of opl_nor3_1 by 19 and 38 mV, because their floor lay at y9 of the pattern with all three inputs falling, a node that now carries the wire itself, and a side copy of pattern a now sets it. The delays grow by 43 to 112 ps.
+
+| bench          | floor (V), no wire / wire | delay (ps), no wire / wire |
+|----------------|---------------------------|----------------------------|
+| chain_inv_tt   | 0.860 / 0.671             | 350.4 / 394.8              |
+| chain_inv_ss   | 0.781 / 0.597             | 576.4 / 656.0              |
+| chain_nand2_tt | 0.758 / 0.572             | 404.9 / 467.8              |
+| chain_nand2_ss | 0.680 / 0.498             | 673.3 / 785.0              |
+| chain_nor3_tt  | 0.673 / 0.711             | 383.0 / 425.9              |
+| chain_nor3_ss  | 0.622 / 0.641             | 632.4 / 708.0              |
+| chain_a22oi_tt | 0.731 / 0.617             | 417.0 / 477.5              |
+| chain_a22oi_ss | 0.658 / 0.547             | 696.5 / 803.7              |
+
+The delay differs from stage 10's first crossing only for opl_nor3_1 at zero separation at tt, 321.9 against 225.9 ps. There stage 9 of pattern a dips through half VDD while stage 8 still holds its precharge, and its recovery after stage 8 falls is the last edge of the chain. opl_nor3_1 is therefore slower at zero separation than at 0.25 of it (306.2 ps). At ss and zero separation, stage 9 of the pattern with all three inputs falling is still at 0.953 V when CLK1 falls, further than SETTLED from VDD, so that point fails. From 0.25 of the separation upward every delay grows, by 5.9 to 7.5 ps for each ps between 1 and 2 times, below the 9 ps of a chain that waits for every clock from CLK1 to CLK10. The chains are mostly clock-limited at today's separations, and slower than at zero separation (394.8 against 308.9 ps for opl_inv_1 at tt). The paper finds its least delay near a separation of one gate delay (Output Prediction Logic, section II), while here it lies at zero or 0.25 of the separation.
+
+At the separations of cells/sizes.toml the cells take the same order at both corners. By delay, from fastest, they are opl_inv_1, opl_nor3_1, opl_nand2_1 and opl_a22oi_1 (394.8 to 477.5 ps at tt). By floor, from lowest, they are opl_nand2_1, opl_a22oi_1, opl_inv_1 and opl_nor3_1 (0.572 to 0.711 V at tt). By energy from VDD, from least, they are opl_inv_1, opl_nand2_1, opl_nor3_1 and opl_a22oi_1 (358.0 to 529.9 fJ at tt), and it falls as the separation grows. The clock energy is 176.2 to 189.4 fJ at tt and 136.3 to 145.4 fJ at ss for every cell and separation. The precharge time hardly moves with separation. It is about 138 ps for opl_inv_1, 152 ps for opl_nand2_1 and 193 ps for opl_nor3_1 and opl_a22oi_1 at tt, and 212, 234 and 297 ps at ss.

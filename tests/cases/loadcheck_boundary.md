@@ -1,12 +1,12 @@
 # Phase loads of the routed block
 
-Test case: CLK1 and CLK6 are exactly 10% above their sizing loads and CLK3 exactly 10% below.
+Test case: CLK1 at 65.70 fF puts gap12 exactly on 0.9 of the separation, and CLK6 at 67.70 fF puts gap56 exactly on 1.1, with tests/cases/loadcheck_sensitivity.toml.
 
 | phase | CLK pins | wire (fF) | pins (fF) | load (fF) |
 |-------|---------:|----------:|----------:|----------:|
-| CLK1  |       16 |     17.20 |     48.80 |     66.00 |
+| CLK1  |       16 |     16.90 |     48.80 |     65.70 |
 | CLK2  |       16 |     11.20 |     48.80 |     60.00 |
-| CLK3  |       16 |      5.20 |     48.80 |     54.00 |
+| CLK3  |       16 |     11.20 |     48.80 |     60.00 |
 | CLK4  |       16 |     11.20 |     48.80 |     60.00 |
 | CLK5  |       16 |     11.20 |     48.80 |     60.00 |
-| CLK6  |       16 |     19.40 |     48.80 |     68.20 |
+| CLK6  |       16 |     18.90 |     48.80 |     67.70 |

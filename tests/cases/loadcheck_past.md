@@ -1,12 +1,12 @@
 # Phase loads of the routed block
 
-Test case: CLK2 is 0.01 fF past 10% above its sizing load and CLK5 0.01 fF past 10% below it.
+Test case: CLK1 at 65.71 fF puts gap12 0.005 ps past 0.9 of the separation, and CLK6 at 67.71 fF puts gap56 0.005 ps past 1.1, with tests/cases/loadcheck_sensitivity.toml.
 
 | phase | CLK pins | wire (fF) | pins (fF) | load (fF) |
 |-------|---------:|----------:|----------:|----------:|
-| CLK1  |       16 |     11.20 |     48.80 |     60.00 |
-| CLK2  |       16 |     17.21 |     48.80 |     66.01 |
+| CLK1  |       16 |     16.91 |     48.80 |     65.71 |
+| CLK2  |       16 |     11.20 |     48.80 |     60.00 |
 | CLK3  |       16 |     11.20 |     48.80 |     60.00 |
 | CLK4  |       16 |     11.20 |     48.80 |     60.00 |
-| CLK5  |       16 |      5.19 |     48.80 |     53.99 |
-| CLK6  |       16 |     13.20 |     48.80 |     62.00 |
+| CLK5  |       16 |     11.20 |     48.80 |     60.00 |
+| CLK6  |       16 |     18.91 |     48.80 |     67.71 |

@@ -54,6 +54,41 @@ def test_two_phases_by_hand(name):
     assert [row.load_ff for row in rows] == pytest.approx([21.65, 13.35], abs=1e-12)
 
 
+# ---- each pin at its own cell's charge -----------------------------------
+
+# (output falls, output stays high) of each cell on CLK1 of phaseload_two.spef
+OWN = {"opl_inv_1": (3.0, 2.0), "opl_nand2_1": (2.5, 3.5), "opl_nor3_1": (4.0, 1.0)}
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["as-given", "states-swapped"])
+def test_each_pin_counts_at_its_cells_mean_with_the_state_bounds(swap):
+    caps = {cell: pair[::-1] if swap else pair for cell, pair in OWN.items()}
+    row, = phaseload.phase_loads(phaseload.read_spef(TWO), ("CLK1",), "phasegen", caps)
+    # means 2.5 + 3.0 + 2.5 = 8.0; lower values 2.0 + 2.5 + 1.0 = 5.5; higher 3.0 + 3.5 + 4.0
+    assert row.pins == 3
+    assert row.pin_ff == pytest.approx(8.0)
+    assert (row.least_ff, row.greatest_ff) == pytest.approx((5.5, 10.5))
+    assert row.load_ff == pytest.approx(12.5 + 8.0)
+
+
+def test_pin_of_a_cell_with_no_charge_fails():
+    caps = {cell: pair for cell, pair in OWN.items() if cell != "opl_nand2_1"}
+    with pytest.raises(PhaseLoadError, match="no CLK pin capacitance for opl_nand2_1 on CLK1"):
+        phaseload.phase_loads(phaseload.read_spef(TWO), ("CLK1",), "phasegen", caps)
+
+
+def test_pin_whose_cell_the_spef_does_not_give_fails(tmp_path):
+    path = variant(tmp_path, "*I *6:CLK I *D opl_nand2_1", "*I *6:CLK I")
+    with pytest.raises(PhaseLoadError, match=r"no CLK pin capacitance for u2 \(no \*D cell\)"):
+        phaseload.phase_loads(phaseload.read_spef(path), ("CLK1",), "phasegen", OWN)
+
+
+def test_cell_missing_after_its_d_fails(tmp_path):
+    path = variant(tmp_path, "*I *6:CLK I *D opl_nand2_1", "*I *6:CLK I *D")
+    with pytest.raises(PhaseLoadError, match=r"\*D without a cell in the \*CONN of CLK1"):
+        phaseload.read_spef(path)
+
+
 def test_phase_order_follows_the_request():
     rows = phaseload.phase_loads(phaseload.read_spef(TWO), ("CLK2", "CLK1"), "phasegen", PIN_CAP)
     assert [row.phase for row in rows] == ["CLK2", "CLK1"]

@@ -464,8 +464,8 @@ bench of the routed block (``signoff sim signoff/opl.toml block``).
        gives each phase at the mean and over the data states. The generator
        is sized for the mean, 2.6748 fF a pin at tt.
      - Row clk_pins holds a fresh run within 2% of the table, and
-       test_clkpin.py compares the charge of opl_inv_1 with gate, overlap
-       and Miller charge by hand. After the new sizing CLK3 to CLK4 is 0.750
+       test_clkpin.py compares the charge of opl_inv_1 with its gate, overlap
+       and Miller charge from the kit's model parameters. After the new sizing CLK3 to CLK4 is 0.750
        of the separation at tt and 0.668 at ss in the routed block, and the
        phases still rise 3.6 to 9.5 ps early at tt. That remainder is not
        explained yet, and the rows block_gap34, block_gap45 and block_gap56

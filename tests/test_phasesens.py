@@ -74,7 +74,7 @@ def test_tolerance_takes_the_gap_that_moves_most(first, second):
     matrix[2][0] = first
     matrix[4][1] = second
     loads = [60.0] * 6
-    # gap 2-3: |0 - 0.5| on CLK2 ... worst of the gaps, by hand:
+    # sum of each gap's coefficients, in magnitude:
     # gap12: 0.5 + 0.5 = 1.0; gap23: first + 0.5 + 0.5; gap34: first + 0.5 + 0.5;
     # gap45: second + 0.5 + 0.5; gap56: second + 0.5 + 0.5 (each x 60 fF)
     worst = (max(first, second) + 1.0) * 60.0

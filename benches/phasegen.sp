@@ -8,12 +8,18 @@ opl_phasegen separation bench
 
 * ---- cell and supply ------------------------------------------------------
 
-Xdut  clk1 clk2 clk3 clk4 clk5 clk6 clk vdd 0  opl_phasegen
-VDD   vdd  0  {vdd}
+Xdut    clk1 clk2 clk3 clk4 clk5 clk6 clk vdd 0  opl_phasegen
+CLOAD1  clk1 0 {cload1}
+CLOAD2  clk2 0 {cload2}
+CLOAD3  clk3 0 {cload3}
+CLOAD4  clk4 0 {cload4}
+CLOAD5  clk5 0 {cload5}
+CLOAD6  clk6 0 {cload6}
+VDD     vdd  0 {vdd}
 
 * ---- stimulus -------------------------------------------------------------
 
-VCLK  clk  0  PULSE(0 {vdd} 200p 30p 30p 1170p 2400p)
+VCLK    clk  0  PULSE(0 {vdd} 200p 30p 30p 1170p 2400p)
 
 * ---- waveforms for the post script ----------------------------------------
 

@@ -40,7 +40,8 @@ def read_plan(path):
         raise BenchError(f"plan {path} not found; write it with {blockdeck.GENERATOR}")
     except (json.JSONDecodeError, UnicodeDecodeError) as err:
         raise BenchError(f"plan {path} is not JSON ({err})")
-    keys = ("phases", "reference", "outputs", "chains", "evaluations", "level", "slew")
+    keys = ("generator_clk", "phases", "reference", "reference_clk", "outputs", "chains",
+            "evaluations", "level", "slew")
     missing = [key for key in keys if key not in plan]
     if missing:
         raise BenchError(f"plan {path} lacks {', '.join(missing)}")
@@ -175,10 +176,10 @@ def floors_by_chain(plan, values):
     return lowest
 
 
-def phase_times(plan, values, prefix):
-    """Per evaluation, each phase's rise behind CLK's, in s."""
+def phase_times(plan, values, prefix, clock="clk"):
+    """Per evaluation, each phase's rise behind its generator's CLK, in s."""
     count = len(plan["phases"])
-    return [[values[f"{prefix}{k}_{suffix(e)}"] - values[f"clk_{suffix(e)}"]
+    return [[values[f"{prefix}{k}_{suffix(e)}"] - values[f"{clock}_{suffix(e)}"]
              for k in range(1, count + 1)] for e in plan["evaluations"]]
 
 
@@ -270,7 +271,7 @@ def report(plan, text, corner, vdd, target_ps, constraint):
         lines.append(f"ratio{name} = {ratio:.4f}")
     mean = [sum(column) / len(column) * 1e12 for column in zip(*routed)]
     lines += [f"rise{k}_ps = {value:.2f}" for k, value in enumerate(mean, 1)]
-    reference = phase_times(plan, values, "ref")
+    reference = phase_times(plan, values, "ref", "refclk")
     lines.append(f"phase_error_ps = {delay_error(routed, reference) * 1e12:.2f}")
     shift = [sum(a - b for a, b in zip(column, ref)) / len(column) * 1e12
              for column, ref in zip(zip(*routed), zip(*reference))]

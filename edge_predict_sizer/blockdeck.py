@@ -22,7 +22,10 @@ SUPPLIES   = {"VDD": "vdd", "VSS": "0"}
 # ---- stimulus and run ------------------------------------------------------
 
 PERIOD_NS     = 10.0        # the Icarus bench's period
-CLK_EDGE_NS   = 0.030       # 0 to 100%, as the phase bench
+CLK_EDGE_NS   = 0.030       # 0 to 100% at the clock buffer's input, as the phase benches
+CLK_DRIVER    = "sg13g2_buf_8"
+CLK_WIRE_FF   = 10          # between the clock buffer and the block's CLK port
+CLK_INVERTER  = "sg13g2_inv_2"  # the block's clock_inv, beside the reference generator
 INPUT_EDGE_NS = 0.030
 RESET_CYCLES  = 2           # falling edges with RESET_B low
 RUNS          = 10          # values launched into each chain
@@ -323,10 +326,38 @@ def _pwl(points):
     return " ".join(f"{t:.4f}n {level}" for t, level in points)
 
 
+SOURCE = "clk_source"            # the ramp at the clock buffers' inputs
+
+
+def kit_instance(name, cell, order, pins):
+    """Instance line of a kit cell, its pins named in pins and its supplies joined."""
+    words = []
+    for pin in order:
+        if pin in SUPPLIES:
+            words.append(SUPPLIES[pin])
+        elif pin in pins:
+            words.append(pins[pin])
+        else:
+            raise DeckError(f"{cell} has a pin {pin} that {name} does not join")
+    return f"{name} {' '.join(words)} {cell}"
+
+
+def clock_driver(prefix, node, orders, inverter=False):
+    """The kit buffer that drives node from the source, with its wire, and where asked the
+    block's clock inverter on node as well."""
+    lines = [kit_instance(f"X{prefix}BUF", CLK_DRIVER, orders[CLK_DRIVER],
+                          {"A": SOURCE, "X": node}),
+             f"C{prefix}WIRE {node} 0 {CLK_WIRE_FF}f"]
+    if inverter:
+        lines.append(kit_instance(f"X{prefix}INV", CLK_INVERTER, orders[CLK_INVERTER],
+                                  {"A": node, "Y": f"{node}_b"}))
+    return lines
+
+
 def stimulus(tags):
     """CLK, RESET_B and D sources on the block's port nodes."""
     low = PERIOD_NS / 2 - CLK_EDGE_NS
-    lines = [f"VCLK clk 0 PULSE(0 {{vdd}} {PERIOD_NS / 2 - CLK_EDGE_NS / 2:.4f}n "
+    lines = [f"VCLK {SOURCE} 0 PULSE(0 {{vdd}} {PERIOD_NS / 2 - CLK_EDGE_NS / 2:.4f}n "
              f"{CLK_EDGE_NS}n {CLK_EDGE_NS}n {low:.4f}n {PERIOD_NS}n)"]
     release = release_ns()
     lines.append(f"VRESET reset_b 0 PWL({_pwl([(0, '0'), (release, '0')])} "
@@ -382,7 +413,8 @@ def measures(plan):
         e = evaluation["index"]
         rise, fall = clk_rise_ns(e), clk_fall_ns(e)
         suffix = f"e{e:02d}"
-        when(f"clk_{suffix}", "clk", half, "rise=1", rise - 1, fall)
+        when(f"clk_{suffix}", plan["generator_clk"], half, "rise=1", rise - 1, fall)
+        when(f"refclk_{suffix}", plan["reference_clk"], half, "rise=1", rise - 1, fall)
         for k, node in enumerate(plan["phases"], 1):
             when(f"rise{k}_{suffix}", node, half, "rise=1", rise - 1, fall)
         for k, node in enumerate(plan["reference"], 1):
@@ -434,7 +466,8 @@ def write(folder, netlist_path, spef_path, loads_path, schematics=SCHEMATICS):
     kit_cells = sorted({i.cell for i in kept if not i.cell.startswith("opl_")})
     orders = {cell: subckt_ports(Path(schematics) / f"{cell}.spice", cell)
               for cell in library}
-    orders.update({cell: subckt_ports(kit_spice, cell) for cell in kit_cells})
+    orders.update({cell: subckt_ports(kit_spice, cell)
+                   for cell in {*kit_cells, CLK_DRIVER, CLK_INVERTER}})
 
     # ports and nets
     for port in ports:
@@ -475,6 +508,7 @@ def write(folder, netlist_path, spef_path, loads_path, schematics=SCHEMATICS):
         raise DeckError(f"the block holds {len(generator)} {phasegen.NAME}, not one")
     phases = [pin_node(nets, nodes, generator[0].name, f"CLK{k}", generator[0].pins[f"CLK{k}"])
               for k in range(1, phasegen.PHASES + 1)]
+    generator_clk = pin_node(nets, nodes, generator[0].name, "CLK", generator[0].pins["CLK"])
     for evaluation in evaluations:
         evaluation["high"] = sorted(name for name, (tag, k) in stage.items()
                                     if evaluation["stages"][tag][k - 1] == 1)
@@ -500,15 +534,17 @@ def write(folder, netlist_path, spef_path, loads_path, schematics=SCHEMATICS):
     reference = [f"ref_clk{k}" for k in range(1, phasegen.PHASES + 1)]
     ref_order = orders[phasegen.NAME]
     ref_nodes = {f"CLK{k}": reference[k - 1] for k in range(1, phasegen.PHASES + 1)}
-    ref_nodes.update(CLK="clk", VDD="vdd", VSS="0")
+    ref_nodes.update(CLK="ref_clk", VDD="vdd", VSS="0")
     reference_lines = [f"Xreference {' '.join(ref_nodes[pin] for pin in ref_order)} "
-                       f"{phasegen.NAME}"]
+                       f"{phasegen.NAME}", *clock_driver("REF", "ref_clk", orders, True)]
     reference_lines += [f"CREF{k} {reference[k - 1]} 0 {by_phase[f'CLK{k}'].load_ff}f"
                         for k in range(1, phasegen.PHASES + 1)]
 
     plan = {"generator": GENERATOR, "netlist": str(netlist_path), "spef": str(spef_path),
             "period_ns": PERIOD_NS, "level": LEVEL, "slew": [SLEW_LOW, SLEW_HIGH],
-            "phases": phases, "reference": reference, "outputs": outputs,
+            "generator_clk": generator_clk, "phases": phases, "reference": reference,
+            "reference_clk": "ref_clk",
+            "outputs": outputs,
             "stages": {name: list(value) for name, value in stage.items()},
             "chains": chain_nodes, "evaluations": evaluations}
     meas, saved = measures(plan)
@@ -524,6 +560,10 @@ def write(folder, netlist_path, spef_path, loads_path, schematics=SCHEMATICS):
         f"* {len(kept)} cells: {', '.join(library + kit_cells)}; {fillers} filler cells left out.",
         "* The deck holds no cell netlist. signoff supplies every cell, the kit's too, as its own",
         "* extraction with capacitance. The supplies are ideal, with no grid resistance.",
+        f"* CLK comes from {CLK_DRIVER} through {CLK_WIRE_FF} fF, its input a "
+        f"{CLK_EDGE_NS * 1e3:g} ps ramp; the reference",
+        f"* generator has a driver of its own with {CLK_INVERTER} on its CLK, as the block's "
+        "clock_inv.",
         f"* Open pins, one node each: {opened or 'none'}.",
     ]
     text = "\n".join(
@@ -533,6 +573,7 @@ def write(folder, netlist_path, spef_path, loads_path, schematics=SCHEMATICS):
            "", "* ---- phase generator at the load table's loads, for comparison",
            *reference_lines,
            "", "* ---- supply and stimulus", "VDD vdd 0 {vdd}", *stimulus(tags),
+           *clock_driver("CLK", "clk", orders),
            "", "* ---- time steps", step_source(), f".option trtol={TRTOL}",
            "", ".control", "set num_threads = 1",
            f".save {' '.join(f'v({node})' for node in saved)}".removeprefix("."),

@@ -288,11 +288,11 @@ class PhaseGen(Drawn):
 
 
 def loads_include(params):
-    """SPICE lines that hang each phase's load on the bench's phase nets."""
+    """SPICE parameters cload1 to cload6, the load of each phase, for the phase benches."""
     lines = [f"* Phase loads of {NAME}, written by edge_predict_sizer.views from the sizes file.",
              f"* Each is its CLK pins times {params.pin_cap_ff:g} fF plus its net."]
     for k, load in enumerate(params.loads_ff, 1):
-        lines.append(f"CLOAD{k} clk{k} 0 {load:g}f")
+        lines.append(f".param cload{k} = {load:g}f")
     return "\n".join(lines) + "\n"
 
 

@@ -19,6 +19,7 @@ VDD      = 1.2
 TARGET   = 25.0         # ps, gap of the made-up phases
 TIME_LINE = "Total analysis time (seconds) = 12.5"
 STAGES   = 6
+REF_CLK_LATE = 5e-12    # the reference generator's CLK after the block's
 
 
 # ---- made-up plan and run -------------------------------------------------
@@ -35,8 +36,10 @@ def make_plan(launched):
             "high": [f"inv_s{k}" for k in range(1, STAGES + 1) if stages[k - 1]]})
     return {"generator": blockdeck.GENERATOR, "period_ns": 10.0, "level": 0.5,
             "slew": [0.2, 0.8],
+            "generator_clk": "phasegen__clk",
             "phases": [f"phasegen__clk{k}" for k in range(1, STAGES + 1)],
             "reference": [f"ref_clk{k}" for k in range(1, STAGES + 1)],
+            "reference_clk": "ref_clk",
             "outputs": outputs,
             "stages": {name: ["inv", k] for k, name in enumerate(outputs, 1)},
             "chains": {"inv": {"d": "inv_capture__d", "clk": "inv_capture__clk",
@@ -56,6 +59,7 @@ def run_values(plan):
         settle = edge - 1e-9
         leave = edge + 250e-12
         values[f"clk_{tail}"] = clk
+        values[f"refclk_{tail}"] = clk + REF_CLK_LATE
         for k in range(1, STAGES + 1):
             values[f"rise{k}_{tail}"] = clk + (100 + TARGET * (k - 1)) * 1e-12
             values[f"ref{k}_{tail}"] = clk + (102 + TARGET * (k - 1)) * 1e-12
@@ -138,9 +142,9 @@ def test_measure_on_a_missing_node_is_named_with_the_reason():
     ("q_inv_e01           =  0.000000e+00\n", "", "1 measures missing from ngspice's "
                                                    "output, first q_inv_e01"),
     ("q_inv_e01           =  0.000000e+00", "q_inv_e01 = 1.2.3",
-     "line 48: cannot read 'q_inv_e01 = 1.2.3' as measure q_inv_e01"),
+     "line 50: cannot read 'q_inv_e01 = 1.2.3' as measure q_inv_e01"),
     ("q_inv_e01           =  0.000000e+00", "q_inv_e01 = 0\nq_inv_e01 = 0",
-     "line 49: measure q_inv_e01 is printed twice"),
+     "line 51: measure q_inv_e01 is printed twice"),
     ("q_inv_e01           =  0.000000e+00", "q_inv_e01 = nan", "measure q_inv_e01 is nan"),
     ("q_inv_e01           =  0.000000e+00", "q_inv_e01 = inf", "measure q_inv_e01 is inf"),
     ("q_inv_e01           =  0.000000e+00", "q_inv_e01 = -inf", "measure q_inv_e01 is -inf"),
@@ -368,8 +372,9 @@ def test_post_script_prints_the_figures(tmp_path):
     assert float(figures["floor_v"]) == 1.15
     assert float(figures["ratio12"]) == pytest.approx(TARGET / target, abs=1e-4)
     assert float(figures["rise3_ps"]) == pytest.approx(150.0)
-    assert float(figures["phase_error_ps"]) == pytest.approx(2.0)
-    assert float(figures["shift4_ps"]) == pytest.approx(-2.0)
+    # each generator's phases are timed from its own CLK: 100 ps routed, 102 - 5 ps reference
+    assert float(figures["phase_error_ps"]) == pytest.approx(3.0)
+    assert float(figures["shift4_ps"]) == pytest.approx(3.0)
     assert float(figures["setup_margin_ps"]) == pytest.approx(1000.0)
     assert float(figures["hold_margin_ps"]) == pytest.approx(250.0)
     setup = kitlib.constraint(kitlib.liberty_path("tt"), "sg13g2_dfrbp_1", "D", "CLK",

@@ -106,10 +106,14 @@ def test_every_resistor_and_nonzero_grounded_cap_appears(small):
     assert "inv_s1__clk 0 " not in small
 
 
+# the reference generator, and the kit buffers on CLK with the reference's inverter
+CLOCKING = ["Xreference", "XCLKBUF", "XREFBUF", "XREFINV"]
+
+
 def test_fillers_are_left_out(small):
     names = [words[0] for words in x_lines(small)]
     assert sorted(names) == sorted(["Xclock_inv", "Xinv_capture", "Xinv_launch", "Xphasegen",
-                                    *(f"Xinv_s{k}" for k in range(1, 7)), "Xreference"])
+                                    *(f"Xinv_s{k}" for k in range(1, 7)), *CLOCKING])
     assert "fill" not in small.split("* ---- routed nets")[0].split("* ---- cells")[1]
 
 
@@ -295,7 +299,9 @@ def test_built_deck_has_every_cell_but_the_fillers(routed):
     cells = [cell for cell, _, _ in STATEMENT.findall(routed["netlist"]) if cell != "module"]
     kept = [cell for cell in cells if not re.fullmatch(r"sg13g2_(fill|decap)_\d+", cell)]
     assert len(cells) - len(kept) > 0
-    assert len(x_lines(routed["deck"])) == len(kept) + 1
+    names = [words[0] for words in x_lines(routed["deck"])]
+    assert len(names) == len(kept) + len(CLOCKING)
+    assert set(CLOCKING) <= set(names)
 
 
 def stage_levels(netlist, launched):

@@ -52,6 +52,15 @@ The phase bench (benches/phasegen.sp) hangs each phase's load on the extracted c
 | tt     | 0.993     | 1.007     | 1.010     | 0.994     | 1.002     |
 | ss     | 0.993     | 1.036     | 0.924     | 0.996     | 1.052     |
 
+The drive bench (benches/phasedrive.sp) runs four copies of the extracted cell at the same loads, each with CLK from a kit buffer (sg13g2_buf_2, buf_4, buf_8 and buf_16) through 10 fF of wire with an sg13g2_inv_2 on the net, the block's clock inverter, and every buffer's input a 30 ps ramp. Its post script, `python -m edge_predict_sizer.phasedrive`, prints each copy's five gaps over the target, the one farthest from 1, which rows gaps_buf2 to gaps_buf16 hold within 0.9 to 1.1 at tt and ss, and the 10 to 90% rise of CLK at the cell's pin. The table below gives the farthest gap of today's cell (`signoff sim signoff/opl.toml phasedrive`). Every row fails at ss and all but gaps_buf16 at tt, so they stand on signoff/pending. A slower CLK edge lengthens the lags of chains 2 and 3 more than chain 1's, because L1 is as wide as D1 and L2 and L3 are narrow, so CLK1 to CLK2 opens and CLK3 to CLK4, a buffer delay less two lags, closes.
+
+| CLK from      | CLK rise at the pin, tt | tt    | ss    |
+|---------------|-------------------------|-------|-------|
+| sg13g2_buf_16 | 32 ps                   | 0.944 | 0.858 |
+| sg13g2_buf_8  | 50 ps                   | 0.858 | 0.781 |
+| sg13g2_buf_4  | 86 ps                   | 0.645 | 0.587 |
+| sg13g2_buf_2  | 145 ps                  | 0.197 | 0.167 |
+
 The cell before this one was sized for four CLK pins and 5 fF a phase (17.2 fF). A run of `signoff sim signoff/opl.toml phasegen` on it with the bench's loads set to those of doc/phase_loads.md missed the CLK3 to CLK4 and CLK5 to CLK6 rows at both corners, with CLK4 2.98 separations after CLK3 at tt (74 ps over a 25 ps target).
 
 Mismatch spreads the gaps far more than the sizing error does. Twenty samples of the extracted cell at tt (`signoff sim signoff/opl.toml phasegen --samples 20 --corner tt`) gave standard deviations of 0.055 to 0.137 of the separation (1.6 to 3.9 ps) and single gaps from 0.72 to 1.27 of the target. The stages are not yet sized against the Monte Carlo margin, which waits for the Monte Carlo bench (signoff/pending).
@@ -94,22 +103,22 @@ The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesi
 
 The transistor-level bench of the routed block (the `block` bench of signoff/opl.toml) runs the same netlist in ngspice with real devices, the routed wires and the phases that opl_phasegen gives. `make block-route` writes its deck, build/block/bench/opl_chains.sp, with edge_predict_sizer.blockdeck from the routed netlist, the SPEF and the phase load table. Every routed net is its RC network from the SPEF (786 resistors, 793 grounded and 443 coupling capacitors), each coupling capacitor placed once although the SPEF lists it under both nets, and each instance pin is its own node of that network. The 440 filler cells are left out. The deck holds no cell netlist, because signoff supplies every cell, the kit's flip-flops, inverters and tie cells included, as its own extraction with capacitance; the kit's cell SPICE is therefore not read. The supplies are ideal, with no grid resistance. A second opl_phasegen in the same deck carries the loads of doc/phase_loads.md as lumped capacitors, the phase bench's setting, so that the routed phase delays are compared with it in the same run.
 
-CLK has the Icarus bench's 10 ns period and 30 ps edges. RESET_B is held low over the first two falling edges, and then each chain input takes ten values, two of each level and one cycle apart from chain to chain, so that each input is 0 and 1 for two cycles and toggles both ways. The run covers 13 evaluations and 52 captures. The post script, edge_predict_sizer.blockbench, reads ngspice's measures and the plan that the deck writer leaves beside the deck (which output should stay high in each evaluation, and each Q of the behavioural model), fails on a failed, missing or unreadable measure, and prints the figures below. The setup and hold times are those of sg13g2_dfrbp_1 in the kit's Liberty at the corner, interpolated at the slews of the run (edge_predict_sizer.kitlib). The table gives the figures of `signoff sim signoff/opl.toml block` on the block of this commit.
+CLK comes from sg13g2_buf_8 through 10 fF of wire, as in the drive bench, and the buffer's input has the Icarus bench's 10 ns period and 30 ps edges. The reference generator has a buffer of its own with an sg13g2_inv_2 on its CLK, and each generator's phases are timed from its own CLK pin. RESET_B is held low over the first two falling edges, and then each chain input takes ten values, two of each level and one cycle apart from chain to chain, so that each input is 0 and 1 for two cycles and toggles both ways. The run covers 13 evaluations and 52 captures. The post script, edge_predict_sizer.blockbench, reads ngspice's measures and the plan that the deck writer leaves beside the deck (which output should stay high in each evaluation, and each Q of the behavioural model), fails on a failed, missing or unreadable measure, and prints the figures below. The setup and hold times are those of sg13g2_dfrbp_1 in the kit's Liberty at the corner, interpolated at the slews of the run (edge_predict_sizer.kitlib). The table gives the figures of `signoff sim signoff/opl.toml block` on the block of this commit.
 
 | figure (row)                                                    | limit      | tt                   | ss                   |
 |-----------------------------------------------------------------|------------|----------------------|----------------------|
 | Q values that differ from the model (block_captures)            | 0          | 0                    | 0                    |
-| lowest output that should stay high (block_floor)               | 0.6 V      | 0.218 V              | 0.204 V              |
-| lowest INV, NAND2, NOR3 chain stage                             |            | 0.440, 0.412, 0.646 V | 0.381, 0.367, 0.587 V |
-| lowest INV, NAND2, NOR3 side copy                               |            | 0.599, 0.525, 0.673 V | 0.521, 0.463, 0.607 V |
-| CLK1 to CLK6 gaps over the target (block_gap12 to block_gap56)  | 0.9 to 1.1 | 1.053, 1.004, 0.750, 1.095, 1.088 | 1.029, 1.029, 0.668, 1.105, 1.118 |
-| routed phase delays against the lumped loads (block_phase_delays) | 5 ps     | 11.4 ps              | 19.6 ps (no row)     |
-| capture edge less settle, and setup time (block_setup)          | slack 0    | 4722.0, 147.0 ps     | 4541.4, 257.9 ps     |
-| precharge less capture edge, and hold time (block_hold)         | slack 0    | 192.7, -52.4 ps      | 307.4, -87.8 ps      |
-| CLK1's fall to a new launched value (block_launch)              | 0          | 207.4 ps             | 334.4 ps             |
-| ngspice analysis time on the wall clock (block_time)            | 900 s      | 308 s                | 308 s                |
+| lowest output that should stay high (block_floor)               | 0.6 V      | 0.213 V              | 0.199 V              |
+| lowest INV, NAND2, NOR3 chain stage                             |            | 0.433, 0.401, 0.623 V | 0.374, 0.357, 0.564 V |
+| lowest INV, NAND2, NOR3 side copy                               |            | 0.583, 0.519, 0.654 V | 0.507, 0.457, 0.587 V |
+| CLK1 to CLK6 gaps over the target (block_gap12 to block_gap56)  | 0.9 to 1.1 | 1.207, 1.035, 0.565, 1.251, 1.119 | 1.163, 1.067, 0.495, 1.245, 1.155 |
+| routed phase delays against the lumped loads (block_phase_delays) | 5 ps     | 12.0 ps              | 19.7 ps (no row)     |
+| capture edge less settle, and setup time (block_setup)          | slack 0    | 4725.4, 144.0 ps     | 4546.8, 251.5 ps     |
+| precharge less capture edge, and hold time (block_hold)         | slack 0    | 193.4, -52.3 ps      | 308.7, -87.2 ps      |
+| CLK1's fall to a new launched value (block_launch)              | 0          | 209.3 ps             | 337.9 ps             |
+| ngspice analysis time on the wall clock (block_time)            | 900 s      | 201 s                | 204 s                |
 
-Each gap is the one farthest from the target over the 13 evaluations, because the pins draw a different charge in each data state. Every phase rises earlier in the block than on the generator with lumped loads, CLK1 to CLK3 by 3.6 to 5.0 ps and CLK4 to CLK6 by 5.7 to 9.5 ps at tt. Before the generator was sized for the mean pin charge, with every pin at 3.05 fF, they rose 6.6 to 8.0 ps and 14.9 to 17.1 ps early and CLK3 to CLK4 came to 0.573 of the separation at tt, so the mean pin accounts for about half of the shift and the rest is not explained yet. The floor, gap and phase-delay rows fail and stand on signoff/pending. The lowest outputs belong to the A22OI chain, where the short CLK3 to CLK4 gap lets stage 4 evaluate before stage 3 has fallen. The capture_on_rising_clk fault clocks the capture flip-flops from CLK and makes 24 of the 52 captures wrong at each corner.
+Each gap is the one farthest from the target over the 13 evaluations, because the pins draw a different charge in each data state. Every phase rises earlier in the block than on the generator with lumped loads, CLK1 to CLK3 by 3.4 to 5.7 ps and CLK4 to CLK6 by 5.5 to 10.1 ps at tt. Behind sg13g2_buf_8 the block's gaps follow the slower CLK edge as the drive bench's do, and CLK1 to CLK2 joins the failing rows. The floor, gap and phase-delay rows fail and stand on signoff/pending. The lowest outputs belong to the A22OI chain, where the short CLK3 to CLK4 gap lets stage 4 evaluate before stage 3 has fallen. The capture_on_rising_clk fault clocks the capture flip-flops from CLK and makes 24 of the 52 captures wrong at each corner.
 
 The deck takes a time point every 25 ps while the block switches, for 1.2 ns after each rising CLK edge and 0.8 ns after each falling one, through the corners of a source that drives nothing, and ngspice cuts its step to a tenth of that spacing after each corner. Elsewhere the step grows to 200 ps, and trtol is 1. The same deck with a 5 ps step throughout (`tran 5p`, trtol 1, 1062 s at tt) gave every floor within 7.8 mV and every measured time within 0.2 ps of it, and the lowest floor of each chain within 2 mV. With no corners and trtol 1, a largest step of 50 ps was 19.5 mV and 0.7 ps off, and one of 20 ps 13.9 mV and 0.7 ps. The times in the table were taken with other runs on the machine, and one run alone took 321 s at tt.
 

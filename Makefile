@@ -85,7 +85,9 @@ block-steps: venv block-route
 # rebuild it.
 block-route: | build/views.json
 	$(PY) -m edge_predict_sizer.cli block --out $(BLOCK_DIR)
+	PHASEGEN_CROSSING_X=$$($(PY) -m edge_predict_sizer.phaselayout build/gds/opl_phasegen.gds) && \
 	BLOCK_DIR=$(BLOCK_DIR) BLOCK_TOP=$(BLOCK_TOP) LEF_DIR=build/lef PLATFORM_DIR=$(PLATFORM_DIR) \
+	    PHASEGEN_CROSSING_X=$$PHASEGEN_CROSSING_X \
 	    $(PY) -m edge_predict_sizer.flowrun --log $(BLOCK_DIR)/flow.log -- \
 	    openroad -threads $(NUM_CORES) -no_init -exit block/flow.tcl
 	PLATFORM_DIR=$(PLATFORM_DIR) $(PY) block/merge_gds.py $(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_TOP) \

@@ -12,21 +12,23 @@ set platform $::env(PLATFORM_DIR)
 
 # ---- floorplan geometry (um) -----------------------------------------------
 
-# The core is 126 sites by 16 rows, wider than the 60 um that the platform's
-# straps need.  The margin holds the power ring of pdn.tcl.
+# The core is 134 sites by 16 rows, wider than the 60 um that the platform's
+# straps need, so that the phase generator fits right of the VDD strap.  The
+# margin holds the power ring of pdn.tcl.
 set site_w   0.48
 set row_h    3.78
 set core_x0  [expr {38 * $site_w}]
 set core_y0  [expr {5 * $row_h}]
-set core_x1  [expr {$core_x0 + 126 * $site_w}]
+set core_x1  [expr {$core_x0 + 134 * $site_w}]
 set core_y1  [expr {$core_y0 + 16 * $row_h}]
 set die_x1   [expr {$core_x1 + $core_x0}]
 set die_y1   [expr {$core_y1 + $core_y0}]
 
 # The phase generator sits under the VDD strap that pdn.tcl puts at
-# x = 69.64 um, with its CLK pin centred on the strap.  The pin's pad lies on
-# the poly line that carries CLK across the middle rail, so the strap's via
-# stack covers that crossing and the routed checks judge it.
+# x = 69.64 um, with the poly line that crosses its middle rail centred on the
+# strap, so the strap's via stack on that rail covers the crossing and the
+# routed checks judge it.  PHASEGEN_CROSSING_X is the line's x in the cell,
+# read from its GDS.
 set strap_x  69.64
 set phasegen_row 8
 
@@ -58,11 +60,9 @@ foreach lef [lsort [glob $lefs/opl_*.lef]] {
 read_verilog $out/$top.v
 link_design $top
 
-set clk_pin  [[[ord::get_db] findMaster opl_phasegen] findMTerm CLK]
-set clk_box  [$clk_pin getBBox]
 set dbu      [[ord::get_db_tech] getDbUnitsPerMicron]
-set clk_x    [expr {([$clk_box xMin] + [$clk_box xMax]) / 2.0 / $dbu}]
-set phasegen_site [expr {round(($strap_x - $core_x0 - $clk_x) / $site_w)}]
+set crossing_x $::env(PHASEGEN_CROSSING_X)
+set phasegen_site [expr {round(($strap_x - $core_x0 - $crossing_x) / $site_w)}]
 set phasegen_origin [list [expr {$core_x0 + $phasegen_site * $site_w}] \
                          [expr {$core_y0 + $phasegen_row * $row_h}]]
 

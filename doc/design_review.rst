@@ -192,7 +192,7 @@ fix column refer to edge-predict-sizer architecture.
        patches that tools/wp_faults.py writes from cells/sizes.toml, and
        each names the cell's glitch row of least margin. Since the chain
        decks carry the routed stage wire, none is caught on today's initial
-       sizes: opl_nor3_1's keeps 0.615 V on glitch_nor3_ss, and the rows
+       sizes: opl_nor3_1's keeps 0.614 V on glitch_nor3_ss, and the rows
        named by the other three fail without the fault. All four stay listed
        misses with their figures until the sizing loop and the yield rows
        exist.
@@ -214,14 +214,13 @@ fix column refer to edge-predict-sizer architecture.
      - Signals cross the middle rail in GatPoly through a gap in the tie strip
        where possible, and the routed DRC and LVS decide (sections 1.2
        and 10).
-     - Partly built (``plan:review:R13``). opl_phasegen carries CLK and CLK3
-       across its middle rail on poly lines, each through a gap in the
-       well-tie Activ, and uses no Metal2. In the routed chain block the cell
-       is placed under the VDD strap at x = 69.64 um, with its CLK pin
-       centred on the strap, so the strap's via stack on the middle rail lies
-       over the CLK crossing, and the routed DRC and LVS of ``signoff`` pass.
-       The CLK3 crossing lies 5.3 um beyond the strap's edge and is not
-       judged under one.
+     - opl_phasegen carries one net, the input stage's clock, across its
+       middle rail, on a poly line through a gap in the well-tie Activ, and
+       uses no Metal2. In the routed chain block the cell is placed under the
+       VDD strap at x = 69.64 um with that line nearest the strap's centre,
+       its x read from the cell's GDS by edge_predict_sizer.phaselayout, so
+       the strap's via stack on the middle rail lies over the crossing, and
+       the routed DRC and LVS of ``signoff`` pass.
    * - R14
      - minor
      - A band of 9 to 11 for the clock-blocked slope rejects a correct curve,
@@ -465,11 +464,11 @@ bench of the routed block (``signoff sim signoff/opl.toml block``).
        is sized for the mean, 2.6748 fF a pin at tt.
      - Row clk_pins holds a fresh run within 2% of the table, and
        test_clkpin.py compares the charge of opl_inv_1 with its gate, overlap
-       and Miller charge from the kit's model parameters. After the new sizing CLK3 to CLK4 is 0.750
-       of the separation at tt and 0.668 at ss in the routed block, and the
-       phases still rise 3.6 to 9.5 ps early at tt. That remainder is not
-       explained yet, and the rows block_gap34, block_gap45 and block_gap56
-       stand on signoff/pending.
+       and Miller charge from the kit's model parameters. With today's
+       generator and CLK from sg13g2_buf_8, CLK3 to CLK4 is 0.826 of the
+       separation at tt and 0.750 at ss in the routed block, and the phases
+       still rise 6.0 to 11.8 ps early at tt. That remainder is not
+       explained yet, and row block_gap34 stands on signoff/pending.
    * - Load check
      - serious
      - The block's loads were held within 10% of the sizing loads, while 10%
@@ -481,10 +480,10 @@ bench of the routed block (``signoff sim signoff/opl.toml block``).
        and fails past 0.9 to 1.1.
      - test_loadcheck.py holds predicted gaps just inside and just past both
        limits from either direction, and a hand check on the committed
-       table. test_phasesens.py compares the CLK4 coefficient, 0.477 ps/fF,
+       table. test_phasesens.py compares the CLK4 coefficient, 0.478 ps/fF,
        with the kit inverter's drive scaled to the output stage's pMOS
        width, 0.466 ps/fF. Over the data states the predicted gaps reach
-       0.567 to 1.418, so no gap may follow its load, and a generator with
+       0.550 to 1.429, so no gap may follow its load, and a generator with
        a chain for every phase is not built yet
        (``plan:phasegen:data_states``).
    * - Wire
@@ -504,5 +503,11 @@ bench of the routed block (``signoff sim signoff/opl.toml block``).
      - The routed block's own bench judges the floors at tt and ss. The
        sizing pilot that offsets each clock edge by a drawn gap waits for
        the sizing loop.
-     - Row block_floor: 0.218 V at tt and 0.204 V at ss today, set by the
-       A22OI chain, on signoff/pending.
+     - Row block_floor: 0.346 V at tt and 0.314 V at ss today, set by the
+       NOR3 chain, on signoff/pending.
+   * - CLK source
+     - serious
+     - Behind sg13g2_buf_8 on CLK, CLK3 to CLK4 closed to 0.78 of the
+       separation at ss.
+     - An input stage, I1 and I2, gives every L stage one clock edge.
+     - Rows gaps_buf2 to gaps_buf16 of the drive bench.

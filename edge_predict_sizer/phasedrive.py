@@ -39,7 +39,8 @@ def pin_edge(time, volts, vdd):
 
 def report(data_path, corner, vdd, sizes_path=None):
     """Figure lines of one run: for each buffer, its five gaps over the corner's target,
-    the one farthest from 1, and the rise time of CLK at the generator's pin."""
+    the one farthest from 1, the rise time of CLK at the generator's pin and CLK1's
+    delay behind that pin."""
     names = [name for tag in DRIVERS for name in waves(tag)]
     time, found = phase.read_waveforms(data_path, names)
     separation = phase.target(corner, sizes_path) * 1e-12
@@ -49,7 +50,7 @@ def report(data_path, corner, vdd, sizes_path=None):
         renamed = {"clk": found[clock], **{f"clk{k}": found[name]
                                            for k, name in enumerate(phases, 1)}}
         try:
-            _, times = phase.edges(time, renamed, vdd)
+            start, times = phase.edges(time, renamed, vdd)
             edge = pin_edge(time, found[clock], vdd)
         except phase.PhaseMeasureError as err:
             raise phase.PhaseMeasureError(f"{DRIVERS[tag]}: {err}") from None
@@ -58,6 +59,7 @@ def report(data_path, corner, vdd, sizes_path=None):
                   for name, ratio in zip(phase.gap_names(), ratios)]
         lines.append(f"farthest_{tag} = {farthest(ratios):.4f}")
         lines.append(f"pin_edge_{tag}_ps = {edge * 1e12:.2f}")
+        lines.append(f"delay1_{tag}_ps = {(times[0] - start) * 1e12:.2f}")
     return lines
 
 

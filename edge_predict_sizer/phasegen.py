@@ -16,7 +16,7 @@ CORNERS  = ("tt", "ss")
 OUTPUTS  = tuple(f"CLK{k}" for k in range(1, PHASES + 1))
 PORTS    = (*OUTPUTS, "CLK", "VDD", "VSS")
 
-ROLES      = ("L", "D", "E", "F")
+CLOCK      = "clki"     # CLK as the input stage gives it to the three L stages
 
 PARAM_KEYS = ("separation_tt_ps", "separation_ss_ps", "load_source", "pins", "pin_cap_ff",
               "net_cap_ff", "delay_tt_ps", "edge_ps", "provisional", "run", "reason", "stages")
@@ -31,16 +31,24 @@ class PhaseError(CircuitError):
 
 # ---- topology -------------------------------------------------------------
 
+def input_stage():
+    """The two inverters that give every L stage the same clock edge, whatever drives CLK."""
+    return [("I1", "CLK", "clkb"),
+            ("I2", "clkb", CLOCK)]
+
+
 def chain(k):
     """Stages of chain k, input to output: (stage, input net, output net)."""
     late = f"CLK{k + CHAINS}"
-    return [(f"L{k}", "CLK", f"a{k}"),
+    return [(f"L{k}", CLOCK, f"a{k}"),
             (f"D{k}", f"a{k}", f"CLK{k}"),
             (f"E{k}", f"CLK{k}", f"e{k}"),
             (f"F{k}", f"e{k}", late)]
 
 
-TOPOLOGY = {stage: (inp, out) for k in range(1, CHAINS + 1) for stage, inp, out in chain(k)}
+TOPOLOGY = {stage: (inp, out)
+            for stage, inp, out in [*input_stage(),
+                                    *(row for k in range(1, CHAINS + 1) for row in chain(k))]}
 STAGES   = tuple(TOPOLOGY)
 NETS     = {net for pair in TOPOLOGY.values() for net in pair}
 

@@ -2,7 +2,11 @@
 # phaselayout.py : double-height layout of opl_phasegen
 # ---------------------------------------------------------------------------
 
+import sys
 from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
 
 from . import kit, phasegen, template
 from .circuit import CircuitError
@@ -83,17 +87,17 @@ def _run(stages, anchor, flow):
 def place(cell):
     """Bottom and top rows, around the centre rail column at 0.
 
-    L1 and L3 leave the centre column to the left and to the right, so both
-    take CLK from one pad there.  Chain 2 runs leftward in the top row with
-    its first gate on the line of L1's first gate.  E3 and F3 sit to its
-    right and also run leftward, so that F3 ends on the column L2 starts from.
+    L1 and L3 leave the centre column to the left and to the right, and their
+    first gates are joined in poly there.  The top row runs the input stage
+    into chain 2, leftward, so that L2's first gate lies on the line of L1's,
+    which carries the input stage's clock across the middle rail.
     """
     chains = {k: [_stage(cell, name) for name, _, _ in phasegen.chain(k)]
               for k in range(1, phasegen.CHAINS + 1)}
-    early, late = chains[3][:2], chains[3][2:]
-    bottom = Row(False, [_run(chains[1], 0, -1), _run(early, 0, +1)])
-    start = 2 * sum(stage.fingers for stage in late)
-    top = Row(True, [_run(chains[2], 0, -1), _run(late, start, -1)])
+    lead = [_stage(cell, name) for name, _, _ in phasegen.input_stage()]
+    bottom = Row(False, [_run(chains[1], 0, -1), _run(chains[3], 0, +1)])
+    start = 2 * sum(stage.fingers for stage in lead)
+    top = Row(True, [_run(lead + chains[2], start, -1)])
     return bottom, top
 
 
@@ -225,22 +229,15 @@ def draw(cell, rules=None):
     end_cap = snap(cont / 2 + r["Cnt_c"])
     offset = pad_offset(r)
 
-    # horizontal plan in whole sites; the right margin holds the CLK3 line,
-    # Gat.b/2 inside the side, and its pad sits flush with the line's right edge
+    # horizontal plan in whole sites
     poly_half = snap(cont / 2 + r["Cnt_d"])
     side = snap(r["Act_b"] / 2 + 0.005)
     low = min(row.span[0] for row in rows)
     high = max(row.span[1] for row in rows)
-    reach = snap(end_cap + r["Gat_d"] + gate_l / 2)
-    pad_reach = snap(reach + gate_l / 2 - poly_half)
-    left = snap(side + end_cap)
-    right = snap(max(left, reach + gate_l / 2 + r["Gat_b"] / 2))
-    extent = snap(left + right + (high - low) * half)
+    margin = snap(side + end_cap)
+    extent = snap(2 * margin + (high - low) * half)
     width = template.snap_width(extent)
-
-    # Centre in the sites, rounding down so the right margin keeps its Gat.b/2.
-    grid = round(r["grid"] * 1000)
-    x0 = snap(left + round((width - extent) * 1000) // 2 // grid * grid / 1000)
+    x0 = snap(margin + (width - extent) / 2)
 
     def x(column):
         return snap(x0 + (column - low) * half)
@@ -248,11 +245,10 @@ def draw(cell, rules=None):
     d = Drawing(cell.name, width, HEIGHT)
     d.box("", "prBoundary", 0, 0, width, HEIGHT)
 
-    # CLK reaches the top row on the poly line of L1's first gate, and CLK3
-    # on a line just past the right end of both rows
+    # the input stage's clock reaches the bottom row on the poly line of
+    # L2's and L1's first gates
     crossing = x(rows[0].chains[0][0].gates[0])
-    clk3_line = snap(x(high) + reach)
-    _rails_and_ties(d, r, [crossing, clk3_line])
+    _rails_and_ties(d, r, [crossing])
     d.box("VDD", "NWell", -r["NW_e"], template.NWELL_BOTTOM, width + r["NW_e"],
           HEIGHT - template.NWELL_BOTTOM)
 
@@ -260,22 +256,28 @@ def draw(cell, rules=None):
     for h in halves:
         _half_row(h, r, half, end_cap, offset)
     bottom, top = plans
-    d.box("CLK", "GatPoly", crossing - gate_l / 2, bottom.p_top + r["Gat_c"],
+    d.box(phasegen.CLOCK, "GatPoly", crossing - gate_l / 2, bottom.p_top + r["Gat_c"],
           crossing + gate_l / 2, HEIGHT - top.p_top - r["Gat_c"])
-    _late_crossing(halves, r, clk3_line, snap(x(high) + pad_reach))
 
-    # CLK pad between L1 and L3
-    centre = x(0)
+    # L1 and L3 joined on the bottom pad row
     first = [chain[0].gates[0] for chain in rows[0].chains]
-    d.box("CLK", "GatPoly", x(min(first)) - gate_l / 2, bottom.pad_y - poly_half,
-          x(max(first)) + gate_l / 2, bottom.pad_y + poly_half)
-    d.box("CLK", "Cont", centre - cont / 2, bottom.pad_y - cont / 2, centre + cont / 2,
-          bottom.pad_y + cont / 2)
-    d.box("CLK", "Metal1", centre - PIN_W / 2, bottom.pad_y - PIN_H / 2, centre + PIN_W / 2,
-          bottom.pad_y + PIN_H / 2)
+    d.box(phasegen.CLOCK, "GatPoly", x(min(first)) - gate_l / 2, bottom.pad_y - gate_l / 2,
+          x(max(first)) + gate_l / 2, bottom.pad_y + gate_l / 2)
+
+    # CLK pin on I1's poly bar, widened away from I1's output column
+    upper = halves[1]
+    lead = rows[1].chains[0][0]
+    px = snap(x(lead.gates[0]) - lead.flow * offset)
+    pin_x0 = px - cont / 2 if lead.flow < 0 else px + cont / 2 - PIN_W
+    upper.box("CLK", "GatPoly", px - poly_half, top.pad_y - poly_half, px + poly_half,
+              top.pad_y + poly_half)
+    upper.box("CLK", "Cont", px - cont / 2, top.pad_y - cont / 2, px + cont / 2,
+              top.pad_y + cont / 2)
+    upper.box("CLK", "Metal1", pin_x0, top.pad_y - PIN_H / 2, pin_x0 + PIN_W,
+              top.pad_y + PIN_H / 2)
 
     # pin labels
-    d.label("CLK", centre, bottom.pad_y)
+    upper.label("CLK", snap(pin_x0 + PIN_W / 2), top.pad_y)
     d.label("VDD", width / 2, MIDDLE)
     for _, y in template.rails("double"):
         if y != MIDDLE:
@@ -384,7 +386,7 @@ def _half_row(h, r, half, end_cap, offset):
                 h.box(net, "Metal1", cx - cont / 2, plan.run_bot, cx + cont / 2, high_m1)
 
     # input pads, fed from the run bar of the stage before; the first stage
-    # of each chain takes CLK in poly instead
+    # of each run takes its clock in poly instead
     for chain in h.row.chains:
         for placed in chain[1:]:
             _pad(h, r, placed.stage.inp, pad_x(placed))
@@ -410,27 +412,6 @@ def _pad(h, r, net, px):
     h.box(net, "GatPoly", px - poly_half, y - poly_half, px + poly_half, y + poly_half)
     h.box(net, "Cont", px - cont / 2, y - cont / 2, px + cont / 2, y + cont / 2)
     h.box(net, "Metal1", px - cont / 2, y - cont / 2 - cap, px + cont / 2, h.plan.run_top)
-
-
-def _late_crossing(halves, r, line, pad):
-    """CLK3 from D3's run bar in the bottom row to E3's poly bar in the top row."""
-    cont, gate_l = r["Cnt_a"], kit.GATE_LENGTH
-    lower, upper = halves
-    feed, fed = lower.row.chains[1][-1], upper.row.chains[1][0]
-    net = feed.stage.out
-
-    # pad on the bottom row's pad row
-    plan = lower.plan
-    _pad(lower, r, net, pad)
-    lower.box(net, "Metal1", lower.x(max(feed.outputs)) - cont / 2, plan.run_bot,
-              pad + cont / 2, plan.run_top)
-
-    # line over the middle rail, joined to E3's gates on the pad row
-    top_pad = lower.drawing.height - upper.plan.pad_y
-    lower.box(net, "GatPoly", line - gate_l / 2, plan.pad_y, line + gate_l / 2, top_pad)
-    xs = [upper.x(g) for g in fed.gates]
-    upper.box(net, "GatPoly", min(xs) - gate_l / 2, upper.plan.pad_y - gate_l / 2,
-              line + gate_l / 2, upper.plan.pad_y + gate_l / 2)
 
 
 def _rails_and_ties(d, r, lines):
@@ -465,3 +446,53 @@ def _rails_and_ties(d, r, lines):
                   y + template.TIE_PSD_HALF)
         else:
             d.box(net, "nSD", 0, y - template.TIE_NSD_HALF, d.width, y + template.TIE_NSD_HALF)
+
+
+# ---- the crossing, for the block flow ---------------------------------------
+
+def crossing_x(gds_path):
+    """x in um of the centre of the one poly line that crosses the middle rail of the
+    drawn cell, which the block flow places under a power strap."""
+    path = Path(gds_path)
+    if not path.is_file():
+        raise LayoutError(f"{path} not found; draw {phasegen.NAME} first")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise LayoutError(f"{path} cannot be read: {err}")
+    top = layout.cell(phasegen.NAME)
+    index = layout.find_layer(*kit.LAYERS["GatPoly"])
+    if top is None or index is None:
+        raise LayoutError(f"{path} holds no {phasegen.NAME} with GatPoly")
+    band = db.Box(top.bbox().left, round((MIDDLE - 0.01) / layout.dbu), top.bbox().right,
+                  round((MIDDLE + 0.01) / layout.dbu))
+    lines = [polygon.bbox() for polygon in
+             (db.Region(top.begin_shapes_rec(index)) & db.Region(band)).merged().each()]
+    if len(lines) != 1:
+        raise LayoutError(f"{path}: {len(lines)} poly lines cross the middle rail of "
+                          f"{phasegen.NAME}, not one")
+    return round(lines[0].center().x * layout.dbu, 3)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    usage = (f"usage: python -m edge_predict_sizer.phaselayout GDS\n"
+             f"Print the x in um of the poly line that crosses the middle rail of "
+             f"{phasegen.NAME} in GDS.")
+    if argv in (["-h"], ["--help"]):
+        print(usage)
+        return 0
+    if len(argv) != 1 or argv[0].startswith("-"):
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        print(f"{crossing_x(argv[0]):.3f}")
+    except LayoutError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,6 +18,7 @@ RATIO       = 1.5       # wp over wn of every stage
 FINGER_WN   = 0.74      # widest nMOS finger: with 1.5 times that in pMOS it fills a row
 STAGE_MAX   = 4.44      # um of nMOS in one stage, six fingers
 LAG_LEAD    = 4.44      # um of nMOS in L1, the widest stage, so that L3 can lag two gaps
+INPUT       = {"I1": 1.48, "I2": 4.44}     # um of nMOS in the input stage, not tuned
 FANOUT      = 0.15      # um of F-stage nMOS per fF of phase load
 LAG_FANOUT  = 0.25      # um of D-stage nMOS per fF, more than F so that L3 can lag
 ITERATIONS  = 16
@@ -159,7 +160,7 @@ def smallest_separation(params, folder, corner="tt", shift=None):
     the buffer delay by what the drawing adds to CLK1 to CLK4.
     """
     table = output_widths(params, {name: 2 * narrowest() for name in phasegen.STAGES})
-    table.update(L1=LAG_LEAD, E1=STAGE_MAX, F1=STAGE_MAX)
+    table.update(INPUT, L1=LAG_LEAD, E1=STAGE_MAX, F1=STAGE_MAX)
     cell = phasegen.build(params, from_widths(table))
     times = simulate(cell, corner, folder)
     drawn = sum(shift[:phasegen.CHAINS]) if shift else 0.0
@@ -191,8 +192,8 @@ def size(params, folder, goals=None, log=print, check=True, shift=None):
 
     goals = goals or [target] * (phasegen.PHASES - 1)
     least = 2 * narrowest()
-    table = output_widths(params, {"L1": LAG_LEAD, "L2": LAG_LEAD / 2, "L3": LAG_LEAD / 4,
-                                   "E1": 1.0, "E2": 1.0, "E3": 1.0})
+    table = output_widths(params, {**INPUT, "L1": LAG_LEAD, "L2": LAG_LEAD / 2,
+                                   "L3": LAG_LEAD / 4, "E1": 1.0, "E2": 1.0, "E3": 1.0})
     tried = {}
     stages = from_widths(table)
     for step in range(ITERATIONS):

@@ -320,6 +320,19 @@ def test_nor3_at_no_separation_recovers_late(netlists, tmp_path):
     assert result.delays_ps["a_b_c"] >= 3 * result.firsts_ps["a_b_c"]
 
 
+@pytest.mark.xfail(strict=True, raises=chain.ChainError,
+                   reason="listed miss: with the phase edges that the phase bench gives today "
+                          "(77.6 and 62.3 ps at tt, against 77.2 and 62.4 ps in cells/sizes.toml) "
+                          "ngspice stops this run with 'Timestep too small' on vin_p1#branch as "
+                          "the clocks fall at 1.839 ns, and chain.run reports p0_y2 as not back "
+                          "at 95% of VDD rather than the aborted analysis")
+def test_nor3_at_no_separation_runs_at_the_bench_edges(netlists, tmp_path):
+    point = dataclasses.replace(chain.point("opl_nor3_1", "tt", 0),
+                                edge_ps={"rise": 77.6, "fall": 62.3})
+    result = chain.run(point, netlists["opl_nor3_1"], tmp_path / "run")
+    assert result.delays_ps["a_b_c"] >= 3 * result.firsts_ps["a_b_c"]
+
+
 # ---- runner ---------------------------------------------------------------
 
 @pytest.mark.parametrize("workers", [0, -1, 65, math.nan, math.inf, 1.5, True])

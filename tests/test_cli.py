@@ -59,7 +59,7 @@ def test_zero_fingers_stop_every_verb_before_it_runs(guarded, capsys, verb):
     assert not (guarded / "build").exists()
 
 
-STAGES = "L1, D1, E1, F1, L2, D2, E2, F2, L3, D3, E3, F3"
+STAGES = "I1, I2, L1, D1, E1, F1, L2, D2, E2, F2, L3, D3, E3, F3"
 
 
 @pytest.mark.parametrize("case, message", [

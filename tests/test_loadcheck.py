@@ -149,19 +149,19 @@ def test_load_on_a_chain_moves_its_later_phase():
 
 
 def test_committed_sensitivity_hand_check():
-    # cells/phasegen_sensitivity.toml: CLK4's rise 0.4771 ps/fF on CLK4, CLK3's 0.0000, so
-    # gap34 (CLK4 - CLK3) moves 2 x (0.4771 - 0.0) = 0.9542 ps for 2 fF more on CLK4,
-    # from 147.76 - 118.98 = 28.78 ps to 29.7342 ps
+    # cells/phasegen_sensitivity.toml: CLK4's rise 0.4781 ps/fF on CLK4, CLK3's 0.0000, so
+    # gap34 (CLK4 - CLK3) moves 2 x (0.4781 - 0.0) = 0.9562 ps for 2 fF more on CLK4,
+    # from 215.65 - 185.86 = 29.79 ps to 30.7462 ps
     params, _ = phasegen.read_params(circuit.SIZES_FILE)
     measured = loadcheck.sensitivity(REPO / phasesens.TABLE, params.loads_ff)
-    assert measured.rise_ps_per_ff[3][3] == 0.4771 and measured.rise_ps_per_ff[2][3] == 0.0
-    assert measured.rise_ps[2:4] == (118.98, 147.76)
+    assert measured.rise_ps_per_ff[3][3] == 0.4781 and measured.rise_ps_per_ff[2][3] == 0.0
+    assert measured.rise_ps[2:4] == (185.86, 215.65)
     sizing = dict(zip(phasegen.OUTPUTS, params.loads_ff))
     verdict = loadcheck.predict({**sizing, "CLK4": sizing["CLK4"] + 2.0}, sizing, measured)
     gap34 = gaps(verdict)["gap34"]
-    assert gap34.predicted_ps - gap34.base_ps == pytest.approx(2 * 0.4771)
-    assert gap34.predicted_ps == pytest.approx(29.7342)
-    assert gap34.ratio == pytest.approx(29.7342 / 28.5)
+    assert gap34.predicted_ps - gap34.base_ps == pytest.approx(2 * 0.4781)
+    assert gap34.predicted_ps == pytest.approx(30.7462)
+    assert gap34.ratio == pytest.approx(30.7462 / 28.5)
 
 
 # ---- failing tables -------------------------------------------------------

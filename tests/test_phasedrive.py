@@ -75,9 +75,11 @@ def test_ratios_and_pin_edge_against_hand_calculation(tmp_path):
     assert found["farthest_buf8"] == pytest.approx(0.8, abs=2e-4)
     assert found["farthest_buf16"] == pytest.approx(1.0, abs=2e-4)
 
-    # a straight ramp runs from 10% to 90% in 0.8 of its length
+    # a straight ramp runs from 10% to 90% in 0.8 of its length, and CLK1's 30 ps ramp
+    # from 300 ps crosses half VDD 15 ps in, CLK's from 100 ps half its length in
     for tag, edge in EDGES.items():
         assert found[f"pin_edge_{tag}_ps"] == pytest.approx(0.8 * edge * 1e12, abs=0.01)
+        assert found[f"delay1_{tag}_ps"] == pytest.approx(315 - 100 - edge * 1e12 / 2, abs=0.01)
 
 
 def test_every_driver_prints_its_figures(tmp_path):
@@ -86,7 +88,8 @@ def test_every_driver_prints_its_figures(tmp_path):
     names = list(figures(phasedrive.report(path, "ss", VDD)))
     assert names == [name for tag in phasedrive.DRIVERS
                      for name in (*(f"ratio{gap}_{tag}" for gap in phase.gap_names()),
-                                  f"farthest_{tag}", f"pin_edge_{tag}_ps")]
+                                  f"farthest_{tag}", f"pin_edge_{tag}_ps",
+                                  f"delay1_{tag}_ps")]
 
 
 @pytest.mark.parametrize("ratios, farthest", [

@@ -13,8 +13,10 @@ from lef_fixtures import box
 RULES = kit.load_rules()
 (TODAY,), _ = cells.load([phasegen.NAME])
 
-# Chain 2 is the longest here, so the top row sets the width.
+# The input stage and chain 2 reach further left than chain 1 here, and chain
+# 3 further right than the input stage.
 OTHER = {
+    "I1": (2, 0.50, 0.75), "I2": (4, 0.60, 0.90),
     "L1": (2, 0.74, 1.11), "D1": (6, 0.30, 0.45), "E1": (4, 0.52, 0.78), "F1": (6, 0.66, 0.99),
     "L2": (4, 0.40, 0.60), "D2": (6, 0.74, 1.11), "E2": (6, 0.30, 0.45), "F2": (8, 0.60, 0.90),
     "L3": (2, 0.30, 0.45), "D3": (4, 0.62, 0.93), "E3": (2, 0.38, 0.57), "F3": (4, 0.74, 1.11),
@@ -48,8 +50,15 @@ def regions(drawing, layer):
     return {net: region.merged() for net, region in nets.items()}
 
 
-def crossing(drawing, net="CLK"):
-    return next(b for b in boxes(drawing, "GatPoly", net) if b[1] < 3.78 < b[3])
+def crossings(drawing):
+    """Poly boxes across the middle rail, with their nets."""
+    return [(s[0], s[2:]) for s in drawing.shapes if s[1] == "GatPoly" and s[3] < 3.78 < s[5]]
+
+
+def crossing(drawing):
+    (net, line), = crossings(drawing)
+    assert net == phasegen.CLOCK
+    return line
 
 
 def strips(drawing):
@@ -73,9 +82,9 @@ def test_rails(drawn):
         (-0.22, 0.22, "VSS"), (3.56, 4.0, "VDD"), (7.34, 7.78, "VSS")]
 
 
-def test_ties_open_under_both_crossings(drawn):
+def test_ties_open_under_the_crossing(drawn):
     _, d = drawn
-    lines = sorted((crossing(d), crossing(d, "CLK3")))
+    line = crossing(d)
     for net, y in (("VSS", 0.0), ("VSS", 7.56)):
         assert (0, round(y - 0.15, 3), d.width, round(y + 0.15, 3)) in boxes(d, "Activ", net)
         assert any(b[0] <= 0 and b[2] >= d.width and b[1] <= y - 0.15 and b[3] >= y + 0.15
@@ -85,15 +94,13 @@ def test_ties_open_under_both_crossings(drawn):
 
     gap = RULES["Gat_d"]
     pieces = sorted(boxes(d, "Activ", "VDD"))
-    first, second = lines
-    assert pieces[:2] == [(0, 3.63, round(first[0] - gap, 3), 3.93),
-                          (round(first[2] + gap, 3), 3.63, round(second[0] - gap, 3), 3.93)]
-    assert pieces[2:] in ([], [(round(second[2] + gap, 3), 3.63, d.width, 3.93)])
+    assert pieces == [(0, 3.63, round(line[0] - gap, 3), 3.93),
+                      (round(line[2] + gap, 3), 3.63, d.width, 3.93)]
     assert any(b[0] <= 0 and b[2] >= d.width and b[1] <= 3.63 and b[3] >= 3.93
                for b in boxes(d, "nSD", "VDD"))
 
     ties = [b for b in boxes(d, "Cont", "VDD") if b[1] < 3.78 < b[3]]
-    assert len(ties) >= round(d.width / 0.48) - 4
+    assert len(ties) >= round(d.width / 0.48) - 2
     for piece in pieces:
         assert piece[2] - piece[0] >= 0.48
         held = [b for b in ties if piece[0] + RULES["Cnt_c"] <= b[0] + 1e-9
@@ -128,7 +135,8 @@ def test_metal_of_different_nets_apart(drawn):
 def test_each_net_is_one_piece_of_metal(drawn):
     _, d = drawn
     nets = regions(d, "Metal1")
-    assert set(nets) == {*phasegen.PORTS, "a1", "a2", "a3", "e1", "e2", "e3"}
+    assert set(nets) == {*phasegen.PORTS, "a1", "a2", "a3", "e1", "e2", "e3", "clkb",
+                         phasegen.CLOCK}
     for net, region in nets.items():
         assert region.count() == (2 if net == "VSS" else 1), f"{net} is in {region.count()} pieces"
 
@@ -151,51 +159,39 @@ def test_poly_inside_the_sides(drawn):
         assert b[0] >= margin - 1e-9 and b[2] <= d.width - margin + 1e-9, b
 
 
-def test_clk_crosses_the_middle_rail(drawn):
+def test_one_line_crosses_the_middle_rail(drawn):
     _, d = drawn
-    cross = crossing(d)
-    assert cross[1] < 3.63 - RULES["Gat_d"] and cross[3] > 3.93 + RULES["Gat_d"]
-    assert len(boxes(d, "Cont", "CLK")) == 1
-    pad, = boxes(d, "Metal1", "CLK")
-    assert round(pad[2] - pad[0], 3) >= 0.31 and round(pad[3] - pad[1], 3) >= 0.30
-
-
-def test_clk3_line_clears_the_diffusion(drawn):
-    _, d = drawn
-    line = crossing(d, "CLK3")
+    line = crossing(d)
     gap = RULES["Gat_d"]
     assert line[1] < 3.63 - gap and line[3] > 3.93 + gap
     assert round(line[2] - line[0], 3) == kit.GATE_LENGTH
-    diffusion = strips(d)
-    assert line[0] - gap >= diffusion.bbox().right / 1000 - 1e-9
     activ = db.Region([box(*b) for b in boxes(d, "Activ")])
     path = db.Region(box(*line))
     assert (path & activ).is_empty()
     assert path.separation_check(activ, round(gap * 1000)).is_empty()
-
-    # reaches into the p strips of both rows, short of the n strips
-    p_strips = [b for b in boxes(d, "Activ", "") if 1.75 < (b[1] + b[3]) / 2 < 5.81]
-    assert line[1] < max(b[3] for b in p_strips if b[3] < 3.78)
-    assert line[3] > min(b[1] for b in p_strips if b[1] > 3.78)
-    n_strips = [b for b in boxes(d, "Activ", "") if b not in p_strips]
-    assert line[1] > max(b[3] for b in n_strips if b[3] < 3.78)
-    assert line[3] < min(b[1] for b in n_strips if b[1] > 3.78)
-
-
-def test_clk3_reaches_e3_in_one_piece(drawn):
-    cell, d = drawn
-    metal = regions(d, "Metal1")["CLK3"]
-    poly = regions(d, "GatPoly")["CLK3"]
-    contacts = db.Region([box(*b) for b in boxes(d, "Cont", "CLK3")])
-    assert metal.count() == 1 and poly.count() == 1
-    joints = contacts & poly
-    assert joints.count() == 1 and (joints - metal).is_empty()
-
-    gates = (poly & strips(d)).merged()
-    assert gates.count() == 2 * cell.stage("E3").fingers
-    assert all(g.bbox().bottom > 3780 for g in gates.each())
-    assert not any(b[1] > 3.78 for b in boxes(d, "Metal1", "CLK3"))
     assert boxes(d, "Metal2") == [] and boxes(d, "Via1") == []
+
+
+def test_clock_reaches_every_l_stage_in_poly(drawn):
+    cell, d = drawn
+    poly = regions(d, "GatPoly")[phasegen.CLOCK]
+    gates = (poly & strips(d)).merged()
+    assert gates.count() == sum(2 * cell.stage(f"L{k}").fingers for k in (1, 2, 3))
+
+    # fed from I2 at L2's pad in the top row, the only contact on the net's poly
+    contacts = db.Region([box(*b) for b in boxes(d, "Cont", phasegen.CLOCK)]) & poly
+    assert contacts.count() == 1 and contacts.bbox().bottom > 3780
+
+
+def test_clk_pin_on_the_input_stage(drawn):
+    cell, d = drawn
+    pin, = boxes(d, "Metal1", "CLK")
+    assert round(pin[2] - pin[0], 3) >= 0.31 and round(pin[3] - pin[1], 3) >= 0.30
+    assert pin[1] > 3.78
+    contact, = boxes(d, "Cont", "CLK")
+    assert pin[0] <= contact[0] and contact[2] <= pin[2]
+    poly = regions(d, "GatPoly")["CLK"]
+    assert (poly & strips(d)).merged().count() == 2 * cell.stage("I1").fingers
 
 
 def test_every_input_has_one_poly_contact(drawn):
@@ -230,53 +226,29 @@ def names(row):
 def test_rows_share_the_chains(name):
     bottom, top = phaselayout.place(CELLS[name])
     assert names(bottom) == [("L1", -1), ("D1", -1), ("E1", -1), ("F1", -1),
-                             ("L3", 1), ("D3", 1)]
-    assert names(top) == [("L2", -1), ("D2", -1), ("E2", -1), ("F2", -1),
-                          ("E3", -1), ("F3", -1)]
-    assert top.stages[0].gates[0] == bottom.stages[0].gates[0] == -1
+                             ("L3", 1), ("D3", 1), ("E3", 1), ("F3", 1)]
+    assert names(top) == [("I1", -1), ("I2", -1), ("L2", -1), ("D2", -1), ("E2", -1),
+                          ("F2", -1)]
 
-    # F3 ends on the rail column L2 starts from
-    e3, f3 = top.chains[1]
-    assert f3.span[0] == top.stages[0].anchor == 0
-    assert e3.anchor == top.span[1] == 2 * (e3.stage.fingers + f3.stage.fingers)
+    # L2's first gate lies on the line of L1's, and the input stage ends on the
+    # rail column that L2 starts from
+    l2 = top.stages[2]
+    assert l2.gates[0] == bottom.stages[0].gates[0] == -1
+    assert l2.anchor == 0 and top.stages[1].span[0] == 0
+    assert top.stages[0].anchor == top.span[1] == 2 * sum(p.stage.fingers for p in top.stages[:2])
 
 
-def test_top_row_may_reach_further_left():
-    bottom, top = phaselayout.place(CELLS["other"])
+def test_width_is_set_by_the_outermost_stages():
+    cell = CELLS["other"]
+    bottom, top = phaselayout.place(cell)
     assert top.span[0] < bottom.span[0]
-    assert top.span[1] == bottom.span[1]
-    d = phaselayout.draw(CELLS["other"])
-    half = (RULES["Cnt_a"] + 2 * RULES["Cnt_f"] + kit.GATE_LENGTH) / 2
-    assert d.width >= (top.span[1] - top.span[0]) * half
-    assert round(d.width / 0.48) == 34
-
-
-def test_narrower_than_one_row_of_two_chains():
-    chains = [phasegen.chain(k) for k in (1, 3)]
-    fingers = sum(TODAY.stage(name).fingers for chain in chains for name, _, _ in chain)
+    assert bottom.span[1] > top.span[1]
+    d = phaselayout.draw(cell)
     half = (RULES["Cnt_a"] + 2 * RULES["Cnt_f"] + kit.GATE_LENGTH) / 2
     margin = RULES["Act_b"] / 2 + 0.005 + RULES["Cnt_a"] / 2 + RULES["Cnt_c"]
-    before = template.snap_width(2 * margin + 2 * fingers * half)
-    d = phaselayout.draw(TODAY)
-    assert round(d.width / 0.48) < round(before / 0.48)
-
-
-@pytest.mark.parametrize("changes", [
-    {"E3": (6, 0.38, 0.57), "F3": (4, 0.74, 1.11)},
-    {"D3": (8, 0.62, 0.93), "E3": (2, 0.38, 0.57), "F3": (2, 0.74, 1.11)},
-], ids=["top_longer", "bottom_longer"])
-def test_uneven_chain3_halves(changes):
-    cell = resized(OTHER, changes)
-    bottom, top = phaselayout.place(cell)
-    assert top.chains[1][1].span[0] == 0
-    assert top.span[1] != bottom.span[1]
-
-    d = phaselayout.draw(cell)
-    line = crossing(d, "CLK3")
-    assert line[0] - RULES["Gat_d"] >= strips(d).bbox().right / 1000 - 1e-9
-    assert line[2] + RULES["Gat_b"] / 2 <= d.width + 1e-9
-    assert regions(d, "GatPoly")["CLK3"].count() == 1
-    assert regions(d, "Metal1")["CLK3"].count() == 1
+    extent = 2 * margin + (bottom.span[1] - top.span[0]) * half
+    assert d.width == template.snap_width(extent)
+    assert round(d.width / 0.48) == 40
 
 
 # ---- refused sizes --------------------------------------------------------
@@ -331,3 +303,37 @@ def test_single_height_cell_refused():
     logic, _ = cells.load(["opl_inv_1"])
     with pytest.raises(layout.LayoutError, match="double-height"):
         phaselayout.draw(logic[0])
+
+
+# ---- the crossing, for the block flow ---------------------------------------
+
+def test_crossing_x_is_read_back_from_the_gds(tmp_path):
+    d = phaselayout.draw(TODAY)
+    path, = layout.write_gds([d], tmp_path)
+    line = crossing(d)
+    assert phaselayout.crossing_x(path) == pytest.approx((line[0] + line[2]) / 2, abs=1e-3)
+    assert phaselayout.main([str(path)]) == 0
+
+
+def test_second_crossing_is_refused(tmp_path):
+    d = phaselayout.draw(TODAY)
+    x = crossing(d)[0] + 2.0
+    d.shapes.append(("stray", "GatPoly", x, 3.4, x + 0.13, 4.2))
+    path, = layout.write_gds([d], tmp_path)
+    with pytest.raises(layout.LayoutError, match="2 poly lines cross the middle rail"):
+        phaselayout.crossing_x(path)
+
+
+def test_cell_without_a_crossing_is_refused(tmp_path):
+    d = phaselayout.draw(TODAY)
+    d.shapes[:] = [s for s in d.shapes if not (s[1] == "GatPoly" and s[3] < 3.78 < s[5])]
+    path, = layout.write_gds([d], tmp_path)
+    with pytest.raises(layout.LayoutError, match="0 poly lines cross the middle rail"):
+        phaselayout.crossing_x(path)
+    assert phaselayout.main([str(path)]) == 1
+
+
+def test_missing_gds_is_refused(tmp_path):
+    with pytest.raises(layout.LayoutError, match="not found"):
+        phaselayout.crossing_x(tmp_path / "opl_phasegen.gds")
+    assert phaselayout.main([]) == 2

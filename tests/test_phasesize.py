@@ -81,7 +81,8 @@ def test_stall_without_a_finer_step_names_the_stage(chains, tmp_path):
 @pytest.mark.parametrize("errors, first", [({"L2": 0.40, "E2": -0.30}, "L2"),
                                            ({"L2": 0.30, "E2": -0.40}, "E2")])
 def test_trim_starts_with_the_worst_stage(chains, tmp_path, errors, first):
-    base = tuple(phasesize.from_widths({"L1": 4.44, "D1": 4.3, "E1": 1.1, "F1": 2.6,
+    base = tuple(phasesize.from_widths({"I1": 1.48, "I2": 4.44,
+                                        "L1": 4.44, "D1": 4.3, "E1": 1.1, "F1": 2.6,
                                         "L2": 1.2, "D2": 4.3, "E2": 1.1, "F2": 2.6,
                                         "L3": 0.7, "D3": 4.3, "E3": 1.1, "F3": 2.6}))
     start = phasesize.errors(Chains(slope=0.0).times(base), GOALS)

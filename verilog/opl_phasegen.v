@@ -17,12 +17,12 @@ module opl_phasegen (CLK1, CLK2, CLK3, CLK4, CLK5, CLK6, CLK);
 
     // delays at tt, rise and fall, ns to the 1 ps precision
     specify
-        (CLK => CLK1) = (0.062, 0.061);
-        (CLK => CLK2) = (0.090, 0.098);
-        (CLK => CLK3) = (0.119, 0.130);
-        (CLK => CLK4) = (0.148, 0.141);
-        (CLK => CLK5) = (0.176, 0.180);
-        (CLK => CLK6) = (0.205, 0.212);
+        (CLK => CLK1) = (0.129, 0.134);
+        (CLK => CLK2) = (0.158, 0.168);
+        (CLK => CLK3) = (0.186, 0.200);
+        (CLK => CLK4) = (0.216, 0.214);
+        (CLK => CLK5) = (0.244, 0.250);
+        (CLK => CLK6) = (0.272, 0.283);
     endspecify
 
 endmodule

@@ -1,10 +1,10 @@
 opl_nor3_1 chain bench at ss
 * Written by edge_predict_sizer.chain from cells/sizes.toml (initial); do not edit.
-* 10 stages at 46.7 ps, clock edges 118.7 ps rising and 100.4 ps falling (10 to 90%).
+* 10 stages at 46.6 ps, clock edges 118.7 ps rising and 100.4 ps falling (10 to 90%).
 * Each stage output carries cwire = 3.67 fF, the mean wire of the routed block's chain stage nets, from
 * python -m edge_predict_sizer.wirecheck build/block/opl_chains.spef, on the block routed by `make views block`.
-.param sep=4.67e-11 frac=1
-.param tr=1.48375e-10 tf=1.255e-10 t0=6e-10 width=1.6203e-09
+.param sep=4.66e-11 frac=1
+.param tr=1.48375e-10 tf=1.255e-10 t0=6e-10 width=1.6194e-09
 .param cwire=3.67e-15
 * ---- pin capacitance, CLK high and output open
 VCINDD cin_vdd 0 {vdd}
@@ -230,7 +230,7 @@ alter cs_p1_9_1 = $&load_a
 alter cs_p1_10_1 = $&load_a
 alter cs_p1_11_1 = $&load_a
 alter cs_p1_11_0 = $&load_a
-tran 5e-12 3.4873e-09 0 5e-12
+tran 5e-12 3.4854e-09 0 5e-12
 wrdata chain.dat v(p0_y0) v(p0_clk1) v(p0_y1) v(p0_s1_1) v(p0_s1_2) v(p0_s1_3) i(vclk1_p0) v(p0_clk2) v(p0_y2) v(p0_s2_1) v(p0_s2_2) v(p0_s2_3) i(vclk2_p0) v(p0_clk3) v(p0_y3) v(p0_s3_1) v(p0_s3_2) v(p0_s3_3) i(vclk3_p0) v(p0_clk4) v(p0_y4) v(p0_s4_1) v(p0_s4_2) v(p0_s4_3) i(vclk4_p0) v(p0_clk5) v(p0_y5) v(p0_s5_1) v(p0_s5_2) v(p0_s5_3) i(vclk5_p0) v(p0_clk6) v(p0_y6) v(p0_s6_1) v(p0_s6_2) v(p0_s6_3) i(vclk6_p0) v(p0_clk7) v(p0_y7) v(p0_s7_1) v(p0_s7_2) v(p0_s7_3) i(vclk7_p0) v(p0_clk8) v(p0_y8) v(p0_s8_1) v(p0_s8_2) v(p0_s8_3) i(vclk8_p0) v(p0_clk9) v(p0_y9) v(p0_s9_1) v(p0_s9_2) v(p0_s9_3) i(vclk9_p0) v(p0_clk10) v(p0_y10) v(p0_s10_1) v(p0_s10_2) v(p0_s10_3) i(vclk10_p0) v(p0_clk11) i(vclk11_p0) i(vdd_p0) v(p1_y0) v(p1_clk1) v(p1_y1) v(p1_s1_1) i(vclk1_p1) v(p1_clk2) v(p1_y2) v(p1_s2_1) i(vclk2_p1) v(p1_clk3) v(p1_y3) v(p1_s3_1) i(vclk3_p1) v(p1_clk4) v(p1_y4) v(p1_s4_1) i(vclk4_p1) v(p1_clk5) v(p1_y5) v(p1_s5_1) i(vclk5_p1) v(p1_clk6) v(p1_y6) v(p1_s6_1) i(vclk6_p1) v(p1_clk7) v(p1_y7) v(p1_s7_1) i(vclk7_p1) v(p1_clk8) v(p1_y8) v(p1_s8_1) i(vclk8_p1) v(p1_clk9) v(p1_y9) v(p1_s9_1) i(vclk9_p1) v(p1_clk10) v(p1_y10) v(p1_s10_1) i(vclk10_p1) v(p1_clk11) i(vclk11_p1) i(vdd_p1)
 quit
 .endc

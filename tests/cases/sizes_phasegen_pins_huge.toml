@@ -79,6 +79,8 @@ falling, at tt and the loads above, from the phase bench on the extracted cell
 the bench's model_error row holds them within 10% of every fresh run."""
 
 [opl_phasegen.stages]
+I1 = { fingers = 2, wn = 0.740, wp = 1.110 }
+I2 = { fingers = 6, wn = 0.740, wp = 1.110 }
 L1 = { fingers = 6, wn = 0.740, wp = 1.110 }
 D1 = { fingers = 6, wn = 0.740, wp = 1.110 }
 E1 = { fingers = 4, wn = 0.720, wp = 1.080 }

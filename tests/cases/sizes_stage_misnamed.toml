@@ -73,6 +73,8 @@ The Verilog model states them, and the bench's model_error row holds them within
 10% of every fresh run."""
 
 [opl_phasegen.stages]
+I1 = { fingers = 2, wn = 0.740, wp = 1.110 }
+I2 = { fingers = 6, wn = 0.740, wp = 1.110 }
 L1 = { fingers = 6, wn = 0.740, wp = 1.110 }
 D1 = { fingers = 6, wn = 0.715, wp = 1.070 }
 E1 = { fingers = 2, wn = 0.405, wp = 0.610 }

@@ -39,6 +39,8 @@ edge-predict-sizer phasegen.  The smallest stage is L3, two fingers of at
 least 0.3 um, whose delay mismatch has not been simulated yet."""
 
 [opl_phasegen.stages]
+I1 = { fingers = 2, wn = 0.740, wp = 1.110 }
+I2 = { fingers = 6, wn = 0.740, wp = 1.110 }
 L1 = { fingers = 6, wn = 0.740, wp = 1.110 }
 D1 = { fingers = 6, wn = 0.665, wp = 1.000 }
 E1 = { fingers = 2, wn = 0.520, wp = 0.780 }

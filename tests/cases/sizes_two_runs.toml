@@ -39,6 +39,8 @@ run              = "second run: phase generator"
 reason           = "stages of cells/sizes.toml"
 
 [opl_phasegen.stages]
+I1 = { fingers = 2, wn = 0.740, wp = 1.110 }
+I2 = { fingers = 6, wn = 0.740, wp = 1.110 }
 L1 = { fingers = 6, wn = 0.740, wp = 1.110 }
 D1 = { fingers = 6, wn = 0.715, wp = 1.070 }
 E1 = { fingers = 2, wn = 0.405, wp = 0.610 }

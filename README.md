@@ -39,35 +39,38 @@ A strip whose column nets no plan wires at any width, found once with unlimited 
 
 ### 1.1 Phase generator
 
-opl_phasegen gives six clocks spaced by one separation from three interleaved chains of inverters (Output Prediction Logic, section IV, figure 12). Chain k has four stages: L (CLK to ak), D (ak to CLKk), E (CLKk to ek) and F (ek to CLK(k+3)). L2 and L3 are narrower than L1, so that chain 2 lags chain 1 by one separation and chain 3 by two, and E sets each chain's buffer delay to three separations. D and F are sized for their own phase's load, 0.25 and 0.15 um of nMOS per fF, up to the widest stage of six fingers of 0.74 um, and L1 is as wide, so that L3 can lag by two separations. Every stage has an even number of fingers, at most 16, with a pMOS of about 1.5 times its nMOS.
+opl_phasegen gives six clocks spaced by one separation from three interleaved chains of inverters (Output Prediction Logic, section IV, figure 12). An input stage of two inverters, I1 (two fingers of 0.74 um) and I2 (six fingers of 0.74 um), buffers CLK into an internal clock, clki, that drives the first stage of every chain. Chain k has four stages: L (clki to ak), D (ak to CLKk), E (CLKk to ek) and F (ek to CLK(k+3)). L2 and L3 are narrower than L1, so that chain 2 lags chain 1 by one separation and chain 3 by two, and E sets each chain's buffer delay to three separations. D and F are sized for their own phase's load, 0.25 and 0.15 um of nMOS per fF, up to the widest stage of six fingers of 0.74 um, and L1 is as wide, so that L3 can lag by two separations. Every stage has an even number of fingers, at most 16, with a pMOS of about 1.5 times its nMOS.
 
-The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed before this sizing (section 1.2), 16 CLK pins and 10.5 to 15.6 fF of wire a phase, 53.3 to 58.4 fF in all. Each pin counts at 2.6748 fF, the mean of the four logic cells' two values at tt given below, because every phase of the block carries four pins of each cell and half of them see their output fall in a given evaluation on average. The CLK pin bench (benches/clk_pin.sp) measures the charge into CLK over one rising and one falling CLK edge of every logic cell, once with its inputs set so that the pull-down conducts and the output falls, and once with the output staying high. Each output is loaded with the first input of a copy of its own cell. cells/clk_pins.toml holds the rising-edge charges over VDD, in fF at tt and ss, written by `.venv/bin/python -m edge_predict_sizer.clkpin --write` from `signoff sim signoff/opl.toml clkpin`. At tt they run from 2.32 fF (opl_inv_1, output high) to 3.05 fF (opl_nor3_1, output falling), 2.67 fF on average, and row clk_pins fails when a fresh run misses the table by more than 2%. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.7 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt, and writes them with `--write`. Lags and buffer delays slow by different factors at ss, so gaps that are equal at tt spread there. The tuner therefore sizes the stages once with every tt gap goal at the target, simulates them at ss, and moves each tt goal off the target by half that gap's relative error at ss, its difference from the mean of the five ss gaps over that mean: a gap 10% over the mean at ss gets a tt goal 5% under the target. It then sizes again until each gap is within 1% of the separation of its goal (0.29 ps at 28.5 ps). The 1% holds each gap to its goal, not to the target, so the spread at ss is shared between the corners and both keep a few percent of it. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance, so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) or lies outside its range (section 1.6) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to its goals. On today's drawn cell and at the loads above, `.venv/bin/edge-predict-sizer phasegen --extracted build/extracted/opl_phasegen.spice` aimed the drawn cell's tt gaps at 28.0 to 29.6 ps and printed expected tt gaps of 28.1 to 29.8 ps, from 0.4 ps (1.4%) under to 1.3 ps (4.6%) over the 28.5 ps target. Its ss gaps were 44.7 to 48.7 ps, from 4.3% under to 4.3% over their mean of 46.7 ps, and from 4.3% under to 4.3% over the 46.7 ps ss target. CLK3 to CLK4 is the widest gap at tt and the narrowest at ss. Today's stages are the ones it printed, written with `--write`. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 30.3 ps at tt and 48.5 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 26.9 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. The stages before today's came from three rounds: the schematic at 33 ps, then the drawn cell at 30 ps and at 28.5 ps, at loads of 16 pins of 3.05 fF (opl_nor3_1 with its output falling) and 57.6 to 61.7 fF a phase. Today's came from one more round at the loads above, which narrowed E1 and E3 and took E2 from six fingers to four. At 28 ps E3 stops at its widest 0.6 ps short of its goal, and at 30.5 ps L3 stops at its narrowest.
+Because L1 is wide and L2 and L3 are two narrow fingers each, the lags depend on the edge that the L stages see. A slower edge lengthens the lags of chains 2 and 3 more than chain 1's, so CLK1 to CLK2 opens and CLK3 to CLK4, a buffer delay less two lags, closes. The input stage gives the L stages an edge of its own, set by I2 and their gates, so the gaps do not follow the source of CLK, and the CLK pin carries I1's gate alone (ANTENNAGATEAREA 0.48 um2). The input stage takes about 67 ps of every phase delay at tt.
 
-The bottom row holds chain 1 and the first half of chain 3 (L3 and D3), running out to either side of a centre column where L1 and L3 take CLK from one pad. The top row holds chain 2 above chain 1 and E3 and F3 above L3 and D3. CLK reaches the top row on L1's first poly line, and CLK3 on a second poly line just past the right end of both rows. Each crosses the middle rail through a gap in the well-tie Activ, so no Metal2 is used. Each stage's output is joined on a Metal1 run row and continues on it to the next stage's input contact.
+The generator's parameters are in the [opl_phasegen] table of cells/sizes.toml: the target separation at tt and at ss, the CLK pins on each phase, the pin capacitance, each phase's net capacitance, and load_source, the table that the pins and nets were taken from. They were taken from doc/phase_loads.md of the chain block as routed with the cell of this sizing (section 1.2), 16 CLK pins and 9.8 to 15.2 fF of wire a phase, 52.6 to 58.0 fF in all. Each pin counts at 2.6748 fF, the mean of the four logic cells' two values at tt given below, because every phase of the block carries four pins of each cell and half of them see their output fall in a given evaluation on average. The CLK pin bench (benches/clk_pin.sp) measures the charge into CLK over one rising and one falling CLK edge of every logic cell, once with its inputs set so that the pull-down conducts and the output falls, and once with the output staying high. Each output is loaded with the first input of a copy of its own cell. cells/clk_pins.toml holds the rising-edge charges over VDD, in fF at tt and ss, written by `.venv/bin/python -m edge_predict_sizer.clkpin --write` from `signoff sim signoff/opl.toml clkpin`. At tt they run from 2.32 fF (opl_inv_1, output high) to 3.05 fF (opl_nor3_1, output falling), 2.67 fF on average, and row clk_pins fails when a fresh run misses the table by more than 2%. The phase bench and the sizing runs hang each phase's own load on the cell. At these loads D and F stay at six fingers, and the buffer delay of E and F at their widest sets the least separation. The tt target of 25 ps asked for is not reached, so the target is the least that the tuner reaches on the drawn cell in steps of 0.5 ps, 28.5 ps, and a row of signoff/pending (plan:phasegen:target) states both figures. It stands until the sizing loop gives the library separation. The ss target, 46.6 ps, is what the sized cell gives at ss. `.venv/bin/edge-predict-sizer phasegen` tunes L2, L3 and E1 to E3 on the schematic at tt, and writes them with `--write`. Lags and buffer delays slow by different factors at ss, so gaps that are equal at tt spread there. The tuner therefore sizes the stages once with every tt gap goal at the target, simulates them at ss, and moves each tt goal off the target by half that gap's relative error at ss, its difference from the mean of the five ss gaps over that mean: a gap 10% over the mean at ss gets a tt goal 5% under the target. It then sizes again until each gap is within 1% of the separation of its goal (0.29 ps at 28.5 ps). The 1% holds each gap to its goal, not to the target, so the spread at ss is shared between the corners and both keep a few percent of it. A Newton step on each stage's width does most of the tuning. Near the narrowest stages one grid step (0.005 um) of wn moves a gap by more than that tolerance, so once a step leads back to stages already tried, the tuner takes single grid steps of one stage's wn or wp, with wp at most eight grid steps from 1.5 times wn. It stops with the stage and its gap named when no step comes closer, or when a stage that must move further is at its narrowest or widest. Every command checks the whole sizes file before it simulates or draws anything, so a stage with no fingers or more than 16, a width written as text, a number that is not finite (nan or inf) or lies outside its range (section 1.6) anywhere in the file, or a missing or misnamed stage stops it within a few seconds with one error line that names the entry. With `--extracted build/extracted/opl_phasegen.spice` (from `signoff extract signoff/opl.toml opl_phasegen`) it first measures how much each gap of the drawn cell differs from the schematic's and aims the schematic that far off, so two or three rounds of sizing, building and extraction bring the drawn cell to its goals. On today's drawn cell and at the loads above, `.venv/bin/edge-predict-sizer phasegen --extracted build/extracted/opl_phasegen.spice` aimed the drawn cell's tt gaps at 27.2 to 29.7 ps and printed expected tt gaps of 27.7 to 29.8 ps, from 0.8 ps (2.8%) under to 1.3 ps (4.6%) over the 28.5 ps target. Its ss gaps were 46.0 to 48.2 ps, from 1.3% under to 3.4% over their mean of 46.6 ps, and from 1.3% under to 3.4% over the 46.6 ps ss target. CLK3 to CLK4 is the widest gap at tt and the narrowest at ss. Today's stages are the ones it printed, written with `--write`. It refuses a target below a third of the fastest buffer delay that its size range gives at that corner, which is 29.0 ps at tt and 46.4 ps at ss on the schematic at the block's loads (`phasesize.smallest_separation`). With `--extracted` the drawn cell's offsets are added first, because its buffers are about 10 ps faster than the schematic's and its lags about 12 ps shorter, so the least is 25.5 ps at tt on today's cell. That bound is taken on chain 1 alone, and chain 3, which drives the heaviest phase (CLK6), stops first. Today's stages came from four rounds on the drawn cell with its input stage, starting from the stages of the cell before it: two at the loads of the block as routed with that cell, and two at the loads above. The bounds of the target searched at 0.5 ps steps, 28 ps and 30.5 ps, where E3 stopped at its widest and L3 at its narrowest, were found on the cell before the input stage and have not been searched again.
 
-The phase bench (benches/phasegen.sp) hangs each phase's load on the extracted cell, and its post script, `python -m edge_predict_sizer.phase`, times the rise of every phase at half VDD and prints each of the five gaps over the corner's target. Each must lie within 0.9 to 1.1 at tt and ss (rows gap12 to gap56 of signoff/opl.toml). The table below gives the gaps of today's cell over targets of 28.5 ps at tt and 46.7 ps at ss, from `signoff sim signoff/opl.toml phasegen` on the extracted cell at the block's loads.
+The bottom row holds chains 1 and 3, running out to either side of a centre column where the first gates of L1 and L3 are joined in poly. The top row holds the input stage and chain 2 in one run, leftward from above chain 3, so that L2's first poly line lies on the line of L1's. That line carries clki from L2's input contact across the middle rail through a gap in the well-tie Activ. It is the cell's only crossing, so no Metal2 is used. The CLK pin lies on I1's input contact in the top row, 4.3 um right of the crossing. Each stage's output is joined on a Metal1 run row and continues on it to the next stage's input contact.
+
+The phase bench (benches/phasegen.sp) hangs each phase's load on the extracted cell, and its post script, `python -m edge_predict_sizer.phase`, times the rise of every phase at half VDD and prints each of the five gaps over the corner's target. Each must lie within 0.9 to 1.1 at tt and ss (rows gap12 to gap56 of signoff/opl.toml). CLK is an ideal 30 ps ramp at the cell's pin, with no resistance. The table below gives the gaps of today's cell over targets of 28.5 ps at tt and 46.6 ps at ss, from `signoff sim signoff/opl.toml phasegen` on the extracted cell at the block's loads.
 
 | corner | CLK1-CLK2 | CLK2-CLK3 | CLK3-CLK4 | CLK4-CLK5 | CLK5-CLK6 |
 |--------|-----------|-----------|-----------|-----------|-----------|
-| tt     | 0.993     | 1.007     | 1.010     | 0.994     | 1.002     |
-| ss     | 0.993     | 1.036     | 0.924     | 0.996     | 1.052     |
+| tt     | 1.008     | 0.976     | 1.045     | 1.007     | 0.969     |
+| ss     | 0.991     | 1.019     | 0.972     | 0.989     | 1.030     |
 
-The drive bench (benches/phasedrive.sp) runs four copies of the extracted cell at the same loads, each with CLK from a kit buffer (sg13g2_buf_2, buf_4, buf_8 and buf_16) through 10 fF of wire with an sg13g2_inv_2 on the net, the block's clock inverter, and every buffer's input a 30 ps ramp. Its post script, `python -m edge_predict_sizer.phasedrive`, prints each copy's five gaps over the target, the one farthest from 1, which rows gaps_buf2 to gaps_buf16 hold within 0.9 to 1.1 at tt and ss, and the 10 to 90% rise of CLK at the cell's pin. The table below gives the farthest gap of today's cell (`signoff sim signoff/opl.toml phasedrive`). Every row fails at ss and all but gaps_buf16 at tt, so they stand on signoff/pending. A slower CLK edge lengthens the lags of chains 2 and 3 more than chain 1's, because L1 is as wide as D1 and L2 and L3 are narrow, so CLK1 to CLK2 opens and CLK3 to CLK4, a buffer delay less two lags, closes.
+The drive bench (benches/phasedrive.sp) runs four copies of the extracted cell at the same loads, each with CLK from a kit buffer (sg13g2_buf_2, buf_4, buf_8 and buf_16) through 10 fF of wire with an sg13g2_inv_2 on the net, the block's clock inverter, and every buffer's input a 30 ps ramp. Its post script, `python -m edge_predict_sizer.phasedrive`, prints each copy's five gaps over the target, the one farthest from 1, which rows gaps_buf2 to gaps_buf16 hold within 0.9 to 1.1 at tt and ss, the 10 to 90% rise of CLK at the cell's pin and CLK1's delay behind that pin. The gap rows were therefore run with CLK edges at the pin from the ideal ramp's 24 ps up to sg13g2_buf_2's, the slowest, 83 ps at tt and 126 ps at ss. The table below gives the figures of today's cell (`signoff sim signoff/opl.toml phasedrive`, and the phase bench for the ideal source). The farthest gap moves by at most 0.002 of the separation from the ideal source to sg13g2_buf_2.
 
-| CLK from      | CLK rise at the pin, tt | tt    | ss    |
-|---------------|-------------------------|-------|-------|
-| sg13g2_buf_16 | 32 ps                   | 0.944 | 0.858 |
-| sg13g2_buf_8  | 50 ps                   | 0.858 | 0.781 |
-| sg13g2_buf_4  | 86 ps                   | 0.645 | 0.587 |
-| sg13g2_buf_2  | 145 ps                  | 0.197 | 0.167 |
+| CLK from              | CLK rise at the pin, tt / ss | farthest gap, tt / ss | CLK1 delay, tt / ss |
+|-----------------------|------------------------------|-----------------------|---------------------|
+| ideal ramp (phase bench) | 24 / 24 ps                | 1.045 / 1.030         | 129.3 / 201.7 ps    |
+| sg13g2_buf_16         | 25 / 39 ps                   | 1.046 / 1.030         | 131.8 / 210.0 ps    |
+| sg13g2_buf_8          | 34 / 52 ps                   | 1.047 / 1.030         | 135.4 / 215.5 ps    |
+| sg13g2_buf_4          | 55 / 84 ps                   | 1.046 / 1.030         | 143.3 / 228.1 ps    |
+| sg13g2_buf_2          | 83 / 126 ps                  | 1.045 / 1.030         | 155.2 / 247.1 ps    |
 
 The cell before this one was sized for four CLK pins and 5 fF a phase (17.2 fF). A run of `signoff sim signoff/opl.toml phasegen` on it with the bench's loads set to those of doc/phase_loads.md missed the CLK3 to CLK4 and CLK5 to CLK6 rows at both corners, with CLK4 2.98 separations after CLK3 at tt (74 ps over a 25 ps target).
 
-Mismatch spreads the gaps far more than the sizing error does. Twenty samples of the extracted cell at tt (`signoff sim signoff/opl.toml phasegen --samples 20 --corner tt`) gave standard deviations of 0.055 to 0.137 of the separation (1.6 to 3.9 ps) and single gaps from 0.72 to 1.27 of the target. The stages are not yet sized against the Monte Carlo margin, which waits for the Monte Carlo bench (signoff/pending).
+Mismatch spreads the gaps far more than the sizing error does. Twenty samples of the extracted cell at tt (`signoff sim signoff/opl.toml phasegen --samples 20 --corner tt`) gave standard deviations of 0.048 to 0.093 of the separation (1.4 to 2.6 ps) and single gaps from 0.82 to 1.25 of the target. The stages are not yet sized against the Monte Carlo margin, which waits for the Monte Carlo bench (signoff/pending).
 
-The cell is 38 sites wide (137.89 um2), against 30 sites (108.86 um2) when it was sized for four pins and 5 fF a phase, because E1 to E3 and F1 to F3 now take four to six fingers each.
+The cell is 46 sites wide (166.92 um2). E1 to E3 and F1 to F3 take four to six fingers each, and the input stage eight, and the bottom row, with chains 1 and 3, sets the width.
 
-The Verilog model gives each phase its delay behind CLK at tt, rising and falling, in a specify block. The delays come from delay_tt_ps in the sizes file, 62 to 205 ps rising and 61 to 212 ps falling at the block's loads, and the phase bench prints them afresh at every run. Row model_delays fails at tt when any of the twelve lies more than 10% from the bench. A gate-level simulation needs the delays, because a block's output flip-flops capture after CLK falls and before the last phase does (section 1.2).
+The Verilog model gives each phase its delay behind CLK at tt, rising and falling, in a specify block. The delays come from delay_tt_ps in the sizes file, 129 to 272 ps rising and 134 to 283 ps falling at the block's loads, and the phase bench prints them afresh at every run. They hold for the phase bench's source, an ideal 30 ps ramp at the pin. A slower CLK edge lengthens every delay, CLK1's by 6 ps behind sg13g2_buf_8 and by 26 ps behind sg13g2_buf_2 at tt (the drive bench), so only CLK edges up to sg13g2_buf_8's, 34 ps at the pin, keep the model within the 10% of row model_delays. Row model_delays fails at tt when any of the twelve lies more than 10% from the bench. A gate-level simulation needs the delays, because a block's output flip-flops capture after CLK falls and before the last phase does (section 1.2).
 
 ### 1.2 Chain block
 
@@ -84,41 +87,41 @@ The ports of the block are listed below.
 | D_INV, D_NAND2, D_NOR3, D_A22OI | input | chain inputs             |
 | Q_INV, Q_NAND2, Q_NOR3, Q_A22OI | output | captured chain outputs  |
 
-`.venv/bin/edge-predict-sizer block` writes the structural Verilog (block/opl_chains.v is the committed copy) and a testbench include that names the chain nets. It takes other chain cells, chain lengths and side loads, and it refuses more levels than the phase generator has phases. The OpenROAD flow in block/flow.tcl reads the kit's tech and cell LEFs and the library's LEF views, floorplans a core of 126 sites by 16 rows (60.48 x 60.48 um) with `-site CoreSite -additional_sites OplDoubleSite`, and never flips rows. It sources the platform's make_tracks.tcl and pdn.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. opl_phasegen is fixed under the VDD strap at x = 69.64 um, on the site that puts the centre of its CLK pin nearest the strap's centre, which flow.tcl reads from the cell's LEF. The pin's pad lies on the poly line that carries CLK across the middle rail, so the strap's via stack on that rail lies over the crossing at any width of the cell. The phase nets are dont_touch. The flow places, fills with sg13g2_fill_1 and sg13g2_fill_2, routes on Metal2 to Metal5 and extracts the nets with OpenRCX. It runs with as many threads as `nproc` gives, and a run with 2 threads gave the same DEF and SPEF as one with 8. block/merge_gds.py then puts the kit's and the library's cell GDS in place of the LEF abstracts.
+`.venv/bin/edge-predict-sizer block` writes the structural Verilog (block/opl_chains.v is the committed copy) and a testbench include that names the chain nets. It takes other chain cells, chain lengths and side loads, and it refuses more levels than the phase generator has phases. The OpenROAD flow in block/flow.tcl reads the kit's tech and cell LEFs and the library's LEF views, floorplans a core of 134 sites by 16 rows (64.32 x 60.48 um) with `-site CoreSite -additional_sites OplDoubleSite`, and never flips rows. It sources the platform's make_tracks.tcl and pdn.tcl from `$FLOW_HOME/platforms/ihp-sg13g2`. opl_phasegen is fixed under the VDD strap at x = 69.64 um, on the site that puts the poly line that crosses its middle rail nearest the strap's centre, so the strap's via stack on that rail lies over the crossing at any width of the cell. The Makefile reads the line's x from the cell's GDS with `python -m edge_predict_sizer.phaselayout build/gds/opl_phasegen.gds`, which fails unless exactly one poly line crosses the rail, and passes it to flow.tcl as PHASEGEN_CROSSING_X. The core is wider than the straps need so that the cell fits between that strap and the core's right edge. The phase nets are dont_touch. The flow places, fills with sg13g2_fill_1 and sg13g2_fill_2, routes on Metal2 to Metal5 and extracts the nets with OpenRCX. It runs with as many threads as `nproc` gives, and a run with 2 threads gave the same DEF and SPEF as one with 8. block/merge_gds.py then puts the kit's and the library's cell GDS in place of the LEF abstracts.
 
-`make block-steps` prints one line for each step of the flow as it finishes (floorplan, placement, routing with its violation count, and extraction), through edge_predict_sizer.flowrun, which keeps OpenROAD's whole output in build/block/flow.log and fails when a step does not report. The table below gives the result of `make views block` on 8 cores. signoff's routed check found the five library cells as now drawn, no DRC violation, 1310 matching devices and 642 instances, the sum of the two counts that the flow prints (`signoff run signoff/opl.toml`).
+`make block-steps` prints one line for each step of the flow as it finishes (floorplan, placement, routing with its violation count, and extraction), through edge_predict_sizer.flowrun, which keeps OpenROAD's whole output in build/block/flow.log and fails when a step does not report. The table below gives the result of `make views block` on 8 cores. signoff's routed check found the five library cells as now drawn, no DRC violation, 1322 matching devices and 701 instances, the sum of the two counts that the flow prints (`signoff run signoff/opl.toml`).
 
 | figure                                   | value             |
 |------------------------------------------|-------------------|
-| instances, and fillers                   | 202, 440          |
+| instances, and fillers                   | 202, 499          |
 | detailed route violations                | 0                 |
 | routed DRC (KLayout) and LVS             | pass              |
-| CLK pins and wire on each phase          | 16, 10.5 to 15.6 fF |
+| CLK pins and wire on each phase          | 16, 9.8 to 15.2 fF |
 | Icarus bench of the routed netlist       | 408 passed, 0 failed |
-| flow, GDS, loads and bench (wall, CPU)   | 71 s, 191 s       |
+| flow, GDS, loads and bench (wall, CPU)   | 38 s, 103 s       |
 
-doc/phase_loads.md lists each phase's CLK pins and wire capacitance from the SPEF, written by edge_predict_sizer.phaseload. Each pin counts at the mean of its cell's two values at tt in cells/clk_pins.toml, and two more columns give the pins with every one at the lower and at the higher of its values. Each phase carries 54.2 to 59.1 fF, 42.80 fF of it in pins, which lie between 37.87 and 47.72 fF over the data states. The phase generator was sized for the block as routed before this sizing, at 53.3 to 58.4 fF a phase (section 1.1). `python -m edge_predict_sizer.loadcheck TABLE`, run by `make block-steps` on the table just written, predicts the generator's five gaps at these loads and fails when any lies outside 0.9 to 1.1 of the separation, the limits of the gap rows. Each gap is predicted as its value at the sizing loads plus, for every phase, the gap's change per fF of that phase's load times the load's difference from its sizing load. Both come from cells/phasegen_sensitivity.toml, which `python -m edge_predict_sizer.phasesens --write` measures on the extracted generator at tt, and a table measured at other loads than those of cells/sizes.toml is refused. Where the load table also gives each phase's least and greatest pin capacitance over the data states, the check prints the range of each gap with every phase at either bound and notes a range past the rows without failing. On today's block (`.venv/bin/python -m edge_predict_sizer.loadcheck build/block/phase_loads.md`) the predicted gaps lie from 0.9920 to 1.0155 of the 28.5 ps separation, and CLK3 to CLK4 is the nearest a limit. Over the data states they reach 0.567 to 1.418, past the rows on every gap, because a phase's 16 pins draw 9.9 fF more with every output falling than with every output high, and a load on CLKk moves CLK(k+3) by 0.73 to 0.76 ps/fF as well as CLKk by 0.47 to 0.50 ps/fF. The bounds take each phase on its own, so they are wider than the block's data states, which load the odd and the even phases of a chain in opposite states. A generator whose gaps do not follow the loads, with a chain for every phase, is not built yet (signoff/pending).
+doc/phase_loads.md lists each phase's CLK pins and wire capacitance from the SPEF, written by edge_predict_sizer.phaseload. Each pin counts at the mean of its cell's two values at tt in cells/clk_pins.toml, and two more columns give the pins with every one at the lower and at the higher of its values. Each phase carries 52.6 to 58.0 fF, 42.80 fF of it in pins, which lie between 37.87 and 47.72 fF over the data states. The phase generator was sized for these loads (section 1.1). `python -m edge_predict_sizer.loadcheck TABLE`, run by `make block-steps` on the table just written, predicts the generator's five gaps at these loads and fails when any lies outside 0.9 to 1.1 of the separation, the limits of the gap rows. Each gap is predicted as its value at the sizing loads plus, for every phase, the gap's change per fF of that phase's load times the load's difference from its sizing load. Both come from cells/phasegen_sensitivity.toml, which `python -m edge_predict_sizer.phasesens --write` measures on the extracted generator at tt, and a table measured at other loads than those of cells/sizes.toml is refused. Where the load table also gives each phase's least and greatest pin capacitance over the data states, the check prints the range of each gap with every phase at either bound and notes a range past the rows without failing. On today's block (`.venv/bin/python -m edge_predict_sizer.loadcheck build/block/phase_loads.md`) the predicted gaps lie from 0.9685 to 1.0454 of the 28.5 ps separation, and CLK3 to CLK4 is the nearest a limit. Over the data states they reach 0.550 to 1.429, past the rows on every gap, because a phase's 16 pins draw 9.9 fF more with every output falling than with every output high, and a load on CLKk moves CLK(k+3) by 0.73 to 0.76 ps/fF as well as CLKk by 0.47 to 0.51 ps/fF. The bounds take each phase on its own, so they are wider than the block's data states, which load the odd and the even phases of a chain in opposite states. A generator whose gaps do not follow the loads, with a chain for every phase, is not built yet (signoff/pending).
 
 The Icarus bench (block/chains_tb.v, run by `python -m edge_predict_sizer.gatesim`) simulates the routed netlist with the cells' Verilog models just built in build/verilog (never the committed copies in verilog/) and compares it with a behavioural model of the chains (block/chains_model.v). It drives every combination of the four inputs, each after its complement, and checks every stage net at the end of each low and each high half-period and the captured outputs after each falling edge. It prints one line, `block bench: N passed, M failed`, and fails on any failed check. Icarus cannot compile the kit's whole sg13g2_stdcell.v, so the runner copies the modules that the netlist uses into its run folder. It compiles with `-gspecify`, so the phase generator's delays take effect, while the kit's and the logic cells' models have no delay. Icarus does not run the flip-flops' timing checks, so the bench checks function and not setup or hold.
 
 The transistor-level bench of the routed block (the `block` bench of signoff/opl.toml) runs the same netlist in ngspice with real devices, the routed wires and the phases that opl_phasegen gives. `make block-route` writes its deck, build/block/bench/opl_chains.sp, with edge_predict_sizer.blockdeck from the routed netlist, the SPEF and the phase load table. Every routed net is its RC network from the SPEF (786 resistors, 793 grounded and 443 coupling capacitors), each coupling capacitor placed once although the SPEF lists it under both nets, and each instance pin is its own node of that network. The 440 filler cells are left out. The deck holds no cell netlist, because signoff supplies every cell, the kit's flip-flops, inverters and tie cells included, as its own extraction with capacitance; the kit's cell SPICE is therefore not read. The supplies are ideal, with no grid resistance. A second opl_phasegen in the same deck carries the loads of doc/phase_loads.md as lumped capacitors, the phase bench's setting, so that the routed phase delays are compared with it in the same run.
 
-CLK comes from sg13g2_buf_8 through 10 fF of wire, as in the drive bench, and the buffer's input has the Icarus bench's 10 ns period and 30 ps edges. The reference generator has a buffer of its own with an sg13g2_inv_2 on its CLK, and each generator's phases are timed from its own CLK pin. RESET_B is held low over the first two falling edges, and then each chain input takes ten values, two of each level and one cycle apart from chain to chain, so that each input is 0 and 1 for two cycles and toggles both ways. The run covers 13 evaluations and 52 captures. The post script, edge_predict_sizer.blockbench, reads ngspice's measures and the plan that the deck writer leaves beside the deck (which output should stay high in each evaluation, and each Q of the behavioural model), fails on a failed, missing or unreadable measure, and prints the figures below. The setup and hold times are those of sg13g2_dfrbp_1 in the kit's Liberty at the corner, interpolated at the slews of the run (edge_predict_sizer.kitlib). The table gives the figures of `signoff sim signoff/opl.toml block` on the block of this commit.
+CLK comes from sg13g2_buf_8 through 10 fF of wire, as in the drive bench, and the buffer's input has the Icarus bench's 10 ns period and 30 ps edges. The reference generator has a buffer of its own with an sg13g2_inv_2 on its CLK, and each generator's phases are timed from its own CLK pin. RESET_B is held low over the first two falling edges, and then each chain input takes ten values, two of each level and one cycle apart from chain to chain, so that each input is 0 and 1 for two cycles and toggles both ways. The run covers 13 evaluations and 52 captures. The post script, edge_predict_sizer.blockbench, reads ngspice's measures and the plan that the deck writer leaves beside the deck (which output should stay high in each evaluation, and each Q of the behavioural model), fails on a failed, missing or unreadable measure, and prints the figures below. The setup and hold times are those of sg13g2_dfrbp_1 in the kit's Liberty at the corner, interpolated at the slews of the run (edge_predict_sizer.kitlib). The table gives the figures of the block bench in `signoff run signoff/opl.toml` on the block of this commit.
 
 | figure (row)                                                    | limit      | tt                   | ss                   |
 |-----------------------------------------------------------------|------------|----------------------|----------------------|
 | Q values that differ from the model (block_captures)            | 0          | 0                    | 0                    |
-| lowest output that should stay high (block_floor)               | 0.6 V      | 0.213 V              | 0.199 V              |
-| lowest INV, NAND2, NOR3 chain stage                             |            | 0.433, 0.401, 0.623 V | 0.374, 0.357, 0.564 V |
-| lowest INV, NAND2, NOR3 side copy                               |            | 0.583, 0.519, 0.654 V | 0.507, 0.457, 0.587 V |
-| CLK1 to CLK6 gaps over the target (block_gap12 to block_gap56)  | 0.9 to 1.1 | 1.207, 1.035, 0.565, 1.251, 1.119 | 1.163, 1.067, 0.495, 1.245, 1.155 |
-| routed phase delays against the lumped loads (block_phase_delays) | 5 ps     | 12.0 ps              | 19.7 ps (no row)     |
-| capture edge less settle, and setup time (block_setup)          | slack 0    | 4725.4, 144.0 ps     | 4546.8, 251.5 ps     |
-| precharge less capture edge, and hold time (block_hold)         | slack 0    | 193.4, -52.3 ps      | 308.7, -87.2 ps      |
-| CLK1's fall to a new launched value (block_launch)              | 0          | 209.3 ps             | 337.9 ps             |
-| ngspice analysis time on the wall clock (block_time)            | 900 s      | 201 s                | 204 s                |
+| lowest output that should stay high (block_floor)               | 0.6 V      | 0.346 V              | 0.314 V              |
+| lowest INV, NAND2, NOR3, A22OI chain stage                      |            | 0.681, 0.430, 0.346, 0.363 V | 0.620, 0.383, 0.314, 0.334 V |
+| lowest INV, NAND2, NOR3, A22OI side copy                        |            | 0.710, 0.552, 0.493, 0.491 V | 0.623, 0.487, 0.437, 0.437 V |
+| CLK1 to CLK6 gaps over the target (block_gap12 to block_gap56)  | 0.9 to 1.1 | 0.992, 0.958, 0.826, 0.962, 1.061 | 0.970, 0.989, 0.750, 1.057, 1.086 |
+| routed phase delays against the lumped loads (block_phase_delays) | 5 ps     | 13.1 ps              | 21.5 ps (no row)     |
+| capture edge less settle, and setup time (block_setup)          | slack 0    | 4677.3, 131.2 ps     | 4469.5, 225.6 ps     |
+| precharge less capture edge, and hold time (block_hold)         | slack 0    | 259.1, -52.2 ps      | 412.6, -87.6 ps      |
+| CLK1's fall to a new launched value (block_launch)              | 0          | 147.9 ps             | 234.3 ps             |
+| ngspice analysis time on the wall clock (block_time)            | 900 s      | 207 s                | 201 s                |
 
-Each gap is the one farthest from the target over the 13 evaluations, because the pins draw a different charge in each data state. Every phase rises earlier in the block than on the generator with lumped loads, CLK1 to CLK3 by 3.4 to 5.7 ps and CLK4 to CLK6 by 5.5 to 10.1 ps at tt. Behind sg13g2_buf_8 the block's gaps follow the slower CLK edge as the drive bench's do, and CLK1 to CLK2 joins the failing rows. The floor, gap and phase-delay rows fail and stand on signoff/pending. The lowest outputs belong to the A22OI chain, where the short CLK3 to CLK4 gap lets stage 4 evaluate before stage 3 has fallen. The capture_on_rising_clk fault clocks the capture flip-flops from CLK and makes 24 of the 52 captures wrong at each corner.
+Each gap is the one farthest from the target over the 13 evaluations, because the pins draw a different charge in each data state. Every phase rises earlier in the block than on the generator with lumped loads, CLK1 to CLK3 by 6.0 to 6.7 ps and CLK4 to CLK6 by 9.5 to 11.8 ps at tt, and the cause is not explained yet. CLK3 to CLK4 is therefore short, and its row, the floor row and the phase-delay row fail and stand on signoff/pending. The lowest output is stage 6 of the NOR3 chain in evaluation 6, where each odd stage falls later than the one before and the even stages behind them dip to 0.908, 0.826 and 0.346 V at tt. Its stage 5 drives 7.37 fF of wire, the most of the twenty stage nets in this routing (`python -m edge_predict_sizer.wirecheck`). The capture_on_rising_clk fault clocks the capture flip-flops from CLK and makes 24 of the 52 captures wrong at each corner.
 
 The deck takes a time point every 25 ps while the block switches, for 1.2 ns after each rising CLK edge and 0.8 ns after each falling one, through the corners of a source that drives nothing, and ngspice cuts its step to a tenth of that spacing after each corner. Elsewhere the step grows to 200 ps, and trtol is 1. The same deck with a 5 ps step throughout (`tran 5p`, trtol 1, 1062 s at tt) gave every floor within 7.8 mV and every measured time within 0.2 ps of it, and the lowest floor of each chain within 2 mV. With no corners and trtol 1, a largest step of 50 ps was 19.5 mV and 0.7 ps off, and one of 20 ps 13.9 mV and 0.7 ps. The times in the table were taken with other runs on the machine, and one run alone took 321 s at tt.
 
@@ -193,7 +196,7 @@ Of 6,648 points, 6,178 draw. The 470 that do not are opl_a22oi_1 with its inputs
 
 ### 1.5 Chain bench
 
-The chain bench (edge_predict_sizer.chain) measures a logic cell as the sizing loop will see it. Its deck holds a chain of ten stages of the cell, from the netlist that `signoff extract` writes, in which each stage drives the next stage and three side copies. Each side copy drives a capacitor of one input capacitance of its driven pin, the lightest load that an OPL output has in a block, and the deck measures that capacitance first on the same netlist and corner, as charge over swing with CLK high and the output open. Each of the ten stage outputs also carries a capacitor of the mean wire capacitance of the routed chain block's stage nets, the nets between two stages of a chain (TAG_n1 to TAG_n5 of each, 1.42 to 6.78 fF in the routing that gave the mean). The mean is 3.67 fF, from `python -m edge_predict_sizer.wirecheck build/block/opl_chains.spef` on the block routed by `make views block`, and it is committed as wire_cap_ff of the [chain] table in cells/sizes.toml, because the decks are written before the block is routed. The deck names it in a comment and carries it as `.param cwire`. The side copies and the stage-11 load keep their pin and no wire, so they stay the lightest loads. Clock k rises at t0 + (k - 1) x separation, with the mean 10 to 90% rise and fall times that the phase bench measures at that corner (edge_ps in cells/sizes.toml, 77.2 and 62.4 ps at tt, 118.7 and 100.4 ps at ss). Row clock_edges holds them within 10% of the bench. The input falls at t0, so odd stages stay high and even stages fall.
+The chain bench (edge_predict_sizer.chain) measures a logic cell as the sizing loop will see it. Its deck holds a chain of ten stages of the cell, from the netlist that `signoff extract` writes, in which each stage drives the next stage and three side copies. Each side copy drives a capacitor of one input capacitance of its driven pin, the lightest load that an OPL output has in a block, and the deck measures that capacitance first on the same netlist and corner, as charge over swing with CLK high and the output open. Each of the ten stage outputs also carries a capacitor of the mean wire capacitance of the routed chain block's stage nets, the nets between two stages of a chain (TAG_n1 to TAG_n5 of each, 1.42 to 6.78 fF in the routing that gave the mean). The mean is 3.67 fF, from `python -m edge_predict_sizer.wirecheck build/block/opl_chains.spef` on the block as routed with the phase generator before its input stage, and it is committed as wire_cap_ff of the [chain] table in cells/sizes.toml, because the decks are written before the block is routed. Today's routing gives 3.43 fF (1.63 to 7.37 fF a net), 6.6% under it and within the 10% that the block flow allows. The deck names it in a comment and carries it as `.param cwire`. The side copies and the stage-11 load keep their pin and no wire, so they stay the lightest loads. Clock k rises at t0 + (k - 1) x separation, with the mean 10 to 90% rise and fall times that the phase bench measures at that corner (edge_ps in cells/sizes.toml, 77.2 and 62.4 ps at tt, 118.7 and 100.4 ps at ss). Row clock_edges holds them within 10% of the bench. The input falls at t0, so odd stages stay high and even stages fall.
 
 Each deck holds one chain for every input pattern of its cell, listed below. The first pattern times the chain, and the glitch floor is the lowest over all of them. In every pattern each stage output carries four input pins and the wire, the pins being the joined pins of the next stage and one side copy, driven on one pin, for each pin short of four.
 
@@ -215,18 +218,18 @@ The figures of one run are given below.
 
 A run fails with the cell, corner and separation named when ngspice fails, a waveform or the pin capacitance is missing, the data file holds a column that the cell's deck does not write, or a stage output is not within 10% of its rail when CLK1 falls. `.venv/bin/edge-predict-sizer chain CELL --separation PS --corner tt|ss` extracts the cell as last built, runs its deck in build/chain/CELL/ and prints the figures, the pin capacitance of each driven pin (cin_PIN_ff) and the node that set the floor as the tables of doc/chain_bench.md name it, such as floor_set_by = a_b_c, y9: the pattern, then yK for the output of stage K on the main path or sK_N for side copy N of stage K. With KEY=VALUE sizes, given before or after the options, it draws and extracts that variant first, as `variant` does. The separation may lie from 0 to 643.6 ps (section 1.6). doc/chain_bench.md describes the bench further and tabulates the four cells at eight separations at each corner (`python3 tools/chain_table.py --workers 4`). Its tables show the chains clock-limited at today's separations. Of the eight separations tabulated, each cell's least delay lies at zero or a quarter of the separation, well below the 28.5 ps that the phase generator reaches at the block's loads (section 1.1).
 
-The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.7 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. `make block-steps` runs `python -m edge_predict_sizer.wirecheck` on every fresh SPEF after the phase load check. It lists each stage net's wire and the mean, exits 1 when the mean lies more than 10% either way from wire_cap_ff, and exits 2 when the SPEF or the sizes file cannot be read or a stage net is missing. The 10% is about the standard error of the mean (0.35 fF, 9.5% of it), so a smaller drift is within what the mean of so wide a spread can tell. Run with the wire 10% lower and 10% higher at the separation of each of the eight decks, chain.run moved the floors by 18 to 27 mV and the delays by 4 to 12 ps. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms. It prints only name = number lines, as signoff judges every value printed under a name, so the floor's node is left out. It refuses a run in which the deck that signoff ran (run.sp in the run folder) instantiates another cell, or the data file's columns are not exactly those of the cell's deck, since another cell's file can hold all of them (opl_nand2_1's holds every column of opl_inv_1's). As signoff drops the deck's title and comments from run.sp, its instances are what name the cell. Two rows of signoff/opl.limits.toml hold each deck, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
+The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.6 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. `make block-steps` runs `python -m edge_predict_sizer.wirecheck` on every fresh SPEF after the phase load check. It lists each stage net's wire and the mean, exits 1 when the mean lies more than 10% either way from wire_cap_ff, and exits 2 when the SPEF or the sizes file cannot be read or a stage net is missing. The 10% is about the standard error of the mean (0.35 fF, 9.5% of it), so a smaller drift is within what the mean of so wide a spread can tell. Run with the wire 10% lower and 10% higher at the separation of each of the eight decks, chain.run moved the floors by 18 to 27 mV and the delays by 4 to 12 ps. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms. It prints only name = number lines, as signoff judges every value printed under a name, so the floor's node is left out. It refuses a run in which the deck that signoff ran (run.sp in the run folder) instantiates another cell, or the data file's columns are not exactly those of the cell's deck, since another cell's file can hold all of them (opl_nand2_1's holds every column of opl_inv_1's). As signoff drops the deck's title and comments from run.sp, its instances are what name the cell. Two rows of signoff/opl.limits.toml hold each deck, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
 
-The table below gives the floors of today's cells, with their initial sizes and the stage wire, from `signoff sim signoff/opl.toml chain_SHORT_CORNER` for each of the eight benches. Ten of the sixteen rows fail and stand on signoff/pending with their figures. Only opl_inv_1 at tt, opl_nor3_1 at tt and at the ss separation, and opl_a22oi_1 at the tt separation hold 0.6 V. chain.measure on the waveforms of these runs finds the lowest node of every chain at a side copy of stage 9, which carries one pin and no wire while the stage 8 output that drives it falls later under its wire. Stage 9 of the main path lies 27 to 158 mV higher. Run without the wire (cwire = 0) by chain.run on the same netlists and at the same points, every row held except opl_nor3_1 at ss and 0.9 of the separation (0.586 V).
+The table below gives the floors of today's cells, with their initial sizes and the stage wire, from `signoff sim signoff/opl.toml chain_SHORT_CORNER` for each of the eight benches. Ten of the sixteen rows fail and stand on signoff/pending with their figures. Only opl_inv_1 at tt, opl_nor3_1 at tt and at the ss separation, and opl_a22oi_1 at the tt separation hold 0.6 V. chain.measure on the waveforms of these runs finds the lowest node of every chain at a side copy of stage 9, which carries one pin and no wire while the stage 8 output that drives it falls later under its wire. Stage 9 of the main path lies 27 to 158 mV higher. Run without the wire (cwire = 0) by chain.run on the same netlists and at the same points, every row held except opl_nor3_1 at ss and 0.9 of the separation (0.585 V).
 
-| cell        | tt, 28.5 ps | tt, 25.65 ps | ss, 46.7 ps | ss, 42.03 ps |
+| cell        | tt, 28.5 ps | tt, 25.65 ps | ss, 46.6 ps | ss, 41.94 ps |
 |-------------|-------------|--------------|-------------|--------------|
-| opl_inv_1   | 0.671 V     | 0.616 V      | 0.597 V     | 0.546 V      |
-| opl_nand2_1 | 0.572 V     | 0.535 V      | 0.498 V     | 0.465 V      |
-| opl_nor3_1  | 0.711 V     | 0.660 V      | 0.641 V     | 0.594 V      |
-| opl_a22oi_1 | 0.617 V     | 0.590 V      | 0.547 V     | 0.522 V      |
+| opl_inv_1   | 0.671 V     | 0.616 V      | 0.596 V     | 0.545 V      |
+| opl_nand2_1 | 0.572 V     | 0.535 V      | 0.497 V     | 0.464 V      |
+| opl_nor3_1  | 0.711 V     | 0.660 V      | 0.640 V     | 0.593 V      |
+| opl_a22oi_1 | 0.617 V     | 0.590 V      | 0.546 V     | 0.522 V      |
 
-Four fault entries of signoff/opl.toml each halve the pull-up (wp) of one of these cells in a copy of the project, build that cell alone and run its glitch row of least margin. `python3 tools/wp_faults.py` writes their patches in tests/faults/ from cells/sizes.toml, and `--check` (run by the tests) fails when a patch no longer matches the sizes file. With the stage wire in the decks none is caught (`signoff run signoff/opl.toml`). opl_nor3_1's keeps 0.615 V on glitch_nor3_ss against 0.641 V without it, and the rows named by the other three fail without the fault, so all four stand on signoff/pending with their figures.
+Four fault entries of signoff/opl.toml each halve the pull-up (wp) of one of these cells in a copy of the project, build that cell alone and run its glitch row of least margin. `python3 tools/wp_faults.py` writes their patches in tests/faults/ from cells/sizes.toml, and `--check` (run by the tests) fails when a patch no longer matches the sizes file. With the stage wire in the decks none is caught (`signoff run signoff/opl.toml`). opl_nor3_1's keeps 0.614 V on glitch_nor3_ss against 0.640 V without it, and the rows named by the other three fail without the fault, so all four stand on signoff/pending with their figures.
 
 ### 1.6 Ranges
 

@@ -12,7 +12,7 @@ Each OPL cell is listed below with its width in sites of 0.48 um, its area from 
 | opl_nand2_1  |             5 |       2.40 |        3.78 |      9.072 | sg13g2_nand2_1   |          7.258 |  1.25 |   1 |
 | opl_nor3_1   |             6 |       2.88 |        3.78 |     10.886 | sg13g2_nor3_1    |          9.072 |  1.20 |   1 |
 | opl_a22oi_1  |             8 |       3.84 |        3.78 |     14.515 | sg13g2_a22oi_1   |         10.886 |  1.33 |   1 |
-| opl_phasegen |            38 |      18.24 |        7.56 |    137.894 | none             |              - |     - |   2 |
+| opl_phasegen |            46 |      22.08 |        7.56 |    166.925 | none             |              - |     - |   2 |
 
 The sg13g2_stdcell library holds no cell to compare opl_phasegen with, so no kit area or ratio is given.
 

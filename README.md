@@ -220,7 +220,7 @@ A run fails with the cell, corner and separation named when ngspice fails, a wav
 
 The build writes the deck of each logic cell at each corner into build/benches/chain/, at the separation of cells/sizes.toml (28.5 ps at tt) and the one that the phase generator gives at ss (46.6 ps). The copies in benches/chain/ are committed, and signoff's rebuilt check holds them to the build's. `make block-steps` runs `python -m edge_predict_sizer.wirecheck` on every fresh SPEF after the phase load check. It lists each stage net's wire and the mean, exits 1 when the mean lies more than 10% either way from wire_cap_ff, and exits 2 when the SPEF or the sizes file cannot be read or a stage net is missing. The 10% is about the standard error of the mean (0.35 fF, 9.5% of it), so a smaller drift is within what the mean of so wide a spread can tell. Run with the wire 10% lower and 10% higher at the separation of each of the eight decks, chain.run moved the floors by 18 to 27 mV and the delays by 4 to 12 ps. Each deck is a bench of signoff/opl.toml whose post script reads the waveforms. It prints only name = number lines, as signoff judges every value printed under a name, so the floor's node is left out. It refuses a run in which the deck that signoff ran (run.sp in the run folder) instantiates another cell, or the data file's columns are not exactly those of the cell's deck, since another cell's file can hold all of them (opl_nand2_1's holds every column of opl_inv_1's). As signoff drops the deck's title and comments from run.sp, its instances are what name the cell. Two rows of signoff/opl.limits.toml hold each deck, a floor of at least 0.6 V at the deck's separation and at 0.9 of it. The limits file holds the specification (corners and rows), and opl.toml holds the benches and paths and includes it.
 
-The table below gives the floors of today's cells, with their initial sizes and the stage wire, from `signoff sim signoff/opl.toml chain_SHORT_CORNER` for each of the eight benches. Ten of the sixteen rows fail and stand on signoff/pending with their figures. Only opl_inv_1 at tt, opl_nor3_1 at tt and at the ss separation, and opl_a22oi_1 at the tt separation hold 0.6 V. chain.measure on the waveforms of these runs finds the lowest node of every chain at a side copy of stage 9, which carries one pin and no wire while the stage 8 output that drives it falls later under its wire. Stage 9 of the main path lies 27 to 158 mV higher. Run without the wire (cwire = 0) by chain.run on the same netlists and at the same points, every row held except opl_nor3_1 at ss and 0.9 of the separation (0.585 V).
+The table below gives the floors of today's cells, with their initial sizes and the stage wire, from `signoff sim signoff/opl.toml chain_SHORT_CORNER` for each of the eight benches. Ten of the sixteen rows fail and stand on signoff/pending with their figures. Only opl_inv_1 at tt, opl_nor3_1 at tt and at the ss separation, and opl_a22oi_1 at the tt separation hold 0.6 V. Those that hold still miss the yield target of at least 99% of 200 samples above 0.6 V, and it stays unmet until the sizing loop. Twenty mismatch samples of each tt deck at its separation (`signoff sim signoff/opl.toml chain_inv_tt --samples 20`, and the same for opl_nor3_1 and opl_a22oi_1), with ideal clocks, put 4 of opl_inv_1's, 2 of opl_nor3_1's and 16 of opl_a22oi_1's floors below 0.6 V. signoff draws samples at tt only, so the ss decks were not sampled. chain.measure on the waveforms of these runs finds the lowest node of every chain at a side copy of stage 9, which carries one pin and no wire while the stage 8 output that drives it falls later under its wire. Stage 9 of the main path lies 27 to 158 mV higher. Run without the wire (cwire = 0) by chain.run on the same netlists and at the same points, every row held except opl_nor3_1 at ss and 0.9 of the separation (0.585 V).
 
 | cell        | tt, 28.5 ps | tt, 25.65 ps | ss, 46.6 ps | ss, 41.94 ps |
 |-------------|-------------|--------------|-------------|--------------|

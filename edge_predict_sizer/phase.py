@@ -233,19 +233,20 @@ def report(data_path, corner, vdd, sizes_path=None):
     return lines
 
 
-def main(argv=None):
+def post_main(argv, bench, data_file, report_lines):
+    """Post script of a phase bench run: the figure lines of report_lines, or an error."""
     refusal = root.refusal(argv)
     if refusal:
         print(refusal, file=sys.stderr)
         return 1
     argv = sys.argv[1:] if argv is None else argv
     try:
-        folder, corner, vdd = root.bench_run("phase bench", argv[0] if argv else None)
+        folder, corner, vdd = root.bench_run(bench, argv[0] if argv else None)
     except root.RootError as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     try:
-        for line in report(folder / DATA_FILE, corner, vdd):
+        for line in report_lines(folder / data_file, corner, vdd):
             print(line)
     except (PhaseMeasureError, circuit.CircuitError, kit.KitError) as err:
         print(f"error: {err}", file=sys.stderr)
@@ -255,6 +256,10 @@ def main(argv=None):
         print(f"error: {where}{err.strerror or err}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv=None):
+    return post_main(argv, "phase bench", DATA_FILE, report)
 
 
 if __name__ == "__main__":

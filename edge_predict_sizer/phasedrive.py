@@ -4,7 +4,7 @@
 
 import sys
 
-from . import circuit, kit, phase, phasegen, root
+from . import phase, phasegen
 
 DATA_FILE = "phasedrive.dat"
 
@@ -64,27 +64,7 @@ def report(data_path, corner, vdd, sizes_path=None):
 
 
 def main(argv=None):
-    refusal = root.refusal(argv)
-    if refusal:
-        print(refusal, file=sys.stderr)
-        return 1
-    argv = sys.argv[1:] if argv is None else argv
-    try:
-        folder, corner, vdd = root.bench_run("phase drive bench", argv[0] if argv else None)
-    except root.RootError as err:
-        print(f"error: {err}", file=sys.stderr)
-        return 1
-    try:
-        for line in report(folder / DATA_FILE, corner, vdd):
-            print(line)
-    except (phase.PhaseMeasureError, circuit.CircuitError, kit.KitError) as err:
-        print(f"error: {err}", file=sys.stderr)
-        return 1
-    except OSError as err:
-        where = f"{err.filename}: " if err.filename else ""
-        print(f"error: {where}{err.strerror or err}", file=sys.stderr)
-        return 1
-    return 0
+    return phase.post_main(argv, "phase drive bench", DATA_FILE, report)
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ CLK_EDGE_NS   = 0.030       # 0 to 100% at the clock buffer's input, as the phas
 CLK_DRIVER    = "sg13g2_buf_8"
 CLK_WIRE_FF   = 10          # between the clock buffer and the block's CLK port
 CLK_INVERTER  = "sg13g2_inv_2"  # the block's clock_inv, beside the reference generator
+SOURCE        = "clk_source"    # the ramp at the clock buffers' inputs
 INPUT_EDGE_NS = 0.030
 RESET_CYCLES  = 2           # falling edges with RESET_B low
 RUNS          = 10          # values launched into each chain
@@ -324,9 +325,6 @@ def model(tags):
 
 def _pwl(points):
     return " ".join(f"{t:.4f}n {level}" for t, level in points)
-
-
-SOURCE = "clk_source"            # the ramp at the clock buffers' inputs
 
 
 def kit_instance(name, cell, order, pins):

@@ -362,6 +362,7 @@ The repository is laid out as below.
 | signoff/             | opl.toml (sign-off configuration: paths, benches, faults), opl.limits.toml (specification: corners and rows) and pending (open items) |
 | updated.json         | sha256 of every file that the last update wrote, written by edge_predict_sizer.views |
 | benches/phasegen.sp  | phase separation bench of opl_phasegen, run by `signoff`      |
+| benches/phasedrive.sp | the same gaps with CLK from four kit buffers, run by `signoff` |
 | benches/clk_pin.sp   | CLK pin charge of every logic cell over both CLK edges, output falling and staying high, run by `signoff` |
 | benches/chain/       | chain decks of the logic cells at tt and ss, written by edge_predict_sizer.chain through the build and committed by `update` |
 | benches/review/      | schematic decks of the second design review                   |
